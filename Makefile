@@ -1,0 +1,37 @@
+# ==============================================================================
+# Makefile  Empyx lane: tests, benches and sign-off
+# ==============================================================================
+PYTHON ?= python3
+CONFIG := signoff/empyx.toml
+CORNER ?= tt
+RUNS   := build/signoff/empyx.sim
+
+.PHONY: setup test lane bench check channel clean
+
+# set-up
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# known-answer and netlist tests
+test: setup
+	$(PYTHON) -m pytest
+
+# lane at one corner, with its eye at SIG
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+	cp $(RUNS).lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+
+# one bench at one corner: make bench BENCH=ctle CORNER=ss_cold
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# whole sign-off
+check: setup
+	signoff run $(CONFIG)
+
+# channel ladder and its loss plot, regenerated
+channel: setup
+	$(PYTHON) -m model.channel
+
+clean:
+	rm -rf build

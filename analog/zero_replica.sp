@@ -1,0 +1,77 @@
+* ==============================================================================
+* zero_replica.sp  One-eighth front end at zero input, gives VZERO
+* ==============================================================================
+.subckt zero_replica VZERO EN VDD VSS
+
+* enable
+XMIN  ENB  EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMIP  ENB  EN   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* own bias
+* ------------------------------------------------------------------------------
+
+* constant-gm cell, half of bias_gen
+XMP1  PB   PB   VDD  VDD sg13_lv_pmos w=4u l=2u ng=1
+XMP2  NA   PB   VDD  VDD sg13_lv_pmos w=4u l=2u ng=1
+XM1   NA   NA   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM2   PB   NA   NB   VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XRB   NB   VSS  VSS  rppd w=0.5u l=5.728u
+XMST  NA   VSS  VDD  VDD sg13_lv_pmos w=0.5u l=20u ng=1
+
+* tail bias
+XMP3  VBN  PB   VDD  VDD sg13_lv_pmos w=4u l=2u ng=1
+XMB   VBN  VBN  VSS  VSS sg13_lv_nmos w=2u l=0.3u ng=1
+
+* CG gate bias, 1/64 of a leg
+XMSW  NTOP ENB  VDD  VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XRTOP NTOP VBCG VSS  rppd w=0.5u l=28.990u
+XMR   VBCG VBCG RS   VSS sg13_lv_nmos w=6.25u l=0.13u ng=1
+XRRT  RS   RT   VSS  rppd w=0.5u l=5.921u
+XMRS  RT   EN   VSS  VSS sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMOFF VBCG ENB  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* common-gate leg
+* ------------------------------------------------------------------------------
+* With zero input both legs sit at the same levels, so one leg at 1/8 width
+* feeds both ctle gates and saves 0.4 mW.
+XMCG  CG   VBCG SRC  VSS sg13_lv_nmos w=50u l=0.13u ng=10
+XRT   SRC  TL   VSS  rppd w=1u l=1.277u
+XMS   TL   EN   VSS  VSS sg13_lv_nmos w=25u l=0.13u ng=5
+XRD   VDD  CG   VSS  rppd w=1u l=3.135u
+
+* ------------------------------------------------------------------------------
+* ctle
+* ------------------------------------------------------------------------------
+XMIP1 CTP  CG   DSP  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
+XMIN1 CTN  CG   DSN  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
+XRDEG DSP  DSN  VSS  rppd w=0.5u l=5.611u
+XMT1  DSP  VBN  TE1  VSS sg13_lv_nmos w=17.5u l=0.3u ng=4
+XMS1  TE1  EN   VSS  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
+XMT2  DSN  VBN  TE2  VSS sg13_lv_nmos w=17.5u l=0.3u ng=4
+XMS2  TE2  EN   VSS  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
+
+* ------------------------------------------------------------------------------
+* difference mirror and load
+* ------------------------------------------------------------------------------
+XMDP  CTP  GP   VDD  VDD sg13_lv_pmos w=11u l=0.13u ng=2
+XRGP  CTP  GP   VSS  rppd w=0.5u l=139.05u
+XR2P  GP   BP   VSS  rppd w=0.5u l=309.327u
+XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMDN  CTN  GN   VDD  VDD sg13_lv_pmos w=11u l=0.13u ng=2
+XRGN  CTN  GN   VSS  rppd w=0.5u l=139.05u
+XR2N  GN   BN   VSS  rppd w=0.5u l=309.327u
+XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=4.5u l=0.13u ng=1
+XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=4.5u l=0.13u ng=1
+XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=8.75u l=0.2u ng=2
+XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=8.75u l=0.2u ng=2
+
+XMSU  NU   ENB  VDD  VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+XRLU  NU   VZERO VSS rppd w=0.5u l=42.76u
+XRLD  VZERO ND  VSS  rppd w=0.5u l=24.42u
+XMSD  ND   EN   VSS  VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
+
+.ends zero_replica

@@ -1,0 +1,75 @@
+# ==============================================================================
+# test_lane.py  Lane script thresholds and symbol comparison
+# ==============================================================================
+import numpy as np
+import pytest
+
+from model import lane, prbs
+from model.waveform import MeasureError
+
+
+def received_window(start, count):
+    return np.asarray(prbs.prbs7_symbols(start + count))[start:].copy()
+
+
+def test_clean_stream_aligns_with_no_error():
+    errors, compared, offset = lane.compare_symbols(received_window(40, 150))
+    assert (errors, compared, offset) == (0, 150, 40)
+
+
+def test_alignment_past_one_period_folds_back():
+    errors, compared, offset = lane.compare_symbols(received_window(127 + 9, 150))
+    assert (errors, offset) == (0, 9)
+
+
+def test_planted_errors_count_bits():
+    received = received_window(10, 150)
+    # one symbol off by one Gray step is one bit, across the middle is one bit,
+    # 0 to 2 (00 to 11) is two bits
+    received[20] = {0: 1, 1: 0, 2: 3, 3: 2}[int(received[20])]
+    received[90] = {0: 2, 1: 3, 2: 0, 3: 1}[int(received[90])]
+    errors, compared, offset = lane.compare_symbols(received)
+    assert (errors, offset) == (3, 10)
+
+
+def test_bubble_counts_two_bits():
+    received = received_window(10, 150)
+    received[5] = -1
+    errors, _, _ = lane.compare_symbols(received)
+    assert errors == 2
+
+
+def test_swapped_phase_order_fails():
+    received = received_window(10, 150).reshape(-1, 2)[:, ::-1].reshape(-1)
+    errors, _, _ = lane.compare_symbols(received)
+    assert errors > 50
+
+
+def test_too_short_a_stream_fails():
+    with pytest.raises(MeasureError):
+        lane.compare_symbols(received_window(10, 100))
+
+
+def front(levels_mv):
+    pad = np.array([-0.4, -0.4 / 3, 0.0, 0.4 / 3, 0.4])
+    return {"dc_pad": pad, "dc_sig": 0.45 + np.asarray(levels_mv) * 1e-3}
+
+
+def test_thresholds_sit_midway_and_code_from_the_window_bottom():
+    means, dc_levels, centre = lane.level_means(front([-240, -80, 0, 80, 240]), 0.5)
+    assert np.allclose(means, [0.33, 0.41, 0.49, 0.57])
+    thresholds, codes, word = lane.threshold_codes(means, 0.45)
+    assert thresholds["mid"] == pytest.approx(0.45)
+    assert codes == {"lo": int(round((0.37 - 0.45 + 0.275) / 0.005)), "mid": 32, "hi": int(round((0.53 - 0.45 + 0.040) / 0.005))}
+    assert word == (codes["hi"] << 12) | (32 << 6) | codes["lo"]
+
+
+def test_falling_transfer_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        lane.level_means(front([240, 80, 0, -80, -240]), 0.5)
+
+
+def test_threshold_outside_its_window_fails():
+    means, _, _ = lane.level_means(front([-600, -200, 0, 200, 600]), 1.0)
+    with pytest.raises(MeasureError, match="outside its DAC window"):
+        lane.threshold_codes(means, 0.45)
