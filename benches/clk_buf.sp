@@ -17,7 +17,7 @@ VCK   ckr   0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
 RCK   ckr   ckin 50
 
 * EN moves at the awkward instants: at a CKIN rise, at a CKIN fall (the
-* retiming edge) and 10 ps either side of them.
+* retiming edge) and within 20 ps either side of them.
 VEN   enr   0 pwl(0 {vdd}
 + 3.51n {vdd}  3.53n 0
 + 6.01n 0      6.03n {vdd}
@@ -48,7 +48,6 @@ CQL   outl  0 12f
 .control
 set num_threads=1
 tran 2p 18.4n
-wrdata /work/main/build/dev/ck.txt v(ckin) v(en) v(xbuf.enr) v(ck)
 
 * ------------------------------------------------------------------------------
 * Delay, edges and power while enabled
@@ -63,7 +62,7 @@ let clk_delay = (tout - tin)*1e12
 meas tran rise trig v(ck) val=$&level_low rise=2 targ v(ck) val=$&level_high rise=2
 meas tran fall trig v(ck) val=$&level_high fall=2 targ v(ck) val=$&level_low fall=2
 let clk_edge = rise*1e12
-if fall > rise
+if fall gt rise
   let clk_edge = fall*1e12
 end
 meas tran width trig v(ck) val=$&half rise=2 targ v(ck) val=$&half fall=2
@@ -75,7 +74,8 @@ let clk_buf_power = -supply*vdd0*1e3
 * ------------------------------------------------------------------------------
 
 * Every pulse must cross 10, 50 and 90 % alike, and the time spent above
-* half supply must be a whole number of reference widths.
+* half supply must be a whole number of reference widths within a fifth of
+* one width, which catches any pulse cut short.
 let above_low = v(ck) gt level_low
 let above_half = v(ck) gt half
 let above_high = v(ck) gt level_high
@@ -88,13 +88,12 @@ let rises_high = mean(above_high[1,$&last]*(1 - above_high[0,$&before]))*last
 let time_high = integ(above_half)
 let time_high_total = time_high[$&last]
 let deficit = abs(time_high_total - rises_half*width)*1e12
-let runt_ok = (rises_low eq rises_half) * (rises_high eq rises_half) * (deficit lt 20)
+let runt_ok = (rises_low eq rises_half) * (rises_high eq rises_half) * (deficit lt 0.2*width*1e12)
 
 echo "clk_delay_ps = $&clk_delay"
 echo "clk_edge_ps = $&clk_edge"
 let width_ps = width*1e12
 echo "clk_width_ps = $&width_ps"
-echo "debug $&rises_low $&rises_high $&deficit $&time_high_total"
 echo "runt_ok = $&runt_ok"
 echo "clk_pulses = $&rises_half"
 echo "clk_buf_power_mw = $&clk_buf_power"

@@ -67,10 +67,12 @@ CQ0    q0    0  25f
 CCK250 ck4   0  60f
 
 * clock inputs of the other five demux4
-CDCK2  ck2   0  17f
-CDCK2B ck2b  0  17f
-CDCK4  ck4   0  33f
-CDCK4B ck4b  0  33f
+* Five times the largest pin capacitance of one cell over corners and data,
+* taken from the charge drawn on a rising clock edge.
+CDCK2  ck2   0  12f
+CDCK2B ck2b  0  10f
+CDCK4  ck4   0  23f
+CDCK4B ck4b  0  25f
 
 * clock wires, 300 um of Metal2 each
 CWCK2  ck2   0  30f

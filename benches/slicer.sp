@@ -21,13 +21,13 @@ XBUF  ckin  en ck ckb vdd 0 clk_buf
 * Inputs
 * ------------------------------------------------------------------------------
 
-* SIG toggles by 2*delta about the threshold at every CK fall, so every
-* decision changes; the afe output resistance and the decoupled DAC tap
-* are modelled by RSIG, RTH and CTH.
-.param vcm=0.45 delta=0.002
-VSIG  sigr  0 pulse({vcm+delta} {vcm-delta} 1.0n 30p 30p 970p 2n)
+* RSIG and CSIG stand for the mirror_diff output (rppd loads and drains),
+* the SIG wire and the other slicer inputs. RTH and CTH stand for the thr_dac
+* tap tree and its cap_cmim decoupling.
+VSIG  sigr  0 pulse(0.45 0.45 1.0n 30p 30p 970p 2n)
 RSIG  sigr  sig 1k
-VTH   thr   0 {vcm}
+CSIG  sig   0 200f
+VTH   thr   0 0.45
 RTH   thr   th 2k
 CTH   th    0 0.7p
 
@@ -47,11 +47,8 @@ XLAT  outp ck q vdd 0 retime_latch
 CWQ   q     0 12f                $ demux4 D input and wire
 CWON  outn  0 2f                 $ stub of the unused output
 
-* The two other slicers and latches of the phase, clk_div and the clock
-* wiring are lumped into CCK, and the other inputs into CSIG and CTHX.
+* other slicers and latches of the phase, clk_div and clock wiring
 CCK   ck    0 50f
-CSIG  sig   0 200f
-CTHX  th    0 10f
 
 .control
 set num_threads=1
@@ -60,18 +57,21 @@ set num_threads=1
 * Threshold search
 * ------------------------------------------------------------------------------
 
-* Each threshold is found by bisection on a DC input, reading the third
-* decision so that the kickback ripple on the threshold source has reached
-* its periodic state. The threshold holds the slicer's own offset and the
-* offset that kickback leaves across the two source impedances. State is kept in the const plot and in control
-* variables, since other vectors do not outlive their analysis.
+* Each threshold is found by bisection on a DC input. The third decision is
+* read, because the kickback ripple on CTH needs two clock periods to reach
+* its periodic state. The threshold then holds the slicer offset and the
+* offset that kickback leaves across the two source impedances. State is kept
+* in the const plot and in control variables, since other vectors do not
+* outlive their analysis.
 let low = 0
 let high = 0
 let mid = 0
 let vdd0 = 0
 let delay_worst = 0
 let resolve_ok = 1
+let retime_ok = 1
 let slicer_power = 0
+let kick = 0
 op
 let const.vdd0 = v(vdd)
 
@@ -103,7 +103,7 @@ foreach index 1 2 3 4 5 6
     alter @VSIG[pulse] = [ $&vin $&vin 1.0n 30p 30p 970p 2n ]
     tran 5p 3.55n
     meas tran vout find v(outp) at=3.5n
-    if vout > const.vdd0/2
+    if vout gt const.vdd0/2
       let const.high = const.mid
     else
       let const.low = const.mid
@@ -129,19 +129,26 @@ foreach index 1 2 3
   let below = $cm + $thresholds[$index] - 0.002
   alter VTH dc = $cm
   alter @VSIG[pulse] = [ $&above $&below 1.0n 30p 30p 970p 2n ]
-  tran 2p 6.2n
+  tran 2p 7.2n
   let half = const.vdd0/2
   let settled_high = 0.9*const.vdd0
   let settled_low = 0.1*const.vdd0
-  * SIG lies below the threshold before the even edges
-  foreach edge 2 3 4 5
+  * SIG lies below the threshold before the even edges. The first two
+  * decisions are skipped because the kickback ripple is not yet periodic.
+  foreach edge 3 4 5 6
     meas tran tck when v(ck)=$&half rise=$edge
     let tsample = tck + 0.9n
     meas tran vout find v(outp) at=$&tsample
+    meas tran qout find v(q) at=$&tsample
     let expect = $edge % 2
-    let got = vout > half
+    let got = vout gt half
     if got ne expect
       let const.resolve_ok = 0
+    end
+    * the retime latch is transparent here and must pass the decision on
+    let passed = qout gt half
+    if passed ne got
+      let const.retime_ok = 0
     end
     let tout = 1
     if expect eq 1
@@ -155,7 +162,7 @@ foreach index 1 2 3
       let delay = 1e6
       let const.resolve_ok = 0
     end
-    if delay > const.delay_worst
+    if delay gt const.delay_worst
       let const.delay_worst = delay
     end
   end
@@ -164,6 +171,20 @@ foreach index 1 2 3
     let const.slicer_power = -supply*const.vdd0*1e3
   end
 end
+
+* ------------------------------------------------------------------------------
+* Kickback on SIG, DC input at 0.45 V
+* ------------------------------------------------------------------------------
+alter VTH dc = 0.45
+alter @VSIG[pulse] = [ 0.45 0.45 1.0n 30p 30p 970p 2n ]
+tran 2p 6.2n
+meas tran sig_max max v(sig) from=2n to=6n
+meas tran sig_min min v(sig) from=2n to=6n
+let kick = sig_max - 0.45
+if 0.45 - sig_min gt kick
+  let kick = 0.45 - sig_min
+end
+let const.kick = kick*1e3
 
 * ------------------------------------------------------------------------------
 * Results
@@ -175,20 +196,24 @@ let trim_lsb = ($thresholds[4] - $thresholds[2])/8*1e3
 let reach_positive = ($thresholds[5] - $thresholds[2])*1e3
 let reach_negative = ($thresholds[2] - $thresholds[6])*1e3
 let trim_range = reach_positive
-if reach_negative < reach_positive
+if reach_negative lt reach_positive
   let trim_range = reach_negative
 end
 let delay_worst = const.delay_worst
 let resolve_ok = const.resolve_ok
+let retime_ok = const.retime_ok
 let slicer_power = const.slicer_power
+let kick = const.kick
 
 echo "delay_ps = $&delay_worst"
 echo "resolve_ok = $&resolve_ok"
+echo "retime_ok = $&retime_ok"
 echo "offset_cm022_mv = $&offset_cm022"
 echo "offset_cm045_mv = $&offset_cm045"
 echo "offset_cm070_mv = $&offset_cm070"
 echo "trim_lsb_mv = $&trim_lsb"
 echo "trim_range_mv = $&trim_range"
 echo "slicer_power_mw = $&slicer_power"
+echo "kick_mv = $&kick"
 .endc
 .end

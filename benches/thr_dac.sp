@@ -1,10 +1,11 @@
 * thr_dac transfer, wake, power and slicer kickback
+* ==============================================================================
+* thr_dac.sp  Threshold DAC testbench with slicer loads
+* ==============================================================================
 
 * ==============================================================================
 * Supplies and reference
 * ==============================================================================
-.param code_hi = 42 code_mid = 32 code_lo = 21
-
 VDD     vdd    0      {vdd}
 VDDK    vddk   0      {vdd}
 VZS     vzs    0      0.45
@@ -13,13 +14,14 @@ RZS     vzs    vzero  10k                                 $ zero_replica source 
 * ==============================================================================
 * Enable and codes
 * ==============================================================================
-VEN     ens    0      DC {vdd} PWL(0 0 5n 0 5.1n {vdd})
-REN     ens    en     1k
+VEN     ens    0      PWL(0 0 5n 0 5.1n {vdd})
+VENDC   ens1   ens    0                                   $ raised to VDD for the DC transfer
+REN     ens1   en     1k
 
-* codes as numbers, one bit source per code bit
-VCODEH  codeh  0      {code_hi}
-VCODEM  codem  0      {code_mid}
-VCODEL  codel  0      {code_lo}
+* working codes, a quarter code above the integer so that floor() is safe
+VCODEH  codeh  0      42.25
+VCODEM  codem  0      32.25
+VCODEL  codel  0      21.25
 
 BCH5  chs5  0      V = {vdd}*(floor(v(codeh)/32) - 2*floor(v(codeh)/64))
 BCH4  chs4  0      V = {vdd}*(floor(v(codeh)/16) - 2*floor(v(codeh)/32))
@@ -97,74 +99,71 @@ XKL1    vth_lo  ckb180 vddk 0 kick_load
 * ==============================================================================
 .control
 set num_threads=1
+tran 0.1n 80n
 
-* wake from idle at the working codes, slicer loads clocked
-tran 0.1n 60n
-meas tran final_hi avg v(vth_hi) from=50n to=60n
-meas tran final_mid avg v(vth_mid) from=50n to=60n
-meas tran final_lo avg v(vth_lo) from=50n to=60n
-meas tran ripple_hi pp v(vth_hi) from=40n to=60n
-meas tran ripple_mid pp v(vth_mid) from=40n to=60n
-meas tran ripple_lo pp v(vth_lo) from=40n to=60n
-meas tran zero_run avg v(vzero) from=40n to=60n
-meas tran zero_low min v(vzero) from=5n to=60n
-meas tran zero_high max v(vzero) from=5n to=60n
+* wake and kickback
+meas tran final_hi avg v(vth_hi) from=70n to=80n
+meas tran final_mid avg v(vth_mid) from=70n to=80n
+meas tran final_lo avg v(vth_lo) from=70n to=80n
+* ripple over one clock period, so that slow settling is not counted
+meas tran ripple_hi pp v(vth_hi) from=78n to=79n
+meas tran ripple_mid pp v(vth_mid) from=78n to=79n
+meas tran ripple_lo pp v(vth_lo) from=78n to=79n
+meas tran zero_low min v(vzero) from=5n to=80n
+meas tran zero_high max v(vzero) from=5n to=80n
 meas tran en_edge when v(en)=0.6 rise=1
-let off_hi = (abs(v(vth_hi) - final_hi) gt 0.005)*time
-let off_mid = (abs(v(vth_mid) - final_mid) gt 0.005)*time
-let off_lo = (abs(v(vth_lo) - final_lo) gt 0.005)*time
+meas tran idle_current avg i(VDD) from=1n to=4n
+meas tran run_current avg i(VDD) from=60n to=80n
+let window = (time gt 4n) and (time lt 80n)
+let off_hi = (abs(v(vth_hi) - final_hi) gt 0.005)*time*window
+let off_mid = (abs(v(vth_mid) - final_mid) gt 0.005)*time*window
+let off_lo = (abs(v(vth_lo) - final_lo) gt 0.005)*time*window
 let settle_ns = 1e9*(max(vecmax(off_hi), max(vecmax(off_mid), vecmax(off_lo))) - en_edge)
 let kick_ripple_mv = 1000*max(ripple_hi, max(ripple_mid, ripple_lo))
 let wake_vzero_peak_mv = 1000*max(abs(zero_low - 0.45), abs(zero_high - 0.45))
+let dac_power_mw = -1000*run_current*v(vdd)[0]
+let dac_idle_uw = -1e6*idle_current*v(vdd)[0]
+let supply = v(vdd)[0]
 echo "settle_ns = $&settle_ns"
 echo "kick_ripple_mv = $&kick_ripple_mv"
 echo "wake_vzero_peak_mv = $&wake_vzero_peak_mv"
+echo "dac_power_mw = $&dac_power_mw"
+echo "dac_idle_uw = $&dac_idle_uw"
 wrdata wake.txt v(vth_hi) v(vth_mid) v(vth_lo) v(vzero) v(en)
 
-* operating point at the working codes, then idle
+* static transfer from every string tap
+* The kick loads are capacitive and carry no DC current, so the operating
+* point with EN high is the settled transfer with the slicers running.
+alter VENDC dc = $&supply
 op
-let dac_power_mw = -1000*i(VDD)*v(vdd)
-echo "dac_power_mw = $&dac_power_mw"
-alter VEN dc = 0
-op
-let dac_idle_uw = -1e6*i(VDD)*v(vdd)
-echo "dac_idle_uw = $&dac_idle_uw"
-
-* transfer at the group edges of every threshold (reset restores EN)
-setplot const
-let codes = vector(14)
-let out_hi = vector(14)
-let out_mid = vector(14)
-let out_lo = vector(14)
-let pin = vector(14)
-let index = 0
-foreach code 0 1 7 8 15 16 31 32 47 48 55 56 62 63
-  alterparam code_hi = $code
-  alterparam code_mid = $code
-  alterparam code_lo = $code
-  reset
-  op
-  let const.codes[const.index] = $code
-  let const.out_hi[const.index] = v(vth_hi)
-  let const.out_mid[const.index] = v(vth_mid)
-  let const.out_lo[const.index] = v(vth_lo)
-  let const.pin[const.index] = v(vzero)
-  let const.index = const.index + 1
+let taps = vector(111)
+foreach h 0 1
+  foreach t 0 1 2 3 4 5 6 7 8 9
+    foreach u 0 1 2 3 4 5 6 7 8 9
+      let index = 100*$h + 10*$t + $u
+      if index < 111
+        let taps[index] = v(xdac.s$h$t$u)
+      end
+    end
+  end
 end
-setplot const
-let err_hi = out_hi - pin - (0.005*codes - 0.040)
-let err_mid = out_mid - pin - (0.005*codes - 0.160)
-let err_lo = out_lo - pin - (0.005*codes - 0.275)
-let worst = max(vecmax(abs(err_hi)), max(vecmax(abs(err_mid)), vecmax(abs(err_lo))))
-let inl_max_lsb = worst/0.005
-let step_hi = (out_hi[1,13] - out_hi[0,12])/(codes[1,13] - codes[0,12])
-let step_mid = (out_mid[1,13] - out_mid[0,12])/(codes[1,13] - codes[0,12])
-let step_lo = (out_lo[1,13] - out_lo[0,12])/(codes[1,13] - codes[0,12])
-let step_min_lsb = min(vecmin(step_hi), min(vecmin(step_mid), vecmin(step_lo)))/0.005
-let vzero_pull_mv = 1000*vecmax(abs(pin - 0.45))
+let tap = vector(111)
+let step = (taps[110] - taps[0])/110
+let err = taps - v(vzero) - step*(tap - 55)
+let step_each = taps[1,110] - taps[0,109]
+let decode_hi = v(vth_hi) - taps[89]
+let decode_mid = v(vth_mid) - taps[55]
+let decode_lo = v(vth_lo) - taps[21]
+let decode_mv = 1000*max(abs(decode_hi), max(abs(decode_mid), abs(decode_lo)))
+let inl_max_lsb = vecmax(abs(err))/step
+let step_min_lsb = vecmin(step_each)/step
+let step_mv = 1000*step
+let vzero_pull_mv = 1000*abs(v(vzero) - 0.45)
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "step_min_lsb = $&step_min_lsb"
+echo "step_mv = $&step_mv"
+echo "decode_mv = $&decode_mv"
 echo "vzero_pull_mv = $&vzero_pull_mv"
-print codes err_hi err_mid err_lo > transfer.txt
+print err > transfer.txt
 .endc
 .end

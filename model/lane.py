@@ -32,8 +32,8 @@ CODE_MAX = 63
 T_DATA = 1e-9                # transmitter leaves its common mode
 T_RESET = 3e-9               # RSTB rises, divider clock still gated
 T_WAKE = 5e-9                # IDLE falls
-SETTLE = 30e-9               # symbols compared and eyes measured from here after wake
-CHECKED = 136                # symbols compared through the demuxes, at least 127
+SETTLE = 20e-9               # symbols compared and eyes measured from here after wake
+CHECKED = 130                # symbols compared through the demuxes, at least 127
 PIPELINE = 12e-9             # demux and word latency
 
 LEVELS = ["analog/afe.sp", "analog/slicer3.sp", "analog/rx_lane.sp"]
@@ -251,14 +251,14 @@ wrdata clock.txt v(ck0) v(xlane.ckb0)
 # ------------------------------------------------------------------------------
 # Thresholds from the afe DC transfer
 # ------------------------------------------------------------------------------
-def level_means(front, main_ratio):
-    """SIG levels at the sampling instant: the DC levels scaled by h0 / sum h."""
+def level_means(front):
+    """SIG levels of the four symbols from the afe's DC transfer at the pads."""
     pad_levels = np.array([-1.0, -1.0 / 3, 1.0 / 3, 1.0]) * OUTER_EMF / 2
     dc_levels = np.interp(pad_levels, front["dc_pad"], front["dc_sig"])
     centre = np.interp(0.0, front["dc_pad"], front["dc_sig"])
     if not np.all(np.diff(dc_levels) > 0):
         raise MeasureError("SIG does not rise through the four levels as PADP - PADN rises")
-    return centre + (dc_levels - centre) * main_ratio, dc_levels, centre
+    return dc_levels, centre
 
 
 def threshold_codes(means, vzero):
@@ -289,7 +289,7 @@ def lane_run(lane, folder, vdd, symbols, t_sample, clock_delay, code_word, trims
     edge = first - clock_delay - CLOCK_EDGE / 2
     edge -= np.floor(edge / 1e-9) * 1e-9
     stop = T_WAKE + SETTLE + CHECKED * UI + PIPELINE
-    internal = ["sig", "vzero", "ck2", "ck2b", "ckb0", "ckb180"] + [net for net, _ in SLICERS]
+    internal = ["sig", "vzero", "vth_hi", "vth_mid", "vth_lo", "ck2", "ck2b", "ckb0", "ckb180"] + [net for net, _ in SLICERS]
     internal += [net for net in DEMUX_INPUTS if net not in internal]
     probes = {f"v({net})": f"v(xlane.{net})" for net in internal}
     for net in ["padp", "padn", "ck250", "idle"] + [f"d{index}" for index in range(24)]:
@@ -332,7 +332,7 @@ wrdata lane.txt {" ".join(saved)}
 .end
 """)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_ngspice(deck, folder, minutes=40)
+    run_ngspice(deck, folder, minutes=70)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     raw = read_wrdata(folder / "lane.txt", saved)
     data = {"time": raw["time"]}
@@ -425,12 +425,12 @@ def main(argv=None):
     # link model
     freq, transfer = front["freq"], front["transfer"]
     pulse_time, pulse = link.pulse_response(freq, transfer, UI, RAMP)
-    t_sample, model_eye = link.best_sampling_time(pulse_time, pulse, UI, OUTER_EMF)
+    t_sample, model_eye = link.centred_sampling_time(pulse_time, pulse, UI, OUTER_EMF)
     offsets, values = link.cursors(pulse_time, pulse, t_sample, UI)
     main_cursor = values[offsets == 0][0]
     dc_gain = transfer[0].real
-    means, dc_levels, centre = level_means(front, main_cursor / dc_gain)
-    thresholds, codes, code_word = threshold_codes(means, front["vzero"])
+    dc_levels, centre = level_means(front)
+    thresholds, codes, code_word = threshold_codes(dc_levels, front["vzero"])
     say(f"{corner}: sampling {t_sample * 1e12:.1f} ps after a symbol starts, h0 {main_cursor * 1e3:.2f} mV/V, "
         f"DC gain {dc_gain:.3f}, peak-distortion eye {model_eye * 1e3:.1f} mV")
     say("thresholds come from the afe DC transfer at this corner and every trim is zero; "

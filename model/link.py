@@ -57,16 +57,42 @@ def peak_distortion_eye(main, isi, amplitude):
     return 2.0 * amplitude * main / 3.0 - 2.0 * amplitude * np.sum(np.abs(isi))
 
 
+def eye_scan(time, response, ui, amplitude, before=3, after=12, steps=200):
+    """Peak-distortion eye at instants across one UI about the pulse peak."""
+    peak = time[np.argmax(response)]
+    instants = np.linspace(peak - 0.5 * ui, peak + 0.5 * ui, steps)
+    eyes = np.empty(steps)
+    for index, candidate in enumerate(instants):
+        offsets, values = cursors(time, response, candidate, ui, before, after)
+        eyes[index] = peak_distortion_eye(values[offsets == 0][0], values[offsets != 0], amplitude)
+    return instants, eyes
+
+
 def best_sampling_time(time, response, ui, amplitude, before=3, after=12, steps=200):
     """Sampling instant, in the pulse's own time, with the largest peak-distortion eye."""
-    peak = time[np.argmax(response)]
-    best_time, best_eye = None, -np.inf
-    for candidate in np.linspace(peak - 0.5 * ui, peak + 0.5 * ui, steps):
-        offsets, values = cursors(time, response, candidate, ui, before, after)
-        eye = peak_distortion_eye(values[offsets == 0][0], values[offsets != 0], amplitude)
-        if eye > best_eye:
-            best_time, best_eye = candidate, eye
-    return best_time, best_eye
+    instants, eyes = eye_scan(time, response, ui, amplitude, before, after, steps)
+    best = int(np.argmax(eyes))
+    return instants[best], eyes[best]
+
+
+def centred_sampling_time(time, response, ui, amplitude, before=3, after=12, steps=200):
+    """Middle of the open span of the peak-distortion eye around its best instant.
+
+    The centre of the horizontal opening is less sensitive to the difference
+    between the small-signal pulse and the large-signal eye than the peak.
+    Returns the instant and the eye there; a closed eye falls back to the peak.
+    """
+    instants, eyes = eye_scan(time, response, ui, amplitude, before, after, steps)
+    best = int(np.argmax(eyes))
+    if eyes[best] <= 0:
+        return instants[best], eyes[best]
+    left, right = best, best
+    while left > 0 and eyes[left - 1] > 0:
+        left -= 1
+    while right < steps - 1 and eyes[right + 1] > 0:
+        right += 1
+    centre = (left + right) // 2
+    return instants[centre], eyes[centre]
 
 
 def sequence_samples(symbol_amplitudes, offsets, values):

@@ -56,20 +56,21 @@ def front(levels_mv):
 
 
 def test_thresholds_sit_midway_and_code_from_the_window_bottom():
-    means, dc_levels, centre = lane.level_means(front([-240, -80, 0, 80, 240]), 0.5)
-    assert np.allclose(means, [0.33, 0.41, 0.49, 0.57])
-    thresholds, codes, word = lane.threshold_codes(means, 0.45)
-    assert thresholds["mid"] == pytest.approx(0.45)
-    assert codes == {"lo": int(round((0.37 - 0.45 + 0.275) / 0.005)), "mid": 32, "hi": int(round((0.53 - 0.45 + 0.040) / 0.005))}
-    assert word == (codes["hi"] << 12) | (32 << 6) | codes["lo"]
+    levels, centre = lane.level_means(front([-240, -80, 0, 80, 240]))
+    assert np.allclose(levels, [0.21, 0.37, 0.53, 0.69])
+    assert centre == pytest.approx(0.45)
+    thresholds, codes, word = lane.threshold_codes(levels, 0.45)
+    assert thresholds == pytest.approx({"lo": 0.29, "mid": 0.45, "hi": 0.61})
+    assert codes == {"lo": 23, "mid": 32, "hi": 40}
+    assert word == (40 << 12) | (32 << 6) | 23
 
 
 def test_falling_transfer_fails():
     with pytest.raises(MeasureError, match="does not rise"):
-        lane.level_means(front([240, 80, 0, -80, -240]), 0.5)
+        lane.level_means(front([240, 80, 0, -80, -240]))
 
 
 def test_threshold_outside_its_window_fails():
-    means, _, _ = lane.level_means(front([-600, -200, 0, 200, 600]), 1.0)
+    levels, _ = lane.level_means(front([-600, -200, 0, 200, 600]))
     with pytest.raises(MeasureError, match="outside its DAC window"):
-        lane.threshold_codes(means, 0.45)
+        lane.threshold_codes(levels, 0.45)

@@ -17,4 +17,4 @@ The threshold lies near VDD/2 at ss_cold, so no single pair type covers VZERO ±
 
 ## 3. Fix
 
-The slicer has two input stages that share one latch. An NMOS pair, drains reset to VDD, serves the upper part of the range, and a PMOS pair into NMOS diode loads serves the lower part. The NMOS drains hold the latch outputs low and release them at input-dependent rates, and the PMOS drains steer the latch supply of each side, so both stages push the same output in the same direction wherever both conduct. Small clocked bleeders pull the NMOS drains down when the NMOS pair is off, so the latch is always released. The circuit is no longer a plain StrongARM, but it keeps the StrongARM timing (evaluation while CLK is high) and the SR latch.
+The slicer has an NMOS pair and a PMOS pair that work into the same first-stage nodes (FNP and FNN, reset to VDD). A higher INP discharges FNP faster through the NMOS pair and also cuts the current that the PMOS pair feeds back into FNP, so both pairs act with the same sign wherever both conduct. Clocked NMOS sinks discharge FNP and FNN when the NMOS pair is off at the bottom of the range, so the latch is always released. The sinks (0.5 µm each) must outpull half the PMOS tail current at every corner. The circuit keeps the StrongARM timing (evaluation while CLK is high) and the SR latch.

@@ -10,4 +10,8 @@ At 0.45 V the PMOS stage switched the inverters within a few picoseconds of each
 
 ## 3. Fix
 
-The PMOS pair now drives NMOS diode loads, and its drains set the gates of two PMOS devices in series with the latch PMOS of each side, so the PMOS stage changes the supply current of each side in proportion to the input. The NMOS drains hold the outputs low through one device each, as in a double-tail latch. Both stages now act on the outputs with the same sign. With ±2 mV toggling from stiff sources at tt, every decision was correct at 0.22, 0.45 and 0.70 V.
+The PMOS pair now drives NMOS diode loads, and its drains set the gates of two PMOS devices in series with the latch PMOS of each side, so the PMOS stage changes the supply current of each side in proportion to the input. The NMOS drains hold the outputs low through one device each, as in a double-tail latch. Both stages now act on the outputs with the same sign. With ±2 mV toggling from stiff sources at tt, every decision was correct at 0.22, 0.45 and 0.70 V, and the slicer bench with its source impedances printed resolve_ok = 1 at tt.
+
+## 4. Later change
+
+The supply-steering path was later removed because it left the latch outputs near mid supply at release (see the note on decision time). In the double-tail slicer both input pairs act on the same nodes FNP and FNN, so their contributions add as currents before the latch and a single pair of hold devices releases it.
