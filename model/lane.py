@@ -29,6 +29,12 @@ DAC_STEP = 5e-3
 DAC_BOTTOM = {"hi": -0.040, "mid": -0.160, "lo": -0.275}
 CODE_MAX = 63
 
+# Gated nodes float in idle, held only by leakage, so the operating point and
+# the first steps of a transient stall on supply-meter currents. A 10 Gohm
+# shunt on every node and a 100 pA current tolerance are far below any
+# current that a figure of the lane depends on.
+OPTIONS = "option rshunt=1e10 abstol=1e-10"
+
 T_DATA = 1e-9                # transmitter leaves its common mode
 T_RESET = 3e-9               # RSTB rises, divider clock still gated
 T_WAKE = 5e-9                # IDLE falls
@@ -140,6 +146,7 @@ XCH txp txn padp padn channel
 {lane.instance(nodes)}
 .control
 set num_threads=1
+{OPTIONS}
 op
 let padcm = (v(padp) + v(padn)) / 2
 echo "vzero = $&v(xlane.vzero)"
@@ -178,9 +185,10 @@ RSN dn padn 50
 {lane.instance(nodes)}
 .control
 set num_threads=1
+{OPTIONS}
 set wr_singlescale
 set wr_vecnames
-dc VDIFF -0.8 0.8 0.01
+dc VDIFF -0.5 0.5 0.05
 let pad = v(padp) - v(padn)
 wrdata frontend_dc.txt pad v(xlane.sig)
 .endc
@@ -230,6 +238,7 @@ RPN padn 0 1meg
 {lane.instance(nodes)}
 .control
 set num_threads=1
+{OPTIONS}
 set wr_singlescale
 set wr_vecnames
 tran 2p 4n 0 20p
@@ -319,12 +328,9 @@ XCH txp txn padp padn channel
 CLCK ck250 0 60f
 .control
 set num_threads=1
+{OPTIONS}
 set wr_singlescale
 set wr_vecnames
-* The transient stalls in its first femtoseconds on a supply meter's branch
-* current with the default 1 pA tolerance; 10 pA and 10 pS are far below any
-* current or leakage of the lane.
-option abstol=1e-11 gmin=1e-11
 save {" ".join(saved)}
 tran 2p {stop:.4e} 0 20p
 wrdata lane.txt {" ".join(saved)}

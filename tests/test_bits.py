@@ -11,10 +11,10 @@ from model.waveform import MeasureError
 SENT = prbs7(254)
 
 
-def received(offset, errors=(), length=254, lead=None):
+def received(offset, errors=(), length=254, prefix=None):
     """SENT delayed by offset bits, with the given sent positions flipped."""
     rng = np.random.default_rng(7)
-    head = rng.integers(0, 2, offset) if lead is None else lead
+    head = rng.integers(0, 2, offset) if prefix is None else prefix
     body = SENT.copy()
     body[list(errors)] ^= 1
     return np.concatenate((head, body))[:length + offset]
