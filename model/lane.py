@@ -466,8 +466,14 @@ def main(argv=None):
     figure("eye_hi_mv", heights[2] * 1e3)
     eye_min = min(heights)
     figure("eye_min_mv", eye_min * 1e3)
-    width = eye.eye_mid_width(data["time"], data["v(sig)"], span, first + settled * UI - UI / 2, UI)
-    figure("eye_mid_width_ui", width)
+    # the scan window is one UI, so centre it on the middle eye's own widest phase
+    phases, scan = eye.eye_scan(data["time"], data["v(sig)"], span, first + settled * UI - UI / 2, UI)
+    centre = first + settled * UI - UI / 2 + phases[int(np.argmax(scan[:, 1]))] * UI
+    try:
+        width = eye.eye_mid_width(data["time"], data["v(sig)"], span, centre - UI / 2, UI)
+        figure("eye_mid_width_ui", width)
+    except MeasureError as error:
+        say(f"middle-eye width not measured: {error}")
 
     # model on the same sequence
     effective = (np.interp(np.array([-1.0, -1.0 / 3, 1.0 / 3, 1.0]) * OUTER_EMF / 2, front["dc_pad"], front["dc_sig"])
@@ -519,7 +525,7 @@ def main(argv=None):
     figure("energy_pj_per_bit", energy.energy_per_bit(active, BIT_RATE) * 1e12)
     for net in lane.metered:
         block = net[len("vdd_"):]
-        power = energy.average_power(data["time"], -data[f"i(vm_{net})"], vdd, *run_window)
+        power = block_power(data["time"], -data[f"i(vm_{net})"], vdd, *run_window)
         budget = BUDGET_MW.get(block)
         note = f"budget {budget} mW" if budget is not None else f"shares {SHARED_BUDGET[3]} mW with {', '.join(SHARED_BUDGET[:3])}"
         say(f"{block:13s} {power * 1e3:7.3f} mW, {note}")
@@ -531,6 +537,18 @@ def main(argv=None):
                  title=f"SIG at {corner}, schematic lane, {len(span)} symbols")
     say(f"wall {clock.time() - started:.0f} s")
     return 0
+
+
+def block_power(time, current, vdd, t_start, t_stop):
+    """Mean power of one metered block.
+
+    A block with no static current (the pads' ESD diodes) can read a few
+    hundred pW either way, so unlike the lane's total no sign is enforced.
+    """
+    window = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no samples in the power window")
+    return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd)
 
 
 def eye_heights_from_samples(samples, symbols):
