@@ -5,7 +5,7 @@ Empyx design review record
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan added two cases on calibration and adaptation (S1 and S2). Each finding below names the test or run that covers it. Built means that the bench or row exists and runs in CI; pending means that the part it needs is not built yet, and the finding stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan added two cases on calibration and adaptation (S1 and S2). Each finding below names the test or run that covers it. Built means that the bench or row exists and runs in CI, and the status says whether its row is met in ``signoff run signoff/empyx.toml``; pending means that the part it needs is not built yet. Every unmet row and unbuilt part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +22,19 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Split termination: 200 ohm rppd across the pads, and in each leg about 75 ohm of rppd and 25 ohm of CG input, so a leg carries at most 2 mA on 2.5 mA of bias.
      - ``afe_dc`` bench: rows ``r1_headroom``, ``r1_cg_current`` and ``r1_input_resistance``
-     - built
+     - built; headroom and current met, input resistance 89.4 ohm at ff_cold (unmet)
    * - R2
      - With the first plan's bias the lane takes about 35 mW, 8.8 pJ/bit.
      - serious
      - Split termination halves the leg current, and the replica and CG bias shrink to 1/8 width, for a 24 mW budget.
      - ``lane`` prints each block's power beside its budget at tt, and ``energy_tt`` judges the sum
-     - built
+     - built; mirror_diff reads 5.3 mW against 2.0 because the ctle, which has no supply pin, draws its current through it
    * - R3
      - With every tail gated in idle, the 100 nF coupling capacitors drift to the leakage level and recover with a 10 us time constant after wake.
      - serious
      - An idle keeper in ``cg_term`` holds each pad at its active level, and the lane run solves its operating point in idle.
      - ``afe_idle`` bench: row ``r3_pad_idle``; ``lane`` starts from idle and ``wake_slow`` judges it
-     - built
+     - built; pads met (3.8 mV at worst), wake unmet because thr_dac does not settle
    * - R4
      - A slicer trimmed at VZERO keeps a residual offset at its working common mode, and the two phases of a level share one threshold.
      - serious
@@ -58,19 +58,19 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Outer levels of 220 to 280 mV at SIG, with the front-end gain set by an rppd ratio.
      - ``afe_dc`` prints the outer levels (row ``r7_outer_levels``); ``lane`` prints the ISI ratio; ``eye_min_slow`` and ``margin_slow`` judge the eye
-     - built (margin pending with the model bench)
+     - built; outer levels met at DC, eye unmet at ss_cold, margin pending with the model bench
    * - R8
      - Three 7-bit tap trees make the lane about 2,500 devices and push CI to 40 to 60 minutes.
      - minor
      - 6-bit windows, ``minutes = 45`` for the lane bench.
      - ``lane`` prints ``lane_cpu_s``; CI prints its wall time
-     - built
+     - built; the lane holds 1,692 transistors and runs in about 25 minutes a corner, four corners side by side
    * - R9
      - The demuxes capture the 0 degree decisions from a divided CK0, so the margin is 0 to 150 ps and its sign may differ by corner.
      - minor
      - Each 0 degree decision passes a latch transparent while CK0 is low.
-     - ``lane`` prints ``capture_margin_ps`` (row ``r9_capture_margin``), and the PRBS check fails on a swapped order
-     - built
+     - ``lane`` prints ``capture_margin_ps`` (row ``r9_capture_margin``), and the PRBS check fails on a swapped order (``tests/test_lane.py``)
+     - built; unmet, 263 ps at tt, because the slicer decides 389 ps after its clock
    * - S1
      - A 30 ohm short leaves 37 % of the signal at the pads when the far end keeps sending. A slicer with 50 mV of offset then has search edges at 31 and 69 mV, so the upper edge lies beyond the 62 mV trim range and bring-up stops in FAIL, although the slicer is within range.
      - serious

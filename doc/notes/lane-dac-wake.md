@@ -1,0 +1,23 @@
+# Lane: thresholds still moving at the end of the run
+
+## 1. Failure
+
+The lane run at tt gave 120 bit errors in 136 symbols, although the eye at SIG was 49 mV and the link model agreed with it within 5.2 % (lane bench, tt, schematic, thresholds from the front end's DC transfer, zero trims). The slicers never settled to correct decisions after wake.
+
+## 2. Cause
+
+In idle the DAC string is off and VZERO collapses with zero_replica, so every threshold starts near 0 V. After IDLE falls, VZERO settles within about 10 ns, but the three DAC outputs rise slowly through the tap trees into 3.5 pF of decoupling each, and then overshoot as the centre servo's integrator unwinds. The table gives the thresholds of the tt run against their targets (VTH_LO 0.299 V, VTH_MID 0.460 V, VTH_HI 0.629 V).
+
+| Time after start | VZERO | VTH_LO | VTH_MID | VTH_HI |
+|---|---|---|---|---|
+| 20 ns | 0.459 V | 0.068 V | 0.162 V | 0.266 V |
+| 40 ns | 0.460 V | 0.165 V | 0.312 V | 0.439 V |
+| 60 ns | 0.459 V | 0.237 V | 0.403 V | 0.540 V |
+| 80 ns | 0.459 V | 0.300 V | 0.473 V | 0.613 V |
+| 100 ns | 0.459 V | 0.354 V | 0.529 V | 0.674 V |
+
+The DAC's own bench drives VZERO from an ideal 0.45 V, so it showed a 62 ns settling time but not this interaction.
+
+## 3. Fix
+
+Not made yet. The DAC must hold its outputs near their working values in idle (keep the tap trees and decoupling isolated while the string is off, so the capacitors keep their charge), and the centre servo must not wind up while VZERO is absent. The row stays open in signoff/pending until the lane shows zero errors.
