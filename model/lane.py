@@ -51,8 +51,8 @@ BUDGET_MW = {"rx_pad": 0.0, "cal_short": 0.0, "cg_term": 6.1, "cg_bias": 0.4, "c
 SHARED_BUDGET = ("clk_div", "retime_latch", "demux4", 3.0)
 
 
-def figure(name, value, unit=""):
-    print(f"{name} = {value:.6g}" + (f"    ({unit})" if False else ""))
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
 
 
 def say(text):
