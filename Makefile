@@ -17,9 +17,12 @@ test: setup
 	$(PYTHON) -m pytest
 
 # lane at one corner, with its eye at SIG
+# The eye is copied even when a row is missed, and the row's status is
+# returned after it.
 lane: setup
-	signoff sim $(CONFIG) lane --corner $(CORNER)
-	cp $(RUNS).lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+	signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
+	cp $(RUNS).lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png || exit 1; \
+	exit $$status
 
 # one bench at one corner: make bench BENCH=ctle CORNER=ss_cold
 bench: setup

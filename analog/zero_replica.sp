@@ -69,9 +69,11 @@ XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=4.5u l=0.13u ng=1
 XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=8.75u l=0.2u ng=2
 XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=8.75u l=0.2u ng=2
 
-XMSU  NU   ENB  VDD  VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+* The load stays on through idle, about 40 uW, so VZERO keeps the DAC's
+* thresholds within a few LSB of their working levels while the tails are off.
+XMSU  NU   VSS  VDD  VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 XRLU  NU   VZERO VSS rppd w=0.5u l=42.76u
 XRLD  VZERO ND  VSS  rppd w=0.5u l=24.42u
-XMSD  ND   EN   VSS  VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
+XMSD  ND   VDD  VSS  VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
 
 .ends zero_replica

@@ -1,140 +1,125 @@
-* thr_dac transfer, wake, power and slicer kickback
-* ==============================================================================
-* thr_dac.sp  Threshold DAC testbench with slicer loads
-* ==============================================================================
+* thr_dac wake, transfer, power and slicer kick, VZERO from zero_replica
+.include analog/slicer3.sp
 
-* ==============================================================================
-* Supplies and reference
-* ==============================================================================
-VDD     vdd    0      {vdd}
-VDDK    vddk   0      {vdd}
-VZS     vzs    0      0.45
-RZS     vzs    vzero  10k                                 $ zero_replica source resistance
+* ------------------------------------------------------------------------------
+* supplies and enable
+* ------------------------------------------------------------------------------
+VDD    vdd    0 {vdd}
+VDDZ   vddz   0 {vdd}
+VDDS   vdds   0 {vdd}
+VENS   ens    0 pwl(0 0 5n 0 5.1n {vdd})
+REN    ens    en 1k
 
-* ==============================================================================
-* Enable and codes
-* ==============================================================================
-VEN     ens    0      PWL(0 0 5n 0 5.1n {vdd})
-VENDC   ens1   ens    0                                   $ raised to VDD for the DC transfer
-REN     ens1   en     1k
+* ------------------------------------------------------------------------------
+* working codes through 1 kohm, as the register bank drives them
+* ------------------------------------------------------------------------------
+* HI 42, MID 32, LO 22
+VH5 h5s 0 {vdd}
+VH4 h4s 0 0
+VH3 h3s 0 {vdd}
+VH2 h2s 0 0
+VH1 h1s 0 {vdd}
+VH0 h0s 0 0
+VM5 m5s 0 {vdd}
+VM4 m4s 0 0
+VM3 m3s 0 0
+VM2 m2s 0 0
+VM1 m1s 0 0
+VM0 m0s 0 0
+VL5 l5s 0 0
+VL4 l4s 0 {vdd}
+VL3 l3s 0 0
+VL2 l2s 0 {vdd}
+VL1 l1s 0 {vdd}
+VL0 l0s 0 0
+RH5 h5s h5 1k
+RH4 h4s h4 1k
+RH3 h3s h3 1k
+RH2 h2s h2 1k
+RH1 h1s h1 1k
+RH0 h0s h0 1k
+RM5 m5s m5 1k
+RM4 m4s m4 1k
+RM3 m3s m3 1k
+RM2 m2s m2 1k
+RM1 m1s m1 1k
+RM0 m0s m0 1k
+RL5 l5s l5 1k
+RL4 l4s l4 1k
+RL3 l3s l3 1k
+RL2 l2s l2 1k
+RL1 l1s l1 1k
+RL0 l0s l0 1k
 
-* working codes, a quarter code above the integer so that floor() is safe
-VCODEH  codeh  0      42.25
-VCODEM  codem  0      32.25
-VCODEL  codel  0      21.25
+* ------------------------------------------------------------------------------
+* reference and device under test
+* ------------------------------------------------------------------------------
+XZERO  vzero en vddz 0 zero_replica
+XDUT   vzero h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0
++      vth_hi vth_mid vth_lo en vdd 0 thr_dac
+CWVZ   vzero  0 10f                                       $ replica to DAC, as in the lane
+CWHI   vth_hi 0 25f                                       $ 150 um of Metal3 to both slicer3
+CWMID  vth_mid 0 25f
+CWLO   vth_lo 0 25f
 
-BCH5  chs5  0      V = {vdd}*(floor(v(codeh)/32) - 2*floor(v(codeh)/64))
-BCH4  chs4  0      V = {vdd}*(floor(v(codeh)/16) - 2*floor(v(codeh)/32))
-BCH3  chs3  0      V = {vdd}*(floor(v(codeh)/8) - 2*floor(v(codeh)/16))
-BCH2  chs2  0      V = {vdd}*(floor(v(codeh)/4) - 2*floor(v(codeh)/8))
-BCH1  chs1  0      V = {vdd}*(floor(v(codeh)/2) - 2*floor(v(codeh)/4))
-BCH0  chs0  0      V = {vdd}*(floor(v(codeh)/1) - 2*floor(v(codeh)/2))
-BCM5  cms5  0      V = {vdd}*(floor(v(codem)/32) - 2*floor(v(codem)/64))
-BCM4  cms4  0      V = {vdd}*(floor(v(codem)/16) - 2*floor(v(codem)/32))
-BCM3  cms3  0      V = {vdd}*(floor(v(codem)/8) - 2*floor(v(codem)/16))
-BCM2  cms2  0      V = {vdd}*(floor(v(codem)/4) - 2*floor(v(codem)/8))
-BCM1  cms1  0      V = {vdd}*(floor(v(codem)/2) - 2*floor(v(codem)/4))
-BCM0  cms0  0      V = {vdd}*(floor(v(codem)/1) - 2*floor(v(codem)/2))
-BCL5  cls5  0      V = {vdd}*(floor(v(codel)/32) - 2*floor(v(codel)/64))
-BCL4  cls4  0      V = {vdd}*(floor(v(codel)/16) - 2*floor(v(codel)/32))
-BCL3  cls3  0      V = {vdd}*(floor(v(codel)/8) - 2*floor(v(codel)/16))
-BCL2  cls2  0      V = {vdd}*(floor(v(codel)/4) - 2*floor(v(codel)/8))
-BCL1  cls1  0      V = {vdd}*(floor(v(codel)/2) - 2*floor(v(codel)/4))
-BCL0  cls0  0      V = {vdd}*(floor(v(codel)/1) - 2*floor(v(codel)/2))
+* ------------------------------------------------------------------------------
+* both slicer3 as the load, SIG at the middle level through the mirror's 1 kohm
+* ------------------------------------------------------------------------------
+VSIG   sigs   0 0.46
+RSIG   sigs   sig 1k
+VCK0   cks0   0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)
+VCK180 cks180 0 pulse(0 {vdd} 0.75n 30p 30p 470p 1n)
+RCK0   cks0   ck0 50
+RCK180 cks180 ck180 50
+XS0    sig vth_hi vth_mid vth_lo ck0   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o0hi o0mid o0lo vdds 0 slicer3
+XS180  sig vth_hi vth_mid vth_lo ck180 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o180hi o180mid o180lo vdds 0 slicer3
 
-RCH5  chs5  ch5  1k
-RCH4  chs4  ch4  1k
-RCH3  chs3  ch3  1k
-RCH2  chs2  ch2  1k
-RCH1  chs1  ch1  1k
-RCH0  chs0  ch0  1k
-RCM5  cms5  cm5  1k
-RCM4  cms4  cm4  1k
-RCM3  cms3  cm3  1k
-RCM2  cms2  cm2  1k
-RCM1  cms1  cm1  1k
-RCM0  cms0  cm0  1k
-RCL5  cls5  cl5  1k
-RCL4  cls4  cl4  1k
-RCL3  cls3  cl3  1k
-RCL2  cls2  cl2  1k
-RCL1  cls1  cl1  1k
-RCL0  cls0  cl0  1k
+* Gated nodes of the replica float in idle; a 10 Gohm shunt on every node
+* and a 100 pA tolerance keep the idle operating point solvable.
+.option rshunt=1e10 abstol=1e-10
 
-* ==============================================================================
-* Device under test
-* ==============================================================================
-XDAC    vzero ch5 ch4 ch3 ch2 ch1 ch0 cm5 cm4 cm3 cm2 cm1 cm0 cl5 cl4 cl3 cl2 cl1 cl0
-+       vth_hi vth_mid vth_lo en vdd 0 thr_dac
-
-* ==============================================================================
-* Slicer input loads
-* ==============================================================================
-* Each threshold drives the INN device of one 0 degree and one 180 degree
-* StrongARM. The load copies the PMOS input device with its clocked tail and
-* drain reset, so the gate sees the real source and drain swing.
-.subckt kick_load INN CKB VDD VSS
-XMT     tail   CKB    VDD    VDD    sg13_lv_pmos w=4u l=0.13u ng=2
-XMI     drain  INN    tail   VDD    sg13_lv_pmos w=2u l=0.13u ng=2     $ about 5 fF of gate
-XMR     drain  CKB    VSS    VSS    sg13_lv_nmos w=1u l=0.13u ng=1
-XMRT    tail   CKB    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1
-CLATCH  drain  VSS    6f                                              $ cross-coupled latch
-.ends kick_load
-
-* tail clocks, 1 GHz, 30 ps edges, 50 ohm source
-VCK0    cks0   0      PULSE(0 {vdd} 0.25n 30p 30p 470p 1n)
-VCK180  cks180 0      PULSE(0 {vdd} 0.75n 30p 30p 470p 1n)
-RCK0    cks0   ckb0   50
-RCK180  cks180 ckb180 50
-
-XKH0    vth_hi  ckb0   vddk 0 kick_load
-XKH1    vth_hi  ckb180 vddk 0 kick_load
-XKM0    vth_mid ckb0   vddk 0 kick_load
-XKM1    vth_mid ckb180 vddk 0 kick_load
-XKL0    vth_lo  ckb0   vddk 0 kick_load
-XKL1    vth_lo  ckb180 vddk 0 kick_load
-
-* ==============================================================================
-* Analyses
-* ==============================================================================
 .control
 set num_threads=1
-tran 0.1n 80n
 
-* wake and kickback
-meas tran final_hi avg v(vth_hi) from=70n to=80n
-meas tran final_mid avg v(vth_mid) from=70n to=80n
-meas tran final_lo avg v(vth_lo) from=70n to=80n
-* ripple over one clock period, so that slow settling is not counted
-meas tran ripple_hi pp v(vth_hi) from=78n to=79n
-meas tran ripple_mid pp v(vth_mid) from=78n to=79n
-meas tran ripple_lo pp v(vth_lo) from=78n to=79n
-meas tran zero_low min v(vzero) from=5n to=80n
-meas tran zero_high max v(vzero) from=5n to=80n
+* wake from the idle operating point, and kick
+tran 20p 120n 0 100p
+meas tran final_hi avg v(vth_hi) from=110n to=120n
+meas tran final_mid avg v(vth_mid) from=110n to=120n
+meas tran final_lo avg v(vth_lo) from=110n to=120n
+meas tran idle_hi avg v(vth_hi) from=3n to=5n
+meas tran idle_mid avg v(vth_mid) from=3n to=5n
+meas tran idle_lo avg v(vth_lo) from=3n to=5n
+meas tran ripple_hi pp v(vth_hi) from=118n to=119n
+meas tran ripple_mid pp v(vth_mid) from=118n to=119n
+meas tran ripple_lo pp v(vth_lo) from=118n to=119n
 meas tran en_edge when v(en)=0.6 rise=1
-meas tran idle_current avg i(VDD) from=1n to=4n
-meas tran run_current avg i(VDD) from=60n to=80n
-let window = (time gt 4n) and (time lt 80n)
+meas tran idle_current avg i(VDD) from=2n to=5n
+meas tran run_current avg i(VDD) from=100n to=120n
+meas tran vzero_final avg v(vzero) from=110n to=120n
+let window = time gt 5n
 let off_hi = (abs(v(vth_hi) - final_hi) gt 0.005)*time*window
 let off_mid = (abs(v(vth_mid) - final_mid) gt 0.005)*time*window
 let off_lo = (abs(v(vth_lo) - final_lo) gt 0.005)*time*window
 let settle_ns = 1e9*(max(vecmax(off_hi), max(vecmax(off_mid), vecmax(off_lo))) - en_edge)
+let wake_step_mv = 1000*max(abs(final_hi - idle_hi), max(abs(final_mid - idle_mid), abs(final_lo - idle_lo)))
 let kick_ripple_mv = 1000*max(ripple_hi, max(ripple_mid, ripple_lo))
-let wake_vzero_peak_mv = 1000*max(abs(zero_low - 0.45), abs(zero_high - 0.45))
 let dac_power_mw = -1000*run_current*v(vdd)[0]
-let dac_idle_uw = -1e6*idle_current*v(vdd)[0]
+let dac_idle_mw = -1000*idle_current*v(vdd)[0]
 let supply = v(vdd)[0]
 echo "settle_ns = $&settle_ns"
+echo "wake_step_mv = $&wake_step_mv"
 echo "kick_ripple_mv = $&kick_ripple_mv"
-echo "wake_vzero_peak_mv = $&wake_vzero_peak_mv"
 echo "dac_power_mw = $&dac_power_mw"
-echo "dac_idle_uw = $&dac_idle_uw"
+echo "dac_idle_mw = $&dac_idle_mw"
+set final_hi = $&final_hi
+set final_mid = $&final_mid
+set final_lo = $&final_lo
 wrdata wake.txt v(vth_hi) v(vth_mid) v(vth_lo) v(vzero) v(en)
 
-* static transfer from every string tap
-* The kick loads are capacitive and carry no DC current, so the operating
-* point with EN high is the settled transfer with the slicers running.
-alter VENDC dc = $&supply
+* static transfer of every string tap, EN high
+* The slicer loads are gates and carry no DC current, so this is the settled
+* transfer with the slicers running.
+alter VENS pwl = [ 0 $&supply 1 $&supply ]
 op
 let taps = vector(111)
 foreach h 0 1
@@ -142,7 +127,7 @@ foreach h 0 1
     foreach u 0 1 2 3 4 5 6 7 8 9
       let index = 100*$h + 10*$t + $u
       if index < 111
-        let taps[index] = v(xdac.s$h$t$u)
+        let taps[index] = v(xdut.s$h$t$u)
       end
     end
   end
@@ -153,17 +138,19 @@ let err = taps - v(vzero) - step*(tap - 55)
 let step_each = taps[1,110] - taps[0,109]
 let decode_hi = v(vth_hi) - taps[89]
 let decode_mid = v(vth_mid) - taps[55]
-let decode_lo = v(vth_lo) - taps[21]
+let decode_lo = v(vth_lo) - taps[22]
 let decode_mv = 1000*max(abs(decode_hi), max(abs(decode_mid), abs(decode_lo)))
 let inl_max_lsb = vecmax(abs(err))/step
 let step_min_lsb = vecmin(step_each)/step
 let step_mv = 1000*step
-let vzero_pull_mv = 1000*abs(v(vzero) - 0.45)
+let centre_mv = 1000*(taps[55] - v(vzero))
+let kick_shift_mv = 1000*max(abs($final_hi - v(vth_hi)), max(abs($final_mid - v(vth_mid)), abs($final_lo - v(vth_lo))))
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "step_min_lsb = $&step_min_lsb"
 echo "step_mv = $&step_mv"
+echo "centre_mv = $&centre_mv"
 echo "decode_mv = $&decode_mv"
-echo "vzero_pull_mv = $&vzero_pull_mv"
+echo "kick_shift_mv = $&kick_shift_mv"
 print err > transfer.txt
 .endc
 .end

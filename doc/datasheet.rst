@@ -28,7 +28,7 @@ The pins of ``rx_lane`` are listed below.
      - 1 GHz sampling clocks, 0 and 180 degrees
    * - IDLE
      - in
-     - 1 gates every tail, the DAC string and both clock buffers; codes are kept
+     - 1 gates every tail, every CG gate and both clock buffers; the DAC and VZERO's load stay biased, and codes are kept
    * - SHORT
      - in
      - 1 closes cal_short across the pads for offset calibration
@@ -70,12 +70,12 @@ PAM4 uses the Gray map 00, 01, 11, 10 from the lowest level up, so the MSB is th
 3.2 Clocks
 ----------
 
-CK0 and CK180 come from the bench with real edges through 50 ohm. There is no CDR yet, so the bench places CK0 so that the clock at the slicers rises at the centre of the open span of the peak-distortion eye that the link model computes from the front end's own transfer at that corner. Each slicer decides while its clock is high and holds the decision in an SR latch. The divider makes CK2 and CK4 from the buffered CK0, and CK4 leaves the lane as CK250.
+CK0 and CK180 come from the bench with real edges through 50 ohm. There is no CDR yet, so the bench places CK0 so that the slicers sample at the centre of the open span of the peak-distortion eye that the link model computes from the front end's own transfer at that corner. A slicer samples its input some tens of picoseconds after its clock crosses VDD/2, so the lane bench measures that aperture for each threshold at the corner (a step across the threshold moved 5 ps a clock cycle) and places the clock earlier by the mean of the three. Each slicer decides while its clock is high and holds the decision in an SR latch. The divider makes CK2 and CK4 from the buffered CK0, and CK4 leaves the lane as CK250.
 
 3.3 Idle and wake
 -----------------
 
-With IDLE high every tail, every CG gate, the DAC string and both clock buffers are off, while bias_gen and the idle keeper stay on. The keeper holds each pad at its active level, so the coupling capacitors stay charged and the lane resumes without retraining, because trims and codes are held outside the lane. The lane bench solves its operating point in idle and releases IDLE 5 ns into the run.
+With IDLE high every tail, every CG gate and both clock buffers are off, while bias_gen, the idle keeper, thr_dac and the load of zero_replica stay on. The keeper holds each pad at its active level, so the coupling capacitors stay charged and the lane resumes without retraining, because trims and codes are held outside the lane. In idle VZERO rests at its load's Thevenin level, 9 to 54 mV below its running level over the corners, and the thresholds follow it back within 20 ns of wake. The lane bench solves its operating point in idle and releases IDLE 5 ns into the run.
 
 4. Blocks
 =========
@@ -131,8 +131,8 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
      - 0.18
      - 0.5
    * - thr_dac
-     - 734
-     - 110-step rppd string servoed to VZERO, three 6-bit tap windows
+     - 875
+     - 110-step rppd string with one current, its bottom servoed to VZERO, three 6-bit windows of two-level tap selection, biased through idle
      - 0.47
      - 1.0
    * - slicer (6)

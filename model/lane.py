@@ -25,8 +25,8 @@ EDGE = 60e-12                # transmitter 10-90 %
 RAMP = EDGE / 0.8            # linear ramp with that 10-90 % time
 OUTER_EMF = 0.8              # open-circuit outer level, differential, for +-400 mV at a matched load
 CLOCK_EDGE = 30e-12
-DAC_STEP = 5e-3
-DAC_BOTTOM = {"hi": -0.040, "mid": -0.160, "lo": -0.275}
+DAC_STEP = 5e-3              # nominal; the lane uses the step measured at its corner
+DAC_BOTTOM = {"hi": -8, "mid": -32, "lo": -55}   # code 0 of each window, in steps from the centre tap
 CODE_MAX = 63
 
 # Gated nodes float in idle, held only by leakage, so the operating point and
@@ -152,6 +152,9 @@ let padcm = (v(padp) + v(padn)) / 2
 echo "vzero = $&v(xlane.vzero)"
 echo "sig0 = $&v(xlane.sig)"
 echo "padcm = $&padcm"
+let dac_step = (v(xlane.xdac.s110) - v(xlane.xdac.s000)) / 110
+echo "dac_step = $&dac_step"
+echo "dac_centre = $&v(xlane.xdac.s055)"
 ac lin 800 50e6 40e9
 wrdata frontend_ac.txt v(xlane.sig)
 .endc
@@ -159,7 +162,7 @@ wrdata frontend_ac.txt v(xlane.sig)
 """)
     run_ngspice(deck, folder)
     values = printed_values((folder / "frontend.log").read_text())
-    for name in ("vzero", "sig0", "padcm"):
+    for name in ("vzero", "sig0", "padcm", "dac_step", "dac_centre"):
         if name not in values:
             raise MeasureError(f"front-end run printed no {name}")
     freq, transfer = read_ac(folder / "frontend_ac.txt")
@@ -197,6 +200,7 @@ wrdata frontend_dc.txt pad v(xlane.sig)
     run_ngspice(dc_deck, folder)
     data = read_wrdata(folder / "frontend_dc.txt", ["pad", "v(xlane.sig)"], scale="v-sweep")
     return {"freq": freq, "transfer": transfer, "vzero": values["vzero"], "sig0": values["sig0"],
+            "dac_step": values["dac_step"], "dac_centre": values["dac_centre"],
             "dc_pad": data["pad"], "dc_sig": data["v(xlane.sig)"]}
 
 
@@ -257,6 +261,73 @@ wrdata clock.txt v(ck0) v(xlane.ckb0)
     return slicer[0] - pin[0]
 
 
+def aperture_run(lane, folder, vdd, thresholds):
+    """Sampling instant of each slicer after its clock crosses VDD/2.
+
+    A slicer decides on its input some tens of picoseconds after the clock
+    edge, while the tail turns on and the input pair integrates. Three slicer3
+    behind their own clk_buf each see a 1 mV/ps rising step across one
+    threshold, moved 5 ps later every clock cycle; the decision turns from 1
+    to 0 where the step passes the sampling instant.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    period, start = 1e-9, 3e-9
+    offsets = np.arange(-100e-12, 151e-12, 5e-12)
+    edges = start + np.arange(offsets.size) * period
+    swing, ramp = 0.04, 80e-12
+    sources = []
+    for kind in ("lo", "mid", "hi"):
+        low, high = thresholds[kind] - swing, thresholds[kind] + swing
+        points = [(0.0, low)]
+        for edge, offset in zip(edges, offsets):
+            middle = edge + CLOCK_EDGE / 2 + offset
+            points += [(middle - ramp / 2, low), (middle + ramp / 2, high),
+                       (edge + 0.45e-9, high), (edge + 0.55e-9, low)]
+        pwl = " ".join(f"{time:.5e} {level:.5f}" for time, level in points)
+        sources.append(f"VSIG{kind} sig{kind}_src 0 PWL({pwl})\nRSIG{kind} sig{kind}_src sig{kind} 100")
+        sources.append(f"VTH{kind} vth{kind} 0 {thresholds[kind]:.5f}")
+    trims = " ".join(["0"] * 18)
+    slicers = []
+    for kind in ("lo", "mid", "hi"):
+        slicers.append(f"XCB{kind} ck en ckb{kind} ckbn{kind} vdd 0 clk_buf\nCW{kind} ckb{kind} 0 25f\n"
+                       f"XS{kind} sig{kind} vthhi vthmid vthlo ckb{kind} {trims} {kind}hi {kind}mid {kind}lo vdd 0 slicer3")
+    high_time = period / 2 - CLOCK_EDGE
+    deck = folder / "aperture.sp"
+    deck.write_text(f"""* empyx slicer sampling instant
+.include {lane.header}
+.include {lane.netlist}
+.include {lane.root / 'analog' / 'slicer3.sp'}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VCK ck_src 0 PULSE(0 {vdd} {start:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high_time:.5e} {period})
+RCK ck_src ck 50
+{chr(10).join(sources)}
+{chr(10).join(slicers)}
+.control
+set num_threads=1
+{OPTIONS}
+set wr_singlescale
+set wr_vecnames
+tran 2p {edges[-1] + period:.4e} 0 20p
+wrdata aperture.txt v(ckblo) v(ckbmid) v(ckbhi) v(lolo) v(midmid) v(hihi)
+.endc
+.end
+""")
+    run_ngspice(deck, folder)
+    names = ["v(ckblo)", "v(ckbmid)", "v(ckbhi)", "v(lolo)", "v(midmid)", "v(hihi)"]
+    data = read_wrdata(folder / "aperture.txt", names)
+    instants = {}
+    for kind, clock, output in (("lo", "v(ckblo)", "v(lolo)"), ("mid", "v(ckbmid)", "v(midmid)"), ("hi", "v(ckbhi)", "v(hihi)")):
+        crossings = timing.crossings(data["time"], data[clock], vdd / 2, +1)
+        crossings = crossings[crossings > start - 0.5e-9][:offsets.size]
+        if crossings.size != offsets.size:
+            raise MeasureError(f"the aperture run shows {crossings.size} clock edges at the {kind} slicer, not {offsets.size}")
+        steps = edges + CLOCK_EDGE / 2 + offsets - crossings
+        decided = value_at(data["time"], data[output], crossings + 0.8e-9) > vdd / 2
+        instants[kind] = timing.aperture(steps, decided)
+    return instants
+
+
 # ------------------------------------------------------------------------------
 # Thresholds from the afe DC transfer
 # ------------------------------------------------------------------------------
@@ -270,13 +341,17 @@ def level_means(front):
     return dc_levels, centre
 
 
-def threshold_codes(means, vzero):
+def threshold_codes(means, centre, step=DAC_STEP):
+    """Codes nearest the midpoints of the levels, for a DAC whose centre tap
+    sits at centre and whose string rises by step a code."""
+    if not step > 0:
+        raise MeasureError(f"DAC step {step} V is not positive")
     thresholds = {"lo": (means[0] + means[1]) / 2, "mid": (means[1] + means[2]) / 2, "hi": (means[2] + means[3]) / 2}
     codes = {}
     for name, value in thresholds.items():
-        code = int(round((value - vzero - DAC_BOTTOM[name]) / DAC_STEP))
+        code = int(round((value - centre) / step - DAC_BOTTOM[name]))
         if code < 0 or code > CODE_MAX:
-            raise MeasureError(f"threshold {name} at {value:.4f} V lies outside its DAC window about VZERO {vzero:.4f} V")
+            raise MeasureError(f"threshold {name} at {value:.4f} V lies outside its DAC window about {centre:.4f} V")
         codes[name] = code
     word = (codes["hi"] << 12) | (codes["mid"] << 6) | codes["lo"]
     return thresholds, codes, word
@@ -285,17 +360,18 @@ def threshold_codes(means, vzero):
 # ------------------------------------------------------------------------------
 # Transistor lane
 # ------------------------------------------------------------------------------
-def lane_run(lane, folder, vdd, symbols, t_sample, clock_delay, code_word, trims=0):
+def lane_run(lane, folder, vdd, symbols, t_sample, clock_delay, aperture, code_word, trims=0):
     folder.mkdir(parents=True, exist_ok=True)
     nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180",
              "padp": "padp", "padn": "padn"}
     source = folder / "tx_source.sp"
     tx.write_source(source, symbols, ui=UI, t_start=T_DATA, edge=EDGE)
 
-    # the 0 degree clock reaches its slicers at the sampling instant of an even symbol;
-    # each transmitter edge is centred on its symbol boundary, the pulse's ramp starts at 0
+    # the 0 degree slicers sample at the sampling instant of an even symbol, one aperture
+    # after their clock crosses VDD/2; each transmitter edge is centred on its symbol
+    # boundary, the pulse's ramp starts at 0
     first = T_DATA - RAMP / 2 + t_sample
-    edge = first - clock_delay - CLOCK_EDGE / 2
+    edge = first - aperture - clock_delay - CLOCK_EDGE / 2
     edge -= np.floor(edge / 1e-9) * 1e-9
     stop = T_WAKE + SETTLE + CHECKED * UI + PIPELINE
     internal = ["sig", "vzero", "vth_hi", "vth_mid", "vth_lo", "ck2", "ck2b", "ckb0", "ckb180"] + [net for net, _ in SLICERS]
@@ -427,6 +503,7 @@ def main(argv=None):
         front, delay = front_job.result(), delay_job.result()
     figure("clock_delay_ps", delay * 1e12)
     figure("vzero_v", front["vzero"])
+    figure("dac_step_mv", front["dac_step"] * 1e3)
 
     # link model
     freq, transfer = front["freq"], front["transfer"]
@@ -436,7 +513,7 @@ def main(argv=None):
     main_cursor = values[offsets == 0][0]
     dc_gain = transfer[0].real
     dc_levels, centre = level_means(front)
-    thresholds, codes, code_word = threshold_codes(dc_levels, front["vzero"])
+    thresholds, codes, code_word = threshold_codes(dc_levels, front["dac_centre"], front["dac_step"])
     say(f"{corner}: sampling {t_sample * 1e12:.1f} ps after a symbol starts, h0 {main_cursor * 1e3:.2f} mV/V, "
         f"DC gain {dc_gain:.3f}, peak-distortion eye {model_eye * 1e3:.1f} mV")
     say("thresholds come from the afe DC transfer at this corner and every trim is zero; "
@@ -447,13 +524,19 @@ def main(argv=None):
     figure("sig_outer_pos_mv", (dc_levels[3] - centre) * 1e3)
     figure("sig_outer_neg_mv", (dc_levels[0] - centre) * 1e3)
 
+    # slicer sampling instant after the clock edge, placed at the model's phase
+    instants = aperture_run(lane, folder / "aperture", vdd, thresholds)
+    for name in ("lo", "mid", "hi"):
+        figure(f"aperture_{name}_ps", instants[name] * 1e12)
+    sampling = float(np.mean(list(instants.values())))
+
     # symbols
     wake_symbols = int(np.ceil((T_WAKE - T_DATA + SETTLE) / UI))
     count = wake_symbols + CHECKED + int(np.ceil(PIPELINE / UI)) + 8
     symbols = prbs.prbs7_symbols(count)
 
     # transistor lane
-    data, first, cpu = lane_run(lane, folder / "lane", vdd, symbols, t_sample, delay, code_word)
+    data, first, cpu = lane_run(lane, folder / "lane", vdd, symbols, t_sample, delay, sampling, code_word)
     figure("lane_cpu_s", cpu)
 
     # eye at SIG over the settled part

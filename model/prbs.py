@@ -102,5 +102,6 @@ def level_from_thermometer(lo, mid, hi):
         index = int(np.argmax(bubble))
         raise MeasureError(f"thermometer bubble at decision {index}: "
                            f"lo={lo[index]} mid={mid[index]} hi={hi[index]}")
-    levels = (lo + mid + hi).astype(np.int8)
+    # count in integers, because a sum of numpy booleans is their logical or
+    levels = lo.astype(np.int8) + mid.astype(np.int8) + hi.astype(np.int8)
     return int(levels[0]) if scalar else levels

@@ -52,3 +52,29 @@ def capture_margin(data_edges, clock_edges):
     later = data[np.minimum(after, data.size - 1)]
     earlier = data[np.maximum(after - 1, 0)]
     return float(np.min(np.minimum(np.abs(later - clock), np.abs(clock - earlier))))
+
+
+def aperture(delays, decisions, spread=4):
+    """Sampling instant of a slicer from a sweep of input steps.
+
+    Each trial moves a rising input step to a later delay after the clock
+    edge. A step before the instant is decided as 1 and a step after it as
+    0, so the instant lies midway between the last 1 and the first 0. Near
+    the instant a slow decision can go either way, so up to spread trials
+    may disagree there.
+    """
+    delays = check_finite(delays, "delays")
+    decisions = np.asarray(decisions)
+    if decisions.shape != delays.shape:
+        raise MeasureError(f"{decisions.size} decisions for {delays.size} delays")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    order = np.argsort(delays)
+    delays, decisions = delays[order], decisions[order].astype(int)
+    if decisions[0] != 1 or decisions[-1] != 0:
+        raise MeasureError(f"the decisions do not turn from 1 to 0 over the sweep: {decisions.tolist()}")
+    last_one = np.flatnonzero(decisions == 1)[-1]
+    first_zero = np.flatnonzero(decisions == 0)[0]
+    if last_one - first_zero + 1 > spread:
+        raise MeasureError(f"the decisions disagree over {last_one - first_zero + 1} trials: {decisions.tolist()}")
+    return float((delays[last_one] + delays[first_zero]) / 2)

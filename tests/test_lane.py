@@ -65,6 +65,16 @@ def test_thresholds_sit_midway_and_code_from_the_window_bottom():
     assert word == (40 << 12) | (32 << 6) | 23
 
 
+def test_codes_follow_the_measured_step():
+    levels, _ = lane.level_means(front([-240, -80, 0, 80, 240]))
+    _, codes, _ = lane.threshold_codes(levels, 0.45, 4.8e-3)
+    assert codes == {"lo": 22, "mid": 32, "hi": 41}
+    _, codes, _ = lane.threshold_codes(levels, 0.455, 4.8e-3)
+    assert codes == {"lo": 21, "mid": 31, "hi": 40}
+    with pytest.raises(MeasureError, match="not positive"):
+        lane.threshold_codes(levels, 0.45, 0.0)
+
+
 def test_falling_transfer_fails():
     with pytest.raises(MeasureError, match="does not rise"):
         lane.level_means(front([240, 80, 0, -80, -240]))

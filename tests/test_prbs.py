@@ -96,6 +96,15 @@ def test_thermometer_levels():
     assert list(level_from_thermometer(lo, mid, hi)) == [2, 0, 1, 3]
 
 
+def test_thermometer_levels_from_comparisons():
+    # the lane decodes comparison results, which are numpy booleans
+    sig = np.array([0.62, 0.30, 0.50, 0.70])
+    lo, mid, hi = sig > 0.35, sig > 0.45, sig > 0.65
+    assert list(level_from_thermometer(lo, mid, hi)) == [2, 0, 2, 3]
+    assert level_from_thermometer(np.True_, np.True_, np.False_) == 2
+    assert level_from_thermometer(np.True_, np.True_, np.True_) == 3
+
+
 @pytest.mark.parametrize("lo, mid, hi", [(0, 1, 0), (0, 0, 1), (1, 0, 1), (0, 1, 1)])
 def test_bubble_raises(lo, mid, hi):
     with pytest.raises(MeasureError, match="bubble"):

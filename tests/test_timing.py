@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.timing import capture_margin, crossings
+from model.timing import aperture, capture_margin, crossings
 from model.waveform import MeasureError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -113,3 +113,38 @@ def test_clock_on_a_data_edge():
 def test_margin_bad_edges_raise(data, clock, message):
     with pytest.raises(MeasureError, match=message):
         capture_margin(data, clock)
+
+
+# ------------------------------------------------------------------------------
+# Slicer aperture
+# ------------------------------------------------------------------------------
+def test_aperture_midway_between_last_one_and_first_zero():
+    delays = np.arange(-50, 60, 10) * 1e-12
+    decisions = (delays < 25e-12).astype(int)
+    assert aperture(delays, decisions) == pytest.approx(25e-12)
+    assert aperture(delays[::-1], decisions[::-1]) == pytest.approx(25e-12)
+    late = (delays < -15e-12).astype(int)
+    assert aperture(delays, late) == pytest.approx(-15e-12)
+
+
+def test_aperture_midway_across_a_mixed_region():
+    delays = np.arange(8) * 10e-12
+    assert aperture(delays, [1, 1, 1, 0, 1, 0, 0, 0]) == pytest.approx(35e-12)
+    assert aperture(delays, [1, 1, 0, 1, 0, 1, 0, 0]) == pytest.approx(35e-12)
+
+
+@pytest.mark.parametrize("decisions, message", [
+    ([0, 0, 0, 1, 1], "turn from 1 to 0"),
+    ([1, 1, 1, 1, 1], "turn from 1 to 0"),
+    ([1, 0, 0, 0, 1], "turn from 1 to 0"),
+    ([1, 0, 1, 0, 1, 0, 1, 0, 0], "disagree over 6 trials"),
+    ([1, 1, 2, 0, 0], "0 or 1"),
+])
+def test_aperture_bad_sweeps_raise(decisions, message):
+    with pytest.raises(MeasureError, match=message):
+        aperture(np.arange(len(decisions)) * 1e-12, decisions)
+
+
+def test_aperture_counts_must_agree():
+    with pytest.raises(MeasureError, match="2 decisions for 5"):
+        aperture(np.arange(5) * 1e-12, [1, 0])

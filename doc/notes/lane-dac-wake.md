@@ -20,4 +20,4 @@ The DAC's own bench drives VZERO from an ideal 0.45 V, so it showed a 62 ns sett
 
 ## 3. Fix
 
-Not made yet. The DAC must hold its outputs near their working values in idle (keep the tap trees and decoupling isolated while the string is off, so the capacitors keep their charge), and the centre servo must not wind up while VZERO is absent. The row stays open in signoff/pending until the lane shows zero errors.
+The DAC was rewritten (doc/notes/thr_dac-open-items.md). It stays biased through idle, zero_replica's load holds VZERO near its running level, and the thresholds only follow VZERO's own step at wake. In the lane at tt the thresholds are within 1 mV of their final values 15 ns after IDLE falls. The error count above was also inflated by a decode fault in the lane script (doc/notes/lane-thermometer-decode.md).
