@@ -323,7 +323,7 @@ wrdata aperture.txt v(ckblo) v(ckbmid) v(ckbhi) v(lolo) v(midmid) v(hihi)
         if crossings.size != offsets.size:
             raise MeasureError(f"the aperture run shows {crossings.size} clock edges at the {kind} slicer, not {offsets.size}")
         steps = edges + CLOCK_EDGE / 2 + offsets - crossings
-        decided = value_at(data["time"], data[output], crossings + 0.8e-9) > vdd / 2
+        decided = value_at(data["time"], data[output], crossings + 0.95e-9) > vdd / 2   # held by the SR latch until the next edge
         instants[kind] = timing.aperture(steps, decided)
     return instants
 
