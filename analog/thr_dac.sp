@@ -177,11 +177,11 @@ XST9   S090 S091 S092 S093 S094 S095 S096 S097 S098 S099 S100 VSS dac_string10
 XST10  S100 S101 S102 S103 S104 S105 S106 S107 S108 S109 S110 VSS dac_string10
 
 * servo pair, PMOS for a common mode near 0.46 V
-XMST   ES   VG   VDD  VDD  sg13_lv_pmos w=64u l=1u ng=16      $ 4 x XMB, two string currents
+XMST   ES   VG   VDD  VDD  sg13_lv_pmos w=64u l=1u ng=16      $ 4 x XMB, 52 uA a side
 XMSA   GA   S055 ES   ES   sg13_lv_pmos w=80u l=0.5u ng=16    $ wide for a low gate drive at ss_cold
 XMSB   GB   VZERO ES  ES   sg13_lv_pmos w=80u l=0.5u ng=16
 
-* sink mirror, 2 x
+* sink mirror
 * The shift resistor puts the input device's drain at the level of S000, so
 * the mirror ratio holds with the sink 0.2 V above ground. A ratio error
 * would leave the pair unbalanced and the centre off VZERO.
