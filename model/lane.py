@@ -308,7 +308,7 @@ set num_threads=1
 {OPTIONS}
 set wr_singlescale
 set wr_vecnames
-tran 2p {edges[-1] + period:.4e} 0 20p
+tran 2p {edges[-1] + 2 * period:.4e} 0 20p
 wrdata aperture.txt v(ckblo) v(ckbmid) v(ckbhi) v(lolo) v(midmid) v(hihi)
 .endc
 .end

@@ -11,3 +11,7 @@ The decoupling capacitor on each output is now a 48 µm × 48 µm cap_cmim (abou
 ## 3. Measurement
 
 The ripple figure (kick_ripple_mv) is the largest peak-to-peak value of the three thresholds over one clock period (78 to 79 ns), so that a threshold that is still settling is not counted as ripple.
+
+## 4. Later change
+
+The rewritten DAC keeps its thresholds biased through idle, and its outputs must follow VZERO's step at wake, so its reservoirs are 0.3 pF (doc/notes/thr_dac-reservoir.md). The ripple was measured again with both slicer3 as the load and VZERO from zero_replica.
