@@ -261,14 +261,15 @@ wrdata clock.txt v(ck0) v(xlane.ckb0)
     return slicer[0] - pin[0]
 
 
-def aperture_run(lane, folder, vdd, thresholds):
+def aperture_run(lane, folder, vdd, thresholds, clock_delay):
     """Sampling instant of each slicer after its clock crosses VDD/2.
 
     A slicer decides on its input some tens of picoseconds after the clock
     edge, while the tail turns on and the input pair integrates. Three slicer3
     behind their own clk_buf each see a 1 mV/ps rising step across one
-    threshold, moved 5 ps later every clock cycle; the decision turns from 1
-    to 0 where the step passes the sampling instant.
+    threshold, moved 5 ps later every clock cycle from 100 ps before the clock
+    is expected at the slicer; the decision turns from 1 to 0 where the step
+    passes the sampling instant.
     """
     folder.mkdir(parents=True, exist_ok=True)
     period, start = 1e-9, 3e-9
@@ -280,7 +281,7 @@ def aperture_run(lane, folder, vdd, thresholds):
         low, high = thresholds[kind] - swing, thresholds[kind] + swing
         points = [(0.0, low)]
         for edge, offset in zip(edges, offsets):
-            middle = edge + CLOCK_EDGE / 2 + offset
+            middle = edge + CLOCK_EDGE / 2 + clock_delay + offset
             points += [(middle - ramp / 2, low), (middle + ramp / 2, high),
                        (edge + 0.45e-9, high), (edge + 0.55e-9, low)]
         pwl = " ".join(f"{time:.5e} {level:.5f}" for time, level in points)
@@ -322,9 +323,12 @@ wrdata aperture.txt v(ckblo) v(ckbmid) v(ckbhi) v(lolo) v(midmid) v(hihi)
         crossings = crossings[crossings > start - 0.5e-9][:offsets.size]
         if crossings.size != offsets.size:
             raise MeasureError(f"the aperture run shows {crossings.size} clock edges at the {kind} slicer, not {offsets.size}")
-        steps = edges + CLOCK_EDGE / 2 + offsets - crossings
+        steps = edges + CLOCK_EDGE / 2 + clock_delay + offsets - crossings
         decided = value_at(data["time"], data[output], crossings + 0.95e-9) > vdd / 2   # held by the SR latch until the next edge
-        instants[kind] = timing.aperture(steps, decided)
+        try:
+            instants[kind] = timing.aperture(steps, decided)
+        except MeasureError as error:
+            raise MeasureError(f"{kind} slicer: {error}") from None
     return instants
 
 
@@ -525,7 +529,7 @@ def main(argv=None):
     figure("sig_outer_neg_mv", (dc_levels[0] - centre) * 1e3)
 
     # slicer sampling instant after the clock edge, placed at the model's phase
-    instants = aperture_run(lane, folder / "aperture", vdd, thresholds)
+    instants = aperture_run(lane, folder / "aperture", vdd, thresholds, delay)
     for name in ("lo", "mid", "hi"):
         figure(f"aperture_{name}_ps", instants[name] * 1e12)
     sampling = float(np.mean(list(instants.values())))
