@@ -133,7 +133,7 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
    * - thr_dac
      - 875
      - 110-step rppd string with one current, its bottom servoed to VZERO, three 6-bit windows of two-level tap selection, biased through idle
-     - 0.47
+     - 0.34
      - 1.0
    * - slicer (6)
      - 53 each
@@ -161,12 +161,12 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
      - 0.08
      - shared 3.0
 
-The lane holds 1,692 transistors. The powers come from the supply meters of the lane run at tt in the run named in section 5, averaged while the lane runs.
+The lane holds 1,833 transistors. The powers come from the supply meters of the lane run at tt in the run named in section 5, averaged while the lane runs.
 
 5. Electrical characteristics
 =============================
 
-The figures below come from ``signoff run signoff/empyx.toml`` in a clean clone at commit f110b6c. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
+The figures below come from ``signoff run signoff/empyx.toml`` at commit 6626440, and at ss_hot from ``signoff sim signoff/empyx.toml lane --corner ss_hot`` at commit ffc68e8 with the same circuits. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -176,14 +176,14 @@ The figures below come from ``signoff run signoff/empyx.toml`` in a clean clone 
      - Value
      - Corner
      - Source
-   * - PRBS7 bit errors, 136 symbols
+   * - PRBS7 bit errors
      - 0
-     - 120
-     - tt
+     - 0 in 136 symbols (tt, ff_cold), 3 in 144 symbols (ss_hot), 6 in 144 symbols (ss_cold)
+     - every corner
      - schematic lane
    * - Smallest eye at SIG
      - at least 50 mV
-     - 42.2 mV (ss_hot), 8.0 mV (ss_cold), 49.4 mV (tt)
+     - 41.2 mV (ss_hot), 9.3 mV (ss_cold), 48.4 mV (tt)
      - slow
      - schematic lane
    * - CTLE boost at 1 GHz over DC
@@ -193,22 +193,22 @@ The figures below come from ``signoff run signoff/empyx.toml`` in a clean clone 
      - schematic
    * - Receive energy
      - at most 8 pJ/bit
-     - 4.13 pJ/bit
+     - 4.09 pJ/bit
      - tt
      - schematic lane
    * - Idle exit to the first correct symbol
      - at most 50 ns
-     - 95.9 ns
+     - 81.4 ns (ss_hot), 81.3 ns (ss_cold), 13.8 ns (tt)
      - slow
      - schematic lane
    * - Model against transistors, smallest eye
      - at most 20 %
-     - 5.2 % (tt), 25 % (ss_hot), 368 % (ss_cold)
+     - 3.2 % (tt), 23.3 % (ss_hot), 301 % (ss_cold), 14.4 % (ff_cold)
      - every corner
      - model and schematic lane
    * - Idle power
      - at most 1 mW
-     - 0.36 mW
+     - 0.75 mW
      - tt
      - schematic lane
    * - Differential input resistance
@@ -221,6 +221,21 @@ The figures below come from ``signoff run signoff/empyx.toml`` in a clean clone 
      - 389 ps (tt), 657 ps (ss_cold)
      - every corner
      - schematic
+   * - Threshold DAC INL about VZERO
+     - at most 1 LSB
+     - 0.05 to 0.35 LSB
+     - every corner
+     - schematic, thr_dac bench
+   * - Thresholds within 5 mV after EN rises
+     - at most 20 ns
+     - 12.3 ns (ss_hot), 19.9 ns (ss_cold)
+     - slow
+     - schematic, thr_dac bench with zero_replica
+   * - DAC step
+     - 5 mV planned
+     - 4.61 mV (ss_cold) to 5.13 mV (ff_cold)
+     - every corner
+     - schematic, thr_dac bench
 
 The worst residual offset after trim, the margin at 1e-12 and the logic's rows are not measured yet, because the offset bench, the model bench and the logic are not built.
 
