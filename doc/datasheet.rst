@@ -166,7 +166,7 @@ The lane holds 1,833 transistors. The powers come from the supply meters of the 
 5. Electrical characteristics
 =============================
 
-The figures below come from ``signoff run signoff/empyx.toml`` at commit 6626440, and at ss_hot from ``signoff sim signoff/empyx.toml lane --corner ss_hot`` at commit ffc68e8 with the same circuits. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
+The figures below come from ``signoff run signoff/empyx.toml`` in CI's clean clone at commit fc4d996. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -178,12 +178,12 @@ The figures below come from ``signoff run signoff/empyx.toml`` at commit 6626440
      - Source
    * - PRBS7 bit errors
      - 0
-     - 0 in 136 symbols (tt, ff_cold), 3 in 144 symbols (ss_hot), 6 in 144 symbols (ss_cold)
+     - 0 in 136 symbols (tt, ff_cold), 3 in 144 symbols (ss_hot), 5 in 144 symbols (ss_cold)
      - every corner
      - schematic lane
    * - Smallest eye at SIG
      - at least 50 mV
-     - 41.2 mV (ss_hot), 9.3 mV (ss_cold), 48.4 mV (tt)
+     - 41.2 mV (ss_hot), 9.2 mV (ss_cold), 48.6 mV (tt)
      - slow
      - schematic lane
    * - CTLE boost at 1 GHz over DC
@@ -203,7 +203,7 @@ The figures below come from ``signoff run signoff/empyx.toml`` at commit 6626440
      - schematic lane
    * - Model against transistors, smallest eye
      - at most 20 %
-     - 3.2 % (tt), 23.3 % (ss_hot), 301 % (ss_cold), 14.4 % (ff_cold)
+     - 3.6 % (tt), 23.3 % (ss_hot), 304 % (ss_cold), 14.5 % (ff_cold)
      - every corner
      - model and schematic lane
    * - Idle power

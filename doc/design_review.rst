@@ -34,7 +34,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - An idle keeper in ``cg_term`` holds each pad at its active level, and the lane run solves its operating point in idle.
      - ``afe_idle`` bench: row ``r3_pad_idle``; ``lane`` starts from idle and ``wake_slow`` judges it
-     - built; pads met (3.8 mV at worst); wake met at tt (13.8 ns) and unmet at ss_cold (81.3 ns), where late LO decisions go on failing after the thresholds have settled
+     - built; pads met (3.8 mV at worst); wake met at tt (13.8 ns) and unmet at ss_hot (81.4 ns) and ss_cold (81.3 ns), where single slicer decisions still fail about 80 ns after wake with the thresholds settled
    * - R4
      - A slicer trimmed at VZERO keeps a residual offset at its working common mode, and the two phases of a level share one threshold.
      - serious
@@ -64,13 +64,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - 6-bit windows, ``minutes = 45`` for the lane bench.
      - ``lane`` prints ``lane_cpu_s``; CI prints its wall time
-     - built; the lane holds 1,833 transistors and its transient takes 720 to 900 CPU seconds a corner, four corners side by side
+     - built; the lane holds 1,833 transistors and its transient takes 750 to 1,110 CPU seconds a corner, four corners side by side
    * - R9
      - The demuxes capture the 0 degree decisions from a divided CK0, so the margin is 0 to 150 ps and its sign may differ by corner.
      - minor
      - Each 0 degree decision passes a latch transparent while CK0 is low.
      - ``lane`` prints ``capture_margin_ps`` (row ``r9_capture_margin``), and the PRBS check fails on a swapped order (``tests/test_lane.py``)
-     - built; met at tt (378 ps) and ff_cold (404 ps), unmet at ss_cold (166 ps), because the slicer decides 657 ps after its clock there
+     - built; met at tt (351 ps) and ff_cold (414 ps), unmet at ss_hot (218 ps) and ss_cold (162 ps), because the slicer decides 542 and 657 ps after its clock there
    * - S1
      - A 30 ohm short leaves 37 % of the signal at the pads when the far end keeps sending. A slicer with 50 mV of offset then has search edges at 31 and 69 mV, so the upper edge lies beyond the 62 mV trim range and bring-up stops in FAIL, although the slicer is within range.
      - serious
@@ -104,4 +104,4 @@ The first lane was reviewed at the netlist and waveform level at four corners. I
      - serious
      - The DAC stays biased through idle with one current through its whole string and a servo on its bottom sink, zero_replica's load holds VZERO near its running level, and the tap selector is two levels of private subcircuits.
      - ``thr_dac`` bench with zero_replica and both slicer3 (rows ``dac_settle`` and ``dac_linearity``); ``wake_slow`` in the lane
-     - built; dac_settle met (19.9 ns at ss_cold), dac_linearity met (0.35 LSB at worst); wake_slow met at tt, unmet at ss_cold for the slicer's late decisions
+     - built; dac_settle met (19.9 ns at ss_cold), dac_linearity met (0.35 LSB at worst); wake_slow met at tt, unmet at both slow corners for single late slicer decisions

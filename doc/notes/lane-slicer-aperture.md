@@ -6,4 +6,4 @@ With the DAC settled and the decode mended, the tt lane gave 2 bit errors in 136
 
 ## 2. Fix
 
-The lane script measures each slicer's sampling instant at its corner. Three slicer3, each behind its own clk_buf, see a 1 mV/ps step across one threshold that moves 5 ps later every clock cycle, and the instant lies where the decision turns from 1 to 0. At tt the instants are 52, 38 and 23 ps for LO, MID and HI, and at ss_cold 60, -20 and 21 ps. The clock is placed earlier by the mean of the three. The tt lane then gave 0 bit errors in 136 symbols (272 bits), with the smallest eye at SIG 48.4 mV.
+The lane script measures each slicer's sampling instant at its corner. Three slicer3, each behind its own clk_buf, see a 1 mV/ps step across one threshold that moves 5 ps later every clock cycle, and the instant lies where the decision turns from 1 to 0. At tt the instants are 49, 40 and 20 ps for LO, MID and HI, at ss_hot 75, 60 and 41 ps and at ss_cold 59, -16 and 20 ps, so the sweep is centred on the clock delay that the lane measures at its corner. The clock is placed earlier by the mean of the three. The tt lane then gave 0 bit errors in 136 symbols (272 bits), with the smallest eye at SIG 48.6 mV (CI run at commit fc4d996).
