@@ -7,3 +7,7 @@ With the DAC settled and the decode mended, the tt lane gave 2 bit errors in 136
 ## 2. Fix
 
 The lane script measures each slicer's sampling instant at its corner. Three slicer3, each behind its own clk_buf, see a 1 mV/ps step across one threshold that moves 5 ps later every clock cycle, and the instant lies where the decision turns from 1 to 0. At tt the instants are 49, 40 and 20 ps for LO, MID and HI, at ss_hot 75, 60 and 41 ps and at ss_cold 59, -16 and 20 ps, so the sweep is centred on the clock delay that the lane measures at its corner. The clock is placed earlier by the mean of the three. The tt lane then gave 0 bit errors in 136 symbols (272 bits), with the smallest eye at SIG 48.6 mV (CI run at commit fc4d996).
+
+## 3. Sweep window
+
+The first sweep ran from 100 ps before to 150 ps after the bench clock's edge. At ss_hot the clock buffer adds 82 ps, so the window ended 65 ps after the clock reached the slicers, before the LO slicer's instant, and the lane stopped with an error (whole sign-off run at commit 6626440). The sweep is now centred on the clock delay that the lane has measured at its corner.
