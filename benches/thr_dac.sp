@@ -95,7 +95,6 @@ meas tran ripple_lo pp v(vth_lo) from=118n to=119n
 meas tran en_edge when v(en)=0.6 rise=1
 meas tran idle_current avg i(VDD) from=2n to=5n
 meas tran run_current avg i(VDD) from=100n to=120n
-meas tran vzero_final avg v(vzero) from=110n to=120n
 let window = time gt 5n
 let off_hi = (abs(v(vth_hi) - final_hi) gt 0.005)*time*window
 let off_mid = (abs(v(vth_mid) - final_mid) gt 0.005)*time*window
