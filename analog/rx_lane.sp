@@ -33,6 +33,12 @@ XS180 SIG VTH_HI VTH_MID VTH_LO CKB180
 + TRIM35 TRIM34 TRIM33 TRIM32 TRIM31 TRIM30 TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 TRIM24
 + TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 S180HI S180MID S180LO VDD VSS slicer3
 
+* clock load dummy, 180 degrees
+* CKB0 also drives clk_div and three retime latches, so the 180 degree buffer
+* gets the same gate area (8.55 um NMOS, 7.95 um PMOS) and wire as a dummy.
+XMDLN VSS CKB180 VSS VSS sg13_lv_nmos w=8.6u l=0.13u ng=4   $ clk_div 6.15 um and latches 2.4 um of NMOS gate
+XMDLP VDD CKB180 VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=4   $ clk_div 1.95 um and latches 6 um of PMOS gate
+
 * retiming of the 0 degree decisions
 XRLO S0LO CKB0 R0LO VDD VSS retime_latch
 XRMID S0MID CKB0 R0MID VDD VSS retime_latch
@@ -55,7 +61,7 @@ CWVTHHI VTH_HI VSS 25f                                      $ 150 um of Metal3 t
 CWVTHMID VTH_MID VSS 25f
 CWVTHLO VTH_LO VSS 25f
 CWCKB0 CKB0 VSS 25f                                         $ 150 um, slicers, latches and divider
-CWCKB180 CKB180 VSS 15f                                     $ 100 um to the 180 degree slicers
+CWCKB180 CKB180 VSS 25f                                     $ 100 um to the slicers, dummy route as CKB0's
 CWCKB0N CKB0N VSS 2f
 CWCKB180N CKB180N VSS 2f
 CWS0HI S0HI VSS 5f                                          $ 30 um, slicer to latch
