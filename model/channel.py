@@ -1,73 +1,250 @@
 # ==============================================================================
-# channel.py  Stripline pair, connector and AC coupling
+# channel.py  Stripline pair, connectors and AC coupling
 # ==============================================================================
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import skrf
+from scipy.optimize import nnls
+from scipy.special import ellipk
 
 from model import tx
 
-# ------------------------------------------------------------------------------
-# Line geometry and coupling
-# ------------------------------------------------------------------------------
-# The line is kept at 400 ps so that the ladder stays small. Its 7 dB at 1 GHz
-# then needs far more resistance per metre than copper stripline has, and the
-# impedance rises below a few GHz (about 134 ohm differential at 1 GHz).
-LENGTH    = 0.060          # m
-EPSILON_R = 4.0
-Z_ODD     = 50.0           # ohm, at high frequency
-COUPLING  = 0.10           # Lm / L and Cm / (Cg + Cm)
-SECTIONS  = 128            # 3.1 ps each
-
 SPEED_OF_LIGHT = 299_792_458.0
+MU_0           = 4e-7 * np.pi
+
+# ------------------------------------------------------------------------------
+# Board
+# ------------------------------------------------------------------------------
+# Edge-coupled pair centred between two planes, half-ounce copper on an inner
+# layer. Dimensions in metres.
+TRACE_WIDTH       = 0.100e-3
+TRACE_THICKNESS   = 17.5e-6
+TRACE_SPACING     = 0.150e-3      # edge to edge
+DIELECTRIC_HEIGHT = 0.150e-3      # trace to each plane
+PLANE_SPACING     = 2 * DIELECTRIC_HEIGHT + TRACE_THICKNESS
+
+RESISTIVITY = 1.724e-8            # ohm m, annealed copper, smooth
+
+# Laminate at the reference frequency
+F_REFERENCE = 1e9
+EPSILON_R   = 4.0
+TAN_DELTA   = 0.02
+
+# Djordjevic-Sarkar band edges
+F_DIELECTRIC_LOW  = 1e4
+F_DIELECTRIC_HIGH = 1e12
+
+LENGTH   = 0.835                  # m, for 7.0 dB at 1 GHz
+SECTIONS = 256
+
+# The loss branches are placed once every LOSS_SPACING sections, at that many
+# times the value, to halve the ladder's element count. The period puts a weak
+# stopband near SECTIONS / (2 LOSS_SPACING T), above 11 GHz.
+LOSS_SPACING = 2
+
+# ------------------------------------------------------------------------------
+# Connectors, each pin, and coupling capacitors
+# ------------------------------------------------------------------------------
+L_CONNECTOR = 1.0e-9              # H, split either side of its capacitance
+C_CONNECTOR = 0.35e-12            # F
+C_COUPLING  = 100e-9              # F, at the receive end
+
+
+# ------------------------------------------------------------------------------
+# Stripline impedance
+# ------------------------------------------------------------------------------
+def _check_geometry(width, thickness, spacing, plane_spacing):
+    if not (width > 0 and thickness > 0 and spacing > 0):
+        raise ValueError("trace width, thickness and spacing must be positive")
+    if not plane_spacing > 2 * thickness:
+        raise ValueError("the planes must be more than two trace thicknesses apart")
+
+
+def strip_impedance(width, thickness, plane_spacing, epsilon):
+    """Single strip of finite thickness centred between planes.
+
+    Wheeler, "Transmission-line properties of a strip line between parallel
+    planes", IEEE Trans. MTT, 1978.
+    """
+    x = thickness / plane_spacing
+    m = 2 / (1 + 2 * x / (3 * (1 - x)))
+    dw = (x / (np.pi * (1 - x))
+          * (1 - 0.5 * np.log((x / (2 - x)) ** 2 + (0.0796 * x / (width / plane_spacing + 1.1 * x)) ** m)))
+    w_eff = width / (plane_spacing - thickness) + dw
+    a = 8 / (np.pi * w_eff)
+    return 30 / np.sqrt(epsilon) * np.log(1 + 4 / (np.pi * w_eff) * (a + np.sqrt(a**2 + 6.27)))
+
+
+def _elliptic_ratio(k):
+    """K(k') / K(k)."""
+    return ellipk(1 - k**2) / ellipk(k**2)
+
+
+def thin_impedances(width, spacing, plane_spacing, epsilon):
+    """Single, even and odd impedance of zero-thickness strips.
+
+    Cohn, "Shielded coupled-strip transmission line", IRE Trans. MTT, 1955.
+    """
+    z_scale = 30 * np.pi / np.sqrt(epsilon)
+    inner = np.tanh(np.pi * width / (2 * plane_spacing))
+    outer = np.tanh(np.pi * (width + spacing) / (2 * plane_spacing))
+    k_single = 1 / np.cosh(np.pi * width / (2 * plane_spacing))
+    return (z_scale / _elliptic_ratio(k_single),
+            z_scale * _elliptic_ratio(inner * outer),
+            z_scale * _elliptic_ratio(inner / outer))
+
+
+def fringe_ratio(thickness, plane_spacing):
+    """Fringe capacitance of a thick strip edge over that of a thin one (Cohn)."""
+    r = 1 / (1 - thickness / plane_spacing)
+    return (2 * r * np.log(r + 1) - (r - 1) * np.log(r**2 - 1)) / (2 * np.log(2))
+
+
+def mode_impedances(width=TRACE_WIDTH, thickness=TRACE_THICKNESS, spacing=TRACE_SPACING,
+                    plane_spacing=PLANE_SPACING, epsilon=EPSILON_R):
+    """Even and odd impedance of the pair, Cohn's thick-strip correction.
+
+    The odd-mode form holds for spacing of at least five thicknesses.
+    """
+    _check_geometry(width, thickness, spacing, plane_spacing)
+    z_strip = strip_impedance(width, thickness, plane_spacing, epsilon)
+    z_thin, z_even_thin, z_odd_thin = thin_impedances(width, spacing, plane_spacing, epsilon)
+    fringe = fringe_ratio(thickness, plane_spacing)
+    z_even = 1 / (1 / z_strip - fringe * (1 / z_thin - 1 / z_even_thin))
+    z_odd = 1 / (1 / z_strip + fringe * (1 / z_odd_thin - 1 / z_thin))
+    return z_even, z_odd
+
 
 # ------------------------------------------------------------------------------
 # Conductor loss
 # ------------------------------------------------------------------------------
-# The skin resistance is R_SKIN * sqrt(f / 1 GHz), built from one R-L branch a
-# decade. The weights come from a least-squares fit over 10 MHz to 10 GHz and
-# stay within 5 % of the square root there.
-R_DC         = 25.0        # ohm/m
-R_SKIN       = 1590.0      # ohm/m at 1 GHz
-SKIN_CORNERS = np.array([6.3e6, 6.3e7, 6.3e8, 6.3e9])
-SKIN_WEIGHTS = np.array([0.1288, 0.2451, 0.8343, 2.7137])
+def skin_depth(freq):
+    return np.sqrt(RESISTIVITY / (np.pi * freq * MU_0))
+
+
+def surface_resistance(freq):
+    return np.sqrt(np.pi * freq * MU_0 * RESISTIVITY)
+
+
+def mode_resistances(freq, width=TRACE_WIDTH, thickness=TRACE_THICKNESS,
+                     spacing=TRACE_SPACING, plane_spacing=PLANE_SPACING):
+    """Even and odd resistance a line, ohm/m, by Wheeler's incremental inductance.
+
+    R = Rs / mu0 * dL/dn, with every metal surface (traces and planes) receded
+    by n. Wheeler, "Formulas for the skin effect", Proc. IRE, 1942.
+    """
+    def inductances(n):
+        z = mode_impedances(width - 2 * n, thickness - 2 * n, spacing + 2 * n,
+                            plane_spacing + 2 * n, 1.0)
+        return np.array(z) / SPEED_OF_LIGHT
+
+    # central difference, small against every dimension
+    n = 1e-4 * thickness
+    slope = (inductances(n) - inductances(-n)) / (2 * n)
+    return surface_resistance(freq) / MU_0 * slope
+
+
+# Above a few skin depths the resistance follows R_AC * sqrt(f / F_REFERENCE).
+# The internal impedance R_DC * sqrt(1 + j f / F_SKIN) joins that to R_DC and
+# is causal, with the internal inductance that goes with it.
+R_DC   = RESISTIVITY / (TRACE_WIDTH * TRACE_THICKNESS)
+R_AC   = mode_resistances(F_REFERENCE)[1]
+F_SKIN = F_REFERENCE / 2 * (R_DC / R_AC) ** 2
+
+
+def internal_impedance(freq):
+    return R_DC * np.sqrt(1 + 1j * np.asarray(freq, dtype=float) / F_SKIN)
+
 
 # ------------------------------------------------------------------------------
-# Dielectric loss
+# Dielectric
 # ------------------------------------------------------------------------------
-# Three series R-C branches hold the loss tangent of the differential mode
-# within 15 % of TAN_DELTA over 10 MHz to 10 GHz.
-TAN_DELTA          = 0.02
-DIELECTRIC_CORNERS = np.array([1.6e7, 3.2e8, 6.3e9])
-DIELECTRIC_WEIGHTS = np.array([1.987, 1.888, 1.979])
+def _sarkar_shape(freq):
+    f = np.asarray(freq, dtype=float)
+    return (np.log((F_DIELECTRIC_HIGH + 1j * f) / (F_DIELECTRIC_LOW + 1j * f))
+            / np.log(F_DIELECTRIC_HIGH / F_DIELECTRIC_LOW))
+
+
+# Wideband Debye model set to EPSILON_R and TAN_DELTA at F_REFERENCE.
+# Djordjevic, Biljic, Likar-Smiljanic and Sarkar, "Wideband frequency-domain
+# characterization of FR-4 and time-domain causality", IEEE Trans. EMC, 2001.
+DELTA_EPSILON    = -TAN_DELTA * EPSILON_R / _sarkar_shape(F_REFERENCE).imag
+EPSILON_INFINITY = EPSILON_R - DELTA_EPSILON * _sarkar_shape(F_REFERENCE).real
+
+
+def permittivity(freq):
+    """Complex relative permittivity, eps' - j eps''."""
+    return EPSILON_INFINITY + DELTA_EPSILON * _sarkar_shape(freq)
+
 
 # ------------------------------------------------------------------------------
-# Connector and coupling capacitors, each pin
+# Branch fits
 # ------------------------------------------------------------------------------
-L_CONNECTOR = 1.0e-9       # H, split either side of its capacitance
-C_CONNECTOR = 0.35e-12     # F
-C_COUPLING  = 100e-9       # F, at the receive end
+# Both losses are built from first-order branches whose corners are fixed
+# about a decade apart, with non-negative weights from a least-squares fit over
+# FIT_LOW to FIT_HIGH. Each point is weighted by the target's own magnitude.
+FIT_LOW  = 1e6
+FIT_HIGH = 3e10
+
+SKIN_CORNERS       = np.logspace(6.8, 11.3, 6)
+DIELECTRIC_CORNERS = np.logspace(6.0, 10.8, 7)
+
+
+def _fit(target, basis, corners, constant):
+    freq = np.logspace(np.log10(FIT_LOW), np.log10(FIT_HIGH), 400)
+    columns = [basis(freq / corner) for corner in corners]
+    if constant:
+        columns.append(np.ones_like(freq, dtype=complex))
+    matrix = np.array(columns).T / np.abs(target(freq))[:, None]
+    goal = target(freq) / np.abs(target(freq))
+    weights, _ = nnls(np.vstack([matrix.real, matrix.imag]), np.concatenate([goal.real, goal.imag]))
+    return weights
+
+
+# skin: R_k j x / (1 + j x), a parallel R-L of corner R_k / (2 pi L_k)
+SKIN_WEIGHTS = _fit(lambda f: internal_impedance(f) - R_DC,
+                    lambda x: 1j * x / (1 + 1j * x), SKIN_CORNERS, constant=False)
+
+# dielectric: de_k / (1 + j x), a series R-C of corner 1 / (2 pi R_k C_k)
+_dielectric = _fit(permittivity, lambda x: 1 / (1 + 1j * x), DIELECTRIC_CORNERS,
+                   constant=True)
+DIELECTRIC_WEIGHTS, EPSILON_HIGH = _dielectric[:-1], _dielectric[-1]
+
+# branches the fit left at zero are dropped from the ladder
+SKIN_CORNERS, SKIN_WEIGHTS = SKIN_CORNERS[SKIN_WEIGHTS > 0], SKIN_WEIGHTS[SKIN_WEIGHTS > 0]
+DIELECTRIC_CORNERS, DIELECTRIC_WEIGHTS = (DIELECTRIC_CORNERS[DIELECTRIC_WEIGHTS > 0],
+                                          DIELECTRIC_WEIGHTS[DIELECTRIC_WEIGHTS > 0])
 
 
 # ------------------------------------------------------------------------------
 # Per-unit-length values
 # ------------------------------------------------------------------------------
+# The medium is homogeneous, so both modes travel at c / sqrt(eps) and
+# L = Z sqrt(eps) / c, C = sqrt(eps) / (c Z) for each mode.
+Z_EVEN, Z_ODD = mode_impedances()
 DELAY_PER_METRE = np.sqrt(EPSILON_R) / SPEED_OF_LIGHT
-L_EXTERNAL      = DELAY_PER_METRE * Z_ODD / (1 - COUPLING)
-L_MUTUAL        = COUPLING * L_EXTERNAL
-C_ODD           = DELAY_PER_METRE / Z_ODD
-C_MUTUAL        = C_ODD * COUPLING / (1 + COUPLING)
 
-R_BRANCH = R_SKIN * SKIN_WEIGHTS
+L_EXTERNAL = DELAY_PER_METRE * (Z_EVEN + Z_ODD) / 2
+L_MUTUAL   = DELAY_PER_METRE * (Z_EVEN - Z_ODD) / 2
+COUPLING   = L_MUTUAL / L_EXTERNAL
+
+C_ODD    = DELAY_PER_METRE / Z_ODD
+C_EVEN   = DELAY_PER_METRE / Z_EVEN
+C_MUTUAL = (C_ODD - C_EVEN) / 2
+
+R_BRANCH = SKIN_WEIGHTS
 L_BRANCH = R_BRANCH / (2 * np.pi * SKIN_CORNERS)
-C_BRANCH = TAN_DELTA * C_ODD * DIELECTRIC_WEIGHTS
-G_BRANCH = 2 * np.pi * DIELECTRIC_CORNERS * C_BRANCH      # 1 / series resistance
 
-# Ground capacitance at high frequency, chosen so that the differential mode
-# has exactly C_ODD at 1 GHz once the dielectric branches are counted.
-C_GROUND = (C_ODD - 2 * C_MUTUAL
-            - np.sum(C_BRANCH / (1 + (1e9 / DIELECTRIC_CORNERS) ** 2)))
+# Each line carries the odd mode's resistance, and every dielectric branch
+# hangs from line to ground with the odd mode's whole permittivity, because
+# only the differential mode is specified. The even mode's loss is then a
+# little off (its resistance is 61.6 ohm/m at 1 GHz, not 53.9).
+C_VACUUM = C_ODD / EPSILON_R
+C_BRANCH = C_VACUUM * DIELECTRIC_WEIGHTS
+G_BRANCH = 2 * np.pi * DIELECTRIC_CORNERS * C_BRANCH      # 1 / series resistance
+C_GROUND = C_VACUUM * EPSILON_HIGH - 2 * C_MUTUAL
 
 
 def _column(freq):
@@ -114,6 +291,32 @@ def rlgc(freq):
     return _pair(z_self, z_mutual), _pair(y_self, y_mutual)
 
 
+def odd_mode(freq):
+    """Series impedance and shunt admittance of the odd mode per metre, one line."""
+    z, y = rlgc(freq)
+    return z[:, 0, 0] - z[:, 0, 1], y[:, 0, 0] - y[:, 0, 1]
+
+
+def differential_impedance(freq):
+    z_odd, y_odd = odd_mode(freq)
+    return 2 * np.sqrt(z_odd / y_odd)
+
+
+def attenuation_db(freq, conductor=True, dielectric=True):
+    """Differential attenuation of the line per metre, with either loss left out."""
+    z_odd, y_odd = odd_mode(freq)
+    omega = 2 * np.pi * np.atleast_1d(np.asarray(freq, dtype=float))
+    if not conductor:
+        z_odd = 1j * z_odd.imag
+    if not dielectric:
+        y_odd = 1j * omega * (y_odd / (1j * omega)).real
+    return 20 / np.log(10) * np.sqrt(z_odd * y_odd).real
+
+
+def line_delay():
+    return LENGTH * DELAY_PER_METRE
+
+
 # ------------------------------------------------------------------------------
 # ABCD cascade
 # ------------------------------------------------------------------------------
@@ -135,22 +338,41 @@ def _diagonal(value):
     return _pair(value, np.zeros_like(value))
 
 
+def lossless_rlgc(freq):
+    """The part of rlgc() that every section carries, L and high-frequency C."""
+    s = 2j * np.pi * np.atleast_1d(np.asarray(freq, dtype=float))
+    z = _pair(s * L_EXTERNAL, s * L_MUTUAL)
+    y = _pair(s * (C_GROUND + C_MUTUAL), -s * C_MUTUAL)
+    return z, y
+
+
+def line_abcd(freq):
+    """4-port ABCD of the ladder's line alone, shape (n, 4, 4)."""
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    step = LENGTH / SECTIONS
+    loss_step = LOSS_SPACING * step
+    z, y = rlgc(freq)
+    z_lossless, y_lossless = lossless_rlgc(freq)
+
+    section = _series(z_lossless * step) @ _shunt(y_lossless * step)
+    last = _series(z_lossless * step) @ _shunt(y_lossless * step + (y - y_lossless) * loss_step)
+    cell = (_series((z - z_lossless) * loss_step)
+            @ np.linalg.matrix_power(section, LOSS_SPACING - 1) @ last)
+    return np.linalg.matrix_power(cell, SECTIONS // LOSS_SPACING)
+
+
+def connector_abcd(freq):
+    s = 2j * np.pi * np.atleast_1d(np.asarray(freq, dtype=float))
+    half = _series(_diagonal(s * L_CONNECTOR / 2))
+    return half @ _shunt(_diagonal(s * C_CONNECTOR)) @ half
+
+
 def channel_abcd(freq, ac_coupled=True):
     """4-port ABCD from (TXP, TXN) to (RXP, RXN), shape (n, 4, 4)."""
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
-    s = 2j * np.pi * freq
-    step = LENGTH / SECTIONS
-
-    z, y = rlgc(freq)
-    section = _series(z * step) @ _shunt(y * step)
-    line = np.linalg.matrix_power(section, SECTIONS)
-
-    half_connector = _series(_diagonal(s * L_CONNECTOR / 2))
-    connector = half_connector @ _shunt(_diagonal(s * C_CONNECTOR)) @ half_connector
-
-    total = line @ connector
+    total = connector_abcd(freq) @ line_abcd(freq) @ connector_abcd(freq)
     if ac_coupled:
-        total = total @ _series(_diagonal(1 / (s * C_COUPLING)))
+        total = total @ _series(_diagonal(1 / (2j * np.pi * freq * C_COUPLING)))
     return total
 
 
@@ -190,15 +412,14 @@ def sdd21(freq):
     return mixed.s[:, 1, 0]
 
 
+def line_sdd21(freq):
+    """Sdd21 of the line alone, 100 ohm differential at each end."""
+    a, b, c, d = np.moveaxis(differential_abcd(line_abcd(freq)).reshape(-1, 4), 1, 0)
+    return 2 / (a + b / 100.0 + c * 100.0 + d)
+
+
 def insertion_loss_db(freq):
     return -20 * np.log10(np.abs(sdd21(freq)))
-
-
-def differential_impedance(freq):
-    z, y = rlgc(freq)
-    z_odd = z[:, 0, 0] - z[:, 0, 1]
-    y_odd = y[:, 0, 0] - y[:, 0, 1]
-    return 2 * np.sqrt(z_odd / y_odd)
 
 
 # ------------------------------------------------------------------------------
@@ -257,83 +478,92 @@ def pulse_response(ui, dt, edge=tx.EDGE, t_start=0.0, duration=20e-9,
 # ------------------------------------------------------------------------------
 def _card(name, node_a, node_b, value):
     text = value if isinstance(value, str) else f"{value:.6e}"
-    return f"{name:<7}{node_a:<6}{node_b:<6}{text}"
+    return f"{name:<8} {node_a:<6} {node_b:<6} {text}"
 
 
-def _section_lines():
+def _cell_lines():
     step = LENGTH / SECTIONS
-    lines = [".subckt channel_section AP AN BP BN", ""]
+    loss_step = LOSS_SPACING * step
+    last = LOSS_SPACING
+    lines = [".subckt channel_cell AP AN BP BN", ""]
     for side in ("P", "N"):
         lines += [
-            f"* series arm, line {side}",
-            _card(f"RDC{side}", f"A{side}", f"D{side}", R_DC * step),
-            _card(f"LEX{side}", f"D{side}", f"S{side}0", L_EXTERNAL * step),
+            f"* conductor loss, line {side}",
+            _card(f"RDC{side}", f"A{side}", f"S{side}0", R_DC * loss_step),
         ]
         for k, (r_branch, l_branch) in enumerate(zip(R_BRANCH, L_BRANCH), 1):
-            start = f"S{side}{k - 1}"
-            end = f"B{side}" if k == len(R_BRANCH) else f"S{side}{k}"
+            end = f"{side}0" if k == len(R_BRANCH) else f"S{side}{k}"
             lines += [
-                _card(f"RS{k}{side}", start, end, r_branch * step),
-                _card(f"LS{k}{side}", start, end, l_branch * step),
+                _card(f"RS{k}{side}", f"S{side}{k - 1}", end, r_branch * loss_step),
+                _card(f"LS{k}{side}", f"S{side}{k - 1}", end, l_branch * loss_step),
             ]
-        lines += [
-            "",
-            f"* shunt arm, line {side}",
-            _card(f"CG{side}", f"B{side}", "0", C_GROUND * step),
-        ]
+        lines += ["", f"* sections, line {side}"]
+        for k in range(1, last + 1):
+            end = f"B{side}" if k == last else f"{side}{k}"
+            lines += [
+                _card(f"L{k}{side}", f"{side}{k - 1}", end, L_EXTERNAL * step),
+                _card(f"CG{k}{side}", end, "0", C_GROUND * step),
+            ]
+        lines += ["", f"* dielectric loss, line {side}"]
         for k, (c_branch, g_branch) in enumerate(zip(C_BRANCH, G_BRANCH), 1):
             lines += [
-                _card(f"RD{k}{side}", f"B{side}", f"E{side}{k}", 1 / (g_branch * step)),
-                _card(f"CD{k}{side}", f"E{side}{k}", "0", c_branch * step),
+                _card(f"RD{k}{side}", f"B{side}", f"E{side}{k}", 1 / (g_branch * loss_step)),
+                _card(f"CD{k}{side}", f"E{side}{k}", "0", c_branch * loss_step),
             ]
         lines.append("")
-    lines += [
-        "* coupling",
-        _card("CM", "BP", "BN", C_MUTUAL * step),
-        _card("KM", "LEXP", "LEXN", f"{COUPLING:.6f}"),
-        "",
-        ".ends channel_section",
-    ]
+    lines.append("* coupling")
+    for k in range(1, last + 1):
+        pair = ("BP", "BN") if k == last else (f"P{k}", f"N{k}")
+        lines += [
+            _card(f"CM{k}", pair[0], pair[1], C_MUTUAL * step),
+            _card(f"KM{k}", f"L{k}P", f"L{k}N", f"{COUPLING:.6f}"),
+        ]
+    lines += ["", ".ends channel_cell"]
     return lines
+
+
+def _connector_lines(index, side, start, end):
+    middle = f"CON{index}{side}"
+    return [
+        _card(f"LCON{index}A{side}", start, middle, L_CONNECTOR / 2),
+        _card(f"CCON{index}{side}", middle, "0", C_CONNECTOR),
+        _card(f"LCON{index}B{side}", middle, end, L_CONNECTOR / 2),
+    ]
 
 
 def ladder_text(name="channel.sp"):
     rule = "* " + "=" * 78
+    thin = "* " + "-" * 78
+    cells = SECTIONS // LOSS_SPACING
     lines = [
         rule,
-        f"* {name}  Stripline pair, connector and AC coupling",
+        f"* {name}  Stripline pair, connectors and AC coupling",
         rule,
         "* Generated by model/channel.py (python3 -m model.channel). Edit the model",
         "* and regenerate rather than editing this file.",
         "",
-        "* " + "-" * 78,
-        f"* One section, {LENGTH / SECTIONS * 1e6:.0f} um of line",
-        "* " + "-" * 78,
+        thin,
+        f"* One cell, {LOSS_SPACING} sections of {LENGTH / SECTIONS * 1e3:.2f} mm",
+        thin,
     ]
-    lines += _section_lines()
+    lines += _cell_lines()
     lines += [
         "",
-        "* " + "-" * 78,
-        f"* Channel, {SECTIONS} sections, connector and coupling capacitors",
-        "* " + "-" * 78,
+        thin,
+        f"* Channel, {LENGTH:.3f} m in {cells} cells, connectors and coupling capacitors",
+        thin,
         ".subckt channel TXP TXN RXP RXN",
         "",
-        "* line",
+        "* transmit connector",
     ]
-    previous = ("TXP", "TXN")
-    for k in range(1, SECTIONS + 1):
-        node = (f"P{k:03d}", f"N{k:03d}")
-        lines.append(f"X{k:03d} {previous[0]} {previous[1]} {node[0]} {node[1]} channel_section")
-        previous = node
+    lines += _connector_lines(1, "P", "TXP", "P000") + _connector_lines(1, "N", "TXN", "N000")
+    lines += ["", "* line"]
+    for k in range(1, cells + 1):
+        lines.append(f"X{k:03d} P{k - 1:03d} N{k - 1:03d} P{k:03d} N{k:03d} channel_cell")
+    lines += ["", "* receive connector"]
+    lines += (_connector_lines(2, "P", f"P{cells:03d}", "PINP")
+              + _connector_lines(2, "N", f"N{cells:03d}", "PINN"))
     lines += [
-        "",
-        "* connector",
-        _card("LCON1P", previous[0], "CONP", L_CONNECTOR / 2),
-        _card("LCON1N", previous[1], "CONN", L_CONNECTOR / 2),
-        _card("CCONP", "CONP", "0", C_CONNECTOR),
-        _card("CCONN", "CONN", "0", C_CONNECTOR),
-        _card("LCON2P", "CONP", "PINP", L_CONNECTOR / 2),
-        _card("LCON2N", "CONN", "PINN", L_CONNECTOR / 2),
         "",
         "* AC coupling",
         _card("CACP", "PINP", "RXP", C_COUPLING),
@@ -351,31 +581,52 @@ def write_ladder(path):
 # ------------------------------------------------------------------------------
 # Loss plot
 # ------------------------------------------------------------------------------
-def plot_loss(path):
+def plot_loss(path, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    freq = np.logspace(7, np.log10(5e9), 300)
+    freq = np.logspace(7, np.log10(8e9), 300)
     loss = insertion_loss_db(freq)
+    conductor = attenuation_db(freq, dielectric=False) * LENGTH
+    dielectric = attenuation_db(freq, conductor=False) * LENGTH
     loss_1g = insertion_loss_db(1e9)[0]
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=100)
-    axes.semilogx(freq / 1e9, loss, color="tab:blue")
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axes.semilogx(freq / 1e9, loss, color="tab:blue", label="channel ladder, -Sdd21")
+    axes.semilogx(freq / 1e9, conductor, color="tab:orange", linewidth=0.8, label="line, skin")
+    axes.semilogx(freq / 1e9, dielectric, color="tab:green", linewidth=0.8, label="line, dielectric")
     axes.plot(1.0, loss_1g, "o", color="tab:red")
-    axes.annotate(f"{loss_1g:.2f} dB at 1 GHz", (1.0, loss_1g), xytext=(8, 4),
+    axes.annotate(f"{loss_1g:.2f} dB at 1 GHz", (1.0, loss_1g), xytext=(-90, 4),
                   textcoords="offset points", fontsize=8)
     axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Insertion loss, -Sdd21 (dB)")
-    axes.set_title("Channel insertion loss, 100 ohm differential", fontsize=9)
+    axes.set_ylabel("Loss (dB)")
+    axes.set_title(f"Channel loss, {LENGTH:.3f} m stripline, 100 ohm differential", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left")
     axes.invert_yaxis()
+    figure.text(0.99, 0.01, run, fontsize=6, ha="right", va="bottom", color="0.4")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
+def _run_name(root):
+    """Commit of the model, marked when the work tree differs from it."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+
+    commit = git("rev-parse", "--short", "HEAD")
+    if commit.returncode != 0:
+        raise RuntimeError("the loss plot names its commit, and git gave none: "
+                           + commit.stderr.strip())
+    name = f"python3 -m model.channel at {commit.stdout.strip()}, model"
+    if git("diff", "--quiet", "HEAD", "--", "model").returncode != 0:
+        name += " (model/ modified)"
+    return name
+
+
 if __name__ == "__main__":
     root = Path(__file__).resolve().parents[1]
     write_ladder(root / "benches" / "channel.sp")
-    plot_loss(root / "doc" / "channel_loss.png")
+    plot_loss(root / "doc" / "channel_loss.png", _run_name(root))
