@@ -326,11 +326,13 @@ wrdata loss.txt sdd21 gain
     assert abs(freq[at_1g] - 1e9) < 6e6
     assert loss[at_1g] == pytest.approx(7.0, abs=0.2)
 
-    assert np.abs(loss - channel.insertion_loss_db(freq)).max() < 0.1
-
+    loss_error = np.abs(loss - channel.insertion_loss_db(freq)).max()
     model_gain = channel.transfer(freq)
-    gain_error = 20 * np.log10(np.abs(gain) / np.abs(model_gain))
-    assert np.abs(gain_error).max() < 0.1
+    gain_error = np.abs(20 * np.log10(np.abs(gain) / np.abs(model_gain))).max()
+    print(f"ngspice against the model to 8 GHz: Sdd21 {loss_error:.4f} dB, "
+          f"transmitter to pads {gain_error:.4f} dB")
+    assert loss_error < 0.1
+    assert gain_error < 0.1
 
 
 def test_transfer_dc_gain():
