@@ -37,7 +37,7 @@ The values at 1 GHz are listed below, each for one line of the pair. They are th
 | Conductance at 1 GHz | 16.8 mS/m |
 | Delay | 6.67 ns/m |
 
-The skin depth of copper is 2.09 um at 1 GHz. The resistance runs from its DC value to the skin-effect value through the causal internal impedance R_DC sqrt(1 + j f / f_s), with f_s = 16.7 MHz. Five parallel R-L branches follow it, and seven series R-C branches a line follow the permittivity, both within 4 % from 1 MHz to 20 GHz.
+The skin depth of copper is 2.09 um at 1 GHz. The resistance runs from its DC value to the skin-effect value through the causal internal impedance R_DC sqrt(1 + j f / f_s), with f_s = 16.7 MHz. Five parallel R-L branches follow it from 1 MHz to 20 GHz, and seven series R-C branches a line follow the loss tangent from 3 MHz to 20 GHz, both within 4 %.
 
 Each line carries the odd mode's resistance and permittivity, because only the differential mode is specified. The even mode therefore has 53.9 ohm/m where the formulas give 61.6 ohm/m, and a little more dielectric loss than the board.
 
