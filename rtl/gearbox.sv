@@ -1,0 +1,37 @@
+// =============================================================================
+// gearbox.sv  Pairs thermometer words for the 125 MHz word
+// =============================================================================
+module gearbox (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [23:0] d,
+  output logic [23:0] word,
+  output logic [47:0] pair,
+  output logic        pair_valid
+);
+
+  logic [23:0] first;
+  logic        second;
+
+  // falling-edge sample of D
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) word <= '0;
+    else word <= d;
+  end
+
+  // 2:1 stage, earlier word in the low half
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      first      <= '0;
+      second     <= 1'b0;
+      pair       <= '0;
+      pair_valid <= 1'b0;
+    end else begin
+      second     <= !second;
+      pair_valid <= second;
+      if (second) pair <= {word, first};
+      else first <= word;
+    end
+  end
+
+endmodule
