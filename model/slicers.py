@@ -1,0 +1,193 @@
+# ==============================================================================
+# slicers.py  Behavioural slicers and D[23:0] words for the logic
+# ==============================================================================
+import numpy as np
+
+from model import channel, link, prbs, tx
+from model.lane import DAC_BOTTOM
+from model.waveform import MeasureError
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+UI = 500e-12
+DAC_STEP = 5e-3               # V a code
+CODE_MAX = 63
+OUTER = 0.25                  # mean outer level at SIG about VZERO
+NOISE_RMS = 1.5e-3
+SIGMA_RAW = 10e-3             # raw slicer offset, one sigma
+TRIM_RATIO = 0.033            # dC/C of one trim unit
+SHORT_RESIDUAL = 0.06         # share of SIG left with SHORT closed
+COMPRESSION = 0.05            # even-order term that squeezes the upper levels
+
+# CTLE of the model, a zero below two poles
+CTLE_ZERO = 400e6
+CTLE_POLES = (2e9, 6e9)
+
+# Trim strength I/gm of each slicer's input pair at its own threshold, which
+# differs between the levels because the common mode differs.
+KINDS = ("lo", "mid", "hi")
+I_OVER_GM = {"lo": 0.065, "mid": 0.075, "hi": 0.090}
+
+# slicer s = 3 * phase + kind, as TRIM[6s+5:6s] and D[4s+3:4s]
+SLICERS = [f"s{degrees}{kind}" for degrees in (0, 180) for kind in KINDS]
+PERIOD = prbs.PRBS7_PERIOD
+
+# symbol of each slicer's four decisions in one CK250 cycle
+SYMBOL_OF = np.array([[2 * slot + slicer // 3 for slot in range(4)] for slicer in range(6)])
+BIT_WEIGHT = np.array([1 << bit for bit in range(24)], dtype=np.int64)
+
+
+# ------------------------------------------------------------------------------
+# Signal at the slicers
+# ------------------------------------------------------------------------------
+def sig_transfer(freq, extra_loss_db=0.0):
+    """Transmitter to SIG, channel and pads of the link model behind a CTLE.
+
+    Extra loss follows the skin effect, extra_loss_db at 1 GHz and growing
+    with the root of frequency.
+    """
+    freq = np.asarray(freq, dtype=float)
+    s = 2j * np.pi * freq
+    gain = np.empty(freq.size, dtype=complex)
+    gain[0] = channel.transfer(0.0, ac_coupled=False)[0]
+    with np.errstate(over="ignore", invalid="ignore"):
+        gain[1:] = channel.transfer(freq[1:])
+    gain[~np.isfinite(gain)] = 0.0
+
+    ctle = (1 + s / (2 * np.pi * CTLE_ZERO)) / np.prod([1 + s / (2 * np.pi * pole) for pole in CTLE_POLES], axis=0)
+    loss = 10 ** (-extra_loss_db * np.sqrt(freq / 1e9) / 20)
+    return gain * ctle * loss
+
+
+def sig_samples(extra_loss_db=0.0, compression=COMPRESSION, dt=5e-12, count=16384):
+    """SIG about VZERO at each symbol of one PRBS7 period, and the levels sent.
+
+    The pulse is sampled at the best instant of the nominal link, so extra
+    loss lowers and smears the levels as the front end would see them.
+    """
+    freq = np.arange(count // 2 + 1) / (count * dt)
+    ramp = tx.EDGE / 0.8
+    _, nominal = link.pulse_response(freq, sig_transfer(freq), UI, ramp, dt)
+    time, response = link.pulse_response(freq, sig_transfer(freq, extra_loss_db), UI, ramp, dt)
+    after = int(0.9 * count * dt / UI) - 4
+    instant, _ = link.best_sampling_time(time, nominal, UI, 1.0, 3, after)
+    offsets, values = link.cursors(time, response, instant, UI, 3, after)
+    _, reference = link.cursors(time, nominal, instant, UI, 3, after)
+
+    levels = prbs.prbs7_symbols(PERIOD)
+    amplitudes = (2.0 * levels - 3.0) / 3.0
+    linear = np.zeros(PERIOD)
+    scale = np.zeros(PERIOD)
+    for offset, value, nominal_value in zip(offsets, values, reference):
+        linear += value * np.roll(amplitudes, offset)
+        scale += nominal_value * np.roll(amplitudes, offset)
+
+    # front-end gain set on the nominal link, so extra loss lowers the levels
+    linear *= OUTER / np.mean(scale[levels == 3])
+
+    # upper levels compress in the mirror
+    sig = linear - compression * np.maximum(linear, 0.0) ** 2 / OUTER
+    return sig, levels
+
+
+def eye_centres(sig, levels):
+    """Centre and opening of each eye in volts about VZERO, LO first."""
+    centres, openings = [], []
+    for boundary in range(3):
+        below = sig[levels == boundary].max()
+        above = sig[levels == boundary + 1].min()
+        centres.append((below + above) / 2)
+        openings.append(above - below)
+    return np.array(centres), np.array(openings)
+
+
+# ------------------------------------------------------------------------------
+# DAC and trim
+# ------------------------------------------------------------------------------
+def threshold(code, kind):
+    """DAC output about VZERO for a 6-bit code of one window."""
+    if not 0 <= code <= CODE_MAX:
+        raise MeasureError(f"DAC code {code} outside 0..{CODE_MAX}")
+    return (code + DAC_BOTTOM[kind]) * DAC_STEP
+
+
+def code_of(volts, kind):
+    """Fractional DAC code for a level about VZERO."""
+    return volts / DAC_STEP - DAC_BOTTOM[kind]
+
+
+def trim_offset(code, kind):
+    """Threshold shift of a trim code: sign, then 5 bits of capacitance.
+
+    offset = (I/gm) ln(1 + m dC/C), positive (threshold raised) with bit 5 low.
+    """
+    if not 0 <= code < 64:
+        raise MeasureError(f"trim code {code} outside 0..63")
+    magnitude = code & 31
+    sign = -1.0 if code & 32 else 1.0
+    return sign * I_OVER_GM[kind] * np.log1p(magnitude * TRIM_RATIO)
+
+
+def trim_lsb(kind):
+    return trim_offset(1, kind)
+
+
+def trim_range(kind):
+    return trim_offset(31, kind)
+
+
+# ------------------------------------------------------------------------------
+# Six slicers
+# ------------------------------------------------------------------------------
+class Slicers:
+    """Six slicers on SIG at half rate, with offsets, trim and noise.
+
+    raw and run are offsets in volts at the slicer input, index 3 * phase +
+    kind. raw is seen in every mode and run only with CAL low, as an offset of
+    the input switch that calibration cannot see.
+    """
+
+    def __init__(self, seed=1, raw=None, run=None, extra_loss_db=0.0, compression=COMPRESSION):
+        self.rng = np.random.default_rng(seed)
+        self.raw = self.rng.normal(0.0, SIGMA_RAW, 6) if raw is None else np.asarray(raw, dtype=float)
+        self.run = np.zeros(6) if run is None else np.asarray(run, dtype=float)
+        if self.raw.shape != (6,) or self.run.shape != (6,):
+            raise MeasureError("raw and run offsets need one value for each of the six slicers")
+        self.sig, self.levels = sig_samples(extra_loss_db, compression)
+        self.kinds = [KINDS[slicer % 3] for slicer in range(6)]
+        self.symbol = 0
+
+    # settings as the lane ports carry them
+    def thresholds(self, code_word):
+        codes = [(code_word >> (6 * kind)) & 63 for kind in range(3)]
+        return np.array([threshold(codes[slicer % 3], self.kinds[slicer]) for slicer in range(6)])
+
+    def trims(self, trim_word):
+        return np.array([trim_offset((trim_word >> (6 * slicer)) & 63, self.kinds[slicer]) for slicer in range(6)])
+
+    def residual(self, trim_word, cal=False):
+        """Input-referred offset left after trim, in volts."""
+        offset = self.raw - self.trims(trim_word)
+        return offset if cal else offset + self.run
+
+    def word(self, code_word, trim_word, short=False, cal=False):
+        """D[23:0] for one CK250 cycle, bit 4 * slicer + slot."""
+        vth = self.thresholds(code_word)
+        index = (self.symbol + SYMBOL_OF) % PERIOD
+        self.symbol = (self.symbol + 8) % PERIOD
+
+        # With CAL both inputs sit on the slicer's own threshold.
+        if cal:
+            difference = np.zeros((6, 4))
+        else:
+            sig = self.sig[index] * (SHORT_RESIDUAL if short else 1.0)
+            difference = sig - vth[:, None]
+        difference = difference + self.residual(trim_word, cal)[:, None]
+        difference += self.rng.normal(0.0, NOISE_RMS, (6, 4))
+        return int(np.dot((difference > 0).ravel().astype(np.int64), BIT_WEIGHT))
+
+    def eye_codes(self):
+        """Centre of each eye in fractional DAC codes, LO first, and the openings in volts."""
+        centres, openings = eye_centres(self.sig, self.levels)
+        return np.array([code_of(centres[kind], KINDS[kind]) for kind in range(3)]), openings

@@ -1,0 +1,98 @@
+# ==============================================================================
+# test_rtl_slicers.py  Slicer model of the logic bench
+# ==============================================================================
+import numpy as np
+import pytest
+
+from model import slicers
+from model.waveform import MeasureError
+
+
+# ------------------------------------------------------------------------------
+# DAC and trim
+# ------------------------------------------------------------------------------
+def test_threshold_from_window_bottoms():
+    assert slicers.threshold(0, "hi") == pytest.approx(-40e-3)
+    assert slicers.threshold(32, "mid") == pytest.approx(0.0)
+    assert slicers.threshold(63, "lo") == pytest.approx(40e-3)
+    assert slicers.code_of(0.2, "hi") == pytest.approx(48.0)
+
+
+def test_trim_law_and_sign():
+    # (I/gm) ln(1 + m dC/C) with I/gm = 90 mV and dC/C = 0.033 for HI
+    assert slicers.trim_offset(1, "hi") == pytest.approx(0.090 * np.log(1.033))
+    assert slicers.trim_offset(33, "hi") == pytest.approx(-0.090 * np.log(1.033))
+    assert slicers.trim_range("lo") == pytest.approx(0.065 * np.log(1 + 31 * 0.033))
+    assert slicers.trim_offset(0, "mid") == 0.0
+
+
+def test_trim_lsb_and_range_of_the_plan():
+    for kind in slicers.KINDS:
+        assert 2e-3 <= slicers.trim_lsb(kind) <= 3e-3
+        assert slicers.trim_range(kind) >= 4.5 * slicers.SIGMA_RAW
+
+
+@pytest.mark.parametrize("call", [lambda: slicers.threshold(64, "mid"),
+                                  lambda: slicers.threshold(-1, "lo"),
+                                  lambda: slicers.trim_offset(64, "hi")])
+def test_codes_out_of_range_fail(call):
+    with pytest.raises(MeasureError):
+        call()
+
+
+# ------------------------------------------------------------------------------
+# Eyes
+# ------------------------------------------------------------------------------
+def test_eye_centres_take_inner_samples():
+    levels = np.tile([0, 1, 2, 3], 4)
+    sig = np.tile([-0.3, -0.1, 0.1, 0.3], 4)
+    sig[5] = -0.05
+    centres, openings = slicers.eye_centres(sig, levels)
+    assert centres == pytest.approx([-0.2, 0.025, 0.2])
+    assert openings == pytest.approx([0.2, 0.15, 0.2])
+
+
+def test_outer_level_and_extra_loss():
+    sig, levels = slicers.sig_samples(compression=0.0)
+    assert sig[levels == 3].mean() == pytest.approx(slicers.OUTER)
+    _, open_nominal = slicers.eye_centres(sig, levels)
+    _, open_lossy = slicers.eye_centres(*slicers.sig_samples(extra_loss_db=2.0, compression=0.0))
+    assert np.all(open_lossy < open_nominal - 20e-3)
+
+
+# ------------------------------------------------------------------------------
+# Words
+# ------------------------------------------------------------------------------
+def quiet_model(raw):
+    model = slicers.Slicers(seed=3, raw=raw)
+    model.sig = np.full(slicers.PERIOD, -0.1)
+    model.sig[0] = 0.1
+    return model
+
+
+def test_word_bit_order():
+    # LO at -200 mV, MID at 0, HI at +200 mV; only symbol 0 lies above MID
+    code_word = 48 << 12 | 32 << 6 | 15
+    model = quiet_model(np.zeros(6))
+    assert model.word(code_word, 0) == 0x00F01F
+    assert model.word(code_word, 0) == 0x00F00F
+
+
+def test_calibration_sees_offset_alone():
+    model = quiet_model([50e-3, -50e-3] * 3)
+    assert model.word(0, 0, short=True, cal=True) == 0x0F0F0F
+    model = quiet_model([-50e-3, 50e-3] * 3)
+    assert model.word(0, 0, short=True, cal=True) == 0xF0F0F0
+
+
+def test_trim_cancels_offset_in_calibration():
+    # +31 on every slicer takes 45.8 to 63.4 mV off the offset
+    model = quiet_model([70e-3] * 6)
+    assert model.word(0, int("011111" * 6, 2), cal=True) == 0xFFFFFF
+    model = quiet_model([30e-3] * 6)
+    assert model.word(0, int("011111" * 6, 2), cal=True) == 0
+
+
+def test_wrong_offset_count_fails():
+    with pytest.raises(MeasureError):
+        slicers.Slicers(raw=[0.0] * 5)
