@@ -6,7 +6,7 @@ CONFIG := signoff/empyx.toml
 CORNER ?= tt
 RUNS   := build/signoff/empyx.sim
 
-.PHONY: setup test lane bench check channel clean
+.PHONY: setup test lane logic bench check channel clean
 
 # set-up
 setup:
@@ -23,6 +23,11 @@ lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
 	cp $(RUNS).lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png || exit 1; \
 	exit $$status
+
+# logic bench on Icarus, with the training trace of the bring-up case
+logic: setup
+	$(PYTHON) tests/logic/run_bench.py --build build/logic --trace build/logic/trace.json
+	$(PYTHON) tests/logic/plot_trace.py build/logic/trace.json doc/training_trace.png
 
 # one bench at one corner: make bench BENCH=ctle CORNER=ss_cold
 bench: setup

@@ -1,0 +1,350 @@
+# ==============================================================================
+# logic_cases.py  Training cases of empyx_logic around the slicer model
+# ==============================================================================
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model import slicers
+
+# ------------------------------------------------------------------------------
+# Registers
+# ------------------------------------------------------------------------------
+CONTROL = 0x00
+STATUS = 0x04
+CAUSE = 0x08
+CODES = 0x0C
+TRIM_0 = 0x10
+TRIM_180 = 0x14
+OPEN_0 = 0x18
+OPEN_180 = 0x1C
+WINDOW = 0x20
+TIMEOUT = 0x24
+ERRORS = 0x28
+SYMBOLS = 0x2C
+ADDRESSES = [CONTROL, STATUS, CAUSE, CODES, TRIM_0, TRIM_180, OPEN_0, OPEN_180, WINDOW, TIMEOUT, ERRORS, SYMBOLS]
+
+STATES = ["START", "WAKE", "CAL", "ADAPT", "REFINE", "RUN", "IDLE", "FAIL"]
+RUN, IDLE, FAIL = 5, 6, 7
+CAUSE_HI = 1 << 8
+CAUSE_TIMEOUT = 1 << 9
+
+OUTPUTS = ["bus_rdata", "lane_idle", "lane_short", "lane_cal", "lane_rstb", "trim", "code", "running", "failed"]
+SEED = 1
+
+
+# ------------------------------------------------------------------------------
+# Lane model and bus
+# ------------------------------------------------------------------------------
+class Bench:
+    def __init__(self, dut, model):
+        self.dut = dut
+        self.model = model
+        self.stopped = False
+        self.stop_on_cal = False
+        self.free_running = False
+        self.cal_count = 0
+        self.trace = []
+
+    async def lane(self):
+        """CK250 and D[23:0] from the model, held while the lane is idle."""
+        dut = self.dut
+        cal_before = 0
+        while True:
+            idle = dut.lane_idle.value.is_resolvable and int(dut.lane_idle.value)
+            if self.stopped or (idle and not self.free_running):
+                dut.ck250.value = 0
+                await Timer(4, unit="ns")
+                continue
+
+            code, trim = int(dut.code.value), int(dut.trim.value)
+            short, cal = int(dut.lane_short.value), int(dut.lane_cal.value)
+            state = int(dut.sequencer.state.value)
+            if cal and not cal_before:
+                self.cal_count += 1
+                if self.stop_on_cal:
+                    self.stopped = True
+            cal_before = cal
+            if not self.trace or self.trace[-1][1:] != [state, code, trim]:
+                self.trace.append([get_sim_time("ns"), state, code, trim])
+
+            dut.d.value = self.model.word(code, trim, bool(short), bool(cal))
+            dut.ck250.value = 1
+            await Timer(2, unit="ns")
+            dut.ck250.value = 0
+            await Timer(2, unit="ns")
+
+    async def write(self, address, value):
+        await FallingEdge(self.dut.clk_ref)
+        self.dut.bus_addr.value = address
+        self.dut.bus_wdata.value = value
+        self.dut.bus_write.value = 1
+        await FallingEdge(self.dut.clk_ref)
+        self.dut.bus_write.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.clk_ref)
+        self.dut.bus_addr.value = address
+        await Timer(1, unit="ns")
+        return int(self.dut.bus_rdata.value)
+
+    async def state(self):
+        return (await self.read(STATUS)) & 7
+
+    async def wait_state(self, targets, polls=400, every_us=1):
+        """Poll STATUS until the state is one of targets, at most polls times."""
+        for _ in range(polls):
+            state = await self.state()
+            if state in targets:
+                return state
+            await Timer(every_us, unit="us")
+        return await self.state()
+
+    async def wait_locked(self, polls=100):
+        for _ in range(polls):
+            if (await self.read(STATUS)) >> 3 & 1:
+                return True
+            await Timer(1, unit="us")
+        return False
+
+    async def codes_and_trims(self):
+        code = await self.read(CODES)
+        trim = (await self.read(TRIM_180)) << 18 | await self.read(TRIM_0)
+        return code, trim
+
+
+async def start(dut, model, free_running=False):
+    """Reset with both clocks, lane model attached."""
+    dut.rst_n.value = 0
+    dut.bus_addr.value = 0
+    dut.bus_wdata.value = 0
+    dut.bus_write.value = 0
+    dut.d.value = 0
+    dut.ck250.value = 0
+    Clock(dut.clk_ref, 8, unit="ns").start()
+    bench = Bench(dut, model)
+    bench.free_running = free_running
+    await Timer(100, unit="ns")
+    cocotb.start_soon(bench.lane())
+    return bench
+
+
+async def release(bench):
+    await FallingEdge(bench.dut.clk_ref)
+    bench.dut.rst_n.value = 1
+
+
+def levels_text(values, scale=1e3, unit="mV"):
+    return ", ".join(f"{name} {value * scale:+.1f} {unit}" for name, value in zip(slicers.SLICERS, values))
+
+
+def cause_text(cause):
+    return (f"slicers 0b{cause & 63:06b}, thresholds (HI MID LO) 0b{cause >> 6 & 7:03b}, "
+            f"time-out {cause >> 9 & 1}, step {STATES[cause >> 12 & 7]}")
+
+
+async def check_run(bench, symbols_min=1016):
+    """Checker locked and error free over at least symbols_min symbols."""
+    assert await bench.wait_locked(), "PRBS checker did not lock"
+    for _ in range(100):
+        symbols = await bench.read(SYMBOLS)
+        if symbols >= symbols_min:
+            break
+        await Timer(1, unit="us")
+    errors = await bench.read(ERRORS)
+    bench.dut._log.info(f"checker: {errors} errors in {symbols} symbols")
+    assert symbols >= symbols_min, f"only {symbols} symbols checked"
+    assert errors == 0, f"{errors} errors in {symbols} symbols"
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def case1_bring_up(dut):
+    """Bring-up to RUN, thresholds at the eye centres, residuals within 1 LSB."""
+    model = slicers.Slicers(seed=SEED)
+    bench = await start(dut, model)
+    await release(bench)
+    state = await bench.wait_state({RUN, FAIL})
+    assert state == RUN, f"ended in {STATES[state]}, {cause_text(await bench.read(CAUSE))}"
+
+    code, trim = await bench.codes_and_trims()
+    centres, openings = model.eye_codes()
+    for kind, name in enumerate(slicers.KINDS):
+        value = code >> (6 * kind) & 63
+        dut._log.info(f"{name}: code {value}, model centre {centres[kind]:.2f}, opening {openings[kind] * 1e3:.1f} mV")
+        assert abs(value - centres[kind]) <= 1, f"{name} code {value} against centre {centres[kind]:.2f}"
+
+    residual = model.residual(trim)
+    dut._log.info(f"raw offsets: {levels_text(model.raw)}")
+    dut._log.info(f"residuals: {levels_text(residual)}")
+    for slicer, kind in enumerate(model.kinds):
+        assert abs(residual[slicer]) <= slicers.trim_lsb(kind), \
+            f"{slicers.SLICERS[slicer]} residual {residual[slicer] * 1e3:.2f} mV over one LSB"
+    dut._log.info(f"openings (codes): 0x{await bench.read(OPEN_0):06X}, 0x{await bench.read(OPEN_180):06X}")
+    await check_run(bench)
+
+    trace = os.environ.get("LOGIC_TRACE")
+    if trace:
+        with open(trace, "w") as file:
+            json.dump({"seed": SEED, "columns": ["time_ns", "state", "code", "trim"], "trace": bench.trace}, file)
+
+
+@cocotb.test()
+async def case2_trim_out_of_range(dut):
+    """A slicer offset beyond the trim range ends in FAIL with its cause bit."""
+    raw = np.random.default_rng(SEED).normal(0.0, slicers.SIGMA_RAW, 6)
+    raw[4] = 80e-3
+    model = slicers.Slicers(seed=SEED, raw=raw)
+    dut._log.info(f"s180mid raw offset 80 mV, trim range {slicers.trim_range('mid') * 1e3:.1f} mV")
+    bench = await start(dut, model)
+    await release(bench)
+    state = await bench.wait_state({RUN, FAIL})
+    cause = await bench.read(CAUSE)
+    dut._log.info(f"ended in {STATES[state]}, {cause_text(cause)}")
+    assert state == FAIL
+    assert cause & 63 == 1 << 4, "cause bit of s180mid alone expected"
+    assert not cause & CAUSE_TIMEOUT
+    assert cause >> 12 & 7 == 2
+
+
+@cocotb.test()
+async def case3_reset_known_outputs(dut):
+    """Reset with both clocks running leaves no X or Z on any output."""
+    model = slicers.Slicers(seed=SEED)
+    bench = await start(dut, model, free_running=True)
+
+    async def check(when):
+        for name in OUTPUTS:
+            value = getattr(dut, name).value
+            assert value.is_resolvable, f"{name} = {value} {when}"
+
+    for _ in range(20):
+        await Timer(50, unit="ns")
+        await check("in reset")
+    for address in ADDRESSES:
+        await bench.read(address)
+        await check(f"in reset, register 0x{address:02X}")
+
+    await release(bench)
+    bench.free_running = False
+    for _ in range(100):
+        await Timer(50, unit="ns")
+        await check("after reset")
+    for address in ADDRESSES:
+        await bench.read(address)
+        await check(f"after reset, register 0x{address:02X}")
+
+
+@cocotb.test()
+async def case4_idle_resume(dut):
+    """Idle and resume keep the codes, skip training and lock without errors."""
+    model = slicers.Slicers(seed=SEED)
+    bench = await start(dut, model)
+    await release(bench)
+    assert await bench.wait_state({RUN, FAIL}) == RUN
+    await check_run(bench)
+    before = await bench.codes_and_trims()
+
+    await bench.write(CONTROL, 1)
+    assert await bench.wait_state({IDLE}) == IDLE
+    assert int(dut.lane_idle.value) == 1
+    await Timer(2, unit="us")
+    await bench.write(CONTROL, 0)
+    assert await bench.wait_state({RUN, FAIL}, polls=50) == RUN
+
+    after = await bench.codes_and_trims()
+    dut._log.info(f"codes 0x{before[0]:05X} and trims 0x{before[1]:09X} before idle, "
+                  f"0x{after[0]:05X} and 0x{after[1]:09X} after")
+    assert after == before
+    assert bench.cal_count == 1, "calibration ran again after idle"
+    await check_run(bench)
+
+
+@cocotb.test()
+async def case5_cal_with_data(dut):
+    """Calibration with PRBS7 at the pads and an offset near the trim limit."""
+    raw = np.random.default_rng(SEED).normal(0.0, slicers.SIGMA_RAW, 6)
+    raw[2] = 0.9 * slicers.trim_range("hi")
+    model = slicers.Slicers(seed=SEED, raw=raw)
+    dut._log.info(f"s0hi raw offset {raw[2] * 1e3:.1f} mV, trim range {slicers.trim_range('hi') * 1e3:.1f} mV")
+    bench = await start(dut, model)
+    await release(bench)
+    state = await bench.wait_state({RUN, FAIL})
+    assert state == RUN, f"ended in {STATES[state]}, {cause_text(await bench.read(CAUSE))}"
+    _, trim = await bench.codes_and_trims()
+    residual = model.residual(trim)
+    dut._log.info(f"residuals: {levels_text(residual)}")
+    assert np.all(np.abs(residual) <= 5e-3)
+
+
+@cocotb.test()
+async def case6_refine_phases(dut):
+    """HI offsets of the two phases 12 mV apart, aligned by REFINE."""
+    run = np.zeros(6)
+    run[2], run[5] = 6e-3, -6e-3
+    model = slicers.Slicers(seed=SEED, run=run)
+    bench = await start(dut, model)
+    await release(bench)
+    state = await bench.wait_state({RUN, FAIL})
+    assert state == RUN, f"ended in {STATES[state]}, {cause_text(await bench.read(CAUSE))}"
+    _, trim = await bench.codes_and_trims()
+    residual = model.residual(trim)
+    dut._log.info(f"offsets in RUN: {levels_text(residual)}")
+    difference = residual[2] - residual[5]
+    dut._log.info(f"HI phases differ by {difference * 1e3:.2f} mV after REFINE")
+    assert abs(difference) <= slicers.DAC_STEP
+    await check_run(bench)
+
+
+@cocotb.test()
+async def case7_closed_top_eye(dut):
+    """Extra loss with compressed upper levels closes the top eye: FAIL with HI."""
+    model = slicers.Slicers(seed=SEED, extra_loss_db=2.0, compression=0.8)
+    _, openings = model.eye_codes()
+    dut._log.info(f"model openings LO, MID, HI: {', '.join(f'{value * 1e3:.1f}' for value in openings)} mV")
+    bench = await start(dut, model)
+    await release(bench)
+    state = await bench.wait_state({RUN, FAIL})
+    cause = await bench.read(CAUSE)
+    dut._log.info(f"ended in {STATES[state]}, {cause_text(cause)}")
+    assert state == FAIL
+    assert cause & CAUSE_HI
+
+
+@cocotb.test()
+async def case8_stuck_step(dut):
+    """CK250 stops in CAL, so the step ends in FAIL by its time-out."""
+    model = slicers.Slicers(seed=SEED)
+    bench = await start(dut, model)
+    bench.stop_on_cal = True
+    await release(bench)
+    limit = await bench.read(TIMEOUT)
+    state = await bench.wait_state({RUN, FAIL}, polls=20, every_us=100)
+    cause = await bench.read(CAUSE)
+    dut._log.info(f"time-out {limit} cycles, ended in {STATES[state]}, {cause_text(cause)}")
+    assert state == FAIL
+    assert cause & CAUSE_TIMEOUT
+    assert cause >> 12 & 7 == 2
+
+
+@cocotb.test()
+async def case9_narrow_top_eye(dut):
+    """A top eye open by less than 10 codes passes ADAPT and is flagged by REFINE."""
+    model = slicers.Slicers(seed=SEED, extra_loss_db=2.0, compression=0.6)
+    _, openings = model.eye_codes()
+    dut._log.info(f"model openings LO, MID, HI: {', '.join(f'{value * 1e3:.1f}' for value in openings)} mV")
+    bench = await start(dut, model)
+    await release(bench)
+    state = await bench.wait_state({RUN, FAIL})
+    cause = await bench.read(CAUSE)
+    dut._log.info(f"ended in {STATES[state]}, {cause_text(cause)}")
+    assert state == FAIL
+    assert cause >> 6 & 7 == 4, "HI cause bit alone expected"
+    assert cause >> 12 & 7 == 4, "the closed-eye decision belongs to REFINE"
