@@ -41,7 +41,6 @@ module empyx_logic (
   logic [31:0] errors;
   logic [31:0] symbols;
 
-  logic        trial_start;
   logic        trial_busy;
   logic        trial_done;
   logic        clear_checker;

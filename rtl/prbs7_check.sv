@@ -50,9 +50,9 @@ module prbs7_check #(
       if (!locked) begin
         if (mismatches != 0) clean_words <= '0;
         else if (word != '0) clean_words <= clean_words + 1'b1;
-        if (clean_words == LockWords - 1 && mismatches == 0 && word != '0) locked <= 1'b1;
+        if (clean_words == 5'(LockWords - 1) && mismatches == 0 && word != '0) locked <= 1'b1;
       end else begin
-        if (errors <= 32'hFFFF_FFFF - mismatches) errors <= errors + mismatches;
+        if (errors <= 32'hFFFF_FFFF - 32'(mismatches)) errors <= errors + 32'(mismatches);
         if (symbols < 32'hFFFF_FFF0) symbols <= symbols + 32'd16;
       end
     end

@@ -3,7 +3,7 @@
 // =============================================================================
 module sequencer #(
   parameter int ResetCycles = 4,
-  parameter int AliveCount  = 16
+  parameter int AliveCount  = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -62,7 +62,7 @@ module sequencer #(
     next_state = state;
     case (state)
       Start:  next_state = Wake;
-      Wake:   if (alive == 5'(AliveCount)) next_state = trained ? Run : Cal;
+      Wake:   if (alive == 5'(AliveCount) && !trial_busy) next_state = trained ? Run : Cal;
       Cal:    if (cal_done) next_state = |cal_flags ? Fail : Adapt;
       Adapt:  if (adapt_done) next_state = |adapt_threshold_flags ? Fail : Refine;
       Refine: if (adapt_done) next_state = |adapt_threshold_flags || |adapt_slicer_flags ? Fail : Run;

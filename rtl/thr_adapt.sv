@@ -58,9 +58,9 @@ module thr_adapt #(
     else trim_code = {1'b1, 5'(6'd31 - index)};
   endfunction
 
-  function automatic logic [5:0] trim_index(input logic [5:0] code);
-    if (code[5]) trim_index = 6'd31 - 6'(code[4:0]);
-    else trim_index = 6'd31 + 6'(code[4:0]);
+  function automatic logic [5:0] trim_index(input logic [5:0] setting);
+    if (setting[5]) trim_index = 6'd31 - 6'(setting[4:0]);
+    else trim_index = 6'd31 + 6'(setting[4:0]);
   endfunction
 
   // ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The first run of the logic bench ended three cases with checker errors although training had placed every threshold within one code of the model's eye centre. The bring-up case read 35,100 errors in 57,728 symbols from the ERRORS and SYMBOLS registers right after RUN was reached, and the idle and REFINE cases failed the same way (logic bench, no corner, slicer model, seed 1, working tree of commit a9923d7 before the change below).
+The first run of the logic bench ended three cases with checker errors although training had placed every threshold within one code of the model's eye centre. The bring-up case read 35,100 errors in 57,728 symbols from the ERRORS and SYMBOLS registers right after RUN was reached, and the idle and REFINE cases failed the same way (logic bench, no corner, slicer model, seed 1, run on the working tree before commit a9923d7, which holds the change below).
 
 ## 2. Cause
 
