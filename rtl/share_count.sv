@@ -23,27 +23,30 @@ module share_count #(
   input  logic [31:0]   symbols,
   output logic          checker_clear,
 
-  // results, stable from done until the next start
+  // results, ones stable from done until the next start
   output logic [71:0]   ones,
   output logic          held_locked,
   output logic [31:0]   held_errors,
   output logic [31:0]   held_symbols
 );
 
-  logic       request;
-  logic       acknowledge;
-  logic       acknowledge_ref;
-  logic       acknowledge_seen;
-  logic       request_word;
-  logic       request_seen;
-  logic [3:0] heartbeat_count;
-  logic       heartbeat;
-  logic       heartbeat_ref;
-  logic       heartbeat_last;
-  logic       clear_held;
-  logic       counting;
-  logic [3:0] settle_count;
-  logic [9:0] cycles;
+  logic        request;
+  logic        acknowledge;
+  logic        acknowledge_ref;
+  logic        acknowledge_seen;
+  logic        request_word;
+  logic        request_seen;
+  logic [3:0]  heartbeat_count;
+  logic        heartbeat;
+  logic        heartbeat_ref;
+  logic        heartbeat_last;
+  logic        clear_held;
+  logic        counting;
+  logic [3:0]  settle_count;
+  logic [9:0]  cycles;
+  logic        word_locked;
+  logic [31:0] word_errors;
+  logic [31:0] word_symbols;
 
   // ---------------------------------------------------------------------------
   // Reference side
@@ -69,6 +72,19 @@ module share_count #(
 
   assign busy = request != acknowledge_ref;
   assign done = acknowledge_ref != acknowledge_seen;
+
+  // The checker figures are copied here, so a bus read never sees them change.
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      held_locked  <= 1'b0;
+      held_errors  <= '0;
+      held_symbols <= '0;
+    end else if (done) begin
+      held_locked  <= word_locked;
+      held_errors  <= word_errors;
+      held_symbols <= word_symbols;
+    end
+  end
 
   // CK250 activity
   sync2 heartbeat_sync (.clk(clk_ref), .rst_n(rst_ref_n), .in(heartbeat), .out(heartbeat_ref));
@@ -107,9 +123,9 @@ module share_count #(
       cycles        <= '0;
       checker_clear <= 1'b0;
       ones          <= '0;
-      held_locked   <= 1'b0;
-      held_errors   <= '0;
-      held_symbols  <= '0;
+      word_locked   <= 1'b0;
+      word_errors   <= '0;
+      word_symbols  <= '0;
     end else begin
       checker_clear <= 1'b0;
 
@@ -132,9 +148,9 @@ module share_count #(
           end
         end else begin
           counting     <= 1'b0;
-          held_locked  <= locked;
-          held_errors  <= errors;
-          held_symbols <= symbols;
+          word_locked  <= locked;
+          word_errors  <= errors;
+          word_symbols <= symbols;
           acknowledge  <= !acknowledge;
         end
       end
