@@ -16,18 +16,67 @@ module prbs7_check #(
 
   logic [6:0]  history;
   logic [6:0]  next_history;
+  logic [31:0] mismatch;
+  logic [31:0] mismatch_held;
+  logic        carries_one;
+  logic        mismatch_valid;
   logic [5:0]  mismatches;
+  logic        count_valid;
+  logic        count_carries_one;
+  logic [2:0]  nibble [8];
+  logic [3:0]  byte_count [4];
+  logic [4:0]  half_count [2];
   logic [4:0]  clean_words;
-  logic        received;
+  logic [32:0] error_sum;
 
   // predict each bit from the received ones
   always_comb begin
     next_history = history;
-    mismatches   = '0;
     for (int j = 0; j < 32; j++) begin
-      received = word[j ^ 1];
-      if (received != (next_history[6] ^ next_history[5])) mismatches = mismatches + 1'b1;
-      next_history = {next_history[5:0], received};
+      mismatch[j]  = word[j ^ 1] != (next_history[6] ^ next_history[5]);
+      next_history = {next_history[5:0], word[j ^ 1]};
+    end
+  end
+
+  // mismatch count as a tree, one stage behind
+  always_comb begin
+    for (int group = 0; group < 8; group++) begin
+      nibble[group] = 3'(mismatch_held[4 * group]) + 3'(mismatch_held[4 * group + 1])
+                    + 3'(mismatch_held[4 * group + 2]) + 3'(mismatch_held[4 * group + 3]);
+    end
+    for (int group = 0; group < 4; group++) begin
+      byte_count[group] = 4'(nibble[2 * group]) + 4'(nibble[2 * group + 1]);
+    end
+    for (int group = 0; group < 2; group++) begin
+      half_count[group] = 5'(byte_count[2 * group]) + 5'(byte_count[2 * group + 1]);
+    end
+  end
+
+  assign error_sum = 33'(errors) + 33'(mismatches);
+
+  // Words arrive every other cycle, so the count and the totals each take a
+  // stage of their own.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history           <= '0;
+      mismatch_held     <= '0;
+      carries_one       <= 1'b0;
+      mismatch_valid    <= 1'b0;
+      mismatches        <= '0;
+      count_carries_one <= 1'b0;
+      count_valid       <= 1'b0;
+    end else begin
+      mismatch_valid <= valid && !clear;
+      count_valid    <= mismatch_valid && !clear;
+      if (valid) begin
+        history       <= next_history;
+        mismatch_held <= mismatch;
+        carries_one   <= word != '0;
+      end
+      if (mismatch_valid) begin
+        mismatches        <= 6'(half_count[0]) + 6'(half_count[1]);
+        count_carries_one <= carries_one;
+      end
     end
   end
 
@@ -35,7 +84,6 @@ module prbs7_check #(
   // a one move the checker towards lock.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history     <= '0;
       clean_words <= '0;
       locked      <= 1'b0;
       errors      <= '0;
@@ -45,14 +93,13 @@ module prbs7_check #(
       locked      <= 1'b0;
       errors      <= '0;
       symbols     <= '0;
-    end else if (valid) begin
-      history <= next_history;
+    end else if (count_valid) begin
       if (!locked) begin
         if (mismatches != 0) clean_words <= '0;
-        else if (word != '0) clean_words <= clean_words + 1'b1;
-        if (clean_words == 5'(LockWords - 1) && mismatches == 0 && word != '0) locked <= 1'b1;
+        else if (count_carries_one) clean_words <= clean_words + 1'b1;
+        if (clean_words == 5'(LockWords - 1) && mismatches == 0 && count_carries_one) locked <= 1'b1;
       end else begin
-        if (errors <= 32'hFFFF_FFFF - 32'(mismatches)) errors <= errors + 32'(mismatches);
+        errors <= error_sum[32] ? 32'hFFFF_FFFF : error_sum[31:0];
         if (symbols < 32'hFFFF_FFF0) symbols <= symbols + 32'd16;
       end
     end

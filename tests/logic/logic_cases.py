@@ -49,6 +49,8 @@ class Bench:
         self.stop_on_cal = False
         self.free_running = False
         self.cal_count = 0
+        self.flips = 0
+        self.cycle = 0
         self.trace = []
 
     async def lane(self):
@@ -73,7 +75,15 @@ class Bench:
             if not self.trace or self.trace[-1][1:] != [state, code, trim]:
                 self.trace.append([get_sim_time("ns"), state, code, trim])
 
-            dut.d.value = self.model.word(code, trim, bool(short), bool(cal))
+            word = self.model.word(code, trim, bool(short), bool(cal))
+
+            # one decision of the 0 degree MID slicer flipped every 16 cycles
+            self.cycle += 1
+            if self.flips and self.cycle % 16 == 0:
+                word ^= 1 << 4
+                self.flips -= 1
+
+            dut.d.value = word
             dut.ck250.value = 1
             await Timer(2, unit="ns")
             dut.ck250.value = 0
@@ -348,3 +358,39 @@ async def case9_narrow_top_eye(dut):
     assert state == FAIL
     assert cause >> 6 & 7 == 4, "HI cause bit alone expected"
     assert cause >> 12 & 7 == 4, "the closed-eye decision belongs to REFINE"
+
+
+@cocotb.test()
+async def case10_checker_and_generator(dut):
+    """Injected decision errors are counted, and the checker locks on prbs7_gen."""
+    model = slicers.Slicers(seed=SEED)
+    bench = await start(dut, model)
+    await release(bench)
+    assert await bench.wait_state({RUN, FAIL}) == RUN
+    await check_run(bench)
+
+    # Each flipped decision changes one Gray bit, which the self-synchronizing
+    # checker sees three times.
+    assert await flipped_errors(bench) == 30
+
+    # loopback through idle, which clears the checker on resume
+    await bench.write(CONTROL, 5)
+    assert await bench.wait_state({IDLE}) == IDLE
+    await bench.write(CONTROL, 4)
+    assert await bench.wait_state({RUN, FAIL}, polls=50) == RUN
+    await check_run(bench)
+    assert await flipped_errors(bench) == 0, "the checker still reads the lane in loopback"
+
+
+async def flipped_errors(bench, count=10):
+    """Errors counted while count decisions are flipped."""
+    errors = await bench.read(ERRORS)
+    bench.flips = count
+    for _ in range(50):
+        await Timer(1, unit="us")
+        if not bench.flips:
+            break
+    await Timer(2, unit="us")
+    counted = await bench.read(ERRORS) - errors
+    bench.dut._log.info(f"{count} decisions flipped, {counted} errors counted")
+    return counted
