@@ -40,6 +40,7 @@ module empyx_logic (
   logic        locked;
   logic [31:0] errors;
   logic [31:0] symbols;
+  logic        settled;
 
   logic        trial_busy;
   logic        trial_done;
@@ -124,7 +125,8 @@ module empyx_logic (
     .word    (loopback_word ? generated : gray),
     .locked  (locked),
     .errors  (errors),
-    .symbols (symbols)
+    .symbols (symbols),
+    .settled (settled)
   );
 
   // ===========================================================================
@@ -145,6 +147,7 @@ module empyx_logic (
     .locked        (locked),
     .errors        (errors),
     .symbols       (symbols),
+    .settled       (settled),
     .checker_clear (checker_clear),
     .ones          (ones),
     .held_locked   (held_locked),

@@ -40,8 +40,15 @@ module offset_cal (
   endfunction
 
   // half share, within 1/32 of the decisions
-  assign ceiling = 13'({window, 1'b0}) + 13'(window >> 3);
-  assign bottom  = 13'({window, 1'b0}) - 13'(window >> 3);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ceiling <= '0;
+      bottom  <= '0;
+    end else begin
+      ceiling <= 13'({window, 1'b0}) + 13'(window >> 3);
+      bottom  <= 13'({window, 1'b0}) - 13'(window >> 3);
+    end
+  end
 
   // Each search finds the first index whose share meets its test, over 64
   // places in six halvings. The first test is a share of at most one half,

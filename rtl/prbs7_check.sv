@@ -11,7 +11,8 @@ module prbs7_check #(
   input  logic [31:0] word,
   output logic        locked,
   output logic [31:0] errors,
-  output logic [31:0] symbols
+  output logic [31:0] symbols,
+  output logic        settled
 );
 
   logic [6:0]  history;
@@ -27,7 +28,8 @@ module prbs7_check #(
   logic [3:0]  byte_count [4];
   logic [4:0]  half_count [2];
   logic [4:0]  clean_words;
-  logic [32:0] error_sum;
+  logic        error_carry;
+  logic        symbol_carry;
 
   // predict each bit from the received ones
   always_comb begin
@@ -51,8 +53,6 @@ module prbs7_check #(
       half_count[group] = 5'(byte_count[2 * group]) + 5'(byte_count[2 * group + 1]);
     end
   end
-
-  assign error_sum = 33'(errors) + 33'(mismatches);
 
   // Words arrive every other cycle, so the count and the totals each take a
   // stage of their own.
@@ -86,21 +86,42 @@ module prbs7_check #(
     if (!rst_n) begin
       clean_words <= '0;
       locked      <= 1'b0;
-      errors      <= '0;
-      symbols     <= '0;
     end else if (clear) begin
       clean_words <= '0;
       locked      <= 1'b0;
-      errors      <= '0;
-      symbols     <= '0;
-    end else if (count_valid) begin
-      if (!locked) begin
-        if (mismatches != 0) clean_words <= '0;
-        else if (count_carries_one) clean_words <= clean_words + 1'b1;
-        if (clean_words == 5'(LockWords - 1) && mismatches == 0 && count_carries_one) locked <= 1'b1;
-      end else begin
-        errors <= error_sum[32] ? 32'hFFFF_FFFF : error_sum[31:0];
-        if (symbols < 32'hFFFF_FFF0) symbols <= symbols + 32'd16;
+    end else if (count_valid && !locked) begin
+      if (mismatches != 0) clean_words <= '0;
+      else if (count_carries_one) clean_words <= clean_words + 1'b1;
+      if (clean_words == 5'(LockWords - 1) && mismatches == 0 && count_carries_one) locked <= 1'b1;
+    end
+  end
+
+  assign settled = !error_carry && !symbol_carry;
+
+  // Totals add into their low half, and the carry reaches the high half a
+  // cycle later, which is free because words come every other cycle. Both
+  // stop once the high half is full.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      errors       <= '0;
+      symbols      <= '0;
+      error_carry  <= 1'b0;
+      symbol_carry <= 1'b0;
+    end else if (clear) begin
+      errors       <= '0;
+      symbols      <= '0;
+      error_carry  <= 1'b0;
+      symbol_carry <= 1'b0;
+    end else begin
+      error_carry  <= 1'b0;
+      symbol_carry <= 1'b0;
+      if (error_carry) errors[31:16] <= errors[31:16] + 1'b1;
+      if (symbol_carry) symbols[31:16] <= symbols[31:16] + 1'b1;
+      if (count_valid && locked && errors[31:16] != 16'hFFFF) begin
+        {error_carry, errors[15:0]} <= 17'(errors[15:0]) + 17'(mismatches);
+      end
+      if (count_valid && locked && symbols[31:16] != 16'hFFFF) begin
+        {symbol_carry, symbols[15:0]} <= 17'(symbols[15:0]) + 17'd16;
       end
     end
   end

@@ -21,6 +21,7 @@ module share_count #(
   input  logic          locked,
   input  logic [31:0]   errors,
   input  logic [31:0]   symbols,
+  input  logic          settled,
   output logic          checker_clear,
 
   // results, ones stable from done until the next start
@@ -146,7 +147,7 @@ module share_count #(
                                        + 12'(word[4 * slicer])     + 12'(word[4 * slicer + 1])
                                        + 12'(word[4 * slicer + 2]) + 12'(word[4 * slicer + 3]);
           end
-        end else begin
+        end else if (settled) begin
           counting     <= 1'b0;
           word_locked  <= locked;
           word_errors  <= errors;

@@ -41,8 +41,8 @@ module thr_adapt #(
   logic [5:0]  middle       [3];
   logic [5:0]  found        [3];
   logic [13:0] count        [3];
-  logic [13:0] target       [3];
-  logic [13:0] tolerance;
+  logic [13:0] ceiling      [3];
+  logic [13:0] bottom       [3];
   logic [2:0]  passed;
 
   logic signed [7:0] difference [3];
@@ -69,16 +69,34 @@ module thr_adapt #(
 
   // The share above LO, MID and HI is 3/4, 1/2 and 1/4. ADAPT adds the two
   // phases and REFINE counts one slicer, with a tolerance of 1/32 of the
-  // decisions in both cases.
+  // decisions in both cases. The limits are registered, because window and
+  // mode hold still for a whole trial.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int level = 0; level < 3; level++) begin
+        ceiling[level] <= '0;
+        bottom[level]  <= '0;
+      end
+    end else begin
+      for (int level = 0; level < 3; level++) begin
+        if (refine) begin
+          ceiling[level] <= 14'((3 - level) * window) + 14'(window >> 3);
+          bottom[level]  <= 14'((3 - level) * window) - 14'(window >> 3);
+        end else begin
+          ceiling[level] <= 14'(2 * (3 - level) * window) + 14'(window >> 2);
+          bottom[level]  <= 14'(2 * (3 - level) * window) - 14'(window >> 2);
+        end
+      end
+    end
+  end
+
   always_comb begin
-    tolerance = refine ? 14'(window >> 3) : 14'(window >> 2);
     for (int level = 0; level < 3; level++) begin
-      target[level] = refine ? 14'((3 - level) * window) : 14'(2 * (3 - level) * window);
       count[level]  = refine ? 14'(ones[12 * (3 * phase + level) +: 12])
                              : 14'(ones[12 * level +: 12]) + 14'(ones[12 * (3 + level) +: 12]);
       middle[level] = 6'((7'(low[level]) + 7'(high[level])) >> 1);
-      passed[level] = search ? (count[level] < target[level] - tolerance)
-                             : (count[level] <= target[level] + tolerance);
+      passed[level] = search ? (count[level] < bottom[level])
+                             : (count[level] <= ceiling[level]);
       found[level]  = passed[level] ? middle[level] : 6'(middle[level] + 1'b1);
     end
   end
