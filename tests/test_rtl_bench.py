@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("run_bench", ROOT / "tests" / "logic" / "run_bench.py")
-run_bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(run_bench)
+MODULE_SPEC = importlib.util.spec_from_file_location("run_bench", ROOT / "tests" / "logic" / "run_bench.py")
+run_bench = importlib.util.module_from_spec(MODULE_SPEC)
+MODULE_SPEC.loader.exec_module(run_bench)
 
 RESULTS = """<testsuites>
   <testsuite name="all">

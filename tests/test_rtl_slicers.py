@@ -26,7 +26,7 @@ def test_trim_law_and_sign():
     assert slicers.trim_offset(0, "mid") == 0.0
 
 
-def test_trim_lsb_and_range_of_the_plan():
+def test_trim_lsb_and_range_against_raw_spread():
     for kind in slicers.KINDS:
         assert 2e-3 <= slicers.trim_lsb(kind) <= 3e-3
         assert slicers.trim_range(kind) >= 4.5 * slicers.SIGMA_RAW

@@ -15,24 +15,24 @@ from model import slicers
 # ------------------------------------------------------------------------------
 # Registers
 # ------------------------------------------------------------------------------
-CONTROL = 0x00
-STATUS = 0x04
-CAUSE = 0x08
-CODES = 0x0C
-TRIM_0 = 0x10
+CONTROL  = 0x00
+STATUS   = 0x04
+CAUSE    = 0x08
+CODES    = 0x0C
+TRIM_0   = 0x10
 TRIM_180 = 0x14
-OPEN_0 = 0x18
+OPEN_0   = 0x18
 OPEN_180 = 0x1C
-WINDOW = 0x20
-TIMEOUT = 0x24
-ERRORS = 0x28
-SYMBOLS = 0x2C
+WINDOW   = 0x20
+TIMEOUT  = 0x24
+ERRORS   = 0x28
+SYMBOLS  = 0x2C
 ADDRESSES = [CONTROL, STATUS, CAUSE, CODES, TRIM_0, TRIM_180, OPEN_0, OPEN_180, WINDOW, TIMEOUT, ERRORS, SYMBOLS]
 
 STATES = ["START", "WAKE", "CAL", "ADAPT", "REFINE", "RUN", "IDLE", "FAIL"]
 RUN, IDLE, FAIL = 5, 6, 7
-CAUSE_HI = 1 << 8
-CAUSE_TIMEOUT = 1 << 9
+CAUSE_HI        = 1 << 8
+CAUSE_TIMEOUT   = 1 << 9
 
 OUTPUTS = ["bus_rdata", "lane_idle", "lane_short", "lane_cal", "lane_rstb", "trim", "code", "running", "failed"]
 SEED = 1
