@@ -14,4 +14,4 @@ The sequencer keeps a flag that is cleared on entry to RUN and set when the firs
 
 ## 4. Results
 
-Every case of the logic bench passes at commit a9923d7. The bring-up case reads 0 errors in 1,952 symbols and the idle case 0 errors in 3,104 symbols after resume (logic bench, no corner, slicer model, seed 1). These counts come from a behavioural model of the slicers with 1.5 mV rms noise and prove no error rate.
+All ten cases of the logic bench pass at commit 1c59997. The bring-up case reads 0 errors in 1,952 symbols and the idle case 0 errors in 3,104 symbols after resume (logic bench, no corner, slicer model, seed 1). These counts come from a behavioural model of the slicers with 1.5 mV rms noise and prove no error rate.
