@@ -105,19 +105,19 @@ def eye_centres(sig, levels):
 # ------------------------------------------------------------------------------
 # DAC and trim
 # ------------------------------------------------------------------------------
-def threshold(code, kind):
+def threshold(code, kind, step=DAC_STEP):
     """DAC output about VZERO for a 6-bit code of one window."""
     if not 0 <= code <= CODE_MAX:
         raise MeasureError(f"DAC code {code} outside 0..{CODE_MAX}")
-    return (code + DAC_BOTTOM[kind]) * DAC_STEP
+    return (code + DAC_BOTTOM[kind]) * step
 
 
-def code_of(volts, kind):
+def code_of(volts, kind, step=DAC_STEP):
     """Fractional DAC code for a level about VZERO."""
-    return volts / DAC_STEP - DAC_BOTTOM[kind]
+    return volts / step - DAC_BOTTOM[kind]
 
 
-def trim_offset(code, kind):
+def trim_offset(code, kind, i_over_gm=I_OVER_GM, trim_ratio=TRIM_RATIO):
     """Threshold shift of a trim code: sign, then 5 bits of capacitance.
 
     offset = (I/gm) ln(1 + m dC/C), positive (threshold raised) with bit 5 low.
@@ -126,7 +126,27 @@ def trim_offset(code, kind):
         raise MeasureError(f"trim code {code} outside 0..63")
     magnitude = code & 31
     sign = -1.0 if code & 32 else 1.0
-    return sign * I_OVER_GM[kind] * np.log1p(magnitude * TRIM_RATIO)
+    return sign * i_over_gm[kind] * np.log1p(magnitude * trim_ratio)
+
+
+def trim_law(lsb, full):
+    """I/gm and dC/C of one unit from the shift of code 1 and of code 31.
+
+    full / lsb = ln(1 + 31 r) / ln(1 + r) falls from 31 as r grows, so r is
+    found by bisection. Returns (I/gm, r).
+    """
+    ratio = full / lsb
+    if not 1.0 < ratio < 31.0:
+        raise MeasureError(f"trim range {full * 1e3:.2f} mV and LSB {lsb * 1e3:.2f} mV fit no logarithmic law")
+    low, high = 1e-6, 1e3
+    for _ in range(200):
+        middle = (low * high) ** 0.5
+        if np.log1p(31 * middle) / np.log1p(middle) > ratio:
+            low = middle
+        else:
+            high = middle
+    r = (low * high) ** 0.5
+    return lsb / np.log1p(r), r
 
 
 def trim_lsb(kind):
@@ -148,23 +168,33 @@ class Slicers:
     the input switch that calibration cannot see.
     """
 
-    def __init__(self, seed=1, raw=None, run=None, extra_loss_db=0.0, compression=COMPRESSION):
+    def __init__(self, seed=1, raw=None, run=None, extra_loss_db=0.0, compression=COMPRESSION,
+                 samples=None, step=DAC_STEP, i_over_gm=I_OVER_GM, trim_ratio=TRIM_RATIO):
         self.rng = np.random.default_rng(seed)
         self.raw = self.rng.normal(0.0, SIGMA_RAW, 6) if raw is None else np.asarray(raw, dtype=float)
         self.run = np.zeros(6) if run is None else np.asarray(run, dtype=float)
         if self.raw.shape != (6,) or self.run.shape != (6,):
             raise MeasureError("raw and run offsets need one value for each of the six slicers")
-        self.sig, self.levels = sig_samples(extra_loss_db, compression)
+        self.step, self.i_over_gm, self.trim_ratio = step, i_over_gm, trim_ratio
+
+        # measured SIG at the symbols of one PRBS7 period, or the model's own link
+        if samples is None:
+            self.sig, self.levels = sig_samples(extra_loss_db, compression)
+        else:
+            self.sig, self.levels = (np.asarray(values) for values in samples)
+            if self.sig.shape != (PERIOD,) or self.levels.shape != (PERIOD,):
+                raise MeasureError(f"SIG samples need {PERIOD} symbols with their levels")
         self.kinds = [KINDS[slicer % 3] for slicer in range(6)]
         self.symbol = 0
 
     # settings as the lane ports carry them
     def thresholds(self, code_word):
         codes = [(code_word >> (6 * kind)) & 63 for kind in range(3)]
-        return np.array([threshold(codes[slicer % 3], self.kinds[slicer]) for slicer in range(6)])
+        return np.array([threshold(codes[slicer % 3], self.kinds[slicer], self.step) for slicer in range(6)])
 
     def trims(self, trim_word):
-        return np.array([trim_offset((trim_word >> (6 * slicer)) & 63, self.kinds[slicer]) for slicer in range(6)])
+        return np.array([trim_offset((trim_word >> (6 * slicer)) & 63, self.kinds[slicer], self.i_over_gm, self.trim_ratio)
+                         for slicer in range(6)])
 
     def residual(self, trim_word, cal=False):
         """Input-referred offset left after trim, in volts."""
@@ -190,4 +220,4 @@ class Slicers:
     def eye_codes(self):
         """Centre of each eye in fractional DAC codes, LO first, and the openings in volts."""
         centres, openings = eye_centres(self.sig, self.levels)
-        return np.array([code_of(centres[kind], KINDS[kind]) for kind in range(3)]), openings
+        return np.array([code_of(centres[kind], KINDS[kind], self.step) for kind in range(3)]), openings

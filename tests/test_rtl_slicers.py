@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model import slicers
+from model import prbs, slicers
 from model.waveform import MeasureError
 
 
@@ -96,3 +96,34 @@ def test_trim_cancels_offset_in_calibration():
 def test_wrong_offset_count_fails():
     with pytest.raises(MeasureError):
         slicers.Slicers(raw=[0.0] * 5)
+
+
+def test_trim_law_recovers_its_parameters():
+    i_over_gm, ratio = 0.07, 0.05
+    lsb = i_over_gm * np.log1p(ratio)
+    full = i_over_gm * np.log1p(31 * ratio)
+    found = slicers.trim_law(lsb, full)
+    assert found[0] == pytest.approx(i_over_gm, rel=1e-6)
+    assert found[1] == pytest.approx(ratio, rel=1e-6)
+
+
+def test_trim_law_rejects_a_range_below_its_lsb():
+    with pytest.raises(MeasureError):
+        slicers.trim_law(3e-3, 2e-3)
+    with pytest.raises(MeasureError):
+        slicers.trim_law(1e-3, 40e-3)
+
+
+def test_measured_samples_set_the_eye_centres():
+    levels = np.asarray(prbs.prbs7_symbols(slicers.PERIOD))
+    sig = (2.0 * levels - 3.0) / 3.0 * 0.25
+    model = slicers.Slicers(samples=(sig, levels), step=4e-3)
+    centres, openings = model.eye_codes()
+    assert centres[1] == pytest.approx(-slicers.DAC_BOTTOM["mid"])
+    assert centres[2] == pytest.approx(2 / 3 * 0.25 / 4e-3 - slicers.DAC_BOTTOM["hi"])
+    assert openings == pytest.approx([0.25 * 2 / 3] * 3)
+
+
+def test_measured_samples_of_the_wrong_length_fail():
+    with pytest.raises(MeasureError):
+        slicers.Slicers(samples=(np.zeros(10), np.zeros(10)))
