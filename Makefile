@@ -6,7 +6,7 @@ CONFIG := signoff/empyx.toml
 CORNER ?= tt
 RUNS   := build/signoff/empyx.sim
 
-.PHONY: setup test lane logic bench check channel clean
+.PHONY: setup test lane logic bench check crossed channel clean
 
 # set-up
 setup:
@@ -36,6 +36,21 @@ bench: setup
 # whole sign-off
 check: setup
 	signoff run $(CONFIG)
+
+# block benches at the crossed corners, outside CI
+# Benches run side by side and the corners of one bench in turn, because a
+# bench's runs share one folder.
+CROSSED         := signoff/crossed/empyx_crossed.toml
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_passive_fast ff_passive_slow
+CROSSED_BENCHES := afe_dc afe_idle afe_pulse ctle slicer kick clk_buf demux thr_dac
+JOBS            ?= 4
+
+crossed: setup
+	mkdir -p build/crossed
+	printf '%s\n' $(CROSSED_BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
+	  'for corner in $(CROSSED_CORNERS); do signoff sim $(CROSSED) BENCH --corner $$corner \
+	     > build/crossed/BENCH.$$corner.txt 2>&1 || echo "BENCH $$corner: exit $$?"; done'
+	grep -h '^row ' build/crossed/*.txt | grep -v ', met on\|, measured on' || true
 
 # channel ladder and its loss plot, regenerated
 channel: setup
