@@ -3,6 +3,7 @@
 # ==============================================================================
 import numpy as np
 
+from model import prbs
 from model.waveform import MeasureError
 
 
@@ -63,3 +64,21 @@ def first_good_index(correct):
     if wrong[-1] == correct.size - 1:
         return None
     return int(wrong[-1]) + 1
+
+
+def compare_symbols(received, min_compared):
+    """Align the received stream inside the sent one, then count bit errors.
+
+    A thermometer bubble has no level, so it counts as two wrong bits.
+    Returns bit errors, symbols compared and the symbol offset.
+    """
+    received = np.asarray(received)
+    # PRBS7 repeats every 127 symbols, so offsets below 127 cover every alignment
+    sent = np.asarray(prbs.prbs7_symbols(received.size + 127))
+    usable = np.where(received < 0, 0, received)
+    _, compared, offset = align_and_compare(usable, sent, 126, min_compared=min_compared, levels=4)
+    sent_bits = np.asarray(prbs.bits_from_levels(sent[offset:offset + compared])).reshape(-1, 2)
+    received_bits = np.asarray(prbs.bits_from_levels(usable[:compared])).reshape(-1, 2)
+    wrong = np.count_nonzero(sent_bits != received_bits, axis=1)
+    wrong[received[:compared] < 0] = 2
+    return int(wrong.sum()), compared, offset

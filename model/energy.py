@@ -49,3 +49,15 @@ def energy_per_bit(power_w, bit_rate):
     if power_w < 0:
         raise MeasureError(f"power {power_w} W is negative")
     return power_w / bit_rate
+
+
+def block_power(time, current, vdd, t_start, t_stop):
+    """Mean power of one metered block.
+
+    A block with no static current (the pads' ESD diodes) can read a few
+    hundred pW either way, so unlike the lane's total no sign is enforced.
+    """
+    window = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no samples in the power window")
+    return float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd)

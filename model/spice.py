@@ -156,8 +156,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(deck, folder, minutes=40):
-    """Run one deck in batch mode; a failed run raises with the log's last lines."""
+def run_ngspice(deck, folder, minutes=40, tolerate=None):
+    """Run one deck in batch mode; a failed run raises with the log's last lines.
+
+    Lines that match tolerate (a compiled pattern) are not taken as errors.
+    """
     folder = Path(folder)
     write_spiceinit(folder)
     log = folder / (Path(deck).stem + ".log")
@@ -169,7 +172,8 @@ def run_ngspice(deck, folder, minutes=40):
         except subprocess.TimeoutExpired:
             raise SpiceError(f"{deck} ran past {minutes} minutes")
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()
+           and not (tolerate and tolerate.search(line))]
     if done.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or text.splitlines()[-10:])
         raise SpiceError(f"ngspice failed on {deck} (exit {done.returncode}):\n{tail}")

@@ -1,10 +1,10 @@
 # ==============================================================================
-# test_lane.py  Lane script thresholds and symbol comparison
+# test_lane.py  Lane thresholds and symbol comparison
 # ==============================================================================
 import numpy as np
 import pytest
 
-from model import lane, prbs
+from model import bits, blocks, prbs
 from model.waveform import MeasureError
 
 
@@ -13,12 +13,12 @@ def received_window(start, count):
 
 
 def test_clean_stream_aligns_with_no_error():
-    errors, compared, offset = lane.compare_symbols(received_window(40, 150))
+    errors, compared, offset = bits.compare_symbols(received_window(40, 150), 130)
     assert (errors, compared, offset) == (0, 150, 40)
 
 
 def test_alignment_past_one_period_folds_back():
-    errors, compared, offset = lane.compare_symbols(received_window(127 + 9, 150))
+    errors, compared, offset = bits.compare_symbols(received_window(127 + 9, 150), 130)
     assert (errors, offset) == (0, 9)
 
 
@@ -28,26 +28,26 @@ def test_planted_errors_count_bits():
     # 0 to 2 (00 to 11) is two bits
     received[20] = {0: 1, 1: 0, 2: 3, 3: 2}[int(received[20])]
     received[90] = {0: 2, 1: 3, 2: 0, 3: 1}[int(received[90])]
-    errors, compared, offset = lane.compare_symbols(received)
+    errors, compared, offset = bits.compare_symbols(received, 130)
     assert (errors, offset) == (3, 10)
 
 
 def test_bubble_counts_two_bits():
     received = received_window(10, 150)
     received[5] = -1
-    errors, _, _ = lane.compare_symbols(received)
+    errors, _, _ = bits.compare_symbols(received, 130)
     assert errors == 2
 
 
 def test_swapped_phase_order_fails():
     received = received_window(10, 150).reshape(-1, 2)[:, ::-1].reshape(-1)
-    errors, _, _ = lane.compare_symbols(received)
+    errors, _, _ = bits.compare_symbols(received, 130)
     assert errors > 50
 
 
 def test_too_short_a_stream_fails():
     with pytest.raises(MeasureError):
-        lane.compare_symbols(received_window(10, 100))
+        bits.compare_symbols(received_window(10, 100), 130)
 
 
 def front(levels_mv):
@@ -56,31 +56,31 @@ def front(levels_mv):
 
 
 def test_thresholds_sit_midway_and_code_from_the_window_bottom():
-    levels, centre = lane.level_means(front([-240, -80, 0, 80, 240]))
+    levels, centre = blocks.level_means(front([-240, -80, 0, 80, 240]))
     assert np.allclose(levels, [0.21, 0.37, 0.53, 0.69])
     assert centre == pytest.approx(0.45)
-    thresholds, codes, word = lane.threshold_codes(levels, 0.45)
+    thresholds, codes, word = blocks.threshold_codes(levels, 0.45)
     assert thresholds == pytest.approx({"lo": 0.29, "mid": 0.45, "hi": 0.61})
     assert codes == {"lo": 23, "mid": 32, "hi": 40}
     assert word == (40 << 12) | (32 << 6) | 23
 
 
 def test_codes_follow_the_measured_step():
-    levels, _ = lane.level_means(front([-240, -80, 0, 80, 240]))
-    _, codes, _ = lane.threshold_codes(levels, 0.45, 4.8e-3)
+    levels, _ = blocks.level_means(front([-240, -80, 0, 80, 240]))
+    _, codes, _ = blocks.threshold_codes(levels, 0.45, 4.8e-3)
     assert codes == {"lo": 22, "mid": 32, "hi": 41}
-    _, codes, _ = lane.threshold_codes(levels, 0.455, 4.8e-3)
+    _, codes, _ = blocks.threshold_codes(levels, 0.455, 4.8e-3)
     assert codes == {"lo": 21, "mid": 31, "hi": 40}
     with pytest.raises(MeasureError, match="not positive"):
-        lane.threshold_codes(levels, 0.45, 0.0)
+        blocks.threshold_codes(levels, 0.45, 0.0)
 
 
 def test_falling_transfer_fails():
     with pytest.raises(MeasureError, match="does not rise"):
-        lane.level_means(front([240, 80, 0, -80, -240]))
+        blocks.level_means(front([240, 80, 0, -80, -240]))
 
 
 def test_threshold_outside_its_window_fails():
-    levels, _ = lane.level_means(front([-600, -200, 0, 200, 600]))
+    levels, _ = blocks.level_means(front([-600, -200, 0, 200, 600]))
     with pytest.raises(MeasureError, match="outside its DAC window"):
-        lane.threshold_codes(levels, 0.45)
+        blocks.threshold_codes(levels, 0.45)

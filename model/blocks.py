@@ -1,0 +1,476 @@
+# ==============================================================================
+# blocks.py  Block runs of the lane at one corner
+# ==============================================================================
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import timing, tx
+from model.spice import SpiceError, flatten_metered, printed_values, read_subcircuits, run_ngspice
+from model.waveform import MeasureError, read_wrdata, value_at
+
+# ------------------------------------------------------------------------------
+# Lane constants
+# ------------------------------------------------------------------------------
+UI         = 500e-12         # 2 GBd
+EDGE       = 60e-12          # transmitter 10-90 %
+RAMP       = EDGE / 0.8      # linear ramp with that 10-90 % time
+OUTER_EMF  = 0.8             # open-circuit outer level, differential, for +-400 mV at a matched load
+CLOCK_EDGE = 30e-12
+DAC_STEP   = 5e-3            # nominal; the lane uses the step measured at its corner
+DAC_BOTTOM = {"hi": -8, "mid": -32, "lo": -55}   # code 0 of each window, in steps from the centre tap
+CODE_MAX   = 63
+
+# Gated nodes float in idle, held only by leakage, so the operating point and
+# the first steps of a transient stall on supply-meter currents. A 10 Gohm
+# shunt on every node and a 100 pA current tolerance are far below any
+# current that a figure of the lane depends on.
+OPTIONS = "option rshunt=1e10 abstol=1e-10"
+
+LEVELS = ["analog/afe.sp", "analog/slicer3.sp", "analog/rx_lane.sp"]
+
+# pulse run
+HEAD_UI  = 20                # transient part of the pulse, from the pulse start
+LEAD_IN  = 1e-9              # rest before the pulse
+HEAD_DT  = 1e-12             # resampling step of the transient
+
+# tail AC grids
+LOW_START   = 100.0          # Hz, well below the coupling corner near 16 kHz
+LOW_STOP    = 50e6
+LOW_DECADE  = 20
+HIGH_STEP   = 50e6
+HIGH_POINTS = 800
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+class Lane:
+    def __init__(self, root, header, netlist):
+        self.root = Path(root)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in [self.header, self.netlist] + [self.root / level for level in LEVELS]:
+            if not path.exists():
+                raise SpiceError(f"missing netlist {path}")
+        self.leaves = read_subcircuits(self.netlist.read_text())
+        levels = {}
+        for level in LEVELS:
+            levels.update(read_subcircuits((self.root / level).read_text()))
+        self.levels = levels
+        body, ports, metered = flatten_metered(levels, "rx_lane", self.leaves)
+        self.ports = ports
+        self.metered = metered
+        self.flat = "\n".join([".subckt rx_lane_metered " + " ".join(ports + metered)] + body + [".ends rx_lane_metered"])
+
+    def include(self):
+        return "\n".join([f".include {self.header}", f".include {self.netlist}",
+                          f".include {self.root / 'benches' / 'channel.sp'}", self.flat])
+
+    def instance(self, nodes):
+        """X line of the flat lane; nodes maps port names to bench nets."""
+        nodes = dict({"vss": "0", "vdd": "vdd"}, **nodes)
+        named = [nodes.get(port.lower(), port.lower()) for port in self.ports]
+        return "XLANE " + " ".join(named + [m for m in self.metered]) + " rx_lane_metered"
+
+
+def slicer3_line(name, sig, thresholds, clock, trims, outputs):
+    """X line of one slicer3; thresholds and outputs run HI, MID, LO."""
+    return " ".join([name, sig, *thresholds, clock, *trims, *outputs, "vdd", "0", "slicer3"])
+
+
+def static_inputs(trims, codes, vdd):
+    """Trim and code levels through 1 kohm, as a register bank would drive them."""
+    lines = []
+    for index in range(36):
+        level = vdd if (trims >> index) & 1 else 0.0
+        lines.append(f"VTRIM{index} trim{index}_src 0 {level}\nRTRIM{index} trim{index}_src trim{index} 1k")
+    for index in range(18):
+        level = vdd if (codes >> index) & 1 else 0.0
+        lines.append(f"VCODE{index} code{index}_src 0 {level}\nRCODE{index} code{index}_src code{index} 1k")
+    return "\n".join(lines)
+
+
+def meters(metered):
+    return "\n".join(f"VM_{net} {net} vdd 0" for net in metered)
+
+
+def clocks(delay, vdd, period=1e-9):
+    high = period / 2 - CLOCK_EDGE
+    return "\n".join([
+        f"VCK0 ck0_src 0 PULSE(0 {vdd} {delay:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {period})",
+        "RCK0 ck0_src ck0 50",
+        f"VCK180 ck180_src 0 PULSE(0 {vdd} {delay + period / 2:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {period})",
+        "RCK180 ck180_src ck180 50"])
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+def frontend_runs(lane, folder, vdd):
+    """Small-signal transfer from the transmitter through channel and afe to SIG,
+    the DC transfer at the pads, and VZERO, all with the lane's own loading."""
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
+    deck = folder / "frontend.sp"
+    deck.write_text(f"""* empyx front-end transfer
+{lane.include()}
+VDD vdd 0 {vdd}
+{meters(lane.metered)}
+VIDLE idle 0 0
+VSHORT short 0 0
+VRSTB rstb 0 0
+VCK0 ck0 0 0
+VCK180 ck180 0 0
+{static_inputs(0, 0, vdd)}
+* transmitter and channel for AC
+VEP emfp 0 0 AC 0.5
+VEN emfn 0 0 AC -0.5
+RSP emfp txp 50
+RSN emfn txn 50
+CTP txp 0 150f
+CTN txn 0 150f
+XCH txp txn padp padn channel
+{lane.instance(nodes)}
+.control
+set num_threads=1
+{OPTIONS}
+op
+let padcm = (v(padp) + v(padn)) / 2
+echo "vzero = $&v(xlane.vzero)"
+echo "sig0 = $&v(xlane.sig)"
+echo "padcm = $&padcm"
+let dac_step = (v(xlane.xdac.s110) - v(xlane.xdac.s000)) / 110
+echo "dac_step = $&dac_step"
+echo "dac_centre = $&v(xlane.xdac.s055)"
+ac lin {HIGH_POINTS} {HIGH_STEP} {HIGH_STEP * HIGH_POINTS:.6g}
+wrdata frontend_ac.txt v(xlane.sig)
+ac lin 1 0 0
+wrdata frontend_ac_dc.txt v(xlane.sig)
+ac dec {LOW_DECADE} {LOW_START} {LOW_STOP}
+wrdata frontend_ac_low.txt v(xlane.sig)
+.endc
+.end
+""")
+    run_ngspice(deck, folder)
+    values = printed_values((folder / "frontend.log").read_text())
+    for name in ("vzero", "sig0", "padcm", "dac_step", "dac_centre"):
+        if name not in values:
+            raise MeasureError(f"front-end run printed no {name}")
+    freq, transfer = read_ac(folder / "frontend_ac.txt")
+    _, at_dc = read_ac(folder / "frontend_ac_dc.txt", rows=1)
+    low_freq, low_transfer = read_ac(folder / "frontend_ac_low.txt")
+    tail_freq = np.concatenate([[0.0], low_freq[low_freq < freq[0]], freq])
+    tail_transfer = np.concatenate([[at_dc[0].real], low_transfer[low_freq < freq[0]], transfer])
+
+    # The lane's own small-signal pulse keeps its 20 ns window, and its 0 Hz bin
+    # copies the first AC point, because the coupling corner lies far below it.
+    freq = np.concatenate([[0.0], freq])
+    transfer = np.concatenate([[transfer[0].real], transfer])
+
+    dc_deck = folder / "frontend_dc.sp"
+    dc_deck.write_text(f"""* empyx front-end DC transfer at the pads
+{lane.include()}
+VDD vdd 0 {vdd}
+{meters(lane.metered)}
+VIDLE idle 0 0
+VSHORT short 0 0
+VRSTB rstb 0 0
+VCK0 ck0 0 0
+VCK180 ck180 0 0
+{static_inputs(0, 0, vdd)}
+VCM cm 0 {values['padcm']:.6f}
+VDIFF dp cm 0
+EDN dn cm dp cm -1
+RSP dp padp 50
+RSN dn padn 50
+{lane.instance(nodes)}
+.control
+set num_threads=1
+{OPTIONS}
+set wr_singlescale
+set wr_vecnames
+dc VDIFF -0.5 0.5 0.05
+let pad = v(padp) - v(padn)
+wrdata frontend_dc.txt pad v(xlane.sig)
+.endc
+.end
+""")
+    run_ngspice(dc_deck, folder)
+    data = read_wrdata(folder / "frontend_dc.txt", ["pad", "v(xlane.sig)"], scale="v-sweep")
+    return {"freq": freq, "transfer": transfer, "tail_freq": tail_freq, "tail_transfer": tail_transfer, "vzero": values["vzero"], "sig0": values["sig0"],
+            "dac_step": values["dac_step"], "dac_centre": values["dac_centre"],
+            "dc_pad": data["pad"], "dc_sig": data["v(xlane.sig)"]}
+
+
+def read_ac(path, rows=16):
+    """wrdata of an AC run: frequency, real and imaginary parts."""
+    if not Path(path).exists():
+        raise MeasureError(f"missing AC data {path}")
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words[:3]])
+        except ValueError:
+            raise MeasureError(f"unreadable AC line in {path}: {line!r}")
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] < rows or data.shape[1] != 3:
+        raise MeasureError(f"AC data in {path} is too short or ragged")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def clock_delay_run(lane, folder, vdd):
+    """Delay from the CK0 pin to the 0 degree slicers' clock, with the lane's own load."""
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
+    deck = folder / "clock.sp"
+    deck.write_text(f"""* empyx clock delay
+{lane.include()}
+VDD vdd 0 {vdd}
+{meters(lane.metered)}
+VIDLE idle 0 0
+VSHORT short 0 0
+VRSTB rstb 0 {vdd}
+{static_inputs(0, 0, vdd)}
+{clocks(1e-9, vdd)}
+RPP padp 0 1meg
+RPN padn 0 1meg
+{lane.instance(nodes)}
+.control
+set num_threads=1
+{OPTIONS}
+set wr_singlescale
+set wr_vecnames
+tran 2p 4n 0 20p
+wrdata clock.txt v(ck0) v(xlane.ckb0)
+.endc
+.end
+""")
+    run_ngspice(deck, folder)
+    data = read_wrdata(folder / "clock.txt", ["v(ck0)", "v(xlane.ckb0)"])
+    pin = timing.crossings(data["time"], data["v(ck0)"], vdd / 2, +1)
+    slicer = timing.crossings(data["time"], data["v(xlane.ckb0)"], vdd / 2, +1)
+    pin = pin[pin > 2e-9]
+    slicer = slicer[slicer > pin[0]]
+    if pin.size == 0 or slicer.size == 0:
+        raise MeasureError("the clock run shows no clock edge at the slicers")
+    return slicer[0] - pin[0]
+
+
+def aperture_run(lane, folder, vdd, thresholds, clock_delay):
+    """Sampling instant of each slicer after its clock crosses VDD/2.
+
+    A slicer decides on its input some tens of picoseconds after the clock
+    edge, while the tail turns on and the input pair integrates. Three slicer3
+    behind their own clk_buf each see a 1 mV/ps rising step across one
+    threshold, moved 5 ps later every clock cycle from 100 ps before the clock
+    is expected at the slicer; the decision turns from 1 to 0 where the step
+    passes the sampling instant.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    period, start = 1e-9, 3e-9
+    offsets = np.arange(-100e-12, 151e-12, 5e-12)
+    edges = start + np.arange(offsets.size) * period
+    swing, ramp = 0.04, 80e-12
+    sources = []
+    for kind in ("lo", "mid", "hi"):
+        low, high = thresholds[kind] - swing, thresholds[kind] + swing
+        points = [(0.0, low)]
+        for edge, offset in zip(edges, offsets):
+            middle = edge + CLOCK_EDGE / 2 + clock_delay + offset
+            points += [(middle - ramp / 2, low), (middle + ramp / 2, high),
+                       (edge + 0.45e-9, high), (edge + 0.55e-9, low)]
+        pwl = " ".join(f"{time:.5e} {level:.5f}" for time, level in points)
+        sources.append(f"VSIG{kind} sig{kind}_src 0 PWL({pwl})\nRSIG{kind} sig{kind}_src sig{kind} 100")
+        sources.append(f"VTH{kind} vth{kind} 0 {thresholds[kind]:.5f}")
+    slicers = []
+    for kind in ("lo", "mid", "hi"):
+        slicers.append(f"XCB{kind} ck en ckb{kind} ckbn{kind} vdd 0 clk_buf\nCW{kind} ckb{kind} 0 25f\n"
+                       + slicer3_line(f"XS{kind}", f"sig{kind}", ("vthhi", "vthmid", "vthlo"), f"ckb{kind}",
+                                      ["0"] * 18, (f"{kind}hi", f"{kind}mid", f"{kind}lo")))
+    high_time = period / 2 - CLOCK_EDGE
+    deck = folder / "aperture.sp"
+    deck.write_text(f"""* empyx slicer sampling instant
+.include {lane.header}
+.include {lane.netlist}
+.include {lane.root / 'analog' / 'slicer3.sp'}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VCK ck_src 0 PULSE(0 {vdd} {start:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high_time:.5e} {period})
+RCK ck_src ck 50
+{chr(10).join(sources)}
+{chr(10).join(slicers)}
+.control
+set num_threads=1
+{OPTIONS}
+set wr_singlescale
+set wr_vecnames
+tran 2p {edges[-1] + 2 * period:.4e} 0 20p
+wrdata aperture.txt v(ckblo) v(ckbmid) v(ckbhi) v(lolo) v(midmid) v(hihi)
+.endc
+.end
+""")
+    run_ngspice(deck, folder)
+    names = ["v(ckblo)", "v(ckbmid)", "v(ckbhi)", "v(lolo)", "v(midmid)", "v(hihi)"]
+    data = read_wrdata(folder / "aperture.txt", names)
+    instants = {}
+    for kind, clock, output in (("lo", "v(ckblo)", "v(lolo)"), ("mid", "v(ckbmid)", "v(midmid)"), ("hi", "v(ckbhi)", "v(hihi)")):
+        crossings = timing.crossings(data["time"], data[clock], vdd / 2, +1)
+        crossings = crossings[crossings > start - 0.5e-9][:offsets.size]
+        if crossings.size != offsets.size:
+            raise MeasureError(f"the aperture run shows {crossings.size} clock edges at the {kind} slicer, not {offsets.size}")
+        steps = edges + CLOCK_EDGE / 2 + clock_delay + offsets - crossings
+        decided = value_at(data["time"], data[output], crossings + 0.95e-9) > vdd / 2   # held by the SR latch until the next edge
+        try:
+            instants[kind] = timing.aperture(steps, decided)
+        except MeasureError as error:
+            raise MeasureError(f"{kind} slicer: {error}") from None
+    return instants
+
+
+# ------------------------------------------------------------------------------
+# Thresholds from the afe DC transfer
+# ------------------------------------------------------------------------------
+def level_means(front):
+    """SIG levels of the four symbols from the afe's DC transfer at the pads."""
+    pad_levels = np.array([-1.0, -1.0 / 3, 1.0 / 3, 1.0]) * OUTER_EMF / 2
+    dc_levels = np.interp(pad_levels, front["dc_pad"], front["dc_sig"])
+    centre = np.interp(0.0, front["dc_pad"], front["dc_sig"])
+    if not np.all(np.diff(dc_levels) > 0):
+        raise MeasureError("SIG does not rise through the four levels as PADP - PADN rises")
+    return dc_levels, centre
+
+
+def threshold_codes(means, centre, step=DAC_STEP):
+    """Codes nearest the midpoints of the levels, for a DAC whose centre tap
+    sits at centre and whose string rises by step a code."""
+    if not step > 0:
+        raise MeasureError(f"DAC step {step} V is not positive")
+    thresholds = {"lo": (means[0] + means[1]) / 2, "mid": (means[1] + means[2]) / 2, "hi": (means[2] + means[3]) / 2}
+    codes = {}
+    for name, value in thresholds.items():
+        code = int(round((value - centre) / step - DAC_BOTTOM[name]))
+        if code < 0 or code > CODE_MAX:
+            raise MeasureError(f"threshold {name} at {value:.4f} V lies outside its DAC window about {centre:.4f} V")
+        codes[name] = code
+    word = (codes["hi"] << 12) | (codes["mid"] << 6) | codes["lo"]
+    return thresholds, codes, word
+
+
+
+
+# ------------------------------------------------------------------------------
+# Full-swing pulse
+# ------------------------------------------------------------------------------
+def pulse_run(lane, folder, vdd, polarity):
+    """SIG after one outer-level symbol of the given polarity, from rest.
+
+    Returns time from the instant the transmitter starts to rise, on a
+    uniform grid, and SIG less its level before the pulse.
+    """
+    if polarity not in (1, -1):
+        raise MeasureError(f"pulse polarity {polarity!r} must be +1 or -1")
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
+    common, swing = tx.COMMON_MODE, polarity * OUTER_EMF / 2
+    start = LEAD_IN
+    stop = start + (HEAD_UI + 1) * UI
+    corners = [(0.0, 0.0), (start, 0.0), (start + RAMP, swing), (start + UI, swing), (start + UI + RAMP, 0.0)]
+    positive = " ".join(f"{time:.5e} {common + level:.5f}" for time, level in corners)
+    negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in corners)
+    deck = folder / "pulse.sp"
+    deck.write_text(f"""* empyx full-swing pulse through channel and afe
+{lane.include()}
+VDD vdd 0 {vdd}
+{meters(lane.metered)}
+VIDLE idle 0 0
+VSHORT short 0 0
+VRSTB rstb 0 0
+VCK0 ck0 0 0
+VCK180 ck180 0 0
+{static_inputs(0, 0, vdd)}
+VEP emfp 0 PWL({positive})
+VEN emfn 0 PWL({negative})
+RSP emfp txp {tx.R_SOURCE:g}
+RSN emfn txn {tx.R_SOURCE:g}
+CTP txp 0 {tx.C_PAD:g}
+CTN txn 0 {tx.C_PAD:g}
+XCH txp txn padp padn channel
+{lane.instance(nodes)}
+.control
+set num_threads=1
+{OPTIONS}
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.4e} 0 20p
+wrdata pulse.txt v(xlane.sig)
+.endc
+.end
+""")
+    run_ngspice(deck, folder)
+    data = read_wrdata(folder / "pulse.txt", ["v(xlane.sig)"])
+    if data["time"][-1] < stop * 0.999:
+        raise MeasureError(f"the pulse run stopped at {data['time'][-1]:.4e} s, before {stop:.4e} s")
+    time = np.arange(-start, stop - start, HEAD_DT)
+    sig = np.interp(time + start, data["time"], data["v(xlane.sig)"])
+    rest = value_at(data["time"], data["v(xlane.sig)"], start)
+    return time, sig - rest
+
+
+# ------------------------------------------------------------------------------
+# Slicer offsets from the offset bench
+# ------------------------------------------------------------------------------
+OFFSET_FIGURES = ("raw_max_mv", "residual_max_mv")
+
+
+def offset_run(root, folder, header, netlist, deck):
+    """Raw and residual offset of the six slicers for this corner and sample.
+
+    The offset deck is written for the sign-off tool, so the leaf cells that
+    it includes are dropped in favour of the corner's netlist, and its other
+    includes are made absolute. Failed measures are tolerated only where they
+    name neither figure, because a trim search expects some to fail.
+    """
+    root, folder, deck = Path(root), Path(folder), Path(deck)
+    if not deck.is_absolute():
+        deck = root / deck
+    if not deck.is_file():
+        raise SpiceError(f"the offset deck {deck} is missing, so the slicers' offsets are unknown")
+    for path in (Path(header), Path(netlist)):
+        if not path.is_file():
+            raise SpiceError(f"missing netlist {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    leaves = set(read_subcircuits(Path(netlist).read_text()))
+
+    lines = deck.read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"the offset deck {deck} is empty")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = Path(words[1].strip("'\""))
+            if not target.is_absolute():
+                target = root / target
+            if not target.is_file():
+                raise SpiceError(f"{deck} includes {words[1]}, which is missing")
+            cells = set(read_subcircuits(target.read_text()))
+            if cells and cells <= leaves:
+                continue
+            line = f".include {target}"
+        body.append(line.replace("$ROOT", str(root)))
+    local = folder / "offset.sp"
+    local.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
+
+    figures = "|".join(OFFSET_FIGURES)
+    text = run_ngspice(local, folder, minutes=30,
+                       tolerate=re.compile(rf"measure\s+(?!.*\b({figures})\b).*failed", re.IGNORECASE))
+    values = printed_values(text)
+    missing = [name for name in OFFSET_FIGURES if name not in values]
+    if missing:
+        raise MeasureError(f"the offset deck printed no {' and no '.join(missing)}")
+    return {name: values[name] for name in OFFSET_FIGURES}
