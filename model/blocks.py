@@ -159,7 +159,7 @@ wrdata frontend_ac_low.txt v(xlane.sig)
         if name not in values:
             raise MeasureError(f"front-end run printed no {name}")
     freq, transfer = read_ac(folder / "frontend_ac.txt")
-    _, at_dc = read_ac(folder / "frontend_ac_dc.txt", rows=1)
+    _, at_dc = read_ac(folder / "frontend_ac_dc.txt", least=1)
     low_freq, low_transfer = read_ac(folder / "frontend_ac_low.txt")
     tail_freq = np.concatenate([[0.0], low_freq[low_freq < freq[0]], freq])
     tail_transfer = np.concatenate([[at_dc[0].real], low_transfer[low_freq < freq[0]], transfer])
@@ -204,7 +204,7 @@ wrdata frontend_dc.txt pad v(xlane.sig)
             "dc_pad": data["pad"], "dc_sig": data["v(xlane.sig)"]}
 
 
-def read_ac(path, rows=16):
+def read_ac(path, least=16):
     """wrdata of an AC run: frequency, real and imaginary parts."""
     if not Path(path).exists():
         raise MeasureError(f"missing AC data {path}")
@@ -218,7 +218,7 @@ def read_ac(path, rows=16):
         except ValueError:
             raise MeasureError(f"unreadable AC line in {path}: {line!r}")
     data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < rows or data.shape[1] != 3:
+    if data.ndim != 2 or data.shape[0] < least or data.shape[1] != 3:
         raise MeasureError(f"AC data in {path} is too short or ragged")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
