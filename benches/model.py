@@ -97,6 +97,11 @@ def main(argv=None):
     isi, beyond = link.isi_ratios(cursor, values)
     slope = link.boundary_slope(time, pulse, t_sample, UI, levels)
     eye_min = eyes[best].min()
+    early = time < 40 * UI
+    np.savetxt(folder / "pulse.txt", np.column_stack([time[early], pulse[early]]), fmt="%.6e",
+               header="time from the pulse start (s), SIG per transmitter volt")
+    np.savetxt(folder / "cursors.txt", np.column_stack([cursor, values]), fmt="%d %.6e",
+               header="cursor, SIG per transmitter volt")
     say(f"{corner}, sample {sample}: sampling {(t_sample - RAMP / 2) * 1e12:.1f} ps after the transmitter's "
         f"symbol boundary, h0 {main_cursor * 1e3:.2f} mV/V, splice step {step / main_cursor * 100:.2f} % of h0")
     figure("sampling_ps", (t_sample - RAMP / 2) * 1e12)

@@ -467,10 +467,16 @@ def offset_run(root, folder, header, netlist, deck):
     local.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
 
     figures = "|".join(OFFSET_FIGURES)
-    text = run_ngspice(local, folder, minutes=30,
-                       tolerate=re.compile(rf"measure\s+(?!.*\b({figures})\b).*failed", re.IGNORECASE))
-    values = printed_values(text)
-    missing = [name for name in OFFSET_FIGURES if name not in values]
+    others = re.compile(rf"^\s*(error:\s*measure|\.meas\w*\s+\w+)\s+(?!({figures})\b)\w+", re.IGNORECASE)
+    text = run_ngspice(local, folder, minutes=30, tolerate=others)
+
+    # every value printed under a figure's name counts, so the worst one is kept
+    printed = {name: [] for name in OFFSET_FIGURES}
+    for line in text.splitlines():
+        match = re.match(rf"^\s*({figures})\s*=\s*([-+0-9.eE]+)(\s|$)", line, re.IGNORECASE)
+        if match:
+            printed[match.group(1).lower()].append(float(match.group(2)))
+    missing = [name for name in OFFSET_FIGURES if not printed[name]]
     if missing:
         raise MeasureError(f"the offset deck printed no {' and no '.join(missing)}")
-    return {name: values[name] for name in OFFSET_FIGURES}
+    return {name: max(values) for name, values in printed.items()}

@@ -54,3 +54,16 @@ def test_garbled_ac_data_fails(tmp_path):
         blocks.read_ac(path)
     with pytest.raises(MeasureError, match="missing"):
         blocks.read_ac(tmp_path / "none.txt")
+
+
+def test_failed_search_measure_is_tolerated(tmp_path, corner):
+    header, netlist = corner
+    figures = blocks.offset_run(ROOT, tmp_path / "run", header, netlist, CASES / "offset_search.sp")
+    assert figures["raw_max_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["residual_max_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_failed_figure_measure_fails(tmp_path, corner):
+    header, netlist = corner
+    with pytest.raises(SpiceError, match="residual_max_mv"):
+        blocks.offset_run(ROOT, tmp_path / "run", header, netlist, CASES / "offset_residual_fails.sp")
