@@ -159,7 +159,9 @@ wrdata frontend_ac_low.txt v(xlane.sig)
         if name not in values:
             raise MeasureError(f"front-end run printed no {name}")
     freq, transfer = read_ac(folder / "frontend_ac.txt")
-    _, at_dc = read_ac(folder / "frontend_ac_dc.txt", least=1)
+    dc_freq, at_dc = read_ac(folder / "frontend_ac_dc.txt", least=1)
+    if dc_freq[0] != 0.0:
+        raise MeasureError(f"the front end's DC point lies at {dc_freq[0]} Hz")
     low_freq, low_transfer = read_ac(folder / "frontend_ac_low.txt")
     tail_freq = np.concatenate([[0.0], low_freq[low_freq < freq[0]], freq])
     tail_transfer = np.concatenate([[at_dc[0].real], low_transfer[low_freq < freq[0]], transfer])
