@@ -432,9 +432,9 @@ OFFSET_FIGURES = ("raw_max_mv", "residual_max_mv")
 def offset_run(root, folder, header, netlist, deck):
     """Raw and residual offset of the six slicers for this corner and sample.
 
-    The offset deck is written for the sign-off tool, so the leaf cells that
-    it includes are dropped in favour of the corner's netlist, and its other
-    includes are made absolute. Failed measures are tolerated only where they
+    The offset deck is written for the sign-off tool, so its model libraries
+    and the leaf cells that it includes are dropped in favour of the corner's
+    header and netlist, and its other includes are made absolute. Failed measures are tolerated only where they
     name neither figure, because a trim search expects some to fail.
     """
     root, folder, deck = Path(root), Path(folder), Path(deck)
@@ -454,6 +454,8 @@ def offset_run(root, folder, header, netlist, deck):
     body = []
     for line in lines[1:]:
         words = line.split()
+        if words and words[0].lower() == ".lib":
+            continue
         if words and words[0].lower() == ".include":
             target = Path(words[1].strip("'\""))
             if not target.is_absolute():

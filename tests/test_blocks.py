@@ -26,8 +26,9 @@ def test_offset_deck_gives_both_figures(tmp_path, corner):
     assert figures["raw_max_mv"] == pytest.approx(12.0, rel=1e-6)
     assert figures["residual_max_mv"] == pytest.approx(6.0, rel=1e-6)
 
-    # the leaf cells come from the corner's netlist, not from the deck's own include
+    # models and leaf cells come from the corner, not from the deck's own lines
     deck = (tmp_path / "run" / "offset.sp").read_text()
+    assert "nokit" not in deck
     assert "leaves.sp" in deck.splitlines()[2]
     assert sum("leaves.sp" in line for line in deck.splitlines()) == 1
 

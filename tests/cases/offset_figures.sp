@@ -2,6 +2,7 @@
 * ==============================================================================
 * offset_figures.sp  Stand-in offset deck printing both figures
 * ==============================================================================
+.lib nokit/models/corners.lib mos_tt
 .include tests/cases/leaves.sp
 
 * dividers of 12 mV and 6 mV at 1.2 V
