@@ -53,15 +53,19 @@ def main(argv=None):
         raise SpiceError(f"the offset deck {arguments.offset_deck} is missing, so the margin has no residual offset")
     lane = Lane(root, header, netlist)
 
-    # block runs, longest first, two at a time
+    # block runs, two at a time
+    # The full-swing runs wait for the AC tail, because they must last 20 UI
+    # past the pulse's arrival, which the channel's length moves.
     with ThreadPoolExecutor(2) as pool:
-        jobs = {"rising":  pool.submit(pulse_run, lane, folder / "rising", vdd, 1),
-                "falling": pool.submit(pulse_run, lane, folder / "falling", vdd, -1),
-                "front":   pool.submit(frontend_runs, lane, folder / "frontend", vdd),
-                "offset":  pool.submit(offset_run, root, folder / "offset", header, netlist, deck),
-                "clock":   pool.submit(clock_delay_run, lane, folder / "clock", vdd)}
+        jobs = {"front":  pool.submit(frontend_runs, lane, folder / "frontend", vdd),
+                "offset": pool.submit(offset_run, root, folder / "offset", header, netlist, deck),
+                "clock":  pool.submit(clock_delay_run, lane, folder / "clock", vdd)}
+        front = jobs["front"].result()
+        tail_time, tail = link.tail_pulse(front["tail_freq"], front["tail_transfer"], UI, RAMP)
+        joint = link.arrival(tail_time, tail) + HEAD_UI * UI
+        for name, polarity in (("rising", 1), ("falling", -1)):
+            jobs[name] = pool.submit(pulse_run, lane, folder / name, vdd, polarity, joint + UI)
         results = {name: job.result() for name, job in jobs.items()}
-    front = results["front"]
     figure("model_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
     # DC transfer, DAC and clock
@@ -82,8 +86,7 @@ def main(argv=None):
     head_time, rising = results["rising"]
     _, falling = results["falling"]
     head = link.outer_pulse(rising, falling, OUTER_EMF)
-    tail_time, tail = link.tail_pulse(front["tail_freq"], front["tail_transfer"], UI, RAMP)
-    time, pulse, step = link.splice(head_time, head, tail_time, tail, HEAD_UI * UI)
+    time, pulse, step = link.splice(head_time, head, tail_time, tail, joint)
 
     # symbol levels in transmitter volts, scaled so that the outer pair matches the pulse
     levels = OUTER_EMF * (dc_levels - centre) / ((dc_levels[3] - dc_levels[0]) / 2)
@@ -97,13 +100,14 @@ def main(argv=None):
     isi, beyond = link.isi_ratios(cursor, values)
     slope = link.boundary_slope(time, pulse, t_sample, UI, levels)
     eye_min = eyes[best].min()
-    early = time < 40 * UI
+    early = time < joint + 20 * UI
     np.savetxt(folder / "pulse.txt", np.column_stack([time[early], pulse[early]]), fmt="%.6e",
                header="time from the pulse start (s), SIG per transmitter volt")
     np.savetxt(folder / "cursors.txt", np.column_stack([cursor, values]), fmt="%d %.6e",
                header="cursor, SIG per transmitter volt")
     say(f"{corner}, sample {sample}: sampling {(t_sample - RAMP / 2) * 1e12:.1f} ps after the transmitter's "
-        f"symbol boundary, h0 {main_cursor * 1e3:.2f} mV/V, splice step {step / main_cursor * 100:.2f} % of h0")
+        f"symbol boundary, h0 {main_cursor * 1e3:.2f} mV/V, full-swing head to {joint * 1e9:.2f} ns, "
+        f"splice step {step / main_cursor * 100:.2f} % of h0")
     figure("sampling_ps", (t_sample - RAMP / 2) * 1e12)
     figure("pulse_outer_mv", OUTER_EMF * main_cursor * 1e3)
     figure("splice_step_pct", step / main_cursor * 100)

@@ -31,7 +31,7 @@ OPTIONS = "option rshunt=1e10 abstol=1e-10"
 LEVELS = ["analog/afe.sp", "analog/slicer3.sp", "analog/rx_lane.sp"]
 
 # pulse run
-HEAD_UI  = 20                # transient part of the pulse, from the pulse start
+HEAD_UI  = 20                # transient part of the pulse, from its arrival
 LEAD_IN  = 1e-9              # rest before the pulse
 HEAD_DT  = 1e-12             # resampling step of the transient
 
@@ -368,11 +368,11 @@ def threshold_codes(means, centre, step=DAC_STEP):
 # ------------------------------------------------------------------------------
 # Full-swing pulse
 # ------------------------------------------------------------------------------
-def pulse_run(lane, folder, vdd, polarity):
+def pulse_run(lane, folder, vdd, polarity, span):
     """SIG after one outer-level symbol of the given polarity, from rest.
 
     Returns time from the instant the transmitter starts to rise, on a
-    uniform grid, and SIG less its level before the pulse.
+    uniform grid up to span, and SIG less its level before the pulse.
     """
     if polarity not in (1, -1):
         raise MeasureError(f"pulse polarity {polarity!r} must be +1 or -1")
@@ -380,7 +380,7 @@ def pulse_run(lane, folder, vdd, polarity):
     nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
     common, swing = tx.COMMON_MODE, polarity * OUTER_EMF / 2
     start = LEAD_IN
-    stop = start + (HEAD_UI + 1) * UI
+    stop = start + span
     corners = [(0.0, 0.0), (start, 0.0), (start + RAMP, swing), (start + UI, swing), (start + UI + RAMP, 0.0)]
     positive = " ".join(f"{time:.5e} {common + level:.5f}" for time, level in corners)
     negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in corners)

@@ -164,6 +164,24 @@ def tail_pulse(freq, transfer, ui, edge, dt=20e-12, window=100e-6):
     return np.arange(count) * dt, response
 
 
+def arrival(time, response, share=0.1):
+    """First instant at which the response reaches share of its peak."""
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.ndim != 1 or time.shape != response.shape or time.size < 2:
+        raise MeasureError("the response needs one value for each instant")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("the response holds a non-finite value")
+    peak = response.max()
+    if not peak > 0:
+        raise MeasureError("the response never rises above zero")
+    index = int(np.argmax(response >= share * peak))
+    if index == 0:
+        return float(time[0])
+    before, after = response[index - 1], response[index]
+    return float(time[index - 1] + (share * peak - before) / (after - before) * (time[index] - time[index - 1]))
+
+
 def splice(head_time, head, tail_time, tail, joint):
     """Head before joint and tail from joint on, on one time axis.
 

@@ -108,6 +108,18 @@ def test_splice_takes_head_then_tail():
         link.splice(head_time, np.ones(head_time.size), tail_time, np.ones(tail_time.size), 12e-9)
 
 
+def test_arrival_at_a_tenth_of_the_peak():
+    time = np.arange(0, 20e-9, 10e-12)
+    response = np.clip(1 - np.abs(time - 6e-9) / 400e-12, 0, None) * 0.3
+    response[time > 7e-9] -= 0.05
+    assert link.arrival(time, response) == pytest.approx(6e-9 - 360e-12, abs=1e-13)
+    assert link.arrival(time, response, share=0.5) == pytest.approx(6e-9 - 200e-12, abs=1e-13)
+    with pytest.raises(MeasureError, match="never rises"):
+        link.arrival(time, -np.abs(response))
+    with pytest.raises(MeasureError, match="non-finite"):
+        link.arrival(time, np.full(time.size, np.nan))
+
+
 def test_outer_pulse_cancels_even_order_and_offset():
     shape = np.array([0.0, 0.2, 0.3, 0.1, 0.0])
     amplitude = 0.8
