@@ -91,14 +91,16 @@ def main(argv=None):
     # symbol levels in transmitter volts, scaled so that the outer pair matches the pulse
     levels = OUTER_EMF * (dc_levels - centre) / ((dc_levels[3] - dc_levels[0]) / 2)
 
-    # best phase over the whole tail
-    instants, eyes = link.pam4_eye_scan(time, pulse, UI, levels)
-    best = int(np.argmax(eyes.min(axis=1)))
+    # sampling instant with the largest margin, over the whole tail
+    residual = offsets["residual_max_mv"] * 1e-3
+    instants, eyes, slopes, margins = link.margin_scan(time, pulse, UI, levels, residual)
+    best = int(np.argmax(margins))
+    widest = int(np.argmax(eyes.min(axis=1)))
     t_sample = instants[best]
     cursor, values = link.cursor_samples(time, pulse, t_sample, UI)
     main_cursor = values[cursor == 0][0]
     isi, beyond = link.isi_ratios(cursor, values)
-    slope = link.boundary_slope(time, pulse, t_sample, UI, levels)
+    slope = slopes[best]
     eye_min = eyes[best].min()
     early = time < joint + 20 * UI
     np.savetxt(folder / "pulse.txt", np.column_stack([time[early], pulse[early]]), fmt="%.6e",
@@ -109,6 +111,8 @@ def main(argv=None):
         f"symbol boundary, h0 {main_cursor * 1e3:.2f} mV/V, full-swing head to {joint * 1e9:.2f} ns, "
         f"splice step {step / main_cursor * 100:.2f} % of h0")
     figure("sampling_ps", (t_sample - RAMP / 2) * 1e12)
+    figure("widest_eye_sampling_ps", (instants[widest] - RAMP / 2) * 1e12)
+    figure("widest_eye_mv", eyes[widest].min() * 1e3)
     figure("pulse_outer_mv", OUTER_EMF * main_cursor * 1e3)
     figure("splice_step_pct", step / main_cursor * 100)
 
@@ -129,8 +133,7 @@ def main(argv=None):
     figure("slope_mv_per_ps", slope * 1e-9)
 
     # margin at 1e-12
-    margin = link.margin(eye_min, slope, offsets["residual_max_mv"] * 1e-3)
-    figure("margin_mv", margin * 1e3)
+    figure("margin_mv", margins[best] * 1e3)
     say(f"the margin is an estimate at 1e-12 with {link.SIGMA_NOISE * 1e3:.1f} mV rms noise, "
         f"{link.SIGMA_JITTER * 1e12:.0f} ps rms jitter and Q = {link.Q_1E12}")
     return 0

@@ -308,3 +308,16 @@ def margin(eye_min, slope, offset_residual, q=Q_1E12, sigma_n=SIGMA_NOISE, sigma
     if not (np.isfinite(eye_min) and np.isfinite(slope)):
         raise MeasureError("the eye or the slope is not a number")
     return eye_min / 2 - q * np.sqrt(sigma_n**2 + (slope * sigma_j) ** 2) - np.max(np.abs(offset_residual))
+
+
+def margin_scan(time, response, ui, levels, offset_residual, before=3, after=WHOLE_TAIL, steps=200):
+    """Eyes, boundary slope and margin at instants across one UI about the peak.
+
+    The widest eye often lies on the pulse's rising edge, where jitter costs
+    more than the eye gains, so the clock belongs at the largest margin.
+    """
+    instants, eyes = pam4_eye_scan(time, response, ui, levels, before, after, steps)
+    slopes = np.array([boundary_slope(time, response, instant, ui, levels, before, after) for instant in instants])
+    margins = np.array([margin(eye.min(), slope, offset_residual) for eye, slope in zip(eyes, slopes)])
+    return instants, eyes, slopes, margins
+
