@@ -2,26 +2,30 @@
 
 ## 1. Failure
 
-The model's peak-distortion eye is closed at tt and at both slow corners. Its pulse is the mean of a rising and a falling outer-level pulse from a full-swing transient of channel and afe for the first 20 UI, and the AC pulse of the same front end from there on, and its ISI sum counts every cursor to 2,000 UI.
+The model's peak-distortion eye is closed at both slow corners and only 4 mV open at tt, and the margin is negative everywhere. The pulse is the mean of a rising and a falling outer-level pulse from a full-swing transient of channel and afe up to 20 UI after the pulse arrives, and the AC pulse of the same front end from there on. The ISI sum counts every cursor to 2,000 UI, and the clock sits at the instant of the largest margin.
 
-The figures below come from the model bench (`signoff sim signoff/empyx.toml model --corner C --samples 0`, schematic blocks, no mismatch) at commit d766a2b. They are model estimates. The offset deck was not built, so these runs read a stand-in deck from tests/cases/ that prints a residual of 6 mV at 1.2 V, and their margin only shows that the path works.
+The figures below come from the model bench on the physical channel (`signoff sim signoff/empyx.toml model --corner C --samples 0`, schematic blocks, no mismatch) at commit c517a79. They are model estimates. The offset deck was not built, so these runs read a stand-in deck from tests/cases/ that prints a residual of 6 mV at 1.2 V, and their margin only shows that the path works.
 
 | Corner | isi_ratio | isi_tail_ratio | tail_eye_loss_mv | eye_pda_mv | slope_mv_per_ps | margin_mv (stand-in offset) |
 |---|---|---|---|---|---|---|
-| tt | 0.454 | 0.086 | 42.7 | -70.0 | 0.79 | -70.7 |
-| ss_hot | 0.448 | 0.077 | 39.4 | -70.0 | 0.55 | -62.8 |
-| ss_cold | 0.453 | 0.078 | 44.0 | -74.2 | 0.63 | -67.3 |
+| tt | 0.306 | 0.072 | 38.1 | 4.1 | 0.91 | -37.5 |
+| ss_hot | 0.351 | 0.065 | 35.3 | -22.0 | 0.52 | -37.9 |
+| ss_cold | 0.341 | 0.067 | 39.4 | -12.3 | 0.71 | -39.0 |
 
-The ISI over the first 127 UI alone is 0.37 of the main cursor at all three corners, against 0.193 for a 70 mV eye at outer levels of ±250 mV. Most of it is the channel's conductor loss, whose slow part lies below the CTLE's zero near 160 MHz. The channel's own pulse at the pads (model/channel.py, 100 ns window) is still 0.37 % of its peak 10 ns after it and 0.16 % after 20 ns, and at SIG at tt the pulse is 2.3 mV/V 5 ns after it starts, 0.78 mV/V after 10 ns and 0.30 mV/V after 20 ns.
+Over the first 127 UI the ISI sum is 0.23 to 0.29 of the main cursor, against 0.193 for a 70 mV eye at outer levels of ±250 mV. The CTLE was tuned on the first channel (6 cm with almost all of its loss in the conductor) and has not been retuned for the 0.835 m stripline.
 
-The part beyond 127 UI is the droop of the 100 nF coupling capacitors into about 100 Ω, a 10 µs time constant. Each cursor there is only about 1.4e-5 V/V at tt, but the 1,873 cursors add up to 0.08 of the main cursor and take about 43 mV off every eye. While the time constant is far longer than 1 µs, this sum falls in proportion to it, so doubling the coupling capacitors halves it.
+The part beyond 127 UI is the droop of the 100 nF coupling capacitors into about 100 Ω, a 10 µs time constant. Each cursor there is only about 1.3e-5 V/V at tt, but the 1,873 cursors add up to 0.07 of the main cursor and take 35 to 39 mV off every eye. While the time constant is far longer than 1 µs this sum falls in proportion to it, so doubling the coupling capacitors halves it.
+
+The slope of the worst eye boundary at the sampling instant is 0.52 to 0.91 mV/ps against the 0.5 mV/ps of the eye budget, so jitter alone costs 7.03 × 5 ps × 0.91 mV/ps = 32 mV at tt. The steepest boundary is the upper outer level just after a full-swing transition, because the previous symbol's pulse still falls at 1 V/V/ns at the sampling instant.
+
+On the first channel (commit d766a2b, same runs) the ISI sum was 0.45 at all three corners, 0.08 of it beyond 127 UI, and the eye was -70 to -74 mV.
 
 ## 2. Large signal against small signal
 
-The full-swing main cursor is 0.96 of the small-signal one at tt, 0.94 at ss_hot and 0.92 at ss_cold, and the first post-cursor moves by 1.6, 1.5 and 3.4 % of the small-signal main cursor, so the front end meets the 10 % linearity of finding R12 at these corners. The joint at 20 UI is smooth, with a step below 0.01 % of the main cursor at every corner.
+The full-swing main cursor is 0.95 of the small-signal one at tt, 0.94 at ss_hot and 0.91 at ss_cold, and the first post-cursor moves by 1.5, 0.3 and 2.5 % of the small-signal main cursor, so the front end meets the 10 % linearity of finding R12 at these corners. The joint is smooth, with a step below 0.01 % of the main cursor at every corner.
 
-The best phase of the full-swing model at tt is 758 ps after the transmitter's symbol boundary. The lane bench at tt (commit 6f54c3a, schematic, 136 symbols) places its clock by the small-signal model at 771 ps and finds the transistor eye's best phase at 763 ps.
+On the first channel the full-swing model's best phase at tt was 758 ps after the transmitter's symbol boundary. The lane bench at tt (commit 6f54c3a, first channel, schematic, 136 symbols) places its clock by the small-signal model at 771 ps and finds the transistor eye's best phase at 763 ps.
 
 ## 3. Status
 
-Not fixed. The model bench stays pending until the offset deck is built, and margin_slow is unmet by the eye alone. The physical channel of findings R10 and R22, with a CTLE retuned against it, is needed for the ISI within 127 UI, and the far tail needs a longer coupling time constant.
+Not fixed. The model bench stays pending until the offset deck is built, and margin_slow is unmet by the eye and the slope alone. The CTLE must be retuned against the physical channel, and the far tail needs a longer coupling time constant.
