@@ -44,7 +44,7 @@ def main(argv=None):
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
-    sample = os.environ.get("SIGNOFF_SEED", "none")
+    sample = os.environ.get("SIGNOFF_SEED") or "nominal"
 
     # The margin needs the residual offset of this very sample, so the bench
     # stops here rather than run the blocks without it.
@@ -102,11 +102,14 @@ def main(argv=None):
     isi, beyond = link.isi_ratios(cursor, values)
     slope = slopes[best]
     eye_min = eyes[best].min()
+
+    # pulse and cursors kept for reading
     early = time < joint + 20 * UI
     np.savetxt(folder / "pulse.txt", np.column_stack([time[early], pulse[early]]), fmt="%.6e",
                header="time from the pulse start (s), SIG per transmitter volt")
     np.savetxt(folder / "cursors.txt", np.column_stack([cursor, values]), fmt="%d %.6e",
                header="cursor, SIG per transmitter volt")
+
     say(f"{corner}, sample {sample}: sampling {(t_sample - RAMP / 2) * 1e12:.1f} ps after the transmitter's "
         f"symbol boundary, h0 {main_cursor * 1e3:.2f} mV/V, full-swing head to {joint * 1e9:.2f} ns, "
         f"splice step {step / main_cursor * 100:.2f} % of h0")
@@ -117,7 +120,7 @@ def main(argv=None):
     figure("splice_step_pct", step / main_cursor * 100)
 
     # full swing against small signal at the same instant
-    small_cursor, small = link.cursor_samples(tail_time, tail, t_sample, UI, before=0, after=1)
+    _, small = link.cursor_samples(tail_time, tail, t_sample, UI, before=0, after=1)
     figure("h0_large_small_ratio", main_cursor / small[0])
     figure("h1_shift_pct", (values[cursor == 1][0] - small[1]) / small[0] * 100)
 
