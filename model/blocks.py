@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import timing, tx
-from model.spice import SpiceError, flatten_metered, printed_values, read_subcircuits, run_ngspice
+from model.spice import SpiceError, flatten_metered, instance_parts, printed_values, read_subcircuits, run_ngspice
 from model.waveform import MeasureError, read_wrdata, value_at
 
 # ------------------------------------------------------------------------------
@@ -29,6 +29,10 @@ CODE_MAX   = 63
 OPTIONS = "option rshunt=1e10 abstol=1e-10"
 
 LEVELS = ["analog/afe.sp", "analog/slicer3.sp", "analog/rx_lane.sp"]
+
+# Blocks that load only the slicer outputs and CKB0. They stay still while the
+# clocks are held low, so the full-swing pulse runs leave them out.
+STILL_CELLS = ("retime_latch", "clk_div", "demux4")
 
 # pulse run
 HEAD_UI  = 20                # transient part of the pulse, from its arrival
@@ -63,16 +67,20 @@ class Lane:
         self.ports = ports
         self.metered = metered
         self.flat = "\n".join([".subckt rx_lane_metered " + " ".join(ports + metered)] + body + [".ends rx_lane_metered"])
+        front = [line for line in body if instance_parts(line)[2] not in STILL_CELLS]
+        self.front = "\n".join([".subckt rx_lane_front " + " ".join(ports + metered)] + front + [".ends rx_lane_front"])
 
-    def include(self):
+    def include(self, still=True):
+        """The corner, the channel and the flat lane, with or without the still blocks."""
         return "\n".join([f".include {self.header}", f".include {self.netlist}",
-                          f".include {self.root / 'benches' / 'channel.sp'}", self.flat])
+                          f".include {self.root / 'benches' / 'channel.sp'}", self.flat if still else self.front])
 
-    def instance(self, nodes):
+    def instance(self, nodes, still=True):
         """X line of the flat lane; nodes maps port names to bench nets."""
         nodes = dict({"vss": "0", "vdd": "vdd"}, **nodes)
         named = [nodes.get(port.lower(), port.lower()) for port in self.ports]
-        return "XLANE " + " ".join(named + [m for m in self.metered]) + " rx_lane_metered"
+        name = "rx_lane_metered" if still else "rx_lane_front"
+        return "XLANE " + " ".join(named + [m for m in self.metered]) + " " + name
 
 
 def slicer3_line(name, sig, thresholds, clock, trims, outputs):
@@ -386,7 +394,7 @@ def pulse_run(lane, folder, vdd, polarity, span):
     negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in corners)
     deck = folder / "pulse.sp"
     deck.write_text(f"""* empyx full-swing pulse through channel and afe
-{lane.include()}
+{lane.include(still=False)}
 VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
@@ -402,7 +410,7 @@ RSN emfn txn {tx.R_SOURCE:g}
 CTP txp 0 {tx.C_PAD:g}
 CTN txn 0 {tx.C_PAD:g}
 XCH txp txn padp padn channel
-{lane.instance(nodes)}
+{lane.instance(nodes, still=False)}
 .control
 set num_threads=1
 {OPTIONS}
