@@ -4,7 +4,7 @@
 
 The model's peak-distortion eye is closed at both slow corners and only 4 mV open at tt, and the margin is negative everywhere. The pulse is the mean of a rising and a falling outer-level pulse from a full-swing transient of channel and afe up to 20 UI after the pulse arrives, and the AC pulse of the same front end from there on. The ISI sum counts every cursor to 2,000 UI, and the clock sits at the instant of the largest margin.
 
-The figures below come from the model bench on the physical channel (`signoff sim signoff/empyx.toml model --corner C --samples 0`, schematic blocks, no mismatch) at commit c517a79. They are model estimates. The offset deck was not built, so these runs read a stand-in deck from tests/cases/ that prints a residual of 6 mV at 1.2 V, and their margin only shows that the path works.
+The figures below come from the model bench on the physical channel (`signoff sim signoff/empyx.toml model --corner C --samples 0`, schematic blocks, no mismatch) at commit e4f07e7. They are model estimates. The offset deck was not built, so these runs read a stand-in deck from tests/cases/ that prints a residual of 6 mV at 1.2 V, and their margin only shows that the path works.
 
 | Corner | isi_ratio | isi_tail_ratio | tail_eye_loss_mv | eye_pda_mv | slope_mv_per_ps | margin_mv (stand-in offset) |
 |---|---|---|---|---|---|---|
