@@ -4,7 +4,7 @@
 import numpy as np
 
 from model import channel, link, prbs, tx
-from model.lane import DAC_BOTTOM
+from model.blocks import DAC_BOTTOM
 from model.waveform import MeasureError
 
 # ------------------------------------------------------------------------------
