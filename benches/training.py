@@ -38,7 +38,7 @@ def train(folder, lane_model):
             raise TrainingError(f"{source} is missing")
 
     # cocotb hands this process's search path to the simulator
-    for path in (ROOT, ROOT / "tests" / "logic", ROOT / "benches"):
+    for path in (ROOT, ROOT / "tests" / "logic"):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
     runner = get_runner("icarus")
@@ -50,7 +50,7 @@ def train(folder, lane_model):
 
     # A failed case exits through SystemExit; its result file says why.
     try:
-        runner.test(test_module="training", hdl_toplevel="empyx_logic", build_dir=folder / "sim",
+        runner.test(test_module="benches.training", hdl_toplevel="empyx_logic", build_dir=folder / "sim",
                     test_dir=folder, results_xml=str(folder / "results.xml"), seed=1, log_file=folder / "test.log",
                     extra_env={"LANE_MODEL": str(model_path), "LANE_TRAINED": str(trained_path)})
     except SystemExit:

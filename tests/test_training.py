@@ -1,16 +1,11 @@
 # ==============================================================================
 # test_training.py  Lane training on a measured model
 # ==============================================================================
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from benches import training
 from model import slicers
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import training  # noqa: E402
 
 
 def lane_model(raw):
