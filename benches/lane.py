@@ -13,9 +13,11 @@ import numpy as np
 
 from model import bits as bitcheck
 from model import energy, eye, link, prbs, timing, tx
-from model.blocks import (CLOCK_EDGE, EDGE, OPTIONS, OUTER_EMF, RAMP, UI, Lane, aperture_run, clock_delay_run,
-                          clocks, frontend_runs, level_means, meters, static_inputs, threshold_codes)
+from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, OPTIONS, OUTER_EMF, RAMP, UI, Lane, aperture_run, clock_delay_run,
+                          clocks, frontend_runs, level_means, meters, static_inputs)
+from model.slicers import I_OVER_GM, TRIM_RATIO
 from model.spice import SpiceError, run_ngspice
+from benches.training import TrainingError, train
 from model.waveform import MeasureError, read_wrdata, value_at
 
 # ------------------------------------------------------------------------------
@@ -33,9 +35,8 @@ PIPELINE = 12e-9             # demux and word latency
 SLICERS = [("s0lo", 0), ("s0mid", 0), ("s0hi", 0), ("s180lo", 1), ("s180mid", 1), ("s180hi", 1)]
 DEMUX_INPUTS = ["r0lo", "r0mid", "r0hi", "s180lo", "s180mid", "s180hi"]
 BUDGET_MW = {"rx_pad": 0.0, "cal_short": 0.0, "cg_term": 6.1, "cg_bias": 0.4, "ctle": 4.0, "mirror_diff": 2.0,
-             "zero_replica": 1.5, "thr_dac": 1.0, "bias_gen": 0.5, "slicer": 1.5, "clk_buf": 1.5,
-             "clk_div": None, "retime_latch": None, "demux4": None}
-SHARED_BUDGET = ("clk_div", "retime_latch", "demux4", 3.0)
+             "zero_replica": 1.5, "thr_dac": 1.0, "bias_gen": 0.5, "clk_buf": 1.5}
+SHARED_BUDGETS = [(("slicer_n", "slicer_p"), 1.5), (("clk_div", "retime_latch", "demux4"), 3.0)]
 
 
 def figure(name, value):
@@ -82,6 +83,8 @@ VIDLE idle_src 0 PWL(0 {vdd} {T_WAKE:.4e} {vdd} {T_WAKE + 100e-12:.4e} 0)
 RIDLE idle_src idle 1k
 VSHORT short_src 0 0
 RSHORT short_src short 1k
+VCAL cal_src 0 0
+RCAL cal_src cal 1k
 VRSTB rstb_src 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 100e-12:.4e} {vdd})
 RRSTB rstb_src rstb 1k
 {static_inputs(trims, code_word, vdd)}
@@ -184,13 +187,22 @@ def main(argv=None):
     main_cursor = values[offsets == 0][0]
     dc_gain = transfer[0].real
     dc_levels, centre = level_means(front)
-    thresholds, codes, code_word = threshold_codes(dc_levels, front["dac_centre"], front["dac_step"])
     say(f"{corner}: sampling {t_sample * 1e12:.1f} ps after a symbol starts, h0 {main_cursor * 1e3:.2f} mV/V, "
         f"DC gain {dc_gain:.3f}, peak-distortion eye {model_eye * 1e3:.1f} mV")
-    say("thresholds come from the afe DC transfer at this corner and every trim is zero; "
-        "the training logic is not in this run")
-    for name in ("lo", "mid", "hi"):
-        say(f"threshold {name} {thresholds[name]:.4f} V, code {codes[name]}")
+
+    # training by the logic on the model
+    trained = train_on_model(folder / "training", front, offsets, values, dc_levels, centre, dc_gain)
+    code_word, trims = trained["code"], trained["trim"]
+    thresholds, codes = {}, {}
+    for kind, name in enumerate(("lo", "mid", "hi")):
+        code = code_word >> (6 * kind) & 63
+        codes[name] = code
+        thresholds[name] = front["dac_centre"] + (code + DAC_BOTTOM[name]) * front["dac_step"]
+        say(f"threshold {name} {thresholds[name]:.4f} V, trained code {code}, model eye centre "
+            f"{trained['centres'][kind]:.2f}")
+        figure(f"code_{name}", code)
+    say(f"trims 0x{trims:09X} from the logic's calibration on the model, residuals "
+        + ", ".join(f"{value:+.2f}" for value in trained["residual_mv"]) + " mV")
     figure("isi_ratio", float(np.sum(np.abs(values[offsets != 0])) / main_cursor))
     figure("sig_outer_pos_mv", (dc_levels[3] - centre) * 1e3)
     figure("sig_outer_neg_mv", (dc_levels[0] - centre) * 1e3)
@@ -207,7 +219,7 @@ def main(argv=None):
     symbols = prbs.prbs7_symbols(count)
 
     # transistor lane
-    data, first, cpu = lane_run(lane, folder / "lane", vdd, symbols, t_sample, delay, sampling, code_word)
+    data, first, cpu = lane_run(lane, folder / "lane", vdd, symbols, t_sample, delay, sampling, code_word, trims)
     figure("lane_cpu_s", cpu)
 
     # eye at SIG over the settled part
@@ -289,7 +301,13 @@ def main(argv=None):
         block = net[len("vdd_"):]
         power = energy.block_power(data["time"], -data[f"i(vm_{net})"], vdd, *run_window)
         budget = BUDGET_MW.get(block)
-        note = f"budget {budget} mW" if budget is not None else f"shares {SHARED_BUDGET[3]} mW with {', '.join(SHARED_BUDGET[:3])}"
+        shared = [(names, value) for names, value in SHARED_BUDGETS if block in names]
+        if budget is not None:
+            note = f"budget {budget} mW"
+        elif shared:
+            note = f"shares {shared[0][1]} mW with {', '.join(shared[0][0])}"
+        else:
+            note = "no budget"
         say(f"{block:13s} {power * 1e3:7.3f} mW, {note}")
         figure(f"power_{block}_mw", power * 1e3)
 
@@ -299,6 +317,24 @@ def main(argv=None):
                  title=f"SIG at {corner}, schematic lane, {len(span)} symbols")
     say(f"wall {clock.time() - started:.0f} s")
     return 0
+
+
+def train_on_model(folder, front, offsets, values, dc_levels, centre, dc_gain):
+    """Bring-up of the logic in Icarus on the model of this corner.
+
+    SIG at the model's sampling instant over one PRBS7 period, about VZERO,
+    with the DAC step of this corner. The schematic slicers have no mismatch,
+    so the model's raw offsets are zero and calibration sets each trim within
+    an LSB of zero.
+    """
+    period = prbs.PRBS7_PERIOD
+    levels = np.asarray(prbs.prbs7_symbols(3 * period))
+    effective = (np.asarray(dc_levels) - centre) / dc_gain
+    sig = centre + link.sequence_samples(effective[levels], offsets, values) - front["dac_centre"]
+    lane_model = {"sig": sig[period:2 * period].tolist(), "levels": levels[period:2 * period].tolist(),
+                  "raw": [0.0] * 6, "step": front["dac_step"], "i_over_gm": I_OVER_GM, "trim_ratio": TRIM_RATIO,
+                  "seed": 1}
+    return train(folder, lane_model)
 
 
 def eye_heights_from_samples(samples, symbols):
@@ -316,6 +352,6 @@ def eye_heights_from_samples(samples, symbols):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, MeasureError, ValueError) as error:
+    except (SpiceError, MeasureError, TrainingError, ValueError) as error:
         print(f"lane: error: {error}", file=sys.stderr)
         sys.exit(1)

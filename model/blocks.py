@@ -83,9 +83,9 @@ class Lane:
         return "XLANE " + " ".join(named + [m for m in self.metered]) + " " + name
 
 
-def slicer3_line(name, sig, thresholds, clock, trims, outputs):
+def slicer3_line(name, sig, thresholds, clock, trims, outputs, cal="0"):
     """X line of one slicer3; thresholds and outputs run HI, MID, LO."""
-    return " ".join([name, sig, *thresholds, clock, *trims, *outputs, "vdd", "0", "slicer3"])
+    return " ".join([name, sig, *thresholds, clock, *trims, cal, *outputs, "vdd", "0", "slicer3"])
 
 
 def static_inputs(trims, codes, vdd):
@@ -128,6 +128,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
@@ -186,6 +187,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
@@ -244,6 +246,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 {vdd}
 {static_inputs(0, 0, vdd)}
 {clocks(1e-9, vdd)}
@@ -399,6 +402,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
