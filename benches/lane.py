@@ -50,7 +50,7 @@ def say(text):
 # ------------------------------------------------------------------------------
 # Transistor lane
 # ------------------------------------------------------------------------------
-def lane_run(lane, folder, vdd, symbols, t_sample, clock_delay, aperture, code_word, trims=0):
+def lane_run(lane, folder, vdd, symbols, t_sample, clock_delay, aperture, code_word, trims=0, skew=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180",
              "padp": "padp", "padn": "padn"}
@@ -88,7 +88,7 @@ RCAL cal_src cal 1k
 VRSTB rstb_src 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 100e-12:.4e} {vdd})
 RRSTB rstb_src rstb 1k
 {static_inputs(trims, code_word, vdd)}
-{clocks(edge, vdd)}
+{clocks(edge, vdd, skew=skew)}
 XTX txp txn tx_source
 XCH txp txn padp padn channel
 {lane.instance(nodes)}
@@ -175,7 +175,9 @@ def main(argv=None):
         front_job = pool.submit(frontend_runs, lane, folder / "frontend", vdd)
         delay_job = pool.submit(clock_delay_run, lane, folder / "clock", vdd)
         front, delay = front_job.result(), delay_job.result()
+    delay, delay_180 = delay
     figure("clock_delay_ps", delay * 1e12)
+    figure("clock_delay_180_ps", delay_180 * 1e12)
     figure("vzero_v", front["vzero"])
     figure("dac_step_mv", front["dac_step"] * 1e3)
 
@@ -219,7 +221,8 @@ def main(argv=None):
     symbols = prbs.prbs7_symbols(count)
 
     # transistor lane
-    data, first, cpu = lane_run(lane, folder / "lane", vdd, symbols, t_sample, delay, sampling, code_word, trims)
+    data, first, cpu = lane_run(lane, folder / "lane", vdd, symbols, t_sample, delay, sampling, code_word, trims,
+                                skew=delay - delay_180)
     figure("lane_cpu_s", cpu)
 
     # eye at SIG over the settled part

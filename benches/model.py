@@ -75,7 +75,8 @@ def main(argv=None):
     figure("vzero_v", front["vzero"])
     figure("dac_step_mv", front["dac_step"] * 1e3)
     figure("dac_centre_mv", (front["dac_centre"] - front["vzero"]) * 1e3)
-    figure("clock_delay_ps", results["clock"] * 1e12)
+    figure("clock_delay_ps", results["clock"][0] * 1e12)
+    figure("clock_delay_180_ps", results["clock"][1] * 1e12)
 
     # slicer offsets of this sample
     offsets = results["offset"]

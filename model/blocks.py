@@ -104,12 +104,13 @@ def meters(metered):
     return "\n".join(f"VM_{net} {net} vdd 0" for net in metered)
 
 
-def clocks(delay, vdd, period=1e-9):
+def clocks(delay, vdd, period=1e-9, skew=0.0):
+    """Bench clocks through 50 ohm; CK180 moved by skew to meet its own buffer's delay."""
     high = period / 2 - CLOCK_EDGE
     return "\n".join([
         f"VCK0 ck0_src 0 PULSE(0 {vdd} {delay:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {period})",
         "RCK0 ck0_src ck0 50",
-        f"VCK180 ck180_src 0 PULSE(0 {vdd} {delay + period / 2:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {period})",
+        f"VCK180 ck180_src 0 PULSE(0 {vdd} {delay + period / 2 + skew:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {period})",
         "RCK180 ck180_src ck180 50"])
 
 
@@ -236,7 +237,7 @@ def read_ac(path, least=16):
 
 
 def clock_delay_run(lane, folder, vdd):
-    """Delay from the CK0 pin to the 0 degree slicers' clock, with the lane's own load."""
+    """Delays from the CK0 and CK180 pins to the slicers' clocks, with the lane's own loads."""
     folder.mkdir(parents=True, exist_ok=True)
     nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
     deck = folder / "clock.sp"
@@ -259,19 +260,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 4n 0 20p
-wrdata clock.txt v(ck0) v(xlane.ckb0)
+wrdata clock.txt v(ck0) v(xlane.ckb0) v(ck180) v(xlane.ckb180)
 .endc
 .end
 """)
     run_ngspice(deck, folder)
-    data = read_wrdata(folder / "clock.txt", ["v(ck0)", "v(xlane.ckb0)"])
-    pin = timing.crossings(data["time"], data["v(ck0)"], vdd / 2, +1)
-    slicer = timing.crossings(data["time"], data["v(xlane.ckb0)"], vdd / 2, +1)
-    pin = pin[pin > 2e-9]
-    slicer = slicer[slicer > pin[0]]
-    if pin.size == 0 or slicer.size == 0:
-        raise MeasureError("the clock run shows no clock edge at the slicers")
-    return slicer[0] - pin[0]
+    data = read_wrdata(folder / "clock.txt", ["v(ck0)", "v(xlane.ckb0)", "v(ck180)", "v(xlane.ckb180)"])
+    delays = []
+    for phase in ("0", "180"):
+        pin = timing.crossings(data["time"], data[f"v(ck{phase})"], vdd / 2, +1)
+        pin = pin[pin > 2e-9]
+        if pin.size == 0:
+            raise MeasureError(f"the clock run shows no CK{phase} edge at the pin")
+        slicer = timing.crossings(data["time"], data[f"v(xlane.ckb{phase})"], vdd / 2, +1)
+        slicer = slicer[slicer > pin[0]]
+        if slicer.size == 0:
+            raise MeasureError(f"the clock run shows no CK{phase} edge at the slicers")
+        delays.append(slicer[0] - pin[0])
+    return tuple(delays)
 
 
 def aperture_run(lane, folder, vdd, thresholds, clock_delay):
