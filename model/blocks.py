@@ -177,9 +177,11 @@ wrdata frontend_ac_low.txt v(xlane.sig)
     tail_transfer = np.concatenate([[at_dc[0].real], low_transfer[low_freq < freq[0]], transfer])
 
     # The lane's own small-signal pulse keeps its 20 ns window, and its 0 Hz bin
-    # copies the first AC point, because the coupling corner lies far below it.
+    # takes the magnitude of the first AC point, because the coupling corner lies
+    # far below it. The channel's 5.6 ns turn the phase there by about 100
+    # degrees, so the real part would be negative.
     freq = np.concatenate([[0.0], freq])
-    transfer = np.concatenate([[transfer[0].real], transfer])
+    transfer = np.concatenate([[abs(transfer[0])], transfer])
 
     dc_deck = folder / "frontend_dc.sp"
     dc_deck.write_text(f"""* empyx front-end DC transfer at the pads
