@@ -35,8 +35,8 @@ PIPELINE = 12e-9             # demux and word latency
 SLICERS = [("s0lo", 0), ("s0mid", 0), ("s0hi", 0), ("s180lo", 1), ("s180mid", 1), ("s180hi", 1)]
 DEMUX_INPUTS = ["r0lo", "r0mid", "r0hi", "s180lo", "s180mid", "s180hi"]
 BUDGET_MW = {"rx_pad": 0.0, "cal_short": 0.0, "cg_term": 6.1, "cg_bias": 0.4, "ctle": 4.0, "mirror_diff": 2.0,
-             "zero_replica": 1.5, "thr_dac": 1.0, "bias_gen": 0.5, "clk_buf": 1.5}
-SHARED_BUDGETS = [(("slicer_n", "slicer_p"), 1.5), (("clk_div", "retime_latch", "demux4"), 3.0)]
+             "zero_replica": 1.5, "thr_dac": 1.0, "bias_gen": 0.5, "slicer": 1.5, "clk_buf": 1.5}
+SHARED_BUDGETS = [(("clk_div", "retime_latch", "demux4"), 3.0)]
 
 
 def figure(name, value):
@@ -83,8 +83,6 @@ VIDLE idle_src 0 PWL(0 {vdd} {T_WAKE:.4e} {vdd} {T_WAKE + 100e-12:.4e} 0)
 RIDLE idle_src idle 1k
 VSHORT short_src 0 0
 RSHORT short_src short 1k
-VCAL cal_src 0 0
-RCAL cal_src cal 1k
 VRSTB rstb_src 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 100e-12:.4e} {vdd})
 RRSTB rstb_src rstb 1k
 {static_inputs(trims, code_word, vdd)}

@@ -83,9 +83,9 @@ class Lane:
         return "XLANE " + " ".join(named + [m for m in self.metered]) + " " + name
 
 
-def slicer3_line(name, sig, thresholds, clock, trims, outputs, cal="0"):
+def slicer3_line(name, sig, thresholds, clock, trims, outputs):
     """X line of one slicer3; thresholds and outputs run HI, MID, LO."""
-    return " ".join([name, sig, *thresholds, clock, *trims, cal, *outputs, "vdd", "0", "slicer3"])
+    return " ".join([name, sig, *thresholds, clock, *trims, *outputs, "vdd", "0", "slicer3"])
 
 
 def static_inputs(trims, codes, vdd):
@@ -129,7 +129,6 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
-VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
@@ -190,7 +189,6 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
-VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
@@ -249,7 +247,6 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
-VCAL cal 0 0
 VRSTB rstb 0 {vdd}
 {static_inputs(0, 0, vdd)}
 {clocks(1e-9, vdd)}
@@ -410,7 +407,6 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
-VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
