@@ -15,7 +15,7 @@ XMST  NA   VSS  VDD  VDD sg13_lv_pmos w=0.5u l=20u ng=1     $ under 1 uA, lifts 
 
 * tail bias
 XMP3  VBN  PB   VDD  VDD sg13_lv_pmos w=8u l=2u ng=2
-XMB   VBN  VBN  VSS  VSS sg13_lv_nmos w=4u l=0.3u ng=1      $ 1/35 of a ctle tail
+XMB   VBN  VBN  VSS  VSS sg13_lv_nmos w=16u l=0.3u ng=4      $ 1/35 of a ctle tail
 XCBN  VBN  VSS  cap_cmim w=20u l=20u
 
 * keeper bias, 1/100 replica of a CG leg

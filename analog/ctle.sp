@@ -4,17 +4,17 @@
 .subckt ctle INP INN OUTP OUTN VBN EN VSS
 
 * input pair
-XM1   OUTP INP  SP   VSS sg13_lv_nmos w=140u l=0.13u ng=28  $ same current density as the bias_gen gm cell
-XM2   OUTN INN  SN   VSS sg13_lv_nmos w=140u l=0.13u ng=28
+XM1   OUTP INP  SP   VSS sg13_lv_nmos w=280u l=0.13u ng=56  $ wide for a low VGS, lifts the tail drains
+XM2   OUTN INN  SN   VSS sg13_lv_nmos w=280u l=0.13u ng=56
 
 * degeneration
-XRDEG SP   SN   VSS  rppd w=2u l=2.670u                     $ 380 ohm sets the DC gain against the output load
-XCDEG SP   SN   cap_cmim w=42u l=42u                        $ zero near 160 MHz
+XRDEG SP   SN   VSS  rppd w=2u l=4.4u                       $ 610 ohm, boost over 6 dB at the slow corners
+XCDEG SP   SN   cap_cmim w=29.5u l=29.5u                    $ zero near 200 MHz, least ISI on the channel
 
 * tails
-XMT1  SP   VBN  TP   VSS sg13_lv_nmos w=140u l=0.3u ng=28   $ 1.35 mA at tt, 35 x the bias_gen reference
+XMT1  SP   VBN  TP   VSS sg13_lv_nmos w=560u l=0.3u ng=112  $ 1.35 mA at tt, 35 x the bias_gen reference
 XMS1  TP   EN   VSS  VSS sg13_lv_nmos w=140u l=0.13u ng=28
-XMT2  SN   VBN  TN   VSS sg13_lv_nmos w=140u l=0.3u ng=28
+XMT2  SN   VBN  TN   VSS sg13_lv_nmos w=560u l=0.3u ng=112
 XMS2  TN   EN   VSS  VSS sg13_lv_nmos w=140u l=0.13u ng=28
 
 .ends ctle

@@ -21,7 +21,7 @@ XMST  NA   VSS  VDD  VDD sg13_lv_pmos w=0.5u l=20u ng=1
 
 * tail bias
 XMP3  VBN  PB   VDD  VDD sg13_lv_pmos w=4u l=2u ng=1
-XMB   VBN  VBN  VSS  VSS sg13_lv_nmos w=2u l=0.3u ng=1
+XMB   VBN  VBN  VSS  VSS sg13_lv_nmos w=8u l=0.3u ng=2
 
 * CG gate bias, 1/64 of a leg
 XMSW  NTOP ENB  VDD  VDD sg13_lv_pmos w=4u l=0.13u ng=1
@@ -39,41 +39,41 @@ XMOFF VBCG ENB  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMCG  CG   VBCG SRC  VSS sg13_lv_nmos w=50u l=0.13u ng=10
 XRT   SRC  TL   VSS  rppd w=1u l=1.277u
 XMS   TL   EN   VSS  VSS sg13_lv_nmos w=25u l=0.13u ng=5
-XRD   VDD  CG   VSS  rppd w=1u l=3.135u
+XRD   VDD  CG   VSS  rppd w=1u l=3.76u
 
 * ------------------------------------------------------------------------------
 * ctle
 * ------------------------------------------------------------------------------
-XMIP1 CTP  CG   DSP  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
-XMIN1 CTN  CG   DSN  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
-XRDEG DSP  DSN  VSS  rppd w=0.5u l=5.611u
-XMT1  DSP  VBN  TE1  VSS sg13_lv_nmos w=17.5u l=0.3u ng=4
+XMIP1 CTP  CG   DSP  VSS sg13_lv_nmos w=35u l=0.13u ng=7
+XMIN1 CTN  CG   DSN  VSS sg13_lv_nmos w=35u l=0.13u ng=7
+XRDEG DSP  DSN  VSS  rppd w=0.5u l=9.247u
+XMT1  DSP  VBN  TE1  VSS sg13_lv_nmos w=70u l=0.3u ng=14
 XMS1  TE1  EN   VSS  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
-XMT2  DSN  VBN  TE2  VSS sg13_lv_nmos w=17.5u l=0.3u ng=4
+XMT2  DSN  VBN  TE2  VSS sg13_lv_nmos w=70u l=0.3u ng=14
 XMS2  TE2  EN   VSS  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
 
 * ------------------------------------------------------------------------------
 * difference mirror and load
 * ------------------------------------------------------------------------------
 XMDP  CTP  GP   VDD  VDD sg13_lv_pmos w=11u l=0.13u ng=2
-XRGP  CTP  GP   VSS  rppd w=0.5u l=139.05u
+XRGP  CTP  GP   VSS  rppd w=0.5u l=143.917u
 XR2P  GP   BP   VSS  rppd w=0.5u l=309.327u
 XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMDN  CTN  GN   VDD  VDD sg13_lv_pmos w=11u l=0.13u ng=2
-XRGN  CTN  GN   VSS  rppd w=0.5u l=139.05u
+XRGN  CTN  GN   VSS  rppd w=0.5u l=143.917u
 XR2N  GN   BN   VSS  rppd w=0.5u l=309.327u
 XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=4.5u l=0.13u ng=1
-XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=4.5u l=0.13u ng=1
-XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=8.75u l=0.2u ng=2
-XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=8.75u l=0.2u ng=2
+XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=5.25u l=0.13u ng=1
+XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=5.25u l=0.13u ng=1
+XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=21.875u l=0.2u ng=5
+XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=21.875u l=0.2u ng=5
 
 * The load stays on through idle, about 40 uW, so VZERO keeps the DAC's
 * thresholds within a few LSB of their working levels while the tails are off.
 XMSU  NU   VSS  VDD  VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-XRLU  NU   VZERO VSS rppd w=0.5u l=42.76u
-XRLD  VZERO ND  VSS  rppd w=0.5u l=24.42u
+XRLU  NU   VZERO VSS rppd w=0.5u l=28.292u
+XRLD  VZERO ND  VSS  rppd w=0.5u l=35.026u
 XMSD  ND   VDD  VSS  VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
 
 .ends zero_replica

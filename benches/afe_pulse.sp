@@ -100,7 +100,7 @@ alterparam amp = 0.04
 alterparam data = 0
 reset
 save $probes
-tran 1p 75n 0 5p
+tran 1p 80n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata pulse_small.txt v(sig)
@@ -181,10 +181,12 @@ end
 * ==============================================================================
 
 * signed error of the worse polarity against the scaled small-signal pulse
+* The post-cursor error is taken against the main cursor, because a well
+* equalised first post-cursor is near zero and its own ratio means nothing.
 let e_main_pos = $main_pos/$main_ss - 1
 let e_main_neg = $main_neg/$main_ss - 1
-let e_post_pos = $post_pos/$post_ss - 1
-let e_post_neg = $post_neg/$post_ss - 1
+let e_post_pos = ($post_pos - $post_ss)/$main_ss
+let e_post_neg = ($post_neg - $post_ss)/$main_ss
 let main_error_pct = 100*e_main_pos
 if abs(e_main_neg) > abs(e_main_pos)
   let main_error_pct = 100*e_main_neg
