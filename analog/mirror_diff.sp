@@ -14,15 +14,15 @@ XMIP  ENB  EN   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * saturation margin with its gates close to VDD. The cap across the shift
 * resistor holds the divider ratio at high frequency and must scale with the
 * diode gate area.
-XMDP  INP  GP   VDD  VDD sg13_lv_pmos w=88u l=0.13u ng=16
-XRGP  INP  GP   VSS  rppd w=0.5u l=17.744u                  $ 9.3 kohm shift
-XCGP  INP  GP   cap_cmim w=13u l=13u
+XMDP  INP  GP   VDD  VDD sg13_lv_pmos w=141u l=0.13u ng=26
+XRGP  INP  GP   VSS  rppd w=0.5u l=15.491u                  $ 8.2 kohm shift
+XCGP  INP  GP   cap_cmim w=16.4u l=16.4u
 XR2P  GP   BP   VSS  rppd w=0.5u l=38.429u                  $ 20 kohm, about 27 uA
 XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-XMDN  INN  GN   VDD  VDD sg13_lv_pmos w=88u l=0.13u ng=16
-XRGN  INN  GN   VSS  rppd w=0.5u l=17.744u
-XCGN  INN  GN   cap_cmim w=13u l=13u
+XMDN  INN  GN   VDD  VDD sg13_lv_pmos w=141u l=0.13u ng=26
+XRGN  INN  GN   VSS  rppd w=0.5u l=15.491u
+XCGN  INN  GN   cap_cmim w=16.4u l=16.4u
 XR2N  GN   BN   VSS  rppd w=0.5u l=38.429u
 XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -31,17 +31,22 @@ XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 
 * P side sources into SIG
-XMOP  SIG  GP   VDD  VDD sg13_lv_pmos w=42u l=0.13u ng=8   $ 0.48 x of the input diode
+XMOP  SIG  GP   VDD  VDD sg13_lv_pmos w=67u l=0.13u ng=13   $ 0.48 x of the input diode
 
 * N side folds through an NMOS mirror and sinks from SIG
-XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=42u l=0.13u ng=8
+XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=67u l=0.13u ng=13
 XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=175u l=0.2u ng=35  $ low vdsat, SIG swings to 0.22 V at ss_hot
 XMON  SIG  NZ   VSS  VSS sg13_lv_nmos w=175u l=0.2u ng=35
 
-* load, Thevenin 1.0 kohm at 0.56 VDD
+* load, Thevenin 0.94 kohm at 0.58 VDD
+* A third of the load is rsil, whose large temperature coefficient lifts SIG
+* and the load at hot and lowers them at cold. This keeps XMON in saturation
+* at ss_hot and XMOP at ss_cold, and evens out the gain over temperature.
+* zero_replica holds the same mix, so VZERO follows.
 XMSU  NU   ENB  VDD  VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XRLU  NU   SIG  VSS  rppd w=1u l=6.625u
-XRLD  SIG  ND   VSS  rppd w=1u l=8.466u                     $ SIG rests near 0.44 VDD, the N side sinks the difference
+XRLU  NU   SIG  VSS  rppd w=1u l=5.975u
+XRLD  SIG  NS   VSS  rppd w=1u l=4.106u
+XRLS  NS   ND   VSS  rsil w=0.5u l=70.810u
 XMSD  ND   EN   VSS  VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 .ends mirror_diff

@@ -55,25 +55,26 @@ XMS2  TE2  EN   VSS  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
 * ------------------------------------------------------------------------------
 * difference mirror and load
 * ------------------------------------------------------------------------------
-XMDP  CTP  GP   VDD  VDD sg13_lv_pmos w=11u l=0.13u ng=2
-XRGP  CTP  GP   VSS  rppd w=0.5u l=143.917u
+XMDP  CTP  GP   VDD  VDD sg13_lv_pmos w=17.6u l=0.13u ng=3
+XRGP  CTP  GP   VSS  rppd w=0.5u l=125.639u
 XR2P  GP   BP   VSS  rppd w=0.5u l=309.327u
 XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMDN  CTN  GN   VDD  VDD sg13_lv_pmos w=11u l=0.13u ng=2
-XRGN  CTN  GN   VSS  rppd w=0.5u l=143.917u
+XMDN  CTN  GN   VDD  VDD sg13_lv_pmos w=17.6u l=0.13u ng=3
+XRGN  CTN  GN   VSS  rppd w=0.5u l=125.639u
 XR2N  GN   BN   VSS  rppd w=0.5u l=309.327u
 XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=5.25u l=0.13u ng=1
-XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=5.25u l=0.13u ng=1
+XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=8.4u l=0.13u ng=2
+XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=8.4u l=0.13u ng=2
 XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=21.875u l=0.2u ng=5
 XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=21.875u l=0.2u ng=5
 
 * The load stays on through idle, about 40 uW, so VZERO keeps the DAC's
 * thresholds within a few LSB of their working levels while the tails are off.
 XMSU  NU   VSS  VDD  VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-XRLU  NU   VZERO VSS rppd w=0.5u l=28.292u
-XRLD  VZERO ND  VSS  rppd w=0.5u l=35.026u
+XRLU  NU   VZERO VSS rppd w=0.5u l=24.888u
+XRLD  VZERO NS  VSS  rppd w=0.5u l=16.988u
+XRLS  NS   ND   VSS  rsil w=0.5u l=566.480u
 XMSD  ND   VDD  VSS  VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
 
 .ends zero_replica
