@@ -15,13 +15,13 @@ XMIP  ENB  EN   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * resistor holds the divider ratio at high frequency and must scale with the
 * diode gate area.
 XMDP  INP  GP   VDD  VDD sg13_lv_pmos w=141u l=0.13u ng=26
-XRGP  INP  GP   VSS  rppd w=0.5u l=15.491u                  $ 8.2 kohm shift
+XRGP  INP  GP   VSS  rppd w=0.5u l=15.026u                  $ 8 kohm shift
 XCGP  INP  GP   cap_cmim w=16.4u l=16.4u
 XR2P  GP   BP   VSS  rppd w=0.5u l=38.429u                  $ 20 kohm, about 27 uA
 XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 XMDN  INN  GN   VDD  VDD sg13_lv_pmos w=141u l=0.13u ng=26
-XRGN  INN  GN   VSS  rppd w=0.5u l=15.491u
+XRGN  INN  GN   VSS  rppd w=0.5u l=15.026u
 XCGN  INN  GN   cap_cmim w=16.4u l=16.4u
 XR2N  GN   BN   VSS  rppd w=0.5u l=38.429u
 XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1

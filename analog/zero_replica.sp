@@ -56,11 +56,11 @@ XMS2  TE2  EN   VSS  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
 * difference mirror and load
 * ------------------------------------------------------------------------------
 XMDP  CTP  GP   VDD  VDD sg13_lv_pmos w=17.6u l=0.13u ng=3
-XRGP  CTP  GP   VSS  rppd w=0.5u l=125.639u
+XRGP  CTP  GP   VSS  rppd w=0.5u l=121.870u
 XR2P  GP   BP   VSS  rppd w=0.5u l=309.327u
 XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMDN  CTN  GN   VDD  VDD sg13_lv_pmos w=17.6u l=0.13u ng=3
-XRGN  CTN  GN   VSS  rppd w=0.5u l=125.639u
+XRGN  CTN  GN   VSS  rppd w=0.5u l=121.870u
 XR2N  GN   BN   VSS  rppd w=0.5u l=309.327u
 XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
