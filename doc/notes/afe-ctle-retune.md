@@ -15,17 +15,17 @@ The degeneration cap and resistor were swept at tt with the small-signal pulse a
 | 505 | 27.5 | 0.114 | 6.49 |
 | 690 | 23 | 0.097 | 6.68 |
 
-The output mirror and tails were then resized for headroom, which moved the mirror's pole and with it the boost, so the final cap is larger. The committed CTLE has RDEG of 610 ohm and a 29.5 µm cap, with the zero near 200 MHz.
+The output mirror and tails were then resized for headroom, which moved the mirror's poles and with them the boost, so the final cap is larger. The committed CTLE has RDEG of 610 ohm and a 28.5 µm cap, with the zero near 210 MHz.
 
 ## 3. Results
 
-The following table holds the figures of commit 283cdb4 (schematic).
+The following table holds the figures of commit b12e756 (afe_pulse and ctle benches, schematic).
 
 | Corner | ISI sum to 127 UI | Part beyond 12 UI | Boost at 1 GHz (dB) |
 |---|---|---|---|
-| tt | 0.143 | 0.015 | 6.80 |
-| ss_hot | 0.185 | 0.014 | 6.39 |
-| ss_cold | 0.186 | 0.014 | 6.41 |
-| ff_cold | 0.122 | 0.016 | 6.66 |
+| tt | 0.137 | 0.018 | 6.60 |
+| ss_hot | 0.174 | 0.016 | 6.20 |
+| ss_cold | 0.173 | 0.016 | 6.42 |
+| ff_cold | 0.116 | 0.020 | 6.42 |
 
-The slow corners stay under the bound of 1/3 − 35 mV / A (0.190 at A = 244 mV).
+The slow corners stay under the bound of 1/3 − 35 mV / A, which is 0.189 at A = 243 mV (ss_hot, negative).

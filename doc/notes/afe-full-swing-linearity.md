@@ -10,13 +10,13 @@ Probing the same run at tt showed the differential signal at the CG drains and a
 
 ## 3. Fix
 
-The CTLE retune lowered the outer levels at the sampling instant from about 300 mV to 250 to 290 mV, and the wider NMOS output mirror and the raised rest level keep XMON further from its edge. The first post-cursor error is taken against the small-signal main cursor, because with the CTLE retuned the first post-cursor is near zero and its own ratio has no meaning.
+The CTLE retune lowered the outer levels at the sampling instant from about 300 mV to 235 to 270 mV, and the wider output mirrors and the raised rest level keep both output devices further from their edges. The first post-cursor error is taken against the small-signal main cursor, because with the CTLE retuned the first post-cursor is small and its own ratio says little about the eye.
 
-The following table holds the figures of commit 283cdb4 (afe_pulse, schematic).
+The following table holds the figures of commit b12e756 (afe_pulse, schematic).
 
 | Corner | Main cursor error (%) | First post-cursor error (%) |
 |---|---|---|
-| tt | −5.1 | 1.4 |
-| ss_hot | −6.3 | 2.1 |
-| ss_cold | −6.8 | 3.5 |
-| ff_cold | −4.3 | 0.9 |
+| tt | −4.1 | 1.4 |
+| ss_hot | −5.4 | 2.2 |
+| ss_cold | −5.5 | 3.4 |
+| ff_cold | −3.4 | 0.9 |

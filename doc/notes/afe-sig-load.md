@@ -6,4 +6,4 @@ The first plan returned the SIG load resistor to VREF from bias_gen. The load ca
 
 ## 2. Fix
 
-mirror_diff returns SIG to a local Thevenin divider of two rppd (2.61 kΩ to VDD, 1.60 kΩ to VSS, both switched by EN), which gives 990 Ω at 0.38 VDD and draws 0.29 mA. The zero-input level tracks the supply and the resistor corners together with zero_replica, which holds the same divider at eight times the resistance. mirror_diff and bias_gen lost their VREF port.
+mirror_diff returns SIG to a local Thevenin divider switched by EN (1.63 kΩ of rppd to VDD, 1.14 kΩ of rppd and about 1.1 kΩ of rsil to VSS), which gives about 0.94 kΩ at 0.58 VDD. The rsil share is explained in afe-sig-headroom.md. The zero-input level tracks the supply and the resistor corners together with zero_replica, which holds the same divider at eight times the resistance. mirror_diff and bias_gen lost their VREF port.

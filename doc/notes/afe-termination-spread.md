@@ -17,7 +17,7 @@ The end resistance of an rppd spreads less than its sheet. The following table g
 | w = 8 µm, l = 2.225 µm | 80.95 | 1.099 | 0.910 |
 | w = 2 µm, l = 0.556 µm | 106.85 | 1.052 | 0.948 |
 
-Half of the shunt is now a short rppd (2 µm by 0.5 µm) and half a long one. The legs stay long, so the signal current of a leg follows the same sheet resistance as the loads that turn it into voltage, and the gain does not take on the spread of the short resistor. The following table holds the input resistance of commit 283cdb4 (afe_dc, schematic).
+Half of the shunt is now a short rppd (2 µm by 0.5 µm) and half a long one. The legs stay long, so the signal current of a leg follows the same sheet resistance as the loads that turn it into voltage, and the gain does not take on the spread of the short resistor. The following table holds the input resistance of commit b12e756 (afe_dc, schematic).
 
 | Corner | rin_diff_ohm |
 |---|---|
