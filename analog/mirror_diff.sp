@@ -10,7 +10,7 @@ XMIP  ENB  EN   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * input diodes
 * ------------------------------------------------------------------------------
-* The gates sit 200 to 250 mV below the drains, so the ctle pair keeps its
+* The gates sit 180 to 230 mV below the drains, so the ctle pair keeps its
 * saturation margin with its gates close to VDD. The cap across the shift
 * resistor holds the divider ratio at high frequency and must scale with the
 * diode gate area.
