@@ -13,8 +13,8 @@ import numpy as np
 
 from model import bits as bitcheck
 from model import energy, eye, link, prbs, timing, tx
-from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, OPTIONS, OUTER_EMF, RAMP, UI, Lane, aperture_run, clock_delay_run,
-                          clocks, frontend_runs, level_means, meters, static_inputs)
+from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, HEAD_UI, OPTIONS, OUTER_EMF, RAMP, UI, Lane, aperture_run,
+                          clock_delay_run, clocks, frontend_runs, level_means, meters, pulse_run, static_inputs)
 from model.slicers import I_OVER_GM, TRIM_RATIO
 from model.spice import SpiceError, run_ngspice
 from benches.training import TrainingError, train
@@ -169,29 +169,45 @@ def main(argv=None):
     started = clock.time()
 
     # block runs
+    # The full-swing runs wait for the AC tail, because they must last 20 UI
+    # past the pulse's arrival, which the channel's length moves.
     with ThreadPoolExecutor(2) as pool:
         front_job = pool.submit(frontend_runs, lane, folder / "frontend", vdd)
         delay_job = pool.submit(clock_delay_run, lane, folder / "clock", vdd)
-        front, delay = front_job.result(), delay_job.result()
+        front = front_job.result()
+        tail_time, tail = link.tail_pulse(front["tail_freq"], front["tail_transfer"], UI, RAMP)
+        joint = link.arrival(tail_time, tail) + HEAD_UI * UI
+        pulse_jobs = [pool.submit(pulse_run, lane, folder / name, vdd, polarity, joint + UI)
+                      for name, polarity in (("rising", 1), ("falling", -1))]
+        delay = delay_job.result()
+        (head_time, rising), (_, falling) = (job.result() for job in pulse_jobs)
     delay, delay_180 = delay
     figure("clock_delay_ps", delay * 1e12)
     figure("clock_delay_180_ps", delay_180 * 1e12)
     figure("vzero_v", front["vzero"])
     figure("dac_step_mv", front["dac_step"] * 1e3)
 
-    # link model
-    freq, transfer = front["freq"], front["transfer"]
-    pulse_time, pulse = link.pulse_response(freq, transfer, UI, RAMP)
-    t_sample, model_eye = link.centred_sampling_time(pulse_time, pulse, UI, OUTER_EMF)
-    offsets, values = link.cursors(pulse_time, pulse, t_sample, UI)
-    main_cursor = values[offsets == 0][0]
-    dc_gain = transfer[0].real
+    # link model on the full-swing pulse, clock at its largest margin
     dc_levels, centre = level_means(front)
-    say(f"{corner}: sampling {t_sample * 1e12:.1f} ps after a symbol starts, h0 {main_cursor * 1e3:.2f} mV/V, "
-        f"DC gain {dc_gain:.3f}, peak-distortion eye {model_eye * 1e3:.1f} mV")
+    levels = OUTER_EMF * (dc_levels - centre) / ((dc_levels[3] - dc_levels[0]) / 2)
+    head = link.outer_pulse(rising, falling, OUTER_EMF)
+    pulse_time, pulse, step = link.splice(head_time, head, tail_time, tail, joint)
+    instants, eyes, _, margins = link.margin_scan(pulse_time, pulse, UI, levels, 0.0)
+    best = int(np.argmax(margins))
+    t_sample, model_eye = instants[best], eyes[best].min()
+    offsets, values = link.cursor_samples(pulse_time, pulse, t_sample, UI)
+    main_cursor = values[offsets == 0][0]
+    isi, beyond = link.isi_ratios(offsets, values)
+    say(f"{corner}: sampling {t_sample * 1e12:.1f} ps after a symbol starts, h0 {main_cursor * 1e3:.2f} mV/V "
+        f"at full swing, splice step {step / main_cursor * 100:.2f} % of h0, peak-distortion eye "
+        f"{model_eye * 1e3:.1f} mV over {link.WHOLE_TAIL} UI")
+    figure("isi_ratio", isi)
+    figure("isi_tail_ratio", beyond)
+    figure("sig_outer_pos_mv", (dc_levels[3] - centre) * 1e3)
+    figure("sig_outer_neg_mv", (dc_levels[0] - centre) * 1e3)
 
     # training by the logic on the model
-    trained = train_on_model(folder / "training", front, offsets, values, dc_levels, centre, dc_gain)
+    trained = train_on_model(folder / "training", front, offsets, values, levels, centre)
     code_word, trims = trained["code"], trained["trim"]
     thresholds, codes = {}, {}
     for kind, name in enumerate(("lo", "mid", "hi")):
@@ -203,9 +219,6 @@ def main(argv=None):
         figure(f"code_{name}", code)
     say(f"trims 0x{trims:09X} from the logic's calibration on the model, residuals "
         + ", ".join(f"{value:+.2f}" for value in trained["residual_mv"]) + " mV")
-    figure("isi_ratio", float(np.sum(np.abs(values[offsets != 0])) / main_cursor))
-    figure("sig_outer_pos_mv", (dc_levels[3] - centre) * 1e3)
-    figure("sig_outer_neg_mv", (dc_levels[0] - centre) * 1e3)
 
     # slicer sampling instant after the clock edge, placed at the model's phase
     instants = aperture_run(lane, folder / "aperture", vdd, thresholds, delay)
@@ -251,10 +264,7 @@ def main(argv=None):
         say(f"middle-eye width not measured: {error}")
 
     # model on the same sequence
-    effective = (np.interp(np.array([-1.0, -1.0 / 3, 1.0 / 3, 1.0]) * OUTER_EMF / 2, front["dc_pad"], front["dc_sig"])
-                 - centre) / dc_gain
-    amplitudes = effective[np.asarray(symbols)]
-    samples = centre + link.sequence_samples(amplitudes, offsets, values)
+    samples = centre + link.sequence_samples(levels[np.asarray(symbols)], offsets, values)
     model_heights = eye_heights_from_samples(samples[settled:last], span)
     figure("eye_model_min_mv", min(model_heights) * 1e3)
     if eye_min > 0:
@@ -320,7 +330,7 @@ def main(argv=None):
     return 0
 
 
-def train_on_model(folder, front, offsets, values, dc_levels, centre, dc_gain):
+def train_on_model(folder, front, offsets, values, levels, centre):
     """Bring-up of the logic in Icarus on the model of this corner.
 
     SIG at the model's sampling instant over one PRBS7 period, about VZERO,
@@ -329,10 +339,9 @@ def train_on_model(folder, front, offsets, values, dc_levels, centre, dc_gain):
     an LSB of zero.
     """
     period = prbs.PRBS7_PERIOD
-    levels = np.asarray(prbs.prbs7_symbols(3 * period))
-    effective = (np.asarray(dc_levels) - centre) / dc_gain
-    sig = centre + link.sequence_samples(effective[levels], offsets, values) - front["dac_centre"]
-    lane_model = {"sig": sig[period:2 * period].tolist(), "levels": levels[period:2 * period].tolist(),
+    symbols = np.asarray(prbs.prbs7_symbols(3 * period))
+    sig = centre + link.sequence_samples(levels[symbols], offsets, values) - front["dac_centre"]
+    lane_model = {"sig": sig[period:2 * period].tolist(), "levels": symbols[period:2 * period].tolist(),
                   "raw": [0.0] * 6, "step": front["dac_step"], "i_over_gm": I_OVER_GM, "trim_ratio": TRIM_RATIO,
                   "seed": 1}
     return train(folder, lane_model)
