@@ -175,13 +175,6 @@ wrdata frontend_ac_low.txt v(xlane.sig)
     tail_freq = np.concatenate([[0.0], low_freq[low_freq < freq[0]], freq])
     tail_transfer = np.concatenate([[at_dc[0].real], low_transfer[low_freq < freq[0]], transfer])
 
-    # The lane's own small-signal pulse keeps its 20 ns window, and its 0 Hz bin
-    # takes the magnitude of the first AC point, because the coupling corner lies
-    # far below it. The channel's 5.6 ns turn the phase there by about 100
-    # degrees, so the real part would be negative.
-    freq = np.concatenate([[0.0], freq])
-    transfer = np.concatenate([[abs(transfer[0])], transfer])
-
     dc_deck = folder / "frontend_dc.sp"
     dc_deck.write_text(f"""* empyx front-end DC transfer at the pads
 {lane.include()}
@@ -212,7 +205,7 @@ wrdata frontend_dc.txt pad v(xlane.sig)
 """)
     run_ngspice(dc_deck, folder)
     data = read_wrdata(folder / "frontend_dc.txt", ["pad", "v(xlane.sig)"], scale="v-sweep")
-    return {"freq": freq, "transfer": transfer, "tail_freq": tail_freq, "tail_transfer": tail_transfer, "vzero": values["vzero"], "sig0": values["sig0"],
+    return {"tail_freq": tail_freq, "tail_transfer": tail_transfer, "vzero": values["vzero"], "sig0": values["sig0"],
             "dac_step": values["dac_step"], "dac_centre": values["dac_centre"],
             "dc_pad": data["pad"], "dc_sig": data["v(xlane.sig)"]}
 

@@ -10,4 +10,4 @@ The lane's pulse is an inverse FFT over a 20 ns window, and its 0 Hz bin copied 
 
 ## 3. Fix
 
-The 0 Hz bin takes the magnitude of the first AC point. The same run then gave a DC gain of 0.281, a peak-distortion eye of 71.2 mV and trained codes within one code of the model's eye centres. The lane now places its clock and trains on the full-swing pulse with its AC tail, as the model bench does, so it no longer uses the 20 ns small-signal pulse.
+The 0 Hz bin took the magnitude of the first AC point, and the same run then gave a DC gain of 0.281, a peak-distortion eye of 71.2 mV and trained codes within one code of the model's eye centres. The lane now places its clock and trains on the full-swing pulse with its AC tail, whose 0 Hz point comes from the operating point, as the model bench does, so the 20 ns small-signal pulse was removed.
