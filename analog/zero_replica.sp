@@ -77,4 +77,11 @@ XRLD  VZERO NS  VSS  rppd w=0.5u l=16.988u
 XRLS  NS   ND   VSS  rsil w=0.5u l=566.480u
 XMSD  ND   VDD  VSS  VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
 
+* The divider alone rests 60 to 190 mV above the running VZERO, because the
+* output pair sinks more than it sources while running. This idle-only leg
+* pulls the rest level down to within about 40 mV at both slow corners,
+* which shortens the DAC's settling at wake.
+XMSX  NX   ENB  VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ on in idle only
+XRX   VZERO NX  VSS  rppd w=0.5u l=75u                      $ about 6 times the divider's Thevenin resistance
+
 .ends zero_replica
