@@ -103,6 +103,9 @@ def sequence_samples(symbol_amplitudes, offsets, values):
     amplitudes = np.asarray(symbol_amplitudes, dtype=float)
     samples = np.zeros(amplitudes.size)
     for offset, value in zip(offsets, values):
+        # cursors longer than the sequence have no symbol to act on
+        if abs(offset) >= amplitudes.size:
+            continue
         shifted = np.zeros(amplitudes.size)
         if offset >= 0:
             shifted[offset:] = amplitudes[:amplitudes.size - offset]

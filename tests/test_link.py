@@ -87,3 +87,10 @@ def test_symmetric_pulse_centres_on_its_peak():
     response = np.clip(1 - np.abs(time - 2.1e-9) / 300e-12, 0, None)
     centre, _ = link.centred_sampling_time(time, response, UI, 0.4)
     assert centre == pytest.approx(2.1e-9, abs=5e-12)
+
+
+def test_sequence_samples_ignore_cursors_longer_than_the_sequence():
+    offsets = np.array([-5, -1, 0, 1, 7, 2000])
+    values = np.array([9.0, 0.1, 1.0, 0.5, 9.0, 9.0])
+    samples = link.sequence_samples([1, 0, -1, 0], offsets, values)
+    assert samples == pytest.approx([1.0, 0.4, -1.0, -0.5])
