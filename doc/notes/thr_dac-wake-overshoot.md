@@ -6,7 +6,7 @@ After the front end was retuned for the physical channel (wider mirror and CTLE 
 
 ## 2. Cause
 
-Two parts add up. The replica's divider now rests 60 to 190 mV above the running VZERO in idle, because the output pair sinks more than it sources while running (168 mV at ss_hot in the bench). And VZERO overshoots by about 110 mV some 3 ns after EN rises, before the NMOS half of the output mirror has caught up with the PMOS half, and comes back about 20 ns after wake. The thresholds follow both through the DAC's centre servo.
+Two parts add up. The replica's divider now rests 60 to 190 mV above the running VZERO in idle, because the output pair sinks more than it sources while running (168 mV at ss_hot in the bench). And VZERO overshoots by about 110 mV some 3 ns after EN rises, before the NMOS half of the output mirror has caught up with the PMOS half, and settles about 25 ns after wake. The thresholds follow both through the DAC's centre servo.
 
 ## 3. Attempts
 
