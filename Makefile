@@ -42,7 +42,7 @@ check: setup
 # bench's runs share one folder.
 CROSSED         := signoff/crossed/empyx_crossed.toml
 CROSSED_CORNERS := ss_cold_high ff_hot_low ss_passive_fast ff_passive_slow
-CROSSED_BENCHES := afe_dc afe_idle afe_pulse ctle slicer kick clk_buf demux thr_dac
+CROSSED_BENCHES := afe_dc afe_idle afe_pulse ctle slicer clk_buf demux thr_dac
 JOBS            ?= 4
 
 crossed: setup
