@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The specification names StrongARM slicers with a capacitive offset trim. Two cells were built beside the double-tail slicer that the lane still uses: an NMOS-input StrongARM for the HI threshold and a PMOS-input one for MID and LO, each with an SR latch behind two inverters, a sign and five binary bits of MOS-gate trim capacitance on the integrating nodes, and a CAL input that opens a transmission-gate series switch from SIG and ties the SIG-side gate to the slicer's own threshold line through a copy of that switch. Their benches measured the decision time at each slicer's working common mode and at trim codes 0, ±16 and ±31, the kick at SIG with both slicer3 on the real afe, and the raw and trimmed offset with mismatch.
+The specification names StrongARM slicers with a capacitive offset trim. Two cells were designed and benched, and are kept out of the lane and out of this tree until they meet the decision time: an NMOS-input StrongARM for the HI threshold and a PMOS-input one for MID and LO, each with an SR latch behind two inverters, a sign and five binary bits of MOS-gate trim capacitance on the integrating nodes, and a CAL input that opens a transmission-gate series switch from SIG and ties the SIG-side gate to the slicer's own threshold line through a copy of that switch. Their benches measured the decision time at each slicer's working common mode and at trim codes 0, ±16 and ±31, the kick at SIG with both slicer3 on the real afe, and the raw and trimmed offset with mismatch.
 
 ## 2. Failure
 
@@ -18,7 +18,7 @@ In a lane run at tt the StrongARM cells gave 0 bit errors in 136 symbols and an 
 
 ## 3. Cause
 
-At ss_cold the lv NMOS and PMOS thresholds are near 0.55 V against a 1.14 V supply. The StrongARM's outputs fall (or rise) together to about mid supply, where both latch devices are barely on, so regeneration is several times slower than at tt. The CAL series switches and the SR latch add to it. Three kinds of change were tried and recorded with their figures: latch, reset and output-stage sizes; the gates lifted by capacitors to the clock, which sped up ss_cold but raised the kick to about 40 mV; and gates sampled by clocked switches, which decided at tt in 615 ps but kept 17 % of the previous decision. A version that left its integrating nodes unreset decided in alternate directions on one input step in the lane, which a full reset of all four nodes mended.
+At ss_cold the lv NMOS and PMOS thresholds are near 0.55 V against a 1.14 V supply. The StrongARM's outputs fall (or rise) together to about mid supply, where both latch devices are barely on, so regeneration is several times slower than at tt. The CAL series switches and the SR latch add to it. Three kinds of change were tried: latch, reset and output-stage sizes; the gates lifted by capacitors to the clock, which sped up ss_cold but raised the kick to about 40 mV; and gates sampled by clocked switches, which decided at tt in 615 ps but kept 17 % of the previous decision. A version that left its integrating nodes unreset decided in alternate directions on one input step in the lane, which a full reset of all four nodes mended.
 
 ## 4. Open
 
