@@ -17,7 +17,7 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/empyx.toml` in the work tree at commit 91f37bb, which differs from the landed commit only in the CTLE fault's patch, the pending list and the documents. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of 136 symbols proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run signoff/empyx.toml` in the work tree at commit da93142, which differs from the landed commit only in the CTLE fault's patch, the pending list, the notes and the documents. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of 136 symbols proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
