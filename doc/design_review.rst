@@ -22,7 +22,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Split termination: 200 ohm rppd across the pads, and in each leg about 75 ohm of rppd and 25 ohm of CG input, so a leg carries at most 2 mA on 2.5 mA of bias.
      - ``afe_dc`` bench: rows ``r1_headroom``, ``r1_cg_current`` and ``r1_input_resistance``
-     - built; headroom and current met, input resistance 89.4 ohm at ff_cold (unmet)
+     - built; headroom, current and input resistance met at every corner (91.9 to 109.2 ohm)
    * - R2
      - With the first plan's bias the lane takes about 35 mW, 8.8 pJ/bit.
      - serious
@@ -34,7 +34,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - An idle keeper in ``cg_term`` holds each pad at its active level, and the lane run solves its operating point in idle.
      - ``afe_idle`` bench: row ``r3_pad_idle``; ``lane`` starts from idle and ``wake_slow`` judges it
-     - built; pads met (3.8 mV at worst); wake met at tt (13.8 ns) and unmet at ss_hot (81.4 ns) and ss_cold (81.3 ns), where single slicer decisions still fail about 80 ns after wake with the thresholds settled
+     - built; pads met (2.7 mV at worst); wake met at both slow corners, where the first symbol after IDLE falls is already right
    * - R4
      - A slicer trimmed at VZERO keeps a residual offset at its working common mode, and the two phases of a level share one threshold.
      - serious
@@ -52,13 +52,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - A range narrower than 10 codes flags the threshold.
      - cocotb case with the top eye closed by extra channel loss
-     - pending (logic)
+     - built; met (FAIL in ADAPT with the HI cause bit)
    * - R7
      - Outer levels of 150 mV at SIG leave a peak-distortion eye of 48 to 67 mV at the slow corners.
      - serious
      - Outer levels of 220 to 280 mV at SIG, with the front-end gain set by an rppd ratio.
      - ``afe_dc`` prints the outer levels (row ``r7_outer_levels``); ``lane`` prints the ISI ratio; ``eye_min_slow`` and ``margin_slow`` judge the eye
-     - built; outer levels met at DC, eye unmet at ss_cold, margin pending with the model bench
+     - built; outer levels met at DC and at full swing, eye_min_slow met (63.1 mV at ss_cold), margin pending with the offset bench
    * - R8
      - Three 7-bit tap trees make the lane about 2,500 devices and push CI to 40 to 60 minutes.
      - minor
@@ -70,24 +70,24 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - Each 0 degree decision passes a latch transparent while CK0 is low.
      - ``lane`` prints ``capture_margin_ps`` (row ``r9_capture_margin``), and the PRBS check fails on a swapped order (``tests/test_lane.py``)
-     - built; met at tt (351 ps) and ff_cold (414 ps), unmet at ss_hot (218 ps) and ss_cold (162 ps), because the slicer decides 542 and 657 ps after its clock there
+     - built; met at tt (326 ps), ss_hot (362 ps) and ff_cold (430 ps), unmet at ss_cold (56 ps), because the slicer decides up to 657 ps after its clock there
    * - S1
      - A 30 ohm short leaves 37 % of the signal at the pads when the far end keeps sending. A slicer with 50 mV of offset then has search edges at 31 and 69 mV, so the upper edge lies beyond the 62 mV trim range and bring-up stops in FAIL, although the slicer is within range.
      - serious
      - Bound the residual middle eye at SIG with the short closed, and widen the trim range by half of it at each end. A logic case runs calibration with data arriving and an offset near the limit.
-     - ``afe_dc`` prints ``short_ron_ohm``; the bound and the logic case come with the offset bench and the logic
-     - pending (offset bench and logic)
+     - ``afe_dc`` prints ``short_ron_ohm``; the logic bench calibrates with data arriving and an offset at 0.9 of the trim range
+     - logic case built and met; the bound on the residual eye is pending
    * - S2
      - ADAPT counts both phases together, so when their offsets at the HI level differ by 12 mV a 55 mV eye shows only 43 mV (9 codes) and is flagged closed before REFINE can align the phases.
      - serious
      - Decide a closed eye at the end of REFINE, on each slicer's own range with an allowance for code rounding. ADAPT fails only where no valid code is found.
      - cocotb case with two phases whose offsets differ by 12 mV at the HI level
-     - pending (logic)
+     - built; met (the phases agree within 0.4 mV after REFINE)
 
 2. The first transistor lane
 ============================
 
-The first lane was reviewed at the netlist and waveform level at four corners. Its findings R10 to R22 are answered by the channel, model, slicer, logic and corner work, except R15, which is built and listed below. The lane's own decode fault, found while R15 was mended, is described in doc/notes/lane-thermometer-decode.md.
+The first lane was reviewed at the netlist and waveform level at four corners, and the revised plan was read again (R18 to R22). Each finding is listed with the test or run that covers it. The figures come from the run named in the README's results. The lane's own decode fault, found while R15 was mended, is described in doc/notes/lane-thermometer-decode.md.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +99,81 @@ The first lane was reviewed at the netlist and waveform level at four corners. I
      - Fix
      - Test or run
      - Status
+   * - R10
+     - The channel reaches 7 dB on a 6 cm line with 1,590 ohm/m of conductor resistance and 134 ohm differential, which is not a board.
+     - serious
+     - An edge-coupled stripline of 0.835 m from its geometry (FR4-class laminate, 0.100 mm copper, Djordjevic-Sarkar dielectric), 101 ohm at 1 GHz, 44 % of the loss in the dielectric, a connector at each end.
+     - ``tests/test_channel.py``: impedance, loss, loss shares, pulse against the IFFT of the ladder's S21
+     - built; met (101.2 ohm, 6.99 dB)
+   * - R11
+     - The model's pulse gives an ISI sum of 0.29 and a peak-distortion eye of 20.7 mV at tt over cursors -3 to +12 only.
+     - serious
+     - The physical channel, the CTLE retuned against it (zero near 210 MHz), and peak distortion over 2,000 UI.
+     - ``afe_pulse`` prints the ISI sum to 127 UI; the lane and model benches print it over the whole tail
+     - built; ISI sum 0.12 to 0.17 to 127 UI at the afe, 0.21 to 0.27 with the tail to 2,000 UI in the lane's model; margin pending
+   * - R12
+     - The small-signal pulse misplaces the clock by about 100 ps against the transistor eye.
+     - serious
+     - The first 20 UI of the model's pulse come from a full-swing transient of channel and afe, the tail from an AC run, and the lane places its clock at the model's largest margin on it.
+     - ``afe_pulse`` rows ``r12_main_cursor`` and ``r12_post_cursor``; the lane prints both best phases; ``model_agreement``
+     - built; cursors within 5.5 %, best phases 0 to 16 ps apart, agreement met at tt, ss_hot and ff_cold and unmet at ss_cold (43.0 %)
+   * - R13
+     - The slicer is a double-tail comparator with a current-sink trim, not the specified StrongARM with capacitive trim, and decides in 389 to 657 ps.
+     - serious
+     - StrongARM cells with capacitive trim and CAL, the pair type chosen for each threshold.
+     - slicer bench at each slicer's working common mode and codes 0, +-16, +-31
+     - open; the StrongARM cells built so far decide in 626 ps at tt and not within 900 ps at ss_cold, so the double-tail slicer stays (doc/notes/slicer-strongarm.md)
+   * - R14
+     - Three slicers kick SIG by 15 mV inside the integration.
+     - serious
+     - Kick bench on slicer3 driven by mirror_diff, and neutralisation in the slicer.
+     - kick bench, at most 3 mV at every corner
+     - open with R13; the StrongARM cells kick 10.1 to 14.5 mV
    * - R15
      - In idle VZERO and the DAC string collapse, and after wake the thresholds ramp for the whole 100 ns run as the centre servo's integrator unwinds. The DAC bench drove VZERO from an ideal source and missed it.
      - serious
      - The DAC stays biased through idle with one current through its whole string and a servo on its bottom sink, zero_replica's load holds VZERO near its running level, and the tap selector is two levels of private subcircuits.
      - ``thr_dac`` bench with zero_replica and both slicer3 (rows ``dac_settle`` and ``dac_linearity``); ``wake_slow`` in the lane
-     - built; dac_settle met (19.9 ns at ss_cold), dac_linearity met (0.35 LSB at worst); wake_slow met at tt, unmet at both slow corners for single late slicer decisions
+     - built; dac_linearity met (0.39 LSB at worst), wake_slow met; dac_settle met at ss_cold (17.1 ns) and unmet at ss_hot (24.7 ns) after the front-end rework, which left VZERO overshooting at wake (doc/notes/thr_dac-wake-overshoot.md)
+   * - R16
+     - The SIG pull-down leaves saturation at ss_hot in the transient, and headroom was judged only at the cold corners.
+     - serious
+     - Wider mirror outputs, a third of the SIG load in rsil, and headroom judged at every corner on SIG's transient extremes.
+     - ``afe_dc`` rows ``r1_headroom`` and ``r1_cg_current`` at every corner; ``afe_pulse`` rows ``r16_headroom_transient`` and ``r16_cg_current_transient``
+     - built; met (52.0 mV at ss_hot at worst)
+   * - R17
+     - CKB0 also drives the divider and three retime latches, so the two phases are skewed.
+     - minor
+     - A matched dummy gate load and wire on CKB180, and each phase placed from its own delay.
+     - the lane prints both clock delays
+     - built; the two delays agree within 0.2 ps at every corner
+   * - R18
+     - An NMOS-input HI slicer cannot be calibrated at VZERO at ss_cold.
+     - serious
+     - A CAL input to each slicer that shorts its inputs to its own threshold.
+     - offset bench through CAL; the logic asserts CAL in calibration
+     - logic built (CAL and SHORT asserted, logic bench case 5 met); the slicer side is open with R13
+   * - R19
+     - A stop rule on small cursors throws the tail away, and a 1 MHz grid folds the coupling droop into the window.
+     - serious
+     - An AC grid that resolves the 10 us coupling, and peak distortion over 2,000 UI with the part beyond 127 UI printed.
+     - ``tests/test_tail.py`` (a pulse with a known long tail); the lane prints ``isi_tail_ratio``
+     - built; 0.074 to 0.091 of the main cursor lies beyond 127 UI
+   * - R20
+     - Trim range, LSB and the 300 ps decision conflict for a logarithmic capacitive trim.
+     - serious
+     - Range sized at 4.5 sigma of the raw offset, LSB at most 3 mV, 300 ps held over the range.
+     - slicer bench at codes 0, +-16, +-31; offset bench
+     - open with R13
+   * - R21
+     - At the allowed +-220 mV the eye budget misses the margin with every plan row met.
+     - moderate
+     - Outer levels of 240 mV or more at the slow corners, and a residual offset of at most 5 mV as a row of the project's own.
+     - ``afe_pulse`` rows ``r21_outer_positive_slow`` and ``r21_outer_negative_slow``; the 5 mV offset row comes with the offset bench
+     - outer levels built and met (242.6 mV at ss_hot at worst); offset row open with R13
+   * - R22
+     - A 128-section ladder cuts off at 5.6 to 7.0 GHz on the physical line.
+     - moderate
+     - 256 sections, checked against scikit-rf's distributed line.
+     - ``tests/test_channel.py`` compares the ladder's S21 with the distributed line's up to 8 GHz
+     - built; met (0.18 dB to 2 GHz, 27.7 % of the loss at 8 GHz against a 30 % bound)
