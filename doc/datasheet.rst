@@ -57,7 +57,7 @@ The pins of ``rx_lane`` are listed below.
 3.1 Levels
 ----------
 
-The far end swings 800 mVppd into the matched load, so the outer PAM4 levels are +-400 mV differential at the pads. At SIG the zero-input level lies between 0.40 and 0.50 V and the outer levels about 220 to 280 mV from it. The thresholds are
+The far end swings 800 mVppd into the matched load, so the outer PAM4 levels are +-400 mV differential at the pads. At SIG the zero-input level lies between 0.52 and 0.55 V and the outer levels 224 to 268 mV from it at DC (afe_dc bench). The thresholds are
 
 .. math::
 
@@ -70,12 +70,12 @@ PAM4 uses the Gray map 00, 01, 11, 10 from the lowest level up, so the MSB is th
 3.2 Clocks
 ----------
 
-CK0 and CK180 come from the bench with real edges through 50 ohm. There is no CDR yet, so the bench places CK0 so that the slicers sample at the centre of the open span of the peak-distortion eye that the link model computes from the front end's own transfer at that corner. A slicer samples its input some tens of picoseconds after its clock crosses VDD/2, so the lane bench measures that aperture for each threshold at the corner (a step across the threshold moved 5 ps a clock cycle) and places the clock earlier by the mean of the three. Each slicer decides while its clock is high and holds the decision in an SR latch. The divider makes CK2 and CK4 from the buffered CK0, and CK4 leaves the lane as CK250.
+CK0 and CK180 come from the bench with real edges through 50 ohm. There is no CDR yet, so the bench places the clock where the link model's vertical margin is largest on the full-swing pulse of that corner (section 5.1). Each phase is placed from its own buffer delay, and a dummy gate load on the 180 degree buffer matches the divider and retime latches that the 0 degree buffer drives, so the two delays agree within 0.2 ps. A slicer samples its input some tens of picoseconds after its clock crosses VDD/2, so the lane bench measures that aperture for each threshold at the corner and places the clock earlier by the mean of the three. Each slicer decides while its clock is high and holds the decision in an SR latch. The divider makes CK2 and CK4 from the buffered CK0, and CK4 leaves the lane as CK250.
 
 3.3 Idle and wake
 -----------------
 
-With IDLE high every tail, every CG gate and both clock buffers are off, while bias_gen, the idle keeper, thr_dac and the load of zero_replica stay on. The keeper holds each pad at its active level, so the coupling capacitors stay charged and the lane resumes without retraining, because trims and codes are held outside the lane. In idle VZERO rests at its load's Thevenin level, 9 to 54 mV below its running level over the corners, and the thresholds follow it back within 20 ns of wake. The lane bench solves its operating point in idle and releases IDLE 5 ns into the run.
+With IDLE high every tail, every CG gate and both clock buffers are off, while bias_gen, the idle keeper, thr_dac and the load of zero_replica stay on. The keeper holds each pad at its active level, so the coupling capacitors stay charged and the lane resumes without retraining, because trims and codes are held outside the lane. In idle VZERO rests at its load's Thevenin level, pulled down by an idle-only leg to within about 40 mV of its running level at the slow corners, and the thresholds follow it back within 17 ns of wake at ss_cold and 25 ns at ss_hot, where VZERO overshoots at wake. The lane bench solves its operating point in idle and releases IDLE 5 ns into the run.
 
 4. Blocks
 =========
@@ -102,8 +102,8 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
      - 0
    * - cg_term
      - 6
-     - 197 ohm shunt, 81 ohm series legs, common-gate legs and idle keeper
-     - 6.16
+     - split shunt, rppd series legs, common-gate legs and idle keeper
+     - 6.07
      - 6.1
    * - cg_bias
      - 6
@@ -112,18 +112,18 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
      - 0.4
    * - ctle
      - 6
-     - NMOS pair, 380 ohm with 2.65 pF degeneration
+     - NMOS pair, 610 ohm with cap_cmim degeneration, zero near 210 MHz
      - in mirror_diff
      - 4.0
    * - mirror_diff
      - 12
-     - PMOS difference mirror into a 990 ohm divider load
-     - 5.25 (with the ctle)
-     - 2.0
+     - PMOS difference mirror into an rppd and rsil divider load
+     - 5.90 (with the ctle)
+     - 2.0 (6.0 with the ctle)
    * - zero_replica
-     - 31
-     - 1/8 replica of the signal path at zero input, VZERO
-     - 1.32
+     - 32
+     - 1/8 replica of the signal path at zero input, VZERO, idle-only leg
+     - 1.35
      - 1.5
    * - bias_gen
      - 8
@@ -138,12 +138,12 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
    * - slicer (6)
      - 53 each
      - double-tail comparator, NMOS and PMOS input pairs, SR latch, current trim
-     - 1.53
+     - 1.40
      - 1.5
    * - clk_buf (2)
      - 32 each
      - gated clock buffer, gate retimed on the falling edge
-     - 0.85
+     - 0.90
      - 1.5
    * - retime_latch (3)
      - 12 each
@@ -158,15 +158,15 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
    * - demux4 (6)
      - 64 each
      - two C2MOS 1:2 stages, outputs aligned to CK4
-     - 0.08
+     - 0.09
      - shared 3.0
 
-The lane holds 1,833 transistors. The powers come from the supply meters of the lane run at tt in the run named in section 5, averaged while the lane runs.
+The lane holds 1,836 transistors, with the two of the clock dummy load. The powers come from the supply meters of the lane run at tt in the run named in section 5, averaged while the lane runs.
 
 5. Electrical characteristics
 =============================
 
-The figures below come from ``signoff run signoff/empyx.toml`` in CI's clean clone at commit fc4d996. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
+The figures below come from ``signoff run signoff/empyx.toml`` in the work tree at commit da93142, which the README names. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -178,66 +178,88 @@ The figures below come from ``signoff run signoff/empyx.toml`` in CI's clean clo
      - Source
    * - PRBS7 bit errors
      - 0
-     - 0 in 136 symbols (tt, ff_cold), 3 in 144 symbols (ss_hot), 5 in 144 symbols (ss_cold)
+     - 0 in 136 symbols (tt, ff_cold), 0 in 144 symbols (ss_hot), 7 in 144 symbols (ss_cold)
      - every corner
      - schematic lane
    * - Smallest eye at SIG
      - at least 50 mV
-     - 41.2 mV (ss_hot), 9.2 mV (ss_cold), 48.6 mV (tt)
+     - 82.5 mV (ss_hot), 63.1 mV (ss_cold), 91.9 mV (tt), 108.0 mV (ff_cold)
      - slow
      - schematic lane
    * - CTLE boost at 1 GHz over DC
      - at least 6 dB
-     - 7.22 dB (ss_hot), 7.63 dB (ss_cold)
+     - 6.20 dB (ss_hot), 6.42 dB (ss_cold)
      - slow
      - schematic
    * - Receive energy
      - at most 8 pJ/bit
-     - 4.09 pJ/bit
+     - 4.23 pJ/bit
      - tt
      - schematic lane
    * - Idle exit to the first correct symbol
      - at most 50 ns
-     - 81.4 ns (ss_hot), 81.3 ns (ss_cold), 13.8 ns (tt)
+     - 0.02 ns (ss_hot, ss_cold), 0.44 ns (tt): the first symbol after IDLE falls is right
      - slow
      - schematic lane
    * - Model against transistors, smallest eye
      - at most 20 %
-     - 3.6 % (tt), 23.3 % (ss_hot), 304 % (ss_cold), 14.5 % (ff_cold)
+     - 8.1 % (tt), 1.2 % (ss_hot), 43.0 % (ss_cold), 1.1 % (ff_cold)
      - every corner
      - model and schematic lane
    * - Idle power
      - at most 1 mW
-     - 0.75 mW
+     - 0.76 mW
      - tt
      - schematic lane
    * - Differential input resistance
      - 90 to 110 ohm
-     - 89.4 to 109.8 ohm
+     - 91.9 to 109.2 ohm
      - every corner
      - schematic
+   * - Outer levels at SIG at the sampling instant, full swing
+     - 240 to 280 mV at the slow corners
+     - 242.6 to 268.2 mV
+     - slow
+     - schematic, afe_pulse bench
+   * - Main cursor at full swing against the small-signal pulse
+     - within 10 %
+     - -3.4 to -5.5 %
+     - every corner
+     - schematic, afe_pulse bench
    * - Slicer decision time
      - at most 300 ps
-     - 389 ps (tt), 657 ps (ss_cold)
+     - 389 ps (tt), 542 ps (ss_hot), 657 ps (ss_cold), 266 ps (ff_cold)
      - every corner
      - schematic
+   * - Demux capture margin in the lane
+     - at least 300 ps
+     - 326 ps (tt), 362 ps (ss_hot), 56 ps (ss_cold), 430 ps (ff_cold)
+     - every corner
+     - schematic lane
    * - Threshold DAC INL about VZERO
      - at most 1 LSB
-     - 0.05 to 0.35 LSB
+     - 0.04 to 0.39 LSB
      - every corner
      - schematic, thr_dac bench
    * - Thresholds within 5 mV after EN rises
      - at most 20 ns
-     - 12.3 ns (ss_hot), 19.9 ns (ss_cold)
+     - 24.7 ns (ss_hot), 17.1 ns (ss_cold)
      - slow
      - schematic, thr_dac bench with zero_replica
-   * - DAC step
-     - 5 mV planned
-     - 4.61 mV (ss_cold) to 5.13 mV (ff_cold)
-     - every corner
-     - schematic, thr_dac bench
+   * - Logic bench cases failed
+     - 0 of at least 4
+     - 0 of 10
+     - none
+     - logic on Icarus around the slicer model
 
-The worst residual offset after trim, the margin at 1e-12 and the logic's rows are not measured yet, because the offset bench, the model bench and the logic are not built.
+The worst residual offset after trim and the margin at 1e-12 are not measured, because the offset bench comes with the StrongARM slicers, which are not yet in the lane.
+
+5.1 Link model and training
+---------------------------
+
+At each corner the lane bench measures the blocks itself before the transistor run. The model's pulse takes its first 20 UI from a full-swing transient of channel and afe (an outer-level pulse of each polarity, averaged) and its tail from an AC run on a grid that resolves the coupling's 10 us time constant, with DC from the operating point. Peak distortion sums the whole response to 2,000 UI, and 0.074 to 0.091 of the main cursor lies beyond 127 UI, the coupling's droop. The clock is placed at the largest margin of that pulse, and the transistor eye's best phase lies 0 to 16 ps from it.
+
+The training logic then runs in Icarus on a model of the six slicers fed with SIG at that instant over one PRBS7 period, the DAC step measured at the corner and the trim law of the slicer model. It goes from reset through WAKE, CAL, ADAPT and REFINE to RUN, and the lane runs with the codes and trims that it leaves in its registers. The schematic slicers have no mismatch, so calibration sets every trim within an LSB of zero. The trained codes at tt are 27, 32 and 39 for LO, MID and HI.
 
 6. Channel
 ==========
@@ -246,11 +268,56 @@ The bench channel is the project's own model of a host-board stripline pair with
 
 .. image:: channel_loss.png
 
-The eye at SIG of the tt lane run is shown below.
+The eyes at SIG of the tt and ss_cold lane runs are shown below.
 
 .. image:: eye_tt.png
 
-7. Open items
+.. image:: eye_ss_cold.png
+
+7. Logic
+========
+
+The training logic is synthesisable SystemVerilog in ``rtl/``, one module a file. CK250 runs the 2:1 stage, the thermometer-to-Gray decode and the PRBS7 checker, with a clock enable for the 125 MHz word. CLK_REF, 125 MHz and never gated, runs the registers, the sequencer, calibration and adaptation, so the lane can leave idle while CK250 is stopped. Counts cross between the domains by request and acknowledge through two-flop synchronizers. The registers on the 32-bit bus are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+   * - 0x00
+     - CONTROL
+     - [0] idle request, [1] restart (self-clearing), [2] checker loopback to prbs7_gen
+   * - 0x04
+     - STATUS
+     - [2:0] state (0 START, 1 WAKE, 2 CAL, 3 ADAPT, 4 REFINE, 5 RUN, 6 IDLE, 7 FAIL), [3] checker locked, [4] trained
+   * - 0x08
+     - CAUSE
+     - [5:0] slicers, [8:6] thresholds LO, MID, HI, [9] time-out, [14:12] failed step
+   * - 0x0C
+     - CODES
+     - [17:12] HI, [11:6] MID, [5:0] LO, reset 41, 32, 22
+   * - 0x10, 0x14
+     - TRIM_0, TRIM_180
+     - 18 bits each, slicer order LO, MID, HI
+   * - 0x18, 0x1C
+     - OPEN_0, OPEN_180
+     - opening in codes, LO [5:0], MID [13:8], HI [21:16]
+   * - 0x20
+     - WINDOW
+     - count window in CK250 cycles, reset 127
+   * - 0x24
+     - TIMEOUT
+     - step time-out in CLK_REF cycles, reset 131,072
+   * - 0x28, 0x2C
+     - ERRORS, SYMBOLS
+     - checker totals, read as zero until the first count window of RUN returns
+
+After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle WAKE and RUN with the codes kept. Calibration asserts SHORT and CAL with every threshold at its working code, and two binary searches find the lowest and highest trim at which a slicer's share of ones is one half, the trim being set midway. Adaptation balances the counts on either side of each threshold, and REFINE aligns the two phases of each level within one code and flags a range narrower than 10 codes. A step that does not finish within its time-out ends in FAIL with its cause. The logic bench on Icarus (``make logic``) runs ten cases around the slicer model, among them a slicer offset beyond the trim range and a reset with no unknown output, and the training trace of its bring-up case is shown below.
+
+.. image:: training_trace.png
+
+8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The training logic, the offset bench, the link model's margin bench, the drawn slicer3 and the OpenROAD flow of the logic are not built yet. Until the logic exists, the lane takes its thresholds from the front end's DC transfer at each corner and runs with every trim at zero.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The slicers are still double-tail comparators with a current trim, because the StrongARM cells with capacitive trim built so far decide too slowly (doc/notes/slicer-strongarm.md), so the offset and kick benches, the margin row of the model bench, the drawn slicer3 and the OpenROAD flow of the logic are not in place yet.
