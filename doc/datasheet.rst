@@ -57,7 +57,7 @@ The pins of ``rx_lane`` are listed below.
 3.1 Levels
 ----------
 
-The far end swings 800 mVppd into the matched load, so the outer PAM4 levels are +-400 mV differential at the pads. At SIG the zero-input level lies between 0.52 and 0.55 V and the outer levels 224 to 268 mV from it at DC (afe_dc bench). The thresholds are
+The far end swings 800 mVppd into the matched load, so the outer PAM4 levels are +-400 mV differential at the pads. At SIG the zero-input level lies between 0.52 and 0.55 V and the outer levels 224 to 262 mV from it at DC (afe_dc bench). The thresholds are
 
 .. math::
 
