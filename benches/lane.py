@@ -156,6 +156,7 @@ def demux_symbols(data, vdd, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Empyx lane at one corner")
     parser.add_argument("--plot", help="write the eye at SIG to this PNG")
+    parser.add_argument("--margin-plot", help="write the model's eyes and margin against the sampling instant to this PNG")
     arguments = parser.parse_args(argv)
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
@@ -195,6 +196,10 @@ def main(argv=None):
     instants, eyes, _, margins = link.margin_scan(pulse_time, pulse, UI, levels, 0.0)
     best = int(np.argmax(margins))
     t_sample, model_eye = instants[best], eyes[best].min()
+    if arguments.margin_plot:
+        from model.plots import plot_margin
+        plot_margin(instants, eyes, margins, t_sample, arguments.margin_plot,
+                    title=f"Model at {corner}, full-swing pulse to {link.WHOLE_TAIL} UI, no offset (estimate)")
     offsets, values = link.cursor_samples(pulse_time, pulse, t_sample, UI)
     main_cursor = values[offsets == 0][0]
     isi, beyond = link.isi_ratios(offsets, values)

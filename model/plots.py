@@ -33,3 +33,33 @@ def plot_eye(time, voltage, t_first, ui, thresholds, path, title=""):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def plot_margin(instants, eyes, margins, t_sample, path, title=""):
+    """Peak-distortion eyes and vertical margin against the sampling instant."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    instants = np.asarray(instants, dtype=float)
+    eyes = np.asarray(eyes, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    if instants.ndim != 1 or instants.size < 2 or eyes.shape != (instants.size, 3) or margins.shape != instants.shape:
+        raise MeasureError("the margin scan needs three eyes and one margin at each instant")
+    if not (np.all(np.isfinite(eyes)) and np.all(np.isfinite(margins))):
+        raise MeasureError("the margin scan holds a value that is not a number")
+    shift = (instants - t_sample) * 1e12
+    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
+    for index, name in enumerate(("LO", "MID", "HI")):
+        axes.plot(shift, eyes[:, index] * 1e3, linewidth=1.0, label=f"{name} eye")
+    axes.plot(shift, margins * 1e3, color="black", linewidth=1.2, label="margin at 1e-12")
+    axes.axhline(0.0, color="gray", linewidth=0.6)
+    axes.axvline(0.0, color="gray", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("sampling instant from the clock's (ps)")
+    axes.set_ylabel("mV")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
