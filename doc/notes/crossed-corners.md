@@ -1,0 +1,34 @@
+# Crossed corners
+
+## 1. Runs
+
+Each block's shortest bench was run once, outside CI, at four corners that cross the locked ones inside the specification's ranges (`make crossed`, configuration `signoff/crossed/empyx_crossed.toml`, schematic). The thr_dac, clk_buf and slicer benches ran at commit da93142. The afe_dc, afe_idle, afe_pulse and ctle benches ran at an earlier commit that differs only in zero_replica's idle-only leg, and the demux bench at one that differs only in blocks the demux bench does not hold. The corners are ss at 1.26 V and −40 °C with wcs passives (ss_cold_high), ff at 1.14 V and 125 °C with bcs passives (ff_hot_low), ss at 1.14 V and 125 °C with bcs passives (ss_passive_fast), and ff at 1.26 V and −40 °C with wcs passives (ff_passive_slow). The locked corners stay as they are. The slicers are the double-tail comparators of the lane.
+
+## 2. Results
+
+The rows that miss at a crossed corner are listed below. Every other row of these benches is met at all four.
+
+| Bench | Corner | Row | Figure | Limit |
+|---|---|---|---|---|
+| afe_dc | ff_hot_low | r1_headroom | −34 mV (mirror_diff) | at least 50 mV |
+| afe_dc | ff_hot_low | r7 outer levels at DC | 210 and −192 mV | ±220 to ±280 mV |
+| afe_dc | ss_passive_fast | r7 outer levels at DC | 218 and −202 mV | ±220 to ±280 mV |
+| afe_pulse | ff_hot_low | r16_headroom_transient | −60 mV | at least 50 mV |
+| afe_pulse | ff_passive_slow | r16_headroom_transient | 28 mV | at least 50 mV |
+| afe_pulse | ff_hot_low | outer levels at the sampling instant | 199 and −189 mV | ±220 to ±280 mV |
+| afe_pulse | ss_passive_fast | outer levels at the sampling instant | 198 and −191 mV | ±220 to ±280 mV |
+| afe_pulse | ss_cold_high | outer levels at the sampling instant | 303 and −291 mV | ±220 to ±280 mV |
+| afe_pulse | ff_passive_slow | outer levels at the sampling instant | 310 and −290 mV | ±220 to ±280 mV |
+| ctle | ff_hot_low | boost at 1 GHz | 6.00 dB (5.999) | at least 6 dB |
+| ctle | ss_passive_fast | boost at 1 GHz | 5.05 dB | at least 6 dB |
+| slicer | ff_hot_low, ss_cold_high, ss_passive_fast | slicer_delay | 349, 455 and 542 ps | at most 300 ps |
+
+At ss_passive_fast the afe_idle bench printed a pad idle step of 0.08 mV, which signoff took for a figure without its unit prefix, so the afe_idle bench now marks that figure with as_printed. demux, clk_buf and thr_dac meet their rows at every crossed corner (thr_dac's settling 17.2 to 17.8 ns and INL at most 0.54 LSB).
+
+## 3. Cause
+
+The front end's gain follows the ratio of its rppd and rsil loads to the CG and CTLE transconductance, so it spreads with process against passives, and the outer levels leave the ±220 to ±280 mV window where fast transistors meet fast passives at low supply (low gain) or slow ones meet slow passives at high supply (high gain). At ff_hot_low the PMOS mirror's drain sits too close to its gate at low supply and high temperature. The CTLE's boost falls where fast passives move its zero up. The slicer is the double-tail comparator whose decision time is already unmet at the locked slow corners.
+
+## 4. Status
+
+None of these is mended yet. Each stands in the pending list under a key of its own (crossed_afe_ff_hot_low, crossed_afe_ss_passive_fast, crossed_afe_ss_cold_high, crossed_afe_ff_passive_slow, crossed_slicer_delay), to be closed with the front end's gain tracking and the StrongARM slicer.
