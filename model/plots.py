@@ -55,7 +55,7 @@ def plot_margin(instants, eyes, margins, t_sample, path, title=""):
     axes.plot(shift, margins * 1e3, color="black", linewidth=1.2, label="margin at 1e-12")
     axes.axhline(0.0, color="gray", linewidth=0.6)
     axes.axvline(0.0, color="gray", linewidth=0.6, linestyle="--")
-    axes.set_xlabel("sampling instant from the clock's (ps)")
+    axes.set_xlabel("sampling instant from the chosen one (ps)")
     axes.set_ylabel("mV")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7)
