@@ -16,12 +16,13 @@ setup:
 test: setup
 	$(PYTHON) -m pytest
 
-# lane at one corner, with its eye at SIG
+# lane at one corner, with its eye at SIG and the model's margin scan
 # The eye is copied even when a row is missed, and the row's status is
 # returned after it.
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
 	cp $(RUNS).lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png || exit 1; \
+	cp $(RUNS).lane/spec/lane/$(CORNER)/margin.png doc/margin_$(CORNER).png || exit 1; \
 	exit $$status
 
 # logic bench on Icarus, with the training trace of the bring-up case
