@@ -17,7 +17,7 @@ test: setup
 	$(PYTHON) -m pytest
 
 # lane at one corner, with its eye at SIG and the model's margin scan
-# The eye is copied even when a row is missed, and the row's status is
+# The plots are copied even when a row is missed, and the row's status is
 # returned after it.
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \

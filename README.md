@@ -58,7 +58,7 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the transistor lane at tt (`signoff sim signoff/empyx.toml lane --corner tt`) and writes `doc/eye_tt.png` |
+| `make lane` | runs the transistor lane at tt (`signoff sim signoff/empyx.toml lane --corner tt`) and writes `doc/eye_tt.png` and `doc/margin_tt.png` |
 | `make test` | runs the known-answer, netlist and RTL tests (`python3 -m pytest`) |
 
 Other targets are `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make crossed` for the block benches at the crossed corners (outside CI), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
