@@ -166,7 +166,7 @@ The lane holds 1,836 transistors, with the two of the clock dummy load. The powe
 5. Electrical characteristics
 =============================
 
-The figures below come from ``signoff run signoff/empyx.toml`` in the work tree at commit da93142, which the README names. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
+The figures below come from ``signoff run signoff/empyx.toml`` in CI's clean clone at commit b030982, which the README names. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +257,9 @@ The worst residual offset after trim and the margin at 1e-12 are not measured, b
 5.1 Link model and training
 ---------------------------
 
-At each corner the lane bench measures the blocks itself before the transistor run. The model's pulse takes its first 20 UI from a full-swing transient of channel and afe (an outer-level pulse of each polarity, averaged) and its tail from an AC run on a grid that resolves the coupling's 10 us time constant, with DC from the operating point. Peak distortion sums the whole response to 2,000 UI, and 0.074 to 0.091 of the main cursor lies beyond 127 UI, the coupling's droop. The clock is placed at the largest margin of that pulse, and the transistor eye's best phase lies 0 to 16 ps from it.
+At each corner the lane bench measures the blocks itself before the transistor run. The model's pulse takes its first 20 UI from a full-swing transient of channel and afe (an outer-level pulse of each polarity, averaged) and its tail from an AC run on a grid that resolves the coupling's 10 us time constant, with DC from the operating point. Peak distortion sums the whole response to 2,000 UI, and 0.074 to 0.091 of the main cursor lies beyond 127 UI, the coupling's droop. The clock is placed at the largest margin of that pulse, and the transistor eye's best phase lies 0 to 16 ps from it. The scan at ss_cold is shown below (model estimate, no offset).
+
+.. image:: margin_ss_cold.png
 
 The training logic then runs in Icarus on a model of the six slicers fed with SIG at that instant over one PRBS7 period, the DAC step measured at the corner and the trim law of the slicer model. It goes from reset through WAKE, CAL, ADAPT and REFINE to RUN, and the lane runs with the codes and trims that it leaves in its registers. The schematic slicers have no mismatch, so calibration sets every trim within an LSB of zero. The trained codes at tt are 27, 32 and 39 for LO, MID and HI.
 

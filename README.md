@@ -17,7 +17,7 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/empyx.toml` in the work tree at commit da93142, which differs from the landed commit only in the CTLE fault's patch, the pending list, the notes and the documents. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of 136 symbols proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run signoff/empyx.toml` in CI's clean clone at commit b030982 (`.ci/run` with an empty HOME, 1,529 s on 8 cores, 313 tests passed, SIGNOFF OPEN), which differs from the landed commit only in the pending list, the notes and the documents. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of 136 symbols proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -38,11 +38,13 @@ The figures below come from `signoff run signoff/empyx.toml` in the work tree at
 | logic_cases | at least 4 | 10 | none | logic bench on the slicer model | met |
 | flow rows | | not built | | | pending |
 
-The eyes at SIG at tt and ss_cold are shown below (lane bench, schematic, 152 symbols after wake, same run). The lane places its clock at the largest margin of the model's full-swing pulse, and its thresholds and trims are the codes that the training logic found in Icarus on the model of that corner. The transistor eye's best phase lies 0 to 16 ps from the model's at every corner. The seven bit errors at ss_cold arise in the demux path: every slicer decision after wake is right there, but the double-tail slicer decides up to 657 ps after its clock, and the demux capture margin falls to 56 ps.
+The eyes at SIG at tt and ss_cold are shown below (lane bench, schematic, 152 symbols after wake, same run), and after them the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise and 5 ps rms jitter and no offset, because the offset bench is not built). The lane places its clock at the largest margin of the model's full-swing pulse, and its thresholds and trims are the codes that the training logic found in Icarus on the model of that corner. The transistor eye's best phase lies 0 to 16 ps from the model's at every corner. The seven bit errors at ss_cold arise in the demux path: every slicer decision after wake is right there, but the double-tail slicer decides up to 657 ps after its clock, and the demux capture margin falls to 56 ps.
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 
 ![Eye at SIG, ss_cold](doc/eye_ss_cold.png)
+
+![Model margin scan, ss_cold](doc/margin_ss_cold.png)
 
 The training trace of the logic bench's bring-up case on the slicer model is shown below (`make logic`).
 
