@@ -75,26 +75,6 @@ def best_sampling_time(time, response, ui, amplitude, before=3, after=12, steps=
     return instants[best], eyes[best]
 
 
-def centred_sampling_time(time, response, ui, amplitude, before=3, after=12, steps=200):
-    """Middle of the open span of the peak-distortion eye around its best instant.
-
-    The centre of the horizontal opening is less sensitive to the difference
-    between the small-signal pulse and the large-signal eye than the peak.
-    Returns the instant and the eye there; a closed eye falls back to the peak.
-    """
-    instants, eyes = eye_scan(time, response, ui, amplitude, before, after, steps)
-    best = int(np.argmax(eyes))
-    if eyes[best] <= 0:
-        return instants[best], eyes[best]
-    left, right = best, best
-    while left > 0 and eyes[left - 1] > 0:
-        left -= 1
-    while right < steps - 1 and eyes[right + 1] > 0:
-        right += 1
-    centre = (left + right) // 2
-    return instants[centre], eyes[centre]
-
-
 def sequence_samples(symbol_amplitudes, offsets, values):
     """Linear superposition of a symbol sequence through the sampled pulse.
 

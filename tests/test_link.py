@@ -64,7 +64,7 @@ def test_cursors_before_the_start_wrap_round():
     assert values[0] == pytest.approx(1.0)
 
 
-def test_centred_instant_sits_mid_span():
+def test_best_instant_and_open_span():
     time = np.arange(0, 10e-9, 1e-12)
     # main cursor at 2.1 ns and a negative post-cursor near 2.75 ns, which
     # closes the eye for late instants; the open span runs from about 1.98 to
@@ -74,19 +74,9 @@ def test_centred_instant_sits_mid_span():
     instants, eyes = link.eye_scan(time, response, UI, 0.4)
     open_instants = instants[eyes > 0]
     best, _ = link.best_sampling_time(time, response, UI, 0.4)
-    centre, eye = link.centred_sampling_time(time, response, UI, 0.4)
     assert best == pytest.approx(2.05e-9, abs=10e-12)
     assert open_instants[0] == pytest.approx(1.98e-9, abs=10e-12)
     assert open_instants[-1] == pytest.approx(2.11e-9, abs=10e-12)
-    assert centre == pytest.approx((open_instants[0] + open_instants[-1]) / 2, abs=5e-12)
-    assert eye > 0
-
-
-def test_symmetric_pulse_centres_on_its_peak():
-    time = np.arange(0, 10e-9, 1e-12)
-    response = np.clip(1 - np.abs(time - 2.1e-9) / 300e-12, 0, None)
-    centre, _ = link.centred_sampling_time(time, response, UI, 0.4)
-    assert centre == pytest.approx(2.1e-9, abs=5e-12)
 
 
 def test_sequence_samples_ignore_cursors_longer_than_the_sequence():
