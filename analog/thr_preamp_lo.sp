@@ -1,0 +1,55 @@
+* ==============================================================================
+* thr_preamp_lo.sp  Low-threshold preamp, PMOS pair folded up
+* ==============================================================================
+.subckt thr_preamp_lo SIG VTH CAL OUTP OUTN VBN EN VDD VSS
+
+* control inverters
+XMEP  ENB  EN   VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1
+XMEN  ENB  EN   VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMCP  CALB CAL  VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1
+XMCN  CALB CAL  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Input switches
+* ------------------------------------------------------------------------------
+* Sized so that the switch and the pair gate give the same time constant as
+* the other two preamps' input paths (6 to 19 ps over the corners).
+XMSS  SIG  CALB GS   VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
+XMST  GS   CAL  VTH  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Local PMOS bias
+* ------------------------------------------------------------------------------
+XMBN  PB   VBN  BS   VSS  sg13_lv_nmos w=4u    l=0.3u  ng=1     $ 1/4 of the bias_gen diode
+XMBE  BS   EN   VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMBP  PB   PB   VDD  VDD  sg13_lv_pmos w=6u    l=0.3u  ng=1
+XMBU  PB   EN   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+* The tail has about 0.12 V at ss_cold with the gates at 0.39 V, so it is wide
+* and works near weak inversion.
+XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=48u   l=0.3u  ng=8     $ 8 x XMBP, 96 uA at tt
+XMP1  FS   GS   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4     $ 2.7 mV rms pair offset
+XMP2  FT   VTH  TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
+
+* ------------------------------------------------------------------------------
+* Fold
+* ------------------------------------------------------------------------------
+* Short mirrors, because the diode node is the slower of the two poles.
+XMD1  FS   FS   VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMD2  FT   FT   VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMO1  OUTP FS   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2     $ 2 x the diode
+XMO2  OUTN FT   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+* The common leg sets the output common mode from the sum of both mirror
+* currents, so no resistor runs from the outputs to ground.
+XRM   VDD  CM   VSS  rppd w=1u l=3.3u                          $ 0.9 kohm, common mode 0.75 to 0.86 V
+XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.45 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
+
+.ends thr_preamp_lo

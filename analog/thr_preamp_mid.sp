@@ -1,0 +1,68 @@
+* ==============================================================================
+* thr_preamp_mid.sp  Middle-threshold preamp, divider into a PMOS pair
+* ==============================================================================
+.subckt thr_preamp_mid SIG VTH CAL OUTP OUTN VBN EN VDD VSS
+
+* control inverters
+XMEP  ENB  EN   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMEN  ENB  EN   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMCP  CALB CAL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMCN  CALB CAL  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Dividers
+* ------------------------------------------------------------------------------
+* Both inputs are divided by 0.75, which puts the PMOS pair at 0.41 V at
+* ss_cold, out of the band where no tailed pair works. C1 x R1 equals the
+* total capacitance at the tap times R2, the pair gate and the switch
+* included, so the ratio holds from DC to the outputs' bandwidth. 100 kohm
+* loads SIG by about 1 %.
+XRS1  SIG  DS   VSS  rppd w=0.5u l=48.4u                        $ 25 kohm
+XCS1  SIG  DS   cap_cmim w=9.2u l=9.2u                         $ 127 fF
+XRS2  DS   VSS  VSS  rppd w=0.5u l=145.7u                       $ 75 kohm
+XCS2  GS   VSS  cap_cmim w=2.6u l=2.6u                         $ swamps the gate's own spread
+
+XRT1  VTH  DT   VSS  rppd w=0.5u l=48.4u
+XCT1  VTH  DT   cap_cmim w=9.2u l=9.2u
+XRT2  DT   VSS  VSS  rppd w=0.5u l=145.7u
+XCT2  DT   VSS  cap_cmim w=2.6u l=2.6u
+
+* ------------------------------------------------------------------------------
+* Input switches
+* ------------------------------------------------------------------------------
+* Behind the divider the switch passes 0.41 V, where an NMOS conducts well.
+XMSS  DS   CALB GS   VSS  sg13_lv_nmos w=6u    l=0.13u ng=2
+XMST  GS   CAL  DT   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Local PMOS bias
+* ------------------------------------------------------------------------------
+XMBN  PB   VBN  BS   VSS  sg13_lv_nmos w=4u    l=0.3u  ng=1     $ 1/4 of the bias_gen diode
+XMBE  BS   EN   VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMBP  PB   PB   VDD  VDD  sg13_lv_pmos w=6u    l=0.3u  ng=1
+XMBU  PB   EN   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=48u   l=0.3u  ng=8     $ 8 x XMBP, 96 uA at tt
+XMP1  FS   GS   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4     $ 2.7 mV rms, 3.6 mV at SIG
+XMP2  FT   DT   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
+
+* ------------------------------------------------------------------------------
+* Fold
+* ------------------------------------------------------------------------------
+XMD1  FS   FS   VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMD2  FT   FT   VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMO1  OUTP FS   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2     $ 2 x the diode
+XMO2  OUTN FT   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+* Higher than in thr_preamp_lo to make up for the divider.
+XRM   VDD  CM   VSS  rppd w=1u l=2.5u                          $ 0.7 kohm
+XRL1  CM   OUTP VSS  rppd w=1u l=6.5u                          $ 1.76 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=6.5u
+
+.ends thr_preamp_mid
