@@ -29,15 +29,17 @@ XMGD  NG   ENB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 * Input pair
 * ------------------------------------------------------------------------------
 * The pair's sources sit about 0.15 V above ground at ss_cold.
-XMT   TN   NG   VSS  VSS  sg13_lv_nmos w=52u   l=0.3u  ng=8     $ 3.25 x the bias_gen diode, 135 uA at tt
+XMT   TN   NG   VSS  VSS  sg13_lv_nmos w=44u   l=0.3u  ng=8     $ 2.75 x the bias_gen diode
 XMN1  OUTN GS   TN   VSS  sg13_lv_nmos w=12u   l=0.13u ng=4     $ 4.4 mV rms pair offset
 XMN2  OUTP VTH  TN   VSS  sg13_lv_nmos w=12u   l=0.13u ng=4
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-XRM   VDD  CM   VSS  rppd w=1u l=7.65u                         $ 2.05 kohm, common mode 0.75 to 0.85 V
-XRL1  CM   OUTP VSS  rppd w=1u l=7.4u                          $ 2 kohm
-XRL2  CM   OUTN VSS  rppd w=1u l=7.4u
+* The loads are higher than gain alone needs, so the output pole brings the
+* delay from SIG near that of the folded preamps.
+XRM   VDD  CM   VSS  rppd w=1u l=8.4u                          $ 2.24 kohm, common mode 0.79 to 0.89 V
+XRL1  CM   OUTP VSS  rppd w=1u l=8.5u                          $ 2.27 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=8.5u
 
 .ends thr_preamp_hi

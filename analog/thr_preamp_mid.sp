@@ -45,7 +45,7 @@ XMBU  PB   EN   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=48u   l=0.3u  ng=8     $ 8 x XMBP, 96 uA at tt
+XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=60u   l=0.3u  ng=10    $ 10 x XMBP, 120 uA at tt
 XMP1  FS   GS   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4     $ 2.7 mV rms, 3.6 mV at SIG
 XMP2  FT   DT   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
 
@@ -60,9 +60,10 @@ XMO2  OUTN FT   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* Higher than in thr_preamp_lo to make up for the divider.
-XRM   VDD  CM   VSS  rppd w=1u l=2.5u                          $ 0.7 kohm
-XRL1  CM   OUTP VSS  rppd w=1u l=6.5u                          $ 1.76 kohm
-XRL2  CM   OUTN VSS  rppd w=1u l=6.5u
+* The tail runs 25 % above thr_preamp_lo's to make up for the divider with
+* the slicers' load in place.
+XRM   VDD  CM   VSS  rppd w=1u l=1.8u                          $ 0.54 kohm, common mode 0.77 to 0.89 V
+XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.44 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
 
 .ends thr_preamp_mid

@@ -142,8 +142,9 @@ let dacraw = vector(3)*0
 * ------------------------------------------------------------------------------
 
 * The thresholds are the midpoints of SIG's four DC levels, as the lane sets
-* them. Each code starts at the nominal step and is then corrected once by
-* the DAC's own error at this corner.
+* them. Each code starts at the nominal step and is corrected three times by
+* the DAC's own error at this corner, because its step and centre move with
+* the corner.
 op
 let const.supply = v(vdda)
 let const.vzero0 = v(vzero)
@@ -160,7 +161,7 @@ let const.codes[0] = floor((const.target[0] - vz)/5m + 8.5)
 let const.codes[1] = floor((const.target[1] - vz)/5m + 32.5)
 let const.codes[2] = floor((const.target[2] - vz)/5m + 55.5)
 
-foreach pass 1 2
+foreach pass 1 2 3 4
   let bank = 0
   foreach line h m l
     let code = const.codes[bank]
@@ -175,7 +176,7 @@ foreach pass 1 2
   let const.dac[0] = v(vth_hi) - const.target[0]
   let const.dac[1] = v(vth_mid) - const.target[1]
   let const.dac[2] = v(vth_lo) - const.target[2]
-  let const.dacraw = const.dac*(2 - $pass) + const.dacraw*($pass - 1)
+  let const.dacraw = const.dac*($pass eq 1) + const.dacraw*($pass gt 1)
   let const.codes = const.codes - floor(const.dac/5m + 0.5)
   let const.codes = const.codes*(const.codes ge 0)
   let const.codes = const.codes - (const.codes - 63)*(const.codes gt 63)
