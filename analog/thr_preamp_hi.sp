@@ -38,7 +38,7 @@ XMN2  OUTP VTH  TN   VSS  sg13_lv_nmos w=12u   l=0.13u ng=4
 * ------------------------------------------------------------------------------
 * The loads are higher than gain alone needs, so the output pole brings the
 * delay from SIG near that of the folded preamps.
-XRM   VDD  CM   VSS  rppd w=1u l=8.4u                          $ 2.24 kohm, common mode 0.79 to 0.89 V
+XRM   VDD  CM   VSS  rppd w=1u l=9.0u                          $ 2.4 kohm, common mode 0.78 to 0.87 V
 XRL1  CM   OUTP VSS  rppd w=1u l=8.5u                          $ 2.27 kohm
 XRL2  CM   OUTN VSS  rppd w=1u l=8.5u
 

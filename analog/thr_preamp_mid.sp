@@ -31,7 +31,7 @@ XCT2  DT   VSS  cap_cmim w=2.6u l=2.6u
 * Input switches
 * ------------------------------------------------------------------------------
 * Behind the divider the switch passes 0.41 V, where an NMOS conducts well.
-XMSS  DS   CALB GS   VSS  sg13_lv_nmos w=6u    l=0.13u ng=2
+XMSS  DS   CALB GS   VSS  sg13_lv_nmos w=7u    l=0.13u ng=2
 XMST  GS   CAL  DT   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
@@ -62,7 +62,7 @@ XMO2  OUTN FT   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
 * ------------------------------------------------------------------------------
 * The tail runs 25 % above thr_preamp_lo's to make up for the divider with
 * the slicers' load in place.
-XRM   VDD  CM   VSS  rppd w=1u l=1.8u                          $ 0.54 kohm, common mode 0.77 to 0.89 V
+XRM   VDD  CM   VSS  rppd w=1u l=2.0u                          $ 0.59 kohm, common mode 0.76 to 0.87 V
 XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.44 kohm
 XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
 
