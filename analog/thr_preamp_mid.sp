@@ -52,17 +52,31 @@ XMP2  FT   DT   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
 * ------------------------------------------------------------------------------
 * Fold
 * ------------------------------------------------------------------------------
-XMD1  FS   FS   VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
-XMD2  FT   FT   VSS  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
-XMO1  OUTP FS   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2     $ 2 x the diode
-XMO2  OUTN FT   VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
+* Short mirrors, because the diode node is the slower of the two poles. The
+* source resistors cut the mirrors' share of the offset by about half, and
+* the capacitors across them restore the diode node's pole. Resistor and
+* capacitor scale with the device, so the mirror ratio holds at every
+* frequency.
+XMD1  FS   FS   SD1  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMD2  FT   FT   SD2  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=10u   l=0.13u ng=2     $ 2.5 x the diode
+XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=10u   l=0.13u ng=2
+
+XRSD1 SD1  VSS  VSS  rppd w=1u l=6.5u                          $ 1.75 kohm, about 2 / gm of the diode
+XRSD2 SD2  VSS  VSS  rppd w=1u l=6.5u
+XRSO1 SO1  VSS  VSS  rppd w=2.5u l=6.5u
+XRSO2 SO2  VSS  VSS  rppd w=2.5u l=6.5u
+XCSD1 SD1  VSS  cap_cmim w=14u l=14u                           $ 0.29 pF
+XCSD2 SD2  VSS  cap_cmim w=14u l=14u
+XCSO1 SO1  VSS  cap_cmim w=35u l=14u
+XCSO2 SO2  VSS  cap_cmim w=35u l=14u
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 * The tail runs 25 % above thr_preamp_lo's to make up for the divider with
 * the slicers' load in place.
-XRM   VDD  CM   VSS  rppd w=1u l=2.0u                          $ 0.59 kohm, common mode 0.76 to 0.87 V
+XRM   VDD  CM   VSS  rppd w=1u l=2.0u                          $ 0.59 kohm, common mode 0.75 to 0.86 V
 XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.44 kohm
 XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
 
