@@ -12,4 +12,4 @@ At 0.72 V the PMOS source sits 0.42 V below its body, and the body effect lifts 
 
 The PMOS body is tied to the gate side of the switch, which takes the body effect away. On a scratch deck (bias_gen, ideal SIG source, 30 fF loads, schematic) the path delay at ss_cold fell from 51 ps (6 µm, body at VDD) to 24 ps (20 µm, body at VDD) and to 14 ps (20 µm, body on the gate side). The LO and MID switches (NMOS, 5 and 7 µm) were then sized to the same delay at ss_cold. The NMOS paths speed up more than the PMOS path from ss_cold to ff_cold, so the spread reached 4.8 ps at ff_cold, and the HI switch was widened to 24 µm, which brought it to 4.1 ps (preamp bench, schematic). The n-well and the wider switch add about 20 fF to SIG.
 
-The spread of the three delays is the preamp_cal_spread row. Section 5 of the input-stage note holds its figures at every corner.
+The spread of the three delays is the preamp_cal_spread row. Section 3 of the input-stage note holds its figures at every corner.
