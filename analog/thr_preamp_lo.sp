@@ -13,7 +13,7 @@ XMCN  CALB CAL  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * Input switches
 * ------------------------------------------------------------------------------
 * Sized so that the switch and the pair gate give the same time constant as
-* the other two preamps' input paths (6 to 19 ps over the corners).
+* the other two preamps' input paths (2 to 13 ps over the corners).
 XMSS  SIG  CALB GS   VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
 XMST  GS   CAL  VTH  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 

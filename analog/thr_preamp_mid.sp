@@ -20,7 +20,7 @@ XMCN  CALB CAL  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XRS1  SIG  DS   VSS  rppd w=0.5u l=48.4u                        $ 25 kohm
 XCS1  SIG  DS   cap_cmim w=9.2u l=9.2u                         $ 127 fF
 XRS2  DS   VSS  VSS  rppd w=0.5u l=145.7u                       $ 75 kohm
-XCS2  GS   VSS  cap_cmim w=2.6u l=2.6u                         $ swamps the gate's own spread
+XCS2  GS   VSS  cap_cmim w=2.6u l=2.6u                         $ steadies the ratio against the gate
 
 XRT1  VTH  DT   VSS  rppd w=0.5u l=48.4u
 XCT1  VTH  DT   cap_cmim w=9.2u l=9.2u
