@@ -54,3 +54,16 @@ The three preamps draw 1.14 mW at tt against their 1.1 mW budget. The input-path
 ## 4. Bandwidth target
 
 A single pole was applied to the small-signal pulse at SIG from the afe_pulse bench at ss_cold (schematic), and the PAM4 peak-distortion eye over the whole tail was taken at its best phase. The eye at the output, referred to SIG, keeps 77 % of the eye at SIG with the pole at 1.0 GHz, 87 % at 1.2 GHz, 94 % at 1.5 GHz, 98 % at 2.0 GHz and 98 % at 2.5 GHz, so the preamp_bandwidth row asks for 1.5 GHz.
+
+## 5. Crossed corners
+
+The preamp bench was run once at the four crossed corners of `signoff/crossed/empyx_crossed.toml` (outside CI, commit ca6ce2d, schematic). Every preamp row is met at ss_passive_fast and ff_passive_slow. The output common mode follows VDD and the tail currents, so it leaves the 0.7 to 0.9 V window at the two corners that pair supply and temperature the other way, as the table below shows.
+
+| Corner | Smallest gain | Smallest bandwidth | Common mode LO, MID, HI | Input-path spread |
+|---|---|---|---|---|
+| ss_cold_high | 1.60 | 1.63 GHz | 0.88, 0.90, 0.94 V | 2.3 ps |
+| ff_hot_low | 1.15 | 2.02 GHz | 0.62, 0.63, 0.67 V | 3.6 ps |
+| ss_passive_fast | 1.13 | 1.75 GHz | 0.76, 0.77, 0.81 V | 2.9 ps |
+| ff_passive_slow | 1.78 | 1.67 GHz | 0.74, 0.75, 0.82 V | 3.4 ps |
+
+Both misses concern the slicers' input common mode only. An NMOS StrongARM decides faster at 0.94 V than at 0.8 V, and at ff and 125 °C its input pair has about 0.3 V of overdrive at 0.62 V, so neither is expected to stop a decision. The slicer bench at these common modes is the test.
