@@ -66,4 +66,4 @@ The preamp bench was run once at the four crossed corners of `signoff/crossed/em
 | ss_passive_fast | 1.13 | 1.75 GHz | 0.76, 0.77, 0.81 V | 2.9 ps |
 | ff_passive_slow | 1.78 | 1.67 GHz | 0.74, 0.75, 0.82 V | 3.4 ps |
 
-Both misses concern the slicers' input common mode only. An NMOS StrongARM decides faster at 0.94 V than at 0.8 V, and at ff and 125 °C its input pair has about 0.3 V of overdrive at 0.62 V, so neither is expected to stop a decision. The slicer bench at these common modes is the test.
+Both misses concern the slicers' input common mode only. An NMOS StrongARM decides faster at 0.94 V than at 0.8 V, and at ff and 125 °C the lv NMOS threshold is near 0.3 V, so its input pair is still well on at 0.62 V. Neither is expected to stop a decision. The slicer bench at these common modes is the test.
