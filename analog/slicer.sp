@@ -1,114 +1,94 @@
 * ==============================================================================
-* slicer.sp  Complementary-input double-tail slicer with SR latch and trim
+* slicer.sp  NMOS StrongARM with SR latch and capacitive trim
 * ==============================================================================
 .subckt slicer INP INN CLK OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * ------------------------------------------------------------------------------
-* Local clock
+* Input pair and tail
 * ------------------------------------------------------------------------------
-XMCP  CLKB CLK  VDD  VDD sg13_lv_pmos w=4u    l=0.13u ng=2
-XMCN  CLKB CLK  VSS  VSS sg13_lv_nmos w=2u    l=0.13u ng=1
-
-* ------------------------------------------------------------------------------
-* First stage
-* ------------------------------------------------------------------------------
-
-* Neither pair alone covers 0.22 to 0.70 V at ss_cold, so an NMOS pair and a
-* PMOS pair work into the same nodes FNP and FNN. A higher INP discharges FNP
-* faster through XMN1 and also cuts the charge XMP1 puts back into it.
-
-* NMOS pair
-XMTN  TN   CLK  VSS  VSS sg13_lv_nmos w=2u    l=0.13u ng=2
-XMN1  XNP  INP  TN   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=2
-XMN2  XNN  INN  TN   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=2
-
-* PMOS pair
-XMTP  TP   CLKB VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=2
-XMP1  XPP  INP  TP   VDD sg13_lv_pmos w=2u    l=0.13u ng=4
-XMP2  XPN  INN  TP   VDD sg13_lv_pmos w=2u    l=0.13u ng=4
-
-* The cascodes keep the full swing of FNP and FNN off the input drains, which
-* reduces the kickback into SIG.
-XMCN1 FNP  VDD  XNP  VSS sg13_lv_nmos w=1.5u  l=0.13u ng=2
-XMCN2 FNN  VDD  XNN  VSS sg13_lv_nmos w=1.5u  l=0.13u ng=2
-XMCP1 FNP  VSS  XPP  VDD sg13_lv_pmos w=2u    l=0.13u ng=4
-XMCP2 FNN  VSS  XPN  VDD sg13_lv_pmos w=2u    l=0.13u ng=4
-
-* reset high
-XMRN1 FNP  CLK  VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1
-XMRN2 FNN  CLK  VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1
-
-* The sinks must outpull half the PMOS tail current, because at the bottom of
-* the input range they alone discharge FNP and FNN and release the latch.
-XMBN1 FNP  CLK  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMBN2 FNN  CLK  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMT   TAIL CLK  VSS  VSS sg13_lv_nmos w=20u   l=0.13u ng=10
+XM1   DP   INP  TAIL VSS sg13_lv_nmos w=12u   l=0.13u ng=6    $ 4.4 mV sigma across the pair
+XM2   DN   INN  TAIL VSS sg13_lv_nmos w=12u   l=0.13u ng=6
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
+XM3   XA   XB   DP   VSS sg13_lv_nmos w=4u    l=0.13u ng=2
+XM4   XB   XA   DN   VSS sg13_lv_nmos w=4u    l=0.13u ng=2
+XM5   XA   XB   VDD  VNW sg13_lv_pmos w=4u    l=0.13u ng=2
+XM6   XB   XA   VDD  VNW sg13_lv_pmos w=4u    l=0.13u ng=2
 
-* Wide holds slow the common-mode rise of LP and LN, so the PMOS pair
-* regenerates while the outputs are still low. Near mid supply both lv devices
-* are barely on at ss_cold and regeneration is slow there.
-XMHP  LP   FNP  VSS  VSS sg13_lv_nmos w=5u    l=0.13u ng=1
-XMHN  LN   FNN  VSS  VSS sg13_lv_nmos w=5u    l=0.13u ng=1
+* The n-well of the latch and set devices sits about 0.3 V below VDD. Forward
+* body bias lowers |Vtp| and shortens the stall of XA and XB near mid supply
+* at ss_cold, where Vtn + |Vtp| is close to VDD.
+XRW1  VDD  VNW  VSS  rppd w=0.5u l=50u
+XRW2  VNW  VSS  VSS  rppd w=0.5u l=142u
+XCW   VSS  VNW  VSS  VSS sg13_lv_nmos w=2u l=2u ng=1    $ holds VNW against the drain swing
 
-XMTL  TL   CLKB VDD  VDD sg13_lv_pmos w=12u   l=0.13u ng=4
-XML1  LP   LN   TL   VDD sg13_lv_pmos w=6u    l=0.13u ng=2
-XML2  LN   LP   TL   VDD sg13_lv_pmos w=6u    l=0.13u ng=2
-XML3  LP   LN   VSS  VSS sg13_lv_nmos w=2u    l=0.13u ng=1
-XML4  LN   LP   VSS  VSS sg13_lv_nmos w=2u    l=0.13u ng=1
+* reset high
+XMR1  DP   CLK  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
+XMR2  DN   CLK  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
+XMR3  XA   CLK  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
+XMR4  XB   CLK  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
-* SR latch and output buffers
+* SR latch
 * ------------------------------------------------------------------------------
 
-* Each state node is driven high and low straight from the latch, and the weak
-* cross-coupled pair only holds it while the latch is in reset.
-XMAIP LPB  LP   VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1
-XMAIN LPB  LP   VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMBIP LNB  LN   VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1
-XMBIN LNB  LN   VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
-
-XMQP  Q    LNB  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XMQN  Q    LP   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
-XMBP  QB   LPB  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XMBN  QB   LN   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
-
-XMKQP Q    QB   VDD  VDD sg13_lv_pmos w=0.3u  l=0.3u  ng=1    $ keeper, weak against the drivers
-XMKQN Q    QB   VSS  VSS sg13_lv_nmos w=0.15u l=0.3u  ng=1
-XMKBP QB   Q    VDD  VDD sg13_lv_pmos w=0.3u  l=0.3u  ng=1
-XMKBN QB   Q    VSS  VSS sg13_lv_nmos w=0.15u l=0.3u  ng=1
-
-XMOP  OUTP Q    VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XMON  OUTP Q    VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
-XMNP  OUTN QB   VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XMNN  OUTN QB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
+* The latch inputs drive the NAND devices next to ground, because on the top
+* devices the stack's inner node carried the old state into the next decision.
+XMSP1 OUTP XA   VDD  VNW sg13_lv_pmos w=3u    l=0.13u ng=2
+XMSP2 OUTP OUTN VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMSN2 OUTP OUTN SA   VSS sg13_lv_nmos w=1u    l=0.13u ng=1
+XMSN1 SA   XA   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
+XMRP1 OUTN XB   VDD  VNW sg13_lv_pmos w=3u    l=0.13u ng=2
+XMRP2 OUTN OUTP VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMRN2 OUTN OUTP SB   VSS sg13_lv_nmos w=1u    l=0.13u ng=1
+XMRN1 SB   XB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Offset trim
 * ------------------------------------------------------------------------------
 
 * sign select
-XMGP  SIGNB TRIM5 VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMGN  SIGNB TRIM5 VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMGP  POS  TRIM5 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMGN  POS  TRIM5 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
-* Each bit adds a small pull-down current on LP (positive code) or LN
-* (negative code) during evaluation, which raises or lowers the threshold.
-* Every bit is built from 1, 2, 4, 8 or 16 fingers of the same long unit, so
-* the step stays monotonic. Both sides carry the same switches whatever the sign.
-XTP0  LP   TRIM0 DP   VSS  sg13_lv_nmos w=0.15u l=1.5u  ng=1
-XTP1  LP   TRIM1 DP   VSS  sg13_lv_nmos w=0.3u  l=1.5u  ng=2
-XTP2  LP   TRIM2 DP   VSS  sg13_lv_nmos w=0.6u  l=1.5u  ng=4
-XTP3  LP   TRIM3 DP   VSS  sg13_lv_nmos w=1.2u  l=1.5u  ng=8
-XTP4  LP   TRIM4 DP   VSS  sg13_lv_nmos w=2.4u  l=1.5u  ng=16
-XSP   DP   SIGNB VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+* Each bit is a MOS gate on the integrating node whose channel is grounded
+* through two series NMOS, one for the bit and one for the sign. An NMOS in
+* series with the gate would not pass the reset level. Both sides carry the
+* same devices, so an unselected bit loads DP and DN alike. Bit i is 2^i
+* copies of the same unit finger.
+XCP0  ZP0  DP   ZP0  VSS sg13_lv_nmos w=0.3u  l=0.26u ng=1
+XCP1  ZP1  DP   ZP1  VSS sg13_lv_nmos w=0.6u  l=0.26u ng=2
+XCP2  ZP2  DP   ZP2  VSS sg13_lv_nmos w=1.2u  l=0.26u ng=4
+XCP3  ZP3  DP   ZP3  VSS sg13_lv_nmos w=2.4u  l=0.26u ng=8
+XCP4  ZP4  DP   ZP4  VSS sg13_lv_nmos w=4.8u  l=0.26u ng=16
+XBP0  ZP0  TRIM0 WP0 VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XBP1  ZP1  TRIM1 WP1 VSS sg13_lv_nmos w=0.6u  l=0.13u ng=2
+XBP2  ZP2  TRIM2 WP2 VSS sg13_lv_nmos w=1.2u  l=0.13u ng=4
+XBP3  ZP3  TRIM3 WP3 VSS sg13_lv_nmos w=2.4u  l=0.13u ng=8
+XBP4  ZP4  TRIM4 WP4 VSS sg13_lv_nmos w=4.8u  l=0.13u ng=16
+XSP0  WP0  POS   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XSP1  WP1  POS   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ng=2
+XSP2  WP2  POS   VSS VSS sg13_lv_nmos w=1.2u  l=0.13u ng=4
+XSP3  WP3  POS   VSS VSS sg13_lv_nmos w=2.4u  l=0.13u ng=8
+XSP4  WP4  POS   VSS VSS sg13_lv_nmos w=4.8u  l=0.13u ng=16
 
-XTN0  LN   TRIM0 DN   VSS  sg13_lv_nmos w=0.15u l=1.5u  ng=1
-XTN1  LN   TRIM1 DN   VSS  sg13_lv_nmos w=0.3u  l=1.5u  ng=2
-XTN2  LN   TRIM2 DN   VSS  sg13_lv_nmos w=0.6u  l=1.5u  ng=4
-XTN3  LN   TRIM3 DN   VSS  sg13_lv_nmos w=1.2u  l=1.5u  ng=8
-XTN4  LN   TRIM4 DN   VSS  sg13_lv_nmos w=2.4u  l=1.5u  ng=16
-XSN   DN   TRIM5 VSS  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
+XCN0  ZN0  DN   ZN0  VSS sg13_lv_nmos w=0.3u  l=0.26u ng=1
+XCN1  ZN1  DN   ZN1  VSS sg13_lv_nmos w=0.6u  l=0.26u ng=2
+XCN2  ZN2  DN   ZN2  VSS sg13_lv_nmos w=1.2u  l=0.26u ng=4
+XCN3  ZN3  DN   ZN3  VSS sg13_lv_nmos w=2.4u  l=0.26u ng=8
+XCN4  ZN4  DN   ZN4  VSS sg13_lv_nmos w=4.8u  l=0.26u ng=16
+XBN0  ZN0  TRIM0 WN0 VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XBN1  ZN1  TRIM1 WN1 VSS sg13_lv_nmos w=0.6u  l=0.13u ng=2
+XBN2  ZN2  TRIM2 WN2 VSS sg13_lv_nmos w=1.2u  l=0.13u ng=4
+XBN3  ZN3  TRIM3 WN3 VSS sg13_lv_nmos w=2.4u  l=0.13u ng=8
+XBN4  ZN4  TRIM4 WN4 VSS sg13_lv_nmos w=4.8u  l=0.13u ng=16
+XSN0  WN0  TRIM5 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XSN1  WN1  TRIM5 VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ng=2
+XSN2  WN2  TRIM5 VSS VSS sg13_lv_nmos w=1.2u  l=0.13u ng=4
+XSN3  WN3  TRIM5 VSS VSS sg13_lv_nmos w=2.4u  l=0.13u ng=8
+XSN4  WN4  TRIM5 VSS VSS sg13_lv_nmos w=4.8u  l=0.13u ng=16
 
 .ends slicer

@@ -1,20 +1,22 @@
 * ==============================================================================
-* slicer3.sp  Three slicers of one clock phase
+* slicer3.sp  Three StrongARM slicers of one clock phase
 * ==============================================================================
-.subckt slicer3 SIG VTH_HI VTH_MID VTH_LO CLK
+.subckt slicer3 INP_HI INN_HI INP_MID INN_MID INP_LO INN_LO CLK
 + TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + OUT_HI OUT_MID OUT_LO VDD VSS
 
 * slicers
-XSHI  SIG VTH_HI  CLK OUT_HI  OUTN_HI  TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 VDD VSS slicer
-XSMID SIG VTH_MID CLK OUT_MID OUTN_MID TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 VDD VSS slicer
-XSLO  SIG VTH_LO  CLK OUT_LO  OUTN_LO  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS slicer
+XSHI  INP_HI  INN_HI  CLK OUT_HI  OUTN_HI  TRIM17 TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 VDD VSS slicer
+XSMID INP_MID INN_MID CLK OUT_MID OUTN_MID TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 VDD VSS slicer
+XSLO  INP_LO  INN_LO  CLK OUT_LO  OUTN_LO  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS slicer
 
 * wire loads
-CWSIG      SIG      VSS 9f  $ 60 um of Metal3 along the three inputs
-CWVTH_HI   VTH_HI   VSS 3f  $ 20 um of Metal3 from the cell edge
-CWVTH_MID  VTH_MID  VSS 3f  $ 20 um of Metal3 from the cell edge
-CWVTH_LO   VTH_LO   VSS 3f  $ 20 um of Metal3 from the cell edge
+CWINP_HI   INP_HI   VSS 3f  $ 20 um of Metal3 from the cell edge
+CWINN_HI   INN_HI   VSS 3f  $ 20 um of Metal3 from the cell edge
+CWINP_MID  INP_MID  VSS 3f  $ 20 um of Metal3 from the cell edge
+CWINN_MID  INN_MID  VSS 3f  $ 20 um of Metal3 from the cell edge
+CWINP_LO   INP_LO   VSS 3f  $ 20 um of Metal3 from the cell edge
+CWINN_LO   INN_LO   VSS 3f  $ 20 um of Metal3 from the cell edge
 CWCLK      CLK      VSS 9f  $ 60 um of Metal3 along the three clock pins
 CWOUT_HI   OUT_HI   VSS 3f  $ 20 um of Metal2 to the cell edge
 CWOUT_MID  OUT_MID  VSS 3f  $ 20 um of Metal2 to the cell edge
