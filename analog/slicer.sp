@@ -18,10 +18,10 @@ XM4   XB   XA   DN   VSS sg13_lv_nmos w=4u    l=0.13u ng=2
 XM5   XA   XB   VDD  VNW sg13_lv_pmos w=4u    l=0.13u ng=2
 XM6   XB   XA   VDD  VNW sg13_lv_pmos w=4u    l=0.13u ng=2
 
-* The n-well of the latch and set devices sits about 0.3 V below VDD. Forward
+* The n-well of the latch and set devices sits about 0.4 V below VDD. Forward
 * body bias lowers |Vtp| and shortens the stall of XA and XB near mid supply
 * at ss_cold, where Vtn + |Vtp| is close to VDD.
-XRW1  VDD  VNW  VSS  rppd w=0.5u l=50u
+XRW1  VDD  VNW  VSS  rppd w=0.5u l=80u
 XRW2  VNW  VSS  VSS  rppd w=0.5u l=142u
 XCW   VSS  VNW  VSS  VSS sg13_lv_nmos w=2u l=2u ng=1    $ holds VNW against the drain swing
 
@@ -40,11 +40,11 @@ XMR4  XB   CLK  VDD  VDD sg13_lv_pmos w=2u    l=0.13u ng=1
 XMSP1 OUTP XA   VDD  VNW sg13_lv_pmos w=3u    l=0.13u ng=2
 XMSP2 OUTP OUTN VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMSN2 OUTP OUTN SA   VSS sg13_lv_nmos w=1u    l=0.13u ng=1
-XMSN1 SA   XA   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
+XMSN1 SA   XA   VSS  VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1    $ pulls down while the losing X node is still low
 XMRP1 OUTN XB   VDD  VNW sg13_lv_pmos w=3u    l=0.13u ng=2
 XMRP2 OUTN OUTP VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMRN2 OUTN OUTP SB   VSS sg13_lv_nmos w=1u    l=0.13u ng=1
-XMRN1 SB   XB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1
+XMRN1 SB   XB   VSS  VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1
 
 * The set device loads its X node more while its output is high. A third of
 * its gate on the other output evens that load, which otherwise leaves 2.5 mV

@@ -1,219 +1,435 @@
-* slicer decision time, resolution, trim and power
+* slicer decision time, trim law and power behind the threshold preamps
+.include analog/afe.sp
 * ==============================================================================
-* slicer.sp  Slicer testbench at 1 GHz through clk_buf
+* slicer.sp  StrongARM testbench, afe, preamps and both phases at 1 GHz
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies
+* Supplies and controls
 * ------------------------------------------------------------------------------
-VDD   vdd   0 {vdd}
-VDDS  vdds  0 {vdd}
-VEN   en    0 {vdd}
+VDDA   vdda   0 {vdd}
+VDDB   vddb   0 {vdd}
+VDDP   vddp   0 {vdd}
+VDDC   vddc   0 {vdd}
+VDDL   vddl   0 {vdd}
+VDDO   vddo   0 {vdd}
+VDSL   vdsl   0 {vdd}
+VDSM   vdsm   0 {vdd}
+VDSH   vdsh   0 {vdd}
+VEN    en     0 {vdd}
+VSH    short  0 0
+VCALS  cals   0 0
+RCAL   cals   cal 1k
 
 * ------------------------------------------------------------------------------
-* Clock
+* Pads, 50 ohm a side, common mode left to the receiver
 * ------------------------------------------------------------------------------
-VCK   ckr   0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
-RCK   ckr   ckin 50
-XBUF  ckin  en ck ckb vdd 0 clk_buf
+VDP    srcp   cm   pulse(0 0 1.0n 30p 30p 970p 2n)
+EDN    cm     srcn srcp cm 1
+RCM    cm     0    1g
+RSP    srcp   padp 50
+RSN    srcn   padn 50
 
 * ------------------------------------------------------------------------------
-* Inputs
+* Front end, bias and thresholds
 * ------------------------------------------------------------------------------
+XBG    vbn vkeep vddb 0 bias_gen
+XAFE   padp padn short sig vbn vkeep en vdda 0 afe
+CWSIG  sig    0 30f                 $ 200 um of Metal3, afe to the three preamps
 
-* RSIG and CSIG stand for the mirror_diff output (rppd loads and drains),
-* the SIG wire and the other slicer inputs. RTH and CTH stand for the thr_dac
-* tap tree and its cap_cmim decoupling.
-VSIG  sigr  0 pulse(0.45 0.45 1.0n 30p 30p 970p 2n)
-RSIG  sigr  sig 1k
-CSIG  sig   0 200f
-VTH   thr   0 0.45
-RTH   thr   th 2k
-CTH   th    0 0.7p
-
-* trim code sources
-VT5   t5    0 0
-VT4   t4    0 0
-VT3   t3    0 0
-VT2   t2    0 0
-VT1   t1    0 0
-VT0   t0    0 0
+* Each threshold line is a source behind the tap resistance and reservoir of
+* thr_dac. The search moves these sources, so the threshold is read at SIG.
+VTHH   thhr   0 0.64
+RTHH   thhr   thh 1.5k
+CTHH   thh    0 0.3p
+VTHM   thmr   0 0.46
+RTHM   thmr   thm 1.5k
+CTHM   thm    0 0.3p
+VTHL   thlr   0 0.30
+RTHL   thlr   thl 1.5k
+CTHL   thl    0 0.3p
 
 * ------------------------------------------------------------------------------
-* Slicer under test and its loads
+* Preamps
 * ------------------------------------------------------------------------------
-XDUT  sig th ck outp outn t5 t4 t3 t2 t1 t0 vdds 0 slicer
-XLAT  outp ck q vdd 0 retime_latch
-CWQ   q     0 12f                $ demux4 D input and wire
-CWON  outn  0 2f                 $ stub of the unused output
+XPLO   sig thl cal loop loon vbn en vddp 0 thr_preamp_lo
+XPMID  sig thm cal midop midon vbn en vddp 0 thr_preamp_mid
+XPHI   sig thh cal hiop hion vbn en vddp 0 thr_preamp_hi
+CWLOP  loop   0 10f                 $ 80 um of Metal3 to both slicer3
+CWLON  loon    0 10f
+CWMOP  midop  0 10f
+CWMON  midon    0 10f
+CWHOP  hiop    0 10f
+CWHON  hion    0 10f
 
-* other slicers and latches of the phase, clk_div and clock wiring
-CCK   ck    0 50f
+* ------------------------------------------------------------------------------
+* Clocks through clk_buf, both phases
+* ------------------------------------------------------------------------------
+VCK0   cks0   0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
+VCK180 cks180 0 pulse(0 {vdd} 1.0n 40p 40p 460p 1n)
+RCK0   cks0   ck0in 50
+RCK180 cks180 ck180in 50
+XCB0   ck0in   en ck0   ck0n   vddc 0 clk_buf
+XCB180 ck180in en ck180 ck180n vddc 0 clk_buf
+CCK0   ck0    0 65f                 $ retime latches, clk_div and wire
+CCK180 ck180  0 65f                 $ matching dummy and wire
+
+* ------------------------------------------------------------------------------
+* Slicers under test (0 degrees) and their 180 degree partners
+* ------------------------------------------------------------------------------
+VT5    t5     0 0
+VT4    t4     0 0
+VT3    t3     0 0
+VT2    t2     0 0
+VT1    t1     0 0
+VT0    t0     0 0
+
+XSL0   loop loon ck0   qlo  qlon  t5 t4 t3 t2 t1 t0 vdsl 0 slicer
+XSM0   midop midon ck0   qmid qmidn t5 t4 t3 t2 t1 t0 vdsm 0 slicer
+XSH0   hiop hion ck0   qhi  qhin  t5 t4 t3 t2 t1 t0 vdsh 0 slicer
+XSL1   loop loon ck180 plo  plon  0 0 0 0 0 0 vddo 0 slicer
+XSM1   midop midon ck180 pmid pmidn 0 0 0 0 0 0 vddo 0 slicer
+XSH1   hiop hion ck180 phi  phin  0 0 0 0 0 0 vddo 0 slicer
+
+XRLO   qlo  ck0 rlo  vddl 0 retime_latch
+XRMID  qmid ck0 rmid vddl 0 retime_latch
+XRHI   qhi  ck0 rhi  vddl 0 retime_latch
+CWQLO  qlo    0 3f                  $ 20 um of Metal2 to the latch
+CWQMID qmid   0 3f
+CWQHI  qhi    0 3f
+CWNLO  qlon   0 3f                  $ unused output, stub as long as the used one
+CWNMID qmidn  0 3f
+CWNHI  qhin   0 3f
+CWRLO  rlo    0 12f                 $ demux4 input and wire
+CWRMID rmid   0 12f
+CWRHI  rhi    0 12f
+CWPLO  plo    0 15f                 $ retime latches of the 180 degree path and wire
+CWPMID pmid   0 15f
+CWPHI  phi    0 15f
+CWPLON plon   0 3f
+CWPMN  pmidn  0 3f
+CWPHN  phin   0 3f
 
 .control
 set num_threads=1
 
-* ------------------------------------------------------------------------------
-* Threshold search
-* ------------------------------------------------------------------------------
-
-* Each threshold is found by bisection on a DC input. The third decision is
-* read, because the kickback ripple on CTH needs two clock periods to reach
-* its periodic state. The threshold then holds the slicer offset and the
-* offset that kickback leaves across the two source impedances. State is kept
-* in the const plot and in control variables, since other vectors do not
-* outlive their analysis.
-let low = 0
-let high = 0
-let mid = 0
+* State lives in the const plot, because vectors of an analysis plot do not
+* outlive it.
 let vdd0 = 0
-let delay_worst = 0
+let found = 1
 let resolve_ok = 1
-let retime_ok = 1
+let level_index = 0
+let pad = vector(3)*0
+let quiet = vector(3)*0
+let afe_gain = vector(3)*0
+let preamp_gain = vector(3)*0
+let lower = 0
+let upper = 0
+let middle = 0
+let lsb_estimate = 0
+let threshold = vector(192)*0
+let code_values = vector(64)*0
+let code_count = 0
+let delay = vector(15)*0
 let slicer_power = 0
-let kick = 0
+let work = vector(4)*0
+let slot = 0
+let predicted = 0
+let window = 0
 op
-let const.vdd0 = v(vdd)
+let const.vdd0 = v(vdda)
 
-set cmlist   = ( 0.22 0.45 0.70 0.45 0.45 0.45 )
-set codelist = ( 0    0    0    8    31   -31  )
-set thresholds = ( )
-foreach index 1 2 3 4 5 6
-  set cm = $cmlist[$index]
-  let code = $codelist[$index]
-  let magnitude = abs(code)
-  let bit5 = (code lt 0)*const.vdd0
-  let bit4 = (floor(magnitude/16) % 2)*const.vdd0
-  let bit3 = (floor(magnitude/8) % 2)*const.vdd0
-  let bit2 = (floor(magnitude/4) % 2)*const.vdd0
-  let bit1 = (floor(magnitude/2) % 2)*const.vdd0
-  let bit0 = (magnitude % 2)*const.vdd0
-  alter VT5 dc = $&bit5
-  alter VT4 dc = $&bit4
-  alter VT3 dc = $&bit3
-  alter VT2 dc = $&bit2
-  alter VT1 dc = $&bit1
-  alter VT0 dc = $&bit0
-  alter VTH dc = $cm
-  let const.low = -0.15
-  let const.high = 0.15
-  repeat 9
-    let const.mid = (const.low + const.high)/2
-    let vin = $cm + const.mid
-    alter @VSIG[pulse] = [ $&vin $&vin 1.0n 30p 30p 970p 2n ]
-    tran 5p 3.55n
-    meas tran vout find v(outp) at=3.5n
-    if vout gt const.vdd0/2
-      let const.high = const.mid
-    else
-      let const.low = const.mid
-    end
-  end
-  let threshold = (const.low + const.high)/2
-  set thresholds = ( $thresholds $&threshold )
+set levels  = ( hi mid lo )
+set outputs = ( qhi qmid qlo )
+set lines   = ( VTHH VTHM VTHL )
+set pads    = ( 0.2667 0 -0.2667 )
+set codes   = ( 0 1 16 31 -1 -16 -31 )
+set timed   = ( 0 16 31 -16 -31 )
+foreach code $codes
+  let position = const.code_count
+  let const.code_values[$&position] = $code
+  let const.code_count = const.code_count + 1
 end
-echo "thresholds $thresholds"
 
 * ------------------------------------------------------------------------------
-* Decision time and resolution, +-2 mV about the threshold
+* SIG at each crossing, afe and preamp gains
 * ------------------------------------------------------------------------------
-alter VT5 dc = 0
-alter VT4 dc = 0
-alter VT3 dc = 0
-alter VT2 dc = 0
-alter VT1 dc = 0
-alter VT0 dc = 0
+
+* The pads sit 2/3 of the way to the outer levels for HI and LO (+-400 mV),
+* which is where SIG crosses those thresholds. Each threshold line is set to
+* SIG there, and each gain is read from two operating points 4 mV apart.
 foreach index 1 2 3
-  set cm = $cmlist[$index]
-  let above = $cm + $thresholds[$index] + 0.002
-  let below = $cm + $thresholds[$index] - 0.002
-  alter VTH dc = $cm
-  alter @VSIG[pulse] = [ $&above $&below 1.0n 30p 30p 970p 2n ]
-  tran 2p 7.2n
-  let half = const.vdd0/2
-  let settled_high = 0.9*const.vdd0
-  let settled_low = 0.1*const.vdd0
-  * SIG lies below the threshold before the even edges. The first two
-  * decisions are skipped because the kickback ripple is not yet periodic.
-  foreach edge 3 4 5 6
-    meas tran tck when v(ck)=$&half rise=$edge
-    let tsample = tck + 0.9n
-    meas tran vout find v(outp) at=$&tsample
-    meas tran qout find v(q) at=$&tsample
-    let expect = $edge % 2
-    let got = vout gt half
-    if got ne expect
-      let const.resolve_ok = 0
-    end
-    * the retime latch is transparent here and must pass the decision on
-    let passed = qout gt half
-    if passed ne got
-      let const.retime_ok = 0
-    end
-    let tout = 1
-    if expect eq 1
-      meas tran tout when v(outp)=$&settled_high cross=1 from=$&tck
-    else
-      meas tran tout when v(outp)=$&settled_low cross=1 from=$&tck
-    end
-    * a decision that never settles leaves tout at its sentinel
-    let delay = (tout - tck)*1e12
-    if tout eq 1
-      let delay = 1e6
-      let const.resolve_ok = 0
-    end
-    if delay gt const.delay_worst
-      let const.delay_worst = delay
-    end
-  end
-  if $index eq 2
-    meas tran supply avg i(VDDS) from=2n to=6n
-    let const.slicer_power = -supply*const.vdd0*1e3
-  end
+  let k = $index - 1
+  let const.pad[$&k] = $pads[$index]
+  let level = const.pad[$&k] + 2m
+  alter @VDP[pulse] = [ $&level $&level 1.0n 30p 30p 970p 2n ]
+  op
+  let const.work[0] = v(sig)
+  let k = $index - 1
+  let level = const.pad[$&k] - 2m
+  alter @VDP[pulse] = [ $&level $&level 1.0n 30p 30p 970p 2n ]
+  op
+  let k = $index - 1
+  let const.afe_gain[$&k] = (const.work[0] - v(sig))/4m
+  let level = const.pad[$&k]
+  alter @VDP[pulse] = [ $&level $&level 1.0n 30p 30p 970p 2n ]
+  op
+  let k = $index - 1
+  let const.quiet[$&k] = v(sig)
+  let vth = const.quiet[$&k] + 2m
+  alter $lines[$index] dc = $&vth
+  op
+  let const.work[1] = v({$levels[$index]}op) - v({$levels[$index]}on)
+  let k = $index - 1
+  let vth = const.quiet[$&k] - 2m
+  alter $lines[$index] dc = $&vth
+  op
+  let k = $index - 1
+  let const.preamp_gain[$&k] = (v({$levels[$index]}op) - v({$levels[$index]}on) - const.work[1])/4m
+  let vth = const.quiet[$&k]
+  alter $lines[$index] dc = $&vth
 end
 
 * ------------------------------------------------------------------------------
-* Kickback on SIG, DC input at 0.45 V
+* Threshold at each trim code
 * ------------------------------------------------------------------------------
-alter VTH dc = 0.45
-alter @VSIG[pulse] = [ 0.45 0.45 1.0n 30p 30p 970p 2n ]
-tran 2p 6.2n
-meas tran sig_max max v(sig) from=2n to=6n
-meas tran sig_min min v(sig) from=2n to=6n
-let kick = sig_max - 0.45
-if 0.45 - sig_min gt kick
-  let kick = 0.45 - sig_min
+
+* The threshold is SIG less the threshold line where the first decision after
+* start flips, read from the SR latch after the clock has fallen. It is found
+* by bisection on the line to 0.1 mV, over +-20 mV at code 0 and over a window
+* about the value that the last step predicts at every other code. A search
+* that ends at an edge of its window is not trusted.
+foreach index 1 2 3
+  let const.level_index = $index - 1
+  let const.slot = 0
+  let const.lsb_estimate = 1.5m
+  let k = $index - 1
+  let level = const.pad[$&k]
+  alter @VDP[pulse] = [ $&level $&level 1.0n 30p 30p 970p 2n ]
+  foreach code $codes
+    let magnitude = abs($code)
+    let level = const.vdd0*($code lt 0)
+    alter VT5 dc = $&level
+    let level = const.vdd0*(floor(magnitude/16) % 2)
+    alter VT4 dc = $&level
+    let level = const.vdd0*(floor(magnitude/8) % 2)
+    alter VT3 dc = $&level
+    let level = const.vdd0*(floor(magnitude/4) % 2)
+    alter VT2 dc = $&level
+    let level = const.vdd0*(floor(magnitude/2) % 2)
+    alter VT1 dc = $&level
+    let level = const.vdd0*(magnitude % 2)
+    alter VT0 dc = $&level
+
+    let k = 64*const.level_index
+    let const.predicted = const.threshold[$&k] + $code*const.lsb_estimate
+    let const.window = 1.5m + 0.15*abs($code*const.lsb_estimate)
+    if $code eq 0
+      let const.predicted = 0
+      let const.window = 20m
+    end
+    let const.lower = const.predicted - const.window
+    let const.upper = const.predicted + const.window
+    while const.upper - const.lower gt 0.1m
+      let const.middle = (const.lower + const.upper)/2
+      let k = const.level_index
+      let vth = const.quiet[$&k] - const.middle
+      alter $lines[$index] dc = $&vth
+      tran 10p 1.5n 0 25p
+      meas tran decision find v($outputs[$index]) at=1.45n
+      if decision gt const.vdd0/2
+        let const.upper = const.middle
+      else
+        let const.lower = const.middle
+      end
+    end
+    let k = 64*const.level_index
+    let span = const.upper - const.lower
+    if (abs(const.lower - const.predicted + const.window) lt span) | (abs(const.upper - const.predicted - const.window) lt span)
+      let const.found = 0
+    end
+    let here = k + const.slot
+    let const.threshold[$&here] = (const.lower + const.upper)/2
+    if ($code ne 0)
+      let const.lsb_estimate = (const.threshold[$&here] - const.threshold[$&k])/$code
+    end
+    let const.slot = const.slot + 1
+  end
+  let k = const.level_index
+  let vth = const.quiet[$&k]
+  alter $lines[$index] dc = $&vth
 end
-let const.kick = kick*1e3
+
+* ------------------------------------------------------------------------------
+* Decision time, +-2 mV at SIG about the threshold at each timed code
+* ------------------------------------------------------------------------------
+
+* SIG steps between 2 mV above and 2 mV below the code's threshold halfway
+* through each low clock phase. Decisions 2 to 5 are timed from the clock
+* crossing VDD/2 at the slicer to the output settling at 10 or 90 % of VDD.
+foreach index 1 2 3
+  let const.level_index = $index - 1
+  let const.slot = 0
+  foreach code $timed
+    let magnitude = abs($code)
+    let level = const.vdd0*($code lt 0)
+    alter VT5 dc = $&level
+    let level = const.vdd0*(floor(magnitude/16) % 2)
+    alter VT4 dc = $&level
+    let level = const.vdd0*(floor(magnitude/8) % 2)
+    alter VT3 dc = $&level
+    let level = const.vdd0*(floor(magnitude/4) % 2)
+    alter VT2 dc = $&level
+    let level = const.vdd0*(floor(magnitude/2) % 2)
+    alter VT1 dc = $&level
+    let level = const.vdd0*(magnitude % 2)
+    alter VT0 dc = $&level
+
+    let k = const.level_index
+    let position = 0
+    foreach listed $codes
+      if $listed eq $code
+        let here = 64*k + position
+        let offset = const.threshold[$&here]
+      end
+      let position = position + 1
+    end
+    let vth = const.quiet[$&k] - offset
+    alter $lines[$index] dc = $&vth
+    let above = const.pad[$&k] + 2m/const.afe_gain[$&k]
+    let below = const.pad[$&k] - 2m/const.afe_gain[$&k]
+    alter @VDP[pulse] = [ $&above $&below 1.0n 30p 30p 970p 2n ]
+    tran 2p 5.6n 0 10p
+    let half = const.vdd0/2
+    let settled_high = 0.9*const.vdd0
+    let settled_low = 0.1*const.vdd0
+    let worst = 0
+    foreach edge 2 3 4 5
+      let tck = -1
+      meas tran tck when v(ck0)=$&half rise=$edge
+      let expect = $edge % 2
+      let tout = -1
+      if expect eq 1
+        meas tran tout when v($outputs[$index])=$&settled_high rise=1 from=$&tck
+      else
+        meas tran tout when v($outputs[$index])=$&settled_low fall=1 from=$&tck
+      end
+      if (tck lt 0) | (tout lt 0) | (tout - tck gt 0.99n)
+        let const.resolve_ok = 0
+        let worst = 1e6
+      else
+        let worst = max(worst, 1e12*(tout - tck))
+      end
+    end
+    let here = 5*const.level_index + const.slot
+    let const.delay[$&here] = worst
+    if ($index eq 2) & ($code eq 0)
+      meas tran supply avg i(VDSM) from=1.5n to=5.5n
+      let const.slicer_power = -1e3*supply*const.vdd0
+    end
+    let const.slot = const.slot + 1
+  end
+  let k = const.level_index
+  let center = const.pad[$&k]
+  alter @VDP[pulse] = [ $&center $&center 1.0n 30p 30p 970p 2n ]
+  let vth = const.quiet[$&k]
+  alter $lines[$index] dc = $&vth
+end
 
 * ------------------------------------------------------------------------------
 * Results
 * ------------------------------------------------------------------------------
-let offset_cm022 = $thresholds[1]*1e3
-let offset_cm045 = $thresholds[2]*1e3
-let offset_cm070 = $thresholds[3]*1e3
-let trim_lsb = ($thresholds[4] - $thresholds[2])/8*1e3
-let reach_positive = ($thresholds[5] - $thresholds[2])*1e3
-let reach_negative = ($thresholds[2] - $thresholds[6])*1e3
-let trim_range = reach_positive
-if reach_negative lt reach_positive
-  let trim_range = reach_negative
-end
-let delay_worst = const.delay_worst
-let resolve_ok = const.resolve_ok
-let retime_ok = const.retime_ok
-let slicer_power = const.slicer_power
-let kick = const.kick
 
-echo "delay_ps = $&delay_worst"
-echo "resolve_ok = $&resolve_ok"
-echo "retime_ok = $&retime_ok"
-echo "offset_cm022_mv = $&offset_cm022"
-echo "offset_cm045_mv = $&offset_cm045"
-echo "offset_cm070_mv = $&offset_cm070"
-echo "trim_lsb_mv = $&trim_lsb"
-echo "trim_range_mv = $&trim_range"
-echo "slicer_power_mw = $&slicer_power"
-echo "kick_mv = $&kick"
+* Thresholds are stored in the order of the code list, code 0 first and each
+* sign in turn. The LSB is half the span from code -1 to code +1, each step
+* is the mean step between neighbouring listed codes over that LSB, and the
+* range is the smaller reach at +-31.
+if const.found eq 0
+  echo "error: a threshold search ended at the edge of its window"
+else
+  let lsb = vector(3)
+  let reach = vector(3)
+  let ratio_low = vector(3)
+  let ratio_high = vector(3)
+  let n = const.code_count
+  let c = const.code_values
+  foreach index 1 2 3
+    let k = $index - 1
+    let first = 64*k
+    let last = first + 63
+    let t = const.threshold[$&first,$&last]
+    let plus_one = 0
+    let minus_one = 0
+    let plus_end = 0
+    let minus_end = 0
+    let i = 0
+    repeat $&n
+      if c[$&i] eq 1
+        let plus_one = t[$&i]
+      end
+      if c[$&i] eq -1
+        let minus_one = t[$&i]
+      end
+      if c[$&i] eq 31
+        let plus_end = t[$&i]
+      end
+      if c[$&i] eq -31
+        let minus_end = t[$&i]
+      end
+      let i = i + 1
+    end
+    let lsb[$&k] = (plus_one - minus_one)/2
+    let reach[$&k] = min(plus_end - t[0], t[0] - minus_end)
+    let step_low = 1e3
+    let step_high = -1e3
+    let i = 1
+    let m = n - 1
+    repeat $&m
+      let j = i - 1
+      if (c[$&i] lt 0) & (c[$&j] gt 0)
+        let j = 0
+      end
+      let step = (t[$&i] - t[$&j])/(c[$&i] - c[$&j])
+      let step_low = min(step_low, step)
+      let step_high = max(step_high, step)
+      let i = i + 1
+    end
+    let ratio_low[$&k] = step_low/lsb[$&k]
+    let ratio_high[$&k] = step_high/lsb[$&k]
+    let last = n - 1
+    let thresholds_mv = 1e3*t[0,$&last]
+    echo "thresholds_$levels[$index]_mv $&thresholds_mv"
+  end
+  let delay_hi_ps = vecmax(const.delay[0,4])
+  let delay_mid_ps = vecmax(const.delay[5,9])
+  let delay_lo_ps = vecmax(const.delay[10,14])
+  let delay_ps = vecmax(const.delay)
+  let resolve_ok = const.resolve_ok
+  let offset_hi_mv = 1e3*const.threshold[0]
+  let offset_mid_mv = 1e3*const.threshold[64]
+  let offset_lo_mv = 1e3*const.threshold[128]
+  let trim_lsb_mv = 1e3*vecmax(lsb)
+  let trim_lsb_min_mv = 1e3*vecmin(lsb)
+  let trim_range_mv = 1e3*vecmin(reach)
+  let trim_step_min = vecmin(ratio_low)
+  let trim_step_max = vecmax(ratio_high)
+  let preamp_gain_min = vecmin(const.preamp_gain)
+  let slicer_power_mw = const.slicer_power
+  echo "delay_ps = $&delay_ps"
+  echo "delay_hi_ps = $&delay_hi_ps"
+  echo "delay_mid_ps = $&delay_mid_ps"
+  echo "delay_lo_ps = $&delay_lo_ps"
+  echo "resolve_ok = $&resolve_ok"
+  echo "offset_hi_mv = $&offset_hi_mv"
+  echo "offset_mid_mv = $&offset_mid_mv"
+  echo "offset_lo_mv = $&offset_lo_mv"
+  echo "trim_lsb_mv = $&trim_lsb_mv"
+  echo "trim_lsb_min_mv = $&trim_lsb_min_mv"
+  echo "trim_range_mv = $&trim_range_mv"
+  echo "trim_step_min = $&trim_step_min"
+  echo "trim_step_max = $&trim_step_max"
+  echo "preamp_gain_min = $&preamp_gain_min"
+  echo "slicer_power_mw = $&slicer_power_mw"
+end
 .endc
 .end
