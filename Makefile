@@ -6,7 +6,7 @@ CONFIG := signoff/empyx.toml
 CORNER ?= tt
 RUNS   := build/signoff/empyx.sim
 
-.PHONY: setup test lane logic bench check crossed channel clean
+.PHONY: setup test lane logic bench check crossed channel slicer-trim clean
 
 # set-up
 setup:
@@ -52,6 +52,19 @@ crossed: setup
 	  'for corner in $(CROSSED_CORNERS); do signoff sim $(CROSSED) BENCH --corner $$corner \
 	     > build/crossed/BENCH.$$corner.txt 2>&1 || echo "BENCH $$corner: exit $$?"; done'
 	grep -h '^row ' build/crossed/*.txt | grep -v ', met on\|, measured on' || true
+
+# slicer trim law at every code from -31 to +31, outside CI
+# The slicer bench is copied with the whole code list and run under a
+# configuration of its own, because CI runs the binary codes alone.
+TRIM_CODES := 0 $(shell seq 1 31) $(shell seq -1 -1 -31)
+
+slicer-trim: setup
+	mkdir -p build/slicer_trim
+	sed 's/^set codes   = .*/set codes   = ( $(TRIM_CODES) )/' benches/slicer.sp > build/slicer_trim/slicer_trim.sp
+	printf '%s\n' 'include = "signoff/empyx.toml"' 'name    = "slicer_trim"' '' '[[bench]]' \
+	  'name     = "slicer_trim"' 'deck     = "build/slicer_trim/slicer_trim.sp"' \
+	  'may_fail = ["tck", "tout"]' 'minutes  = 240' > build/slicer_trim/slicer_trim.toml
+	signoff sim build/slicer_trim/slicer_trim.toml slicer_trim --corner $(CORNER)
 
 # channel ladder and its loss plot, regenerated
 channel: setup

@@ -66,7 +66,7 @@ CWHON  hion    0 10f
 * Clocks through clk_buf, both phases
 * ------------------------------------------------------------------------------
 VCK0   cks0   0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
-VCK180 cks180 0 pulse(0 {vdd} 1.0n 40p 40p 460p 1n)
+VCK180 cks180 0 pulse(0 {vdd} 0.0n 40p 40p 460p 1n)
 RCK0   cks0   ck0in 50
 RCK180 cks180 ck180in 50
 XCB0   ck0in   en ck0   ck0n   vddc 0 clk_buf
@@ -363,7 +363,7 @@ else
     let plus_end = 0
     let minus_end = 0
     let i = 0
-    repeat $&n
+    while i lt n
       if c[$&i] eq 1
         let plus_one = t[$&i]
       end
@@ -383,8 +383,7 @@ else
     let step_low = 1e3
     let step_high = -1e3
     let i = 1
-    let m = n - 1
-    repeat $&m
+    while i lt n
       let j = i - 1
       if (c[$&i] lt 0) & (c[$&j] gt 0)
         let j = 0
