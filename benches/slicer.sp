@@ -223,7 +223,7 @@ foreach index 1 2 3
 
     let k = 64*const.level_index
     let const.predicted = const.threshold[$&k] + $code*const.lsb_estimate
-    let const.window = 1.5m + 0.15*abs($code*const.lsb_estimate)
+    let const.window = 1.5m + 0.3*abs($code*const.lsb_estimate)
     if $code eq 0
       let const.predicted = 0
       let const.window = 20m

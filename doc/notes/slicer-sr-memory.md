@@ -10,4 +10,4 @@ The set device of each NAND is a PMOS whose gate is XA or XB. While its output i
 
 ## 3. Fix
 
-A PMOS of a third of the set device's width is placed with its gate on each X node and its source and drain on the other output. The sum of the two channel loads on each X node is then the same in both states. The memory fell below the 0.15 mV resolution of the search (0.07 mV after a one, −0.07 mV after a zero, same deck and corner). The extra gate also couples the falling X node to the output that must fall.
+A PMOS of a third of the set device's width is placed with its gate on each X node and its source and drain on the other output. The sum of the two channel loads on each X node is then the same in both states. With the stiffer trim pull-ups also in place, the memory fell to the 0.15 mV resolution of the search (0.07 mV after a one, −0.07 mV after a zero, same deck and corner). The extra gate also couples the falling X node to the output that must fall.

@@ -1,43 +1,54 @@
-# slicer: StrongARM with capacitive trim, not yet in the lane
+# slicer: NMOS StrongARM with capacitive trim
 
 ## 1. Design
 
-The specification names StrongARM slicers with a capacitive offset trim. Two cells were designed and benched, and are kept out of the lane and out of this tree until they meet the decision time: an NMOS-input StrongARM for the HI threshold and a PMOS-input one for MID and LO, each with an SR latch behind two inverters, a sign and five binary bits of MOS-gate trim capacitance on the integrating nodes, and a CAL input that opens a transmission-gate series switch from SIG and ties the SIG-side gate to the slicer's own threshold line through a copy of that switch. Their benches measured the decision time at each slicer's working common mode and at trim codes 0, ±16 and ±31, the kick at SIG with both slicer3 on the real afe, and the raw and trimmed offset with mismatch.
+Every slicer is an NMOS-input StrongARM behind its threshold preamp, whose outputs sit near 0.8 V at every corner. The integrating nodes DP and DN (the drains of the input pair) and the latch nodes XA and XB reset to VDD while CLK is low. An SR latch of two NANDs holds each decision, with XA and XB on the NAND devices next to ground and a PMOS set device on each output, so a falling X node raises its output in one stage. The other output falls one NAND later. The n-well of the latch and set PMOS is held about 0.4 V below VDD by an rppd divider inside the cell (about 12 µA), which lowers |Vtp| where Vtn + |Vtp| is close to VDD.
 
-## 2. Failure
+The trim is a sign and five binary bits of MOS-gate capacitance on DP (positive codes) or DN (negative codes). Each bit is an NMOS gate of 2^i unit fingers (0.3 µm by 0.26 µm) on its integrating node, whose channel node is driven by a NAND of the bit and the side's sign, so no node floats and an unused bit loads both sides alike. slicer3 holds the three slicers of one phase, each on its own preamp's outputs. The following table gives the sizes that set the figures.
 
-The cells are slower than the double-tail slicer at every corner and do not settle ±2 mV within 900 ps at ss_cold, so they were not put into the lane. The table gives the slicer bench and kick bench figures of the last cells (schematic), beside the double-tail slicer that stays.
-
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| StrongARM decision, worst of HI, MID, LO | 626 ps | LO 881 ps, HI and MID unsettled | unsettled | 418 ps |
-| Double-tail decision | 389 ps | 542 ps | 657 ps | 266 ps |
-| StrongARM kick at SIG, worst threshold | 13.6 mV | 11.7 mV | 10.1 mV | 14.5 mV |
-
-In a lane run at tt the StrongARM cells gave 0 bit errors in 136 symbols and an eye of 81.3 mV, with a demux capture margin of 284 ps against 300. One offset sample at tt gave a raw offset of 13.5 mV and a residual of 6.25 mV, and that run took about 400 s of CPU, which 32 samples in CI cannot afford.
-
-## 3. Cause
-
-At ss_cold the lv NMOS and PMOS thresholds are near 0.55 V against a 1.14 V supply. The StrongARM's outputs fall (or rise) together to about mid supply, where both latch devices are barely on, so regeneration is several times slower than at tt. The CAL series switches and the SR latch add to it. Three kinds of change were tried: latch, reset and output-stage sizes; the gates lifted by capacitors to the clock, which sped up ss_cold but raised the kick to about 40 mV; and gates sampled by clocked switches, which decided at tt in 615 ps but kept 17 % of the previous decision. A version that left its integrating nodes unreset decided in alternate directions on one input step in the lane, which a full reset of all four nodes mended.
-
-## 4. Open
-
-The double-tail slicer stays in the lane, so the slicer type, its kick and offset benches and the rows that depend on them stay in the pending list. The remaining options are a latch whose pair does not sit at mid supply at ss_cold and a faster output path to retime_latch.
-
-## 5. Fourth attempt
-
-New NMOS and PMOS StrongARM cells were sized in an uncommitted variant of the slicer bench: ±2 mV about the working level, 1 GHz clock through clk_buf, retime_latch load, and 10 Ω sources so that kickback played no part (schematic). The table gives the worst decision time to 90 % of OUTP.
-
-| Cell and level | tt | ss_cold |
+| Device | Size | Reason |
 |---|---|---|
-| NMOS pair, HI (0.743 V), NOR SR latch behind two inverters | 367 ps | 603 ps |
-| NMOS pair, HI, each output driven up by one side and down by the other | 224 ps | 415 ps |
-| as above, PMOS latch n-well at 0.6 V (forward body bias) | 201 ps | 344 ps |
-| as above, tail, pair and latch widths swept | 221 to 278 ps | 390 to 475 ps |
-| PMOS pair, LO (0.360 V), one-stage output | 326 ps | 568 ps |
-| PMOS pair, MID (0.552 V), pair 8 to 32 µm | 343 to 356 ps | no decision |
-| NMOS pair, MID (0.552 V), pair 8 to 32 µm | 250 to 359 ps | wrong or missing decisions |
+| tail | 20 µm / 0.13 µm | integration ends in about 100 ps at ss_cold |
+| input pair | 12 µm / 0.13 µm each | 4.4 mV rms of threshold mismatch across the pair, 3 mV at SIG behind a gain of 1.5 |
+| latch NMOS, PMOS | 4 µm / 0.13 µm each | wider devices load XA and XB more than they add gain |
+| SR set PMOS, pull-down NMOS | 3 µm, 1.5 µm and 1 µm | set device fast, bottom NMOS pulls down while the losing X node recovers |
+| trim unit | 0.3 µm / 0.26 µm NMOS gate | LSB of 1.1 to 1.6 mV at SIG |
 
-The one-stage output gains about 190 ps at ss_cold. The MID level cannot be met by either pair type at ss_cold. A DC sweep of the lv PMOS at ss_cold gives about 3 µA/µm at the 0.59 V of gate drive that MID leaves, against roughly 1 fF/µm of drain capacitance, so the integrating nodes need about 230 ps to move by one threshold (0.58 V) however wide the pair is. The outputs then stall for about 250 ps at mid supply, where both latch devices are below threshold (Vtn + |Vtp| is about 1.16 V against 1.14 V). Together with the SR latch this exceeds the 500 ps evaluation window. With the 1 kΩ and 2 kΩ source impedances of the slicer bench, a 16 µm PMOS pair moved SIG by 15 to 20 mV and decided the same way on both input signs.
+Each slicer holds 74 devices, 52 of them in the trim. A slicer draws 0.18 mW at 1 GHz at tt (MID, code 0, slicer bench, schematic).
 
-The double-tail slicer therefore stays in the lane. Its complementary input stage is what covers the MID level at ss_cold.
+## 2. Figures
+
+The slicer bench drives SIG from the afe, with each threshold line a source behind the DAC's tap resistance and reservoir, through the real thr_preamp_lo, thr_preamp_mid and thr_preamp_hi, with both phases' slicers on each preamp, a retime_latch on each tested output and both clocks through clk_buf from 50 Ω. Thresholds are found by bisection on the threshold line and referred to SIG. Decision times are for ±2 mV at SIG about each code's threshold, from the clock crossing VDD/2 at the slicer to OUTP at 10 or 90 % of VDD. The smallest preamp gain at the crossings is 1.47 at tt.
+
+The table gives the tt and ss_cold runs (signoff sim, schematic, commit d54f152). Their results section stopped on a loop count, so the thresholds were taken from the bisection decisions in the run logs, which reproduce the thresholds that the tt run printed. In these runs the 180 degree partners first fired after the first decision of a search, so their kick was missing from the thresholds, and at HI code −31 the ±2 mV steps did not sit on the threshold that the toggling input sees.
+
+| Figure | Limit | tt | ss_cold |
+|---|---|---|---|
+| Decision time, HI, worst code | 300 ps | no decision at code −31 (2 of 4 edges), 267 ps elsewhere | 536 ps at code −31, 401 ps elsewhere |
+| Decision time, MID, worst code | 300 ps | 293 ps | 401 ps |
+| Decision time, LO, worst code | 300 ps | 306 ps | 390 ps |
+| Decision time at code 0, worst level | 300 ps | 266 ps | 386 ps |
+| Threshold at code 0, HI, MID, LO | printed | 1.60, −7.77, 0.20 mV | 1.91, −7.23, 0.12 mV |
+| Trim LSB at SIG, HI, MID, LO | at most 3 mV | 1.40, 1.62, 1.27 mV | 1.11, 1.34, 1.10 mV |
+| Trim range at SIG, smaller reach | at least 22.5 mV | 32.6 mV | 26.6 mV |
+| Step over LSB, listed codes | 0.5 to 2 | 0.69 to 1.07 | 0.67 to 1.15 |
+
+The steps are the mean steps between the listed codes 0, ±1, ±16 and ±31. The full sweep of every code is the make target `slicer-trim`, which has not been run.
+
+## 3. Decision time
+
+slicer_delay is missed at every corner run, and by about 100 ps at ss_cold. The waveforms at ss_cold show the integration ending about 110 ps after the clock, XA and XB then stalling near 0.6 V for 150 to 200 ps while both latch devices are near threshold, and the SR latch then adding about 100 ps more to a falling output than to a rising one. Three attempts were recorded on a scratch deck (one slicer and its 180 degree partner behind 2 kΩ sources at 0.8 V, ±2 mV at the slicer's inputs, ss_cold, schematic). The table gives the worst falling and rising output.
+
+| Attempt | Falling | Rising |
+|---|---|---|
+| 1. Tail 12 µm, pair 8 µm, n-well 0.3 V below VDD, SR set PMOS 3 µm | 393 ps | 308 ps |
+| 2. As 1, each output also pulled down by an inverter on the other X node | 397 ps | 333 ps |
+| 3. Tail 20 µm, pair 12 µm | 355 ps | 270 ps |
+| 3, with the trim's load on DP and DN | 397 ps | 291 ps |
+| 3, n-well 0.4 V below VDD and 1.5 µm SR pull-down (the cell as built) | 370 ps | 284 ps |
+
+Wider latch devices were slower, and a narrower latch PMOS, a larger tail alone or a wider SR pull-down each gained 10 to 30 ps. The row stays pending with the bench figures above. The timing plan holds decisions from about 150 to 480 ps behind the retime latches, and the worst figure at ss_cold lies beyond that only at HI code −31, the case whose threshold the run misplaced. The clock buffer still gives a 520 ps evaluation phase, and a longer one was not tried.
+
+## 4. Earlier attempts
+
+Four earlier attempts kept the double-tail slicer in the lane. The first StrongARM cells with a CAL switch decided in 626 ps at tt and not within 900 ps at ss_cold, with a kick of 10 to 15 mV at SIG, and NMOS and PMOS cells at the MID level (0.552 V) could not decide at ss_cold whatever their pair width. A plain NMOS StrongARM at 0.8 V input common mode decided in 264 ps at tt and 454 ps at ss_cold, a one-stage output saved about 190 ps and forward bias of the latch n-well about 70 ps. The threshold preamps now move every slicer to that common mode.
