@@ -32,12 +32,13 @@ XBUF  ckin en ck ckb vddb 0 clk_buf
 * ------------------------------------------------------------------------------
 * Load: three slicers, three retime latches, clk_div and wiring
 * ------------------------------------------------------------------------------
-VSIG  sigr  0 0.46
-RSIG  sigr  sig 500
-VTHH  thh   0 0.62
-VTHM  thm   0 0.45
-VTHL  thl   0 0.28
-XPH   sig thh thm thl ck
+* The preamp outputs stand as sources near their 0.8 V common mode behind
+* about the preamps' output resistance, 10 mV apart so every slicer decides.
+VINP  inpr  0 0.805
+VINN  innr  0 0.795
+RINP  inpr  inp 2k
+RINN  innr  inn 2k
+XPH   inp inn inp inn inp inn ck
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + outh outm outl vdd 0 slicer3
 CLAT  ck    0 40f                $ three retime_latch CK pins, clk_div CK and wire
