@@ -14,15 +14,22 @@ XMIP  ENB  EN   VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * saturation margin with its gates close to VDD. The cap across the shift
 * resistor holds the divider ratio at high frequency and must scale with the
 * diode gate area.
-XMDP  INP  GP   VDD  VDD sg13_lv_pmos w=141u l=0.13u ng=26
+XMDP  INP  GP   VDD  VDD sg13_lv_pmos w=162u l=0.13u ng=30
 XRGP  INP  GP   VSS  rppd w=0.5u l=15.026u                  $ 8 kohm shift
-XCGP  INP  GP   cap_cmim w=16.4u l=16.4u
+XCGP  INP  GP   cap_cmim w=17.6u l=17.6u
 XR2P  GP   BP   VSS  rppd w=0.5u l=38.429u                  $ 20 kohm, about 27 uA
 XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-XMDN  INN  GN   VDD  VDD sg13_lv_pmos w=141u l=0.13u ng=26
+* P-side delay
+* The N side passes one more node (NZ) on its way to SIG. This cap gives the
+* P side's diode node the same extra time constant, so a symbol reaches SIG
+* through both legs together. Both poles are set by a diode's gm, so the
+* match holds over the corners.
+XCXP  INP  VDD  cap_cmim w=12u l=12u                       $ about 0.2 pF
+
+XMDN  INN  GN   VDD  VDD sg13_lv_pmos w=162u l=0.13u ng=30
 XRGN  INN  GN   VSS  rppd w=0.5u l=15.026u
-XCGN  INN  GN   cap_cmim w=16.4u l=16.4u
+XCGN  INN  GN   cap_cmim w=17.6u l=17.6u
 XR2N  GN   BN   VSS  rppd w=0.5u l=38.429u
 XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -31,12 +38,14 @@ XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 
 * P side sources into SIG
-XMOP  SIG  GP   VDD  VDD sg13_lv_pmos w=67u l=0.13u ng=13   $ 0.48 x of the input diode
+XMOP  SIG  GP   VDD  VDD sg13_lv_pmos w=77u l=0.13u ng=15   $ 0.48 x of the input diode
 
 * N side folds through an NMOS mirror and sinks from SIG
-XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=67u l=0.13u ng=13
-XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=175u l=0.2u ng=35  $ low vdsat, SIG swings to 0.22 V at ss_hot
-XMON  SIG  NZ   VSS  VSS sg13_lv_nmos w=175u l=0.2u ng=35
+XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=77u l=0.13u ng=15
+* The NMOS mirror is kept short and narrow, so NZ adds little delay, and
+* XMON is 1.16 times XMNZ, which brings SIG's zero level down to about 0.54 V.
+XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=69u l=0.13u ng=14  $ about 11 uA/um at tt
+XMON  SIG  NZ   VSS  VSS sg13_lv_nmos w=80u l=0.13u ng=16
 
 * load, Thevenin 0.94 kohm at 0.58 VDD
 * A third of the load is rsil, whose large temperature coefficient lifts SIG

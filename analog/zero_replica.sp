@@ -55,19 +55,21 @@ XMS2  TE2  EN   VSS  VSS sg13_lv_nmos w=17.5u l=0.13u ng=4
 * ------------------------------------------------------------------------------
 * difference mirror and load
 * ------------------------------------------------------------------------------
-XMDP  CTP  GP   VDD  VDD sg13_lv_pmos w=17.6u l=0.13u ng=3
+XMDP  CTP  GP   VDD  VDD sg13_lv_pmos w=20.25u l=0.13u ng=4
 XRGP  CTP  GP   VSS  rppd w=0.5u l=121.870u
 XR2P  GP   BP   VSS  rppd w=0.5u l=309.327u
 XMBP  BP   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMDN  CTN  GN   VDD  VDD sg13_lv_pmos w=17.6u l=0.13u ng=3
+XMDN  CTN  GN   VDD  VDD sg13_lv_pmos w=20.25u l=0.13u ng=4
 XRGN  CTN  GN   VSS  rppd w=0.5u l=121.870u
 XR2N  GN   BN   VSS  rppd w=0.5u l=309.327u
 XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=8.4u l=0.13u ng=2
-XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=8.4u l=0.13u ng=2
-XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=21.875u l=0.2u ng=5
-XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=21.875u l=0.2u ng=5
+XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=9.625u l=0.13u ng=2
+XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=9.625u l=0.13u ng=2
+* The NMOS mirror is not an exact eighth, because its narrower fingers carry
+* more current each. Its widths are trimmed so VZERO meets SIG within 3 mV.
+XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=8.81u l=0.13u ng=2
+XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=9.87u l=0.13u ng=2
 
 * The load stays on through idle, about 40 uW, so VZERO keeps the DAC's
 * thresholds within a few LSB of their working levels while the tails are off.
