@@ -8,6 +8,7 @@
 VDDA  vdda  0 {vdd}
 VDDB  vddb  0 {vdd}
 VDDZ  vddz  0 {vdd}
+VDDP  vddp  0 {vdd}
 VEN   en    0 {vdd}
 VSH   short 0 0
 
@@ -60,12 +61,48 @@ CTXN  txn   0     150f
 XCH   txp txn padp padn channel
 
 * ------------------------------------------------------------------------------
-* front end, its bias and the zero replica, SIG loaded by the slicer inputs
+* front end, its bias and the zero replica
 * ------------------------------------------------------------------------------
 XBG   vbn vkeep vddb 0 bias_gen
 XDUT  padp padn short sig vbn vkeep en vdda 0 afe
 XZR   vzero en vddz 0 zero_replica
-CSIG  sig 0 80f
+
+* ------------------------------------------------------------------------------
+* SIG load, the three threshold preamps and the SIG wire
+* ------------------------------------------------------------------------------
+* Each threshold stands two thirds of an outer level from VZERO and reaches
+* its preamp through the DAC's tap resistance and reservoir. A follower of
+* VZERO in place of thr_dac keeps the bench short. It also keeps the MID
+* preamp's divider off VZERO, as the DAC's own servo does in the lane.
+EZB   vzb     0       vzero 0 1
+VTHH  thh     vzb     0.165
+VTHL  vzb     thl     0.165
+RTHH  thh     vth_hi  1.5k
+RTHM  vzb     vth_mid 1.5k
+RTHL  thl     vth_lo  1.5k
+XCTHH vth_hi  0 cap_cmim w=14u l=14u
+XCTHM vth_mid 0 cap_cmim w=14u l=14u
+XCTHL vth_lo  0 cap_cmim w=14u l=14u
+VCAL  cal     0 0
+
+XPHI  sig vth_hi  cal hip  hin  vbn en vddp 0 thr_preamp_hi
+XPMID sig vth_mid cal midp midn vbn en vddp 0 thr_preamp_mid
+XPLO  sig vth_lo  cal lop  lon  vbn en vddp 0 thr_preamp_lo
+CWSIG sig 0 30f                                    $ 200 um of Metal3 to the preamps
+
+* preamp outputs, each into the inputs of two slicers
+XGHP  hip  0 slicer_pair
+XGHN  hin  0 slicer_pair
+XGMP  midp 0 slicer_pair
+XGMN  midn 0 slicer_pair
+XGLP  lop  0 slicer_pair
+XGLN  lon  0 slicer_pair
+
+.subckt slicer_pair IN VSS
+XM0   VSS  IN   VSS  VSS sg13_lv_nmos w=12u l=0.13u ng=6    $ input device of the 0 degree slicer
+XM180 VSS  IN   VSS  VSS sg13_lv_nmos w=12u l=0.13u ng=6    $ input device of the 180 degree slicer
+CWOUT IN   VSS  10f                                         $ 60 um of Metal3 to both slicers
+.ends slicer_pair
 
 * The first picoseconds beside the 100 nF coupling capacitors stall on the
 * default current tolerance. A 10 Gohm shunt on every node and a 100 pA
