@@ -42,3 +42,12 @@ The following table holds the figures after the change with the ideal 80 fF SIG 
 | ss_hot | 175.9 | 179.1 | 3.1 | 6.35 | +257.5 / −243.8 | 56.5 | 0.138 |
 | ss_cold | 172.6 | 180.5 | 7.9 | 6.44 | +273.5 / −266.8 | 81.9 | 0.141 |
 | ff_cold | 119.4 | 124.1 | 4.8 | 5.78 | +234.5 / −230.2 | 58.7 | 0.118 |
+
+The following table holds the figures of the committed front end, with the three preamps on SIG and the 27 µm CTLE cap (afe_legs, ctle and afe_pulse, schematic).
+
+| Corner | P leg (ps) | N leg (ps) | Skew (ps) | Boost (dB) | Outer levels (mV) | Transient headroom (mV) | ISI sum |
+|---|---|---|---|---|---|---|---|
+| tt | 160.5 | 163.7 | 3.1 | 6.21 | +250.0 / −247.1 | 74.9 | 0.129 |
+| ss_hot | 194.1 | 195.9 | 1.8 | 6.06 | +257.4 / −249.5 | 46.4 | 0.149 |
+| ss_cold | 186.1 | 192.6 | 6.5 | 6.18 | +274.3 / −274.5 | 81.9 | 0.153 |
+| ff_cold | 133.8 | 137.8 | 3.9 | 5.86 | +235.3 / −237.4 | 55.0 | 0.113 |
