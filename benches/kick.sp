@@ -1,19 +1,22 @@
-* kick of both slicer3 at SIG, SIG from the afe at each threshold
+* kick of both slicer3 behind the preamps at SIG and the threshold lines
+* ==============================================================================
+* kick.sp  Kickback testbench, afe, preamps and both slicer3 at 1 GHz
+* ==============================================================================
 .include analog/afe.sp
 .include analog/slicer3.sp
-* ==============================================================================
-* kick.sp  Kickback testbench, afe and both slicer3 at 1 GHz
-* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
 VDDA   vdda   0 {vdd}
 VDDB   vddb   0 {vdd}
+VDDP   vddp   0 {vdd}
 VDDS   vdds   0 {vdd}
 VDDC   vddc   0 {vdd}
 VEN    en     0 {vdd}
 VSH    short  0 0
+VCAL   cal    0 0
+CWCAL  cal    0 8f                  $ 80 um of Metal2 from the logic to three preamps
 
 * ------------------------------------------------------------------------------
 * Pads, 50 ohm a side, common mode left to the receiver
@@ -29,19 +32,32 @@ RSN    srcn   padn 50
 * ------------------------------------------------------------------------------
 XBG    vbn vkeep vddb 0 bias_gen
 XAFE   padp padn short sig vbn vkeep en vdda 0 afe
-CWSIG  sig    0 30f                 $ 200 um of Metal3, afe to both slicer3
+CWSIG  sig    0 30f                 $ 200 um of Metal3, afe to three preamps
 
 * Each threshold is held at the SIG level of its own crossing, through the
 * tap resistance and reservoir of thr_dac.
-VTHH   thhr   0 0.64
+VTHH   thhr   0 0.6
 RTHH   thhr   thh 1.5k
 CTHH   thh    0 0.3p
-VTHM   thmr   0 0.46
+VTHM   thmr   0 0.45
 RTHM   thmr   thm 1.5k
 CTHM   thm    0 0.3p
-VTHL   thlr   0 0.30
+VTHL   thlr   0 0.3
 RTHL   thlr   thl 1.5k
 CTHL   thl    0 0.3p
+
+* ------------------------------------------------------------------------------
+* Preamps
+* ------------------------------------------------------------------------------
+XPH    sig thh cal ph pnh vbn en vddp 0 thr_preamp_hi
+XPM    sig thm cal pm pnm vbn en vddp 0 thr_preamp_mid
+XPL    sig thl cal pl pnl vbn en vddp 0 thr_preamp_lo
+CWPH   ph     0 6f                  $ 60 um of Metal3 to both slicer3
+CWPNH  pnh    0 6f
+CWPM   pm     0 6f
+CWPNM  pnm    0 6f
+CWPL   pl     0 6f
+CWPNL  pnl    0 6f
 
 * ------------------------------------------------------------------------------
 * Clocks through clk_buf, both phases
@@ -58,10 +74,10 @@ CCK180 ckb180 0 65f                 $ matching dummy and wire
 * ------------------------------------------------------------------------------
 * Both slicer3, trims at zero
 * ------------------------------------------------------------------------------
-XS0    sig thh thm thl ckb0
+XS0    ph pnh pm pnm pl pnl ckb0
 +      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      oh0 om0 ol0 vdds 0 slicer3
-XS180  sig thh thm thl ckb180
+XS180  ph pnh pm pnm pl pnl ckb180
 +      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      oh1 om1 ol1 vdds 0 slicer3
 COH0   oh0    0 12f                 $ retime_latch input and wire
@@ -78,31 +94,49 @@ set num_threads=1
 * outlive it.
 let vdd0 = 0
 let found = 1
-let quiet = vector(3)*0
-let kick = vector(3)*0
+let crossing = vector(3)*0
+let quiet = vector(7)*0
+let quiet_lines = vector(21)*0
+let kick = vector(7)*0
+let line_kick = vector(3)*0
 op
 let const.vdd0 = v(vdda)
-set pads = ( 0.2667 0 -0.2667 )
 
 * ------------------------------------------------------------------------------
-* Undisturbed SIG at each crossing, clocks held low
+* Settings of the pads
 * ------------------------------------------------------------------------------
+* The outer levels are +-400 mV at the pads open circuit (VDP +-0.4), the
+* inner ones a third of that. HI and LO sit at 2/3 of the outer level and
+* MID at zero input.
+set pads  = ( 0.4 0.1333 -0.1333 -0.4 0.2667 0 -0.2667 )
+set names = ( top upper lower bottom hi mid lo )
+set lines = ( thh thm thl )
 
-* The pads sit 2/3 of the way to the outer levels for HI and LO (+-400 mV),
-* which is where SIG crosses those thresholds.
+* ------------------------------------------------------------------------------
+* Undisturbed levels, clocks held low
+* ------------------------------------------------------------------------------
 alter @VCK0[pulse] = [ 0 0 0.5n 40p 40p 460p 1n ]
 alter @VCK180[pulse] = [ 0 0 1.0n 40p 40p 460p 1n ]
-foreach level 1 2 3
-  alter VDP dc = $pads[$level]
+foreach group 5 6 7
+  alter VDP dc = $pads[$group]
   op
-  let const.quiet[$level - 1] = v(sig)
+  let const.crossing[$group - 5] = v(sig)
 end
-let sig_hi = const.quiet[0]
-let sig_mid = const.quiet[1]
-let sig_lo = const.quiet[2]
-alter VTHH dc = $&sig_hi
-alter VTHM dc = $&sig_mid
-alter VTHL dc = $&sig_lo
+let level_hi = const.crossing[0]
+let level_mid = const.crossing[1]
+let level_lo = const.crossing[2]
+alter VTHH dc = $&level_hi
+alter VTHM dc = $&level_mid
+alter VTHL dc = $&level_lo
+foreach setting 1 2 3 4 5 6 7
+  alter VDP dc = $pads[$setting]
+  op
+  let const.quiet[$setting - 1] = v(sig)
+  let first = 3*($setting - 1)
+  let const.quiet_lines[first] = v(thh)
+  let const.quiet_lines[first + 1] = v(thm)
+  let const.quiet_lines[first + 2] = v(thl)
+end
 let supply = const.vdd0
 alter @VCK0[pulse] = [ 0 $&supply 0.5n 40p 40p 460p 1n ]
 alter @VCK180[pulse] = [ 0 $&supply 1.0n 40p 40p 460p 1n ]
@@ -110,18 +144,17 @@ alter @VCK180[pulse] = [ 0 $&supply 1.0n 40p 40p 460p 1n ]
 * ------------------------------------------------------------------------------
 * Kick in each integration window
 * ------------------------------------------------------------------------------
-
-* A window runs from the clock crossing VDD/2 at the slicer to 150 ps after
+* A window runs from the clock crossing VDD/2 at the slicers to 150 ps after
 * it, which covers the integration up to the start of regeneration at the
 * slow corners. The first clock of each phase is skipped.
-foreach level 1 2 3
-  alter VDP dc = $pads[$level]
-  tran 5p 5.6n 0 5p
-  let base = const.quiet[$level - 1]
+foreach setting 1 2 3 4 5 6 7
+  alter VDP dc = $pads[$setting]
+  tran 5p 3.3n 0 5p
+  let base = const.quiet[$setting - 1]
   let worst = 0
   let half = const.vdd0/2
   foreach clock ckb0 ckb180
-    foreach edge 2 3 4
+    foreach edge 2 3
       let te = -1
       meas tran te when v($clock)=$&half rise=$edge
       if te lt 0
@@ -129,6 +162,9 @@ foreach level 1 2 3
         let te = 1n
       end
       let tw = te + 150p
+      if tw gt 3.3n
+        let const.found = 0
+      end
       let high = -1
       let low = -1
       meas tran high max v(sig) from=$&te to=$&tw
@@ -137,9 +173,22 @@ foreach level 1 2 3
         let const.found = 0
       end
       let worst = max(worst, max(high - base, base - low))
+      foreach line 1 2 3
+        let slot = 3*($setting - 1) + $line - 1
+        let line_base = const.quiet_lines[slot]
+        let high = -1
+        let low = -1
+        meas tran high max v($lines[$line]) from=$&te to=$&tw
+        meas tran low min v($lines[$line]) from=$&te to=$&tw
+        if (high lt 0) | (low lt 0)
+          let const.found = 0
+        end
+        let move = max(high - line_base, line_base - low)
+        let const.line_kick[$line - 1] = max(const.line_kick[$line - 1], move)
+      end
     end
   end
-  let const.kick[$level - 1] = 1e3*worst
+  let const.kick[$setting - 1] = 1e3*worst
 end
 
 * ------------------------------------------------------------------------------
@@ -148,20 +197,21 @@ end
 if const.found eq 0
   echo "error: a measure found no window"
 else
-  let kick_hi_mv = const.kick[0]
-  let kick_mid_mv = const.kick[1]
-  let kick_lo_mv = const.kick[2]
+  foreach setting 1 2 3 4 5 6 7
+    set name = $names[$setting]
+    let value = const.kick[$setting - 1]
+    let level = const.quiet[$setting - 1]
+    echo "kick_{$name}_mv = $&value"
+    echo "sig_{$name}_v = $&level"
+  end
   let kick_max_mv = vecmax(const.kick)
-  let sig_hi_v = const.quiet[0]
-  let sig_mid_v = const.quiet[1]
-  let sig_lo_v = const.quiet[2]
-  echo "kick_hi_mv = $&kick_hi_mv"
-  echo "kick_mid_mv = $&kick_mid_mv"
-  echo "kick_lo_mv = $&kick_lo_mv"
+  let kick_vth_hi_mv = 1e3*const.line_kick[0]
+  let kick_vth_mid_mv = 1e3*const.line_kick[1]
+  let kick_vth_lo_mv = 1e3*const.line_kick[2]
+  echo "kick_vth_hi_mv = $&kick_vth_hi_mv"
+  echo "kick_vth_mid_mv = $&kick_vth_mid_mv"
+  echo "kick_vth_lo_mv = $&kick_vth_lo_mv"
   echo "kick_max_mv = $&kick_max_mv"
-  echo "sig_hi_v = $&sig_hi_v"
-  echo "sig_mid_v = $&sig_mid_v"
-  echo "sig_lo_v = $&sig_lo_v"
 end
 .endc
 .end

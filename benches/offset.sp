@@ -1,25 +1,26 @@
-* slicer offset before and after trim, six slicers at their working levels
+* raw and trimmed offset of the six slicers behind their preamps
 * ==============================================================================
 * offset.sp  Raw and trimmed offset of the six slicers
 * ==============================================================================
 .include analog/afe.sp
+.include analog/slicer3.sp
 
 * ------------------------------------------------------------------------------
-* Supplies
+* Supplies and controls
 * ------------------------------------------------------------------------------
 VDDA   vdda   0 {vdd}
 VDDB   vddb   0 {vdd}
+VDDP   vddp   0 {vdd}
 VDDS   vdds   0 {vdd}
 VDDC   vddc   0 {vdd}
 VEN    en     0 {vdd}
 VSH    short  0 0
+VCAL   cal    0 0
+CWCAL  cal    0 8f                  $ 80 um of Metal2 from the logic to three preamps
 
 * ------------------------------------------------------------------------------
-* Front end for the working levels
+* Front end
 * ------------------------------------------------------------------------------
-* Each slicer is measured at the SIG level where its own threshold sits: the
-* pads at 2/3 of the outer level (+-400 mV open circuit) for HI and LO, and at
-* zero for MID.
 VDP    srcp   cm   dc 0
 EDN    cm     srcn srcp cm 1
 RCM    cm     0    1g
@@ -27,7 +28,42 @@ RSP    srcp   padp 50
 RSN    srcn   padn 50
 XBG    vbn vkeep vddb 0 bias_gen
 XAFE   padp padn short sig vbn vkeep en vdda 0 afe
-CWSIG  sig    0 30f
+CWSIG  sig    0 30f                 $ 200 um of Metal3, afe to three preamps
+
+* ------------------------------------------------------------------------------
+* Threshold lines and test levels
+* ------------------------------------------------------------------------------
+* Each threshold line is held at its working level through the tap
+* resistance and reservoir of thr_dac. SIG stays at the middle level, and a
+* DC source in series with each preamp's SIG input lifts that input to its
+* own threshold's level and steps it during a search. The source has no
+* impedance, so the preamp still sees the afe's output and its kickback, and
+* the three thresholds are searched at once.
+VTHH   thhr   0 0.6
+RTHH   thhr   thh 1.5k
+CTHH   thh    0 0.3p
+VTHM   thmr   0 0.45
+RTHM   thmr   thm 1.5k
+CTHM   thm    0 0.3p
+VTHL   thlr   0 0.3
+RTHL   thlr   thl 1.5k
+CTHL   thl    0 0.3p
+VSEH   sigh   sig 0
+VSEM   sigm   sig 0
+VSEL   sigl   sig 0
+
+* ------------------------------------------------------------------------------
+* Preamps
+* ------------------------------------------------------------------------------
+XPH    sigh thh cal ph pnh vbn en vddp 0 thr_preamp_hi
+XPM    sigm thm cal pm pnm vbn en vddp 0 thr_preamp_mid
+XPL    sigl thl cal pl pnl vbn en vddp 0 thr_preamp_lo
+CWPH   ph     0 6f                  $ 60 um of Metal3 to both slicer3
+CWPNH  pnh    0 6f
+CWPM   pm     0 6f
+CWPNM  pnm    0 6f
+CWPL   pl     0 6f
+CWPNL  pnl    0 6f
 
 * ------------------------------------------------------------------------------
 * Clocks through clk_buf, both phases
@@ -36,55 +72,16 @@ VCK0   cks0   0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
 VCK180 cks180 0 pulse(0 {vdd} 0.6n 40p 40p 460p 1n)
 RCK0   cks0   ck0in 50
 RCK180 cks180 ck180in 50
-XCB0   ck0in   en ck0   ck0n   vddc 0 clk_buf
-XCB180 ck180in en ck180 ck180n vddc 0 clk_buf
-CCK0   ck0    0 100f                $ other slicers, latches, clk_div and wire
-CCK180 ck180  0 100f
-
-* ------------------------------------------------------------------------------
-* Slicer inputs
-* ------------------------------------------------------------------------------
-* Slicers 1 to 3 are HI, MID and LO of the 0 degree phase, 4 to 6 those of
-* the 180 degree phase. INP sees the SIG source impedance and INN the DAC tap
-* and its reservoir, so kickback leaves the same offset as in the lane.
-VS1    s1r    0 0.5
-VS2    s2r    0 0.5
-VS3    s3r    0 0.5
-VS4    s4r    0 0.5
-VS5    s5r    0 0.5
-VS6    s6r    0 0.5
-RS1    s1r    s1 1k
-RS2    s2r    s2 1k
-RS3    s3r    s3 1k
-RS4    s4r    s4 1k
-RS5    s5r    s5 1k
-RS6    s6r    s6 1k
-CS1    s1     0 200f
-CS2    s2     0 200f
-CS3    s3     0 200f
-CS4    s4     0 200f
-CS5    s5     0 200f
-CS6    s6     0 200f
-
-VTH    thhr   0 0.5
-VTM    thmr   0 0.5
-VTL    thlr   0 0.5
-RTH1   thhr   th1 1.5k
-RTM2   thmr   th2 1.5k
-RTL3   thlr   th3 1.5k
-RTH4   thhr   th4 1.5k
-RTM5   thmr   th5 1.5k
-RTL6   thlr   th6 1.5k
-CTH1   th1    0 0.3p
-CTM2   th2    0 0.3p
-CTL3   th3    0 0.3p
-CTH4   th4    0 0.3p
-CTM5   th5    0 0.3p
-CTL6   th6    0 0.3p
+XCB0   ck0in   en ckp0  ck0n   vddc 0 clk_buf
+XCB180 ck180in en ckp1  ck180n vddc 0 clk_buf
+CCK0   ckp0   0 65f                 $ retime latches, clk_div and wire
+CCK180 ckp1   0 65f                 $ matching dummy and wire
 
 * ------------------------------------------------------------------------------
 * Trim codes, bit 5 the sign
 * ------------------------------------------------------------------------------
+* Slicers 1 to 3 are HI, MID and LO of the 0 degree phase, 4 to 6 those of
+* the 180 degree phase.
 VB5S1  b5s1   0 0
 VB4S1  b4s1   0 0
 VB3S1  b3s1   0 0
@@ -123,196 +120,222 @@ VB1S6  b1s6   0 0
 VB0S6  b0s6   0 0
 
 * ------------------------------------------------------------------------------
-* Six slicers
+* Both slicer3
 * ------------------------------------------------------------------------------
-XS1    s1 th1 ck0   o1 on1 b5s1 b4s1 b3s1 b2s1 b1s1 b0s1 vdds 0 slicer
-XS2    s2 th2 ck0   o2 on2 b5s2 b4s2 b3s2 b2s2 b1s2 b0s2 vdds 0 slicer
-XS3    s3 th3 ck0   o3 on3 b5s3 b4s3 b3s3 b2s3 b1s3 b0s3 vdds 0 slicer
-XS4    s4 th4 ck180 o4 on4 b5s4 b4s4 b3s4 b2s4 b1s4 b0s4 vdds 0 slicer
-XS5    s5 th5 ck180 o5 on5 b5s5 b4s5 b3s5 b2s5 b1s5 b0s5 vdds 0 slicer
-XS6    s6 th6 ck180 o6 on6 b5s6 b4s6 b3s6 b2s6 b1s6 b0s6 vdds 0 slicer
-CO1    o1     0 12f                 $ retime_latch or demux4 input and wire
+XS0    ph pnh pm pnm pl pnl ckp0
++      b5s1 b4s1 b3s1 b2s1 b1s1 b0s1 b5s2 b4s2 b3s2 b2s2 b1s2 b0s2 b5s3 b4s3 b3s3 b2s3 b1s3 b0s3
++      o1 o2 o3 vdds 0 slicer3
+XS180  ph pnh pm pnm pl pnl ckp1
++      b5s4 b4s4 b3s4 b2s4 b1s4 b0s4 b5s5 b4s5 b3s5 b2s5 b1s5 b0s5 b5s6 b4s6 b3s6 b2s6 b1s6 b0s6
++      o4 o5 o6 vdds 0 slicer3
+CO1    o1     0 12f                 $ retime_latch input and wire
 CO2    o2     0 12f
 CO3    o3     0 12f
-CO4    o4     0 12f
+CO4    o4     0 12f                 $ demux4 input and wire
 CO5    o5     0 12f
 CO6    o6     0 12f
-CON1   on1    0 2f                  $ stub of the unused output
-CON2   on2    0 2f
-CON3   on3    0 2f
-CON4   on4    0 2f
-CON5   on5    0 2f
-CON6   on6    0 2f
 
 .control
 set num_threads=1
 
-* State lives in the const plot, because vectors of an analysis plot do not
-* outlive it.
+* State lives in the const plot, so that it does not depend on the plot
+* that is current while the transient is paused.
 let vdd0 = 0
-let level = vector(6)*0
-let low = vector(6)*0
-let high = vector(6)*0
-let decision = vector(6)*0
+let level = vector(3)*0
+let ckdelay = vector(2)*0
 let code = vector(6)*0
 let code_low = vector(6)*0
 let code_high = vector(6)*0
+let last = vector(6)*0
+let quiet = vector(3)*0
+let low = vector(6)*0
+let high = vector(6)*0
+let low_seen = vector(6)*0
+let high_seen = vector(6)*0
+let probe = vector(6)*0
+let stride = vector(6)*0
+let edge_hit = vector(6)*0
+let skip = vector(6)*0
 let raw = vector(6)*0
-let trimmed = vector(6)*0
-let found = 1
+let raw_ok = vector(6)*0
+let upper = vector(6)*0
+let upper_ok = vector(6)*0
+let lower = vector(6)*0
+let lower_ok = vector(6)*0
+let edge = 0
+let busy = 0
+let tests = 0
+let late = 0
+let rail = 0
+let unread = 0
+let wrong_way = 0
+let span = 0
+
+* ------------------------------------------------------------------------------
+* Search settings
+* ------------------------------------------------------------------------------
+* The transient is paused after each decision, and the next trim code or
+* test level is set in the reset phase before that slicer's next clock. A
+* decision is read 0.85 ns after its clock edge at the source, and the
+* differential input is taken where the slicer's clock crosses VDD/2.
+let period = 1n
+let read = 0.85n
+let warmup = 2
+let restart = 3
+let raw_range = 0.25
+let residual_range = 0.02
+let raw_first = 4m
+let residual_first = 0.5m
+let raw_step = 1m
+let residual_step = 0.1m
+let most_tests = 14
+set names = ( hi0 mid0 lo0 hi180 mid180 lo180 )
+set lines = ( h m l h m l )
 
 * ------------------------------------------------------------------------------
 * Working levels
 * ------------------------------------------------------------------------------
+* SIG with the pads at 2/3 of the outer level (+-400 mV open circuit) is
+* where the HI and LO thresholds sit, and SIG at zero input is MID.
 op
 let const.vdd0 = v(vdda)
-alter VDP dc = 0.2667
-op
-let const.level[0] = v(sig)
-alter VDP dc = 0
-op
-let const.level[1] = v(sig)
-alter VDP dc = -0.2667
-op
-let const.level[2] = v(sig)
-alter VDP dc = 0
-let const.level[3] = const.level[0]
-let const.level[4] = const.level[1]
-let const.level[5] = const.level[2]
-let sig_hi_v = const.level[0]
-let sig_mid_v = const.level[1]
-let sig_lo_v = const.level[2]
-alter VTH dc = $&sig_hi_v
-alter VTM dc = $&sig_mid_v
-alter VTL dc = $&sig_lo_v
-echo "sig_hi_v = $&sig_hi_v"
-echo "sig_mid_v = $&sig_mid_v"
-echo "sig_lo_v = $&sig_lo_v"
-
-* ------------------------------------------------------------------------------
-* Threshold at code 0
-* ------------------------------------------------------------------------------
-* Each pass sets all six inputs, runs three clock periods and reads the third
-* decision of each phase. A decision of one means INP was above the slicer's
-* threshold, so the bisection keeps the threshold between low and high.
-let const.low = vector(6)*0 - 0.15
-let const.high = vector(6)*0 + 0.15
-repeat 10
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    let vin = const.level[slot] + (const.low[slot] + const.high[slot])/2
-    alter VS$index dc = $&vin
-  end
-  tran 10p 3.55n 0 20p
-  let sample0 = 3.0n
-  let sample180 = 3.5n
-  foreach index 1 2 3
-    let slot = $index - 1
-    let out = -1
-    meas tran out find v(o$index) at=$&sample0
-    let const.decision[slot] = out
-  end
-  foreach index 4 5 6
-    let slot = $index - 1
-    let out = -1
-    meas tran out find v(o$index) at=$&sample180
-    let const.decision[slot] = out
-  end
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    let middle = (const.low[slot] + const.high[slot])/2
-    if const.decision[slot] lt -0.5
-      let const.found = 0
-    end
-    if const.decision[slot] gt const.vdd0/2
-      let const.high[slot] = middle
-    else
-      let const.low[slot] = middle
-    end
-  end
+set pads = ( 0.2667 0 -0.2667 )
+foreach group 1 2 3
+  alter VDP dc = $pads[$group]
+  op
+  let const.level[$group - 1] = v(sig)
 end
-let const.raw = (const.low + const.high)/2
+alter VDP dc = 0
+let level_hi = const.level[0]
+let level_mid = const.level[1]
+let level_lo = const.level[2]
+alter VTHH dc = $&level_hi
+alter VTHM dc = $&level_mid
+alter VTHL dc = $&level_lo
+echo "sig_hi_v = $&level_hi"
+echo "sig_mid_v = $&level_mid"
+echo "sig_lo_v = $&level_lo"
+
+save v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(ckp0) v(ckp1)
++    v(sig) v(sigh) v(sigm) v(sigl) v(thh) v(thm) v(thl)
 
 * ------------------------------------------------------------------------------
-* Trim search with the inputs at the working level
+* Searches
 * ------------------------------------------------------------------------------
-* A positive code raises the threshold. The search keeps code_low, whose
-* decision is one, below code_high, whose decision is zero, and ends with the
-* two codes adjacent. Code -32 stands for a decision of one below the range.
+* Stage 0 searches the trim code of all six slicers through CAL, which ties
+* each preamp's SIG input to its own threshold line. A positive code raises
+* the threshold, so code_low (decision one) and code_high (decision zero)
+* close in on the crossing from -32 and +32, which stand for the ends of
+* the range.
+*
+* Stages 1 to 6 then find, with CAL low, the level at which each slicer of
+* one phase flips: at code_high and code_low for each phase, then at code 0.
+* The three thresholds are searched together. A search steps out from its
+* start with a doubling step until the decision changes, then bisects. It
+* keeps the highest level that gave a zero and the lowest that gave a one,
+* as measured at the sampling instant. The preamps carry a slow tail of a
+* large step into the next nanoseconds, so the searches near zero come
+* first and every step stays close to the last one.
+let supply = const.vdd0
+alter VCAL dc = $&supply
 let const.code_low = vector(6)*0 - 32
-let const.code_high = vector(6)*0 + 31
-foreach index 1 2 3 4 5 6
-  let slot = $index - 1
-  let vin = const.level[slot]
-  alter VS$index dc = $&vin
-end
-repeat 6
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    let const.code[slot] = floor((const.code_low[slot] + const.code_high[slot])/2)
-  end
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    let magnitude = abs(const.code[slot])
-    let bit5 = (const.code[slot] lt 0)*const.vdd0
-    let bit4 = (floor(magnitude/16) % 2)*const.vdd0
-    let bit3 = (floor(magnitude/8) % 2)*const.vdd0
-    let bit2 = (floor(magnitude/4) % 2)*const.vdd0
-    let bit1 = (floor(magnitude/2) % 2)*const.vdd0
-    let bit0 = (magnitude % 2)*const.vdd0
-    alter VB5S$index dc = $&bit5
-    alter VB4S$index dc = $&bit4
-    alter VB3S$index dc = $&bit3
-    alter VB2S$index dc = $&bit2
-    alter VB1S$index dc = $&bit1
-    alter VB0S$index dc = $&bit0
-  end
-  tran 10p 3.55n 0 20p
-  let sample0 = 3.0n
-  let sample180 = 3.5n
-  foreach index 1 2 3
-    let slot = $index - 1
-    let out = -1
-    meas tran out find v(o$index) at=$&sample0
-    let const.decision[slot] = out
-  end
-  foreach index 4 5 6
-    let slot = $index - 1
-    let out = -1
-    meas tran out find v(o$index) at=$&sample180
-    let const.decision[slot] = out
-  end
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    if const.decision[slot] lt -0.5
-      let const.found = 0
-    end
-    if const.decision[slot] gt const.vdd0/2
-      let const.code_low[slot] = const.code[slot]
-    else
-      let const.code_high[slot] = const.code[slot]
-    end
-  end
-end
+let const.code_high = vector(6)*0 + 32
+let const.edge = const.warmup
+stop when time > 0.05n
+tran 5p 120n 0 20p
 
-* ------------------------------------------------------------------------------
-* Residual at the two codes about the crossing
-* ------------------------------------------------------------------------------
-* The residual is the smaller threshold magnitude of code_low and code_high,
-* as the calibration picks the code nearest the crossing. A code_low of -32
-* means the offset lies below the range, and code 31 is then measured twice.
-let const.trimmed = vector(6)*0 + 1
-foreach pass 1 2
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    if $pass eq 1
-      let const.code[slot] = const.code_high[slot]
-    else
-      let const.code[slot] = const.code_low[slot]
+set kinds = ( 0 1 2 1 2 0 0 )
+set sides = ( 0 0 0 1 1 0 1 )
+foreach stage 1 2 3 4 5 6 7
+  set kind = $kinds[$stage]
+  set side = $sides[$stage]
+
+  * stage set-up, then one idle period for the codes and levels to settle
+  if $stage eq 1
+    let const.code = floor((const.code_low + const.code_high)/2)
+    let const.tests = 6
+  else
+    if $stage eq 2
+
+      * A new transient from the operating point with CAL low and every
+      * slicer at code_high, because releasing CAL leaves tens of mV on the
+      * MID preamp's divider taps, which take about 3 ns each to decay.
+      let const.code = min(const.code_high, 31)
+      foreach slicer 1 2 3 4 5 6
+        let slot = $slicer - 1
+        let magnitude = abs(const.code[slot])
+        let bit5 = (const.code[slot] lt 0)*const.vdd0
+        let bit4 = (floor(magnitude/16) % 2)*const.vdd0
+        let bit3 = (floor(magnitude/8) % 2)*const.vdd0
+        let bit2 = (floor(magnitude/4) % 2)*const.vdd0
+        let bit1 = (floor(magnitude/2) % 2)*const.vdd0
+        let bit0 = (magnitude % 2)*const.vdd0
+        alter VB5S$slicer dc = $&bit5
+        alter VB4S$slicer dc = $&bit4
+        alter VB3S$slicer dc = $&bit3
+        alter VB2S$slicer dc = $&bit2
+        alter VB1S$slicer dc = $&bit1
+        alter VB0S$slicer dc = $&bit0
+      end
+      alter VCAL dc = 0
+      let const.span = time[length(time) - 1]
+      let const.edge = const.restart
+      delete all
+      stop when time > 0.05n
+      tran 5p 120n 0 20p
+      let const.quiet[0] = v(sig)[0] - v(thh)[0]
+      let const.quiet[1] = v(sig)[0] - v(thm)[0]
+      let const.quiet[2] = v(sig)[0] - v(thl)[0]
     end
-    if const.code[slot] lt -31
-      let const.code[slot] = -31
+    foreach slicer 1 2 3 4 5 6
+      let slot = $slicer - 1
+      if floor(slot/3) eq $side
+        let const.low[slot] = -1
+        let const.high[slot] = 1
+        let const.low_seen[slot] = 0
+        let const.high_seen[slot] = 0
+        let const.edge_hit[slot] = 0
+        let const.skip[slot] = 0
+        if $kind eq 1
+          let const.code[slot] = min(const.code_high[slot], 31)
+          let const.probe[slot] = 0
+          let const.stride[slot] = const.residual_first
+        end
+        if $kind eq 2
+          let const.code[slot] = max(const.code_low[slot], -31)
+          let const.high[slot] = const.upper[slot]
+          let const.high_seen[slot] = const.upper_ok[slot]
+          let const.probe[slot] = -abs(const.upper[slot])
+          let const.stride[slot] = const.residual_first
+          if const.upper[slot] le 0
+            let const.skip[slot] = 1
+          end
+        end
+        if $kind eq 0
+          let const.code[slot] = 0
+          let const.probe[slot] = const.upper[slot]
+          let const.stride[slot] = const.raw_first
+          if const.code_high[slot] gt 0
+            let const.high[slot] = const.upper[slot]
+            let const.high_seen[slot] = const.upper_ok[slot]
+            let const.probe[slot] = const.upper[slot] - const.raw_first
+          else
+            let const.low[slot] = const.upper[slot]
+            let const.low_seen[slot] = const.upper_ok[slot]
+            let const.probe[slot] = const.upper[slot] + const.raw_first
+          end
+          let const.stride[slot] = 2*const.raw_first
+        end
+      end
     end
+    let const.tests = const.most_tests
+    let const.edge = const.edge + 1
+  end
+  let const.last = vector(6)*0 - 1
+
+  * trim bits of all six slicers
+  foreach slicer 1 2 3 4 5 6
+    let slot = $slicer - 1
     let magnitude = abs(const.code[slot])
     let bit5 = (const.code[slot] lt 0)*const.vdd0
     let bit4 = (floor(magnitude/16) % 2)*const.vdd0
@@ -320,54 +343,222 @@ foreach pass 1 2
     let bit2 = (floor(magnitude/4) % 2)*const.vdd0
     let bit1 = (floor(magnitude/2) % 2)*const.vdd0
     let bit0 = (magnitude % 2)*const.vdd0
-    alter VB5S$index dc = $&bit5
-    alter VB4S$index dc = $&bit4
-    alter VB3S$index dc = $&bit3
-    alter VB2S$index dc = $&bit2
-    alter VB1S$index dc = $&bit1
-    alter VB0S$index dc = $&bit0
+    alter VB5S$slicer dc = $&bit5
+    alter VB4S$slicer dc = $&bit4
+    alter VB3S$slicer dc = $&bit3
+    alter VB2S$slicer dc = $&bit2
+    alter VB1S$slicer dc = $&bit1
+    alter VB0S$slicer dc = $&bit0
   end
-  let const.low = vector(6)*0 - 0.03
-  let const.high = vector(6)*0 + 0.03
-  repeat 8
-    foreach index 1 2 3 4 5 6
-      let slot = $index - 1
-      let vin = const.level[slot] + (const.low[slot] + const.high[slot])/2
-      alter VS$index dc = $&vin
-    end
-    tran 10p 3.55n 0 20p
-    let sample0 = 3.0n
-    let sample180 = 3.5n
-    foreach index 1 2 3
-      let slot = $index - 1
-      let out = -1
-      meas tran out find v(o$index) at=$&sample0
-      let const.decision[slot] = out
-    end
-    foreach index 4 5 6
-      let slot = $index - 1
-      let out = -1
-      meas tran out find v(o$index) at=$&sample180
-      let const.decision[slot] = out
-    end
-    foreach index 1 2 3 4 5 6
-      let slot = $index - 1
-      let middle = (const.low[slot] + const.high[slot])/2
-      if const.decision[slot] lt -0.5
-        let const.found = 0
+
+  let const.busy = 1
+  while const.busy gt 0
+    foreach phase 0 1
+      if ($stage eq 1) | ($side eq $phase)
+
+        * test levels of this phase's three slicers, through the series
+        * sources, from SIG less the threshold line at the last sample
+        if $stage gt 1
+          foreach slicer 1 2 3 4 5 6
+            let slot = $slicer - 1
+            if floor(slot/3) eq $phase
+              set line = $lines[$slicer]
+              let group = slot % 3
+              let shift = const.probe[slot] - const.quiet[group]
+              alter VSE$line dc = $&shift
+            end
+          end
+        end
+
+        * run to the decision of this phase
+        let edge_time = const.edge*const.period + 0.1n + 0.5n*$phase
+        let stop_time = edge_time + const.read
+        delete all
+        stop when time > $&stop_time
+        resume
+        if time[length(time) - 1] lt stop_time
+          let const.unread = const.unread + 1
+        end
+        if const.ckdelay[$phase] eq 0
+          let half = const.vdd0/2
+          let clock_at = -1
+          meas tran clock_at when v(ckp$phase)=$&half rise=last
+          if clock_at lt 0
+            let const.unread = const.unread + 1
+          end
+          let const.ckdelay[$phase] = clock_at - edge_time
+        end
+        let sample_time = edge_time + const.ckdelay[$phase]
+        let held_time = sample_time + 30p
+
+        * read and check each decision
+        foreach slicer 1 2 3 4 5 6
+          let slot = $slicer - 1
+          if floor(slot/3) eq $phase
+            let now = length(time) - 1
+            let out = v(o$slicer)[now]
+            if (out gt 0.2*const.vdd0) & (out lt 0.8*const.vdd0)
+              let const.rail = const.rail + 1
+            end
+            let held = -1
+            meas tran held find v(o$slicer) at=$&held_time
+            if held lt -0.5
+              let const.unread = const.unread + 1
+            end
+            if const.last[slot] ge 0
+              if (held gt const.vdd0/2) ne (const.last[slot] gt const.vdd0/2)
+                let const.late = const.late + 1
+              end
+            end
+            let const.last[slot] = out
+            let one = out gt const.vdd0/2
+
+            * trim search step
+            if $stage eq 1
+              if one
+                let const.code_low[slot] = const.code[slot]
+              else
+                let const.code_high[slot] = const.code[slot]
+              end
+              let const.code[slot] = floor((const.code_low[slot] + const.code_high[slot])/2)
+            else
+
+              * level search step, on the measured level
+              set line = $lines[$slicer]
+              let group = slot % 3
+              let input_at = -1
+              let line_at = -1
+              meas tran input_at find v(sig$line) at=$&sample_time
+              meas tran line_at find v(th$line) at=$&sample_time
+              if (input_at lt 0) | (line_at lt 0)
+                let const.unread = const.unread + 1
+              end
+              let input = input_at - line_at
+              let const.quiet[group] = input - (const.probe[slot] - const.quiet[group])
+              if one
+                if input le const.low[slot]
+                  let const.wrong_way = const.wrong_way + 1
+                end
+                if (const.high_seen[slot] eq 0) | (input lt const.high[slot])
+                  let const.high[slot] = input
+                  let const.high_seen[slot] = 1
+                end
+              else
+                if input ge const.high[slot]
+                  let const.wrong_way = const.wrong_way + 1
+                end
+                if (const.low_seen[slot] eq 0) | (input gt const.low[slot])
+                  let const.low[slot] = input
+                  let const.low_seen[slot] = 1
+                end
+              end
+
+              * A one at -|t| at code_low leaves code_high the nearer code.
+              if ($kind eq 2) & one & (input le 1e-5 - abs(const.upper[slot]))
+                let const.skip[slot] = 1
+              end
+
+              * next level: step out until both sides are seen, then bisect
+              let range = const.residual_range
+              if $kind eq 0
+                let range = const.raw_range
+              end
+              if const.low_seen[slot]*const.high_seen[slot] eq 1
+                let const.probe[slot] = (const.low[slot] + const.high[slot])/2
+              else
+                let wanted = input + const.stride[slot]
+                if one
+                  let wanted = input - const.stride[slot]
+                end
+                let const.stride[slot] = 2*const.stride[slot]
+                if abs(wanted) gt range
+                  if abs(const.probe[slot]) ge range
+                    let const.edge_hit[slot] = 1
+                  end
+                  let wanted = range*sgn(wanted)
+                end
+                let const.probe[slot] = wanted
+              end
+            end
+          end
+        end
+
+        * next trim codes, set while this phase is in reset
+        if $stage eq 1
+          foreach slicer 1 2 3 4 5 6
+            let slot = $slicer - 1
+            if floor(slot/3) eq $phase
+              let magnitude = abs(const.code[slot])
+              let bit5 = (const.code[slot] lt 0)*const.vdd0
+              let bit4 = (floor(magnitude/16) % 2)*const.vdd0
+              let bit3 = (floor(magnitude/8) % 2)*const.vdd0
+              let bit2 = (floor(magnitude/4) % 2)*const.vdd0
+              let bit1 = (floor(magnitude/2) % 2)*const.vdd0
+              let bit0 = (magnitude % 2)*const.vdd0
+              alter VB5S$slicer dc = $&bit5
+              alter VB4S$slicer dc = $&bit4
+              alter VB3S$slicer dc = $&bit3
+              alter VB2S$slicer dc = $&bit2
+              alter VB1S$slicer dc = $&bit1
+              alter VB0S$slicer dc = $&bit0
+            end
+          end
+        end
       end
-      if const.decision[slot] gt const.vdd0/2
-        let const.high[slot] = middle
-      else
-        let const.low[slot] = middle
+    end
+
+    * end of a test period
+    let const.edge = const.edge + 1
+    let const.tests = const.tests - 1
+    if const.tests le 0
+      let const.busy = 0
+    end
+    if $stage gt 1
+      let open = 0
+      foreach slicer 1 2 3 4 5 6
+        let slot = $slicer - 1
+        if floor(slot/3) eq $side
+          let width = const.high[slot] - const.low[slot]
+          let resolution = const.residual_step
+          if $kind eq 0
+            let resolution = const.raw_step
+          end
+          if (const.edge_hit[slot] eq 0) & (const.skip[slot] eq 0) & ((const.low_seen[slot]*const.high_seen[slot] eq 0) | (width gt resolution))
+            let open = 1
+          end
+        end
+      end
+      if open eq 0
+        let const.busy = 0
       end
     end
   end
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    let threshold = abs((const.low[slot] + const.high[slot])/2)
-    if threshold lt const.trimmed[slot]
-      let const.trimmed[slot] = threshold
+
+  * results of the stage
+  if $stage gt 1
+    foreach slicer 1 2 3 4 5 6
+      let slot = $slicer - 1
+      if floor(slot/3) eq $side
+        let middle = (const.low[slot] + const.high[slot])/2
+        let width = const.high[slot] - const.low[slot]
+        let resolution = const.residual_step
+        if $kind eq 0
+          let resolution = const.raw_step
+        end
+        let seen = const.low_seen[slot]*const.high_seen[slot]*(width le resolution)
+        if $kind eq 0
+          let const.raw[slot] = middle
+          let const.raw_ok[slot] = seen
+        end
+        if $kind eq 1
+          let const.upper[slot] = middle
+          let const.upper_ok[slot] = seen
+        end
+        if $kind eq 2
+          let const.lower[slot] = middle
+          let const.lower_ok[slot] = seen*(1 - const.skip[slot])
+        end
+      end
     end
   end
 end
@@ -375,23 +566,80 @@ end
 * ------------------------------------------------------------------------------
 * Results
 * ------------------------------------------------------------------------------
-* A raw offset at the end of its +-150 mV search is printed as found, which
-* understates it. A residual at the end of its +-30 mV search is printed the
-* same way and already fails both of its limits.
-if const.found eq 0
-  echo "error: a decision was not read"
-else
-  let raw_max_mv = 1e3*vecmax(abs(const.raw))
-  let residual_max_mv = 1e3*vecmax(const.trimmed)
-  foreach index 1 2 3 4 5 6
-    let slot = $index - 1
-    let raw_mv = 1e3*const.raw[slot]
-    let residual_mv = 1e3*const.trimmed[slot]
-    let final_code = const.code_high[slot]
-    echo "slicer $index: raw $&raw_mv mV, code $&final_code, residual $&residual_mv mV"
+* The residual is the smaller threshold of the two codes about the crossing,
+* as the calibration keeps the code whose share of ones is nearer one half.
+* A search that reaches the end of its range or does not close prints no
+* figure.
+let clock_delay_ps = 1e12*const.ckdelay
+let simulated_ns = 1e9*(const.span + time[length(time) - 1])
+echo "clock delay at the slicers $&clock_delay_ps ps, $&simulated_ns ns simulated"
+let trusted = 1
+if const.unread gt 0
+  echo "error: $&const.unread measures found no value"
+  let trusted = 0
+end
+if const.rail gt 0
+  echo "error: $&const.rail decisions were not at a rail when read"
+  let trusted = 0
+end
+if const.late gt 0
+  echo "error: $&const.late decisions changed after they were read"
+  let trusted = 0
+end
+if const.wrong_way gt 0
+  echo "note: $&const.wrong_way decisions disagreed with an earlier bracket"
+end
+
+let raw_found = trusted
+let residual_found = trusted
+let raw_max = 0
+let residual_max = 0
+foreach slicer 1 2 3 4 5 6
+  let slot = $slicer - 1
+  set name = $names[$slicer]
+  let raw_mv = 1e3*const.raw[slot]
+  let upper_mv = 1e3*const.upper[slot]
+  let lower_mv = 1e3*const.lower[slot]
+  let step_mv = upper_mv - lower_mv
+  let upper_code = min(const.code_high[slot], 31)
+  let lower_code = max(const.code_low[slot], -31)
+  if (const.code_low[slot] lt -31) | (const.code_high[slot] gt 31)
+    echo "slicer $name: offset beyond the trim range"
   end
-  echo "raw_max_mv = $&raw_max_mv"
-  echo "residual_max_mv = $&residual_max_mv"
+  if const.raw_ok[slot] eq 0
+    echo "error: slicer $name, search at code 0 did not close within +-250 mV"
+    let raw_found = 0
+  else
+    echo "raw_{$name}_mv = $&raw_mv"
+    let raw_max = max(raw_max, abs(raw_mv))
+  end
+  if const.upper_ok[slot] eq 0
+    echo "error: slicer $name, search at code $&upper_code did not close within +-20 mV"
+    let residual_found = 0
+  else
+    let residual = abs(const.upper[slot])
+    let chosen = upper_code
+    if const.lower_ok[slot] eq 1
+      if abs(const.lower[slot]) lt residual
+        let residual = abs(const.lower[slot])
+        let chosen = lower_code
+      end
+      echo "slicer $name: code $&lower_code flips at $&lower_mv mV, code $&upper_code at $&upper_mv mV"
+      echo "step_{$name}_mv = $&step_mv"
+    else
+      echo "slicer $name: code $&upper_code flips at $&upper_mv mV, nearer than code $&lower_code"
+    end
+    let residual_mv = 1e3*residual
+    echo "residual_{$name}_mv = $&residual_mv"
+    echo "code_{$name} = $&chosen"
+    let residual_max = max(residual_max, residual_mv)
+  end
+end
+if raw_found eq 1
+  echo "raw_max_mv = $&raw_max"
+end
+if residual_found eq 1
+  echo "residual_max_mv = $&residual_max"
 end
 .endc
 .end
