@@ -149,7 +149,7 @@ alter @VCK180[pulse] = [ 0 $&supply 1.0n 40p 40p 460p 1n ]
 * slow corners. The first clock of each phase is skipped.
 foreach setting 1 2 3 4 5 6 7
   alter VDP dc = $pads[$setting]
-  tran 5p 3.3n 0 5p
+  tran 5p 3.5n 0 5p
   let base = const.quiet[$setting - 1]
   let worst = 0
   let half = const.vdd0/2
@@ -162,7 +162,7 @@ foreach setting 1 2 3 4 5 6 7
         let te = 1n
       end
       let tw = te + 150p
-      if tw gt 3.3n
+      if tw gt 3.5n
         let const.found = 0
       end
       let high = -1

@@ -222,13 +222,13 @@ save v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(ckp0) v(ckp1)
 * ------------------------------------------------------------------------------
 * Searches
 * ------------------------------------------------------------------------------
-* Stage 0 searches the trim code of all six slicers through CAL, which ties
+* Stage 1 searches the trim code of all six slicers through CAL, which ties
 * each preamp's SIG input to its own threshold line. A positive code raises
 * the threshold, so code_low (decision one) and code_high (decision zero)
 * close in on the crossing from -32 and +32, which stand for the ends of
 * the range.
 *
-* Stages 1 to 6 then find, with CAL low, the level at which each slicer of
+* Stages 2 to 7 then find, with CAL low, the level at which each slicer of
 * one phase flips: at code_high and code_low for each phase, then at code 0.
 * The three thresholds are searched together. A search steps out from its
 * start with a doubling step until the decision changes, then bisects. It
@@ -507,8 +507,14 @@ foreach stage 1 2 3 4 5 6 7
       end
     end
 
-    * end of a test period
+    * end of a test period, and in the trim search one more, because the
+    * first decision after the sign bit flips still carries the switching
+    * of the trim gates
     let const.edge = const.edge + 1
+    if $stage eq 1
+      let const.edge = const.edge + 1
+      let const.last = vector(6)*0 - 1
+    end
     let const.tests = const.tests - 1
     if const.tests le 0
       let const.busy = 0

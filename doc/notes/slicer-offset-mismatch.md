@@ -1,26 +1,33 @@
-# slicer: raw offset beyond the trim range with mismatch
+# slicer: offset before and after trim behind the preamps
 
-## 1. Design
+## 1. Testbench
 
-The offset bench (benches/offset.sp) holds the six slicers of the lane with both clock buffers, and finds the working level of each from the front end at DC: SIG with the pads at 2/3 of the outer level for HI and LO, and at zero for MID. INP sees the SIG source impedance and INN the DAC tap with its reservoir. The bench finds each threshold at code 0 by bisection over ±150 mV, searches the trim code at which the decision at the working level flips, and takes the residual as the smaller threshold magnitude of the two codes about the flip, by bisection over ±30 mV. All six slicers are searched side by side, and each pass reads the third decision of each phase. One sample takes about 100 s of CPU.
+The offset testbench holds the six StrongARM slicers of the lane (both slicer3) behind the three threshold preamps. SIG comes from the afe with bias_gen, both clocks pass through clk_buf from 50 Ω sources with 40 ps edges, and each threshold line is held at its working level through the tap resistance and reservoir of thr_dac (1.5 kΩ, 0.3 pF). The working levels are SIG with the pads at 2/3 of the outer level (HI and LO) and at zero input (MID), from operating points of the afe.
 
-## 2. Failure
+SIG stays at the middle level, and a DC source in series with each preamp's SIG input lifts that input to its own threshold's level and sets the test level. The source has no impedance, so each preamp still sees the afe's output and the kickback of all six slicers, and the three thresholds are searched at once. The two slicers of one threshold share their preamp and are searched one phase after the other.
 
-With the kit's mismatch models and 8 fixed seeds at each corner, the raw offsets of the double-tail slicer reach the end of the ±150 mV search at every corner, and the residual is out of limit at the slow corners. The table gives the worst of the six slicers over 8 samples (offset bench, signoff sim, schematic).
+All searches run in paused transients. The transient stops 0.85 ns after each clock edge of the phase under test, the decisions are read, and the next trim code or test level is set in that phase's reset, so every decision costs one clock period and no operating point is solved between them. The differential input of each test is read at the preamp pins where the slicer's clock crosses VDD/2.
 
-| Corner | raw_max_mv | residual_max_mv | samples over 10 mV |
-|---|---|---|---|
-| tt | ≥ 149.9 | 8.55 | 0 of 8 |
-| ss_hot | ≥ 149.9 | ≥ 29.9 | 3 of 8 |
-| ss_cold | ≥ 149.9 | ≥ 29.9 | 6 of 8 |
-| ff_cold | ≥ 149.9 | 8.79 | 0 of 8 |
+1. Trim search. CAL ties each preamp's SIG input to its own threshold line, as in calibration. A binary search of six decisions finds, for each slicer, the two adjacent codes about the crossing (code_low decides one, code_high zero). All six slicers are searched together.
+2. Residual. A second transient starts from the operating point with CAL low and every slicer at code_high, because releasing CAL leaves tens of millivolts on the MID preamp's divider taps, which decay with about 3 ns. The level at which each slicer flips is searched at code_high and at code_low. The residual is the smaller magnitude of the two, which is the code that calibration keeps, since its share of ones is nearer one half.
+3. Raw offset. The same search at code 0.
 
-The nominal sample (no mismatch) gives a raw offset of 2.0 mV at tt, left by kickback across the two source impedances.
+A search steps out from its start with a doubling step until the decision changes, then bisects, keeping the highest level that gave a zero and the lowest that gave a one as measured. The searches near zero come first, because the preamps carry a part of a large step for several nanoseconds, and a late step of a few millivolts would bias the residual. The following table gives the settings.
 
-## 3. Cause
+| Search | Start | First step | Range | Resolution |
+|---|---|---|---|---|
+| code_high | 0 | 0.5 mV | ±20 mV | 0.1 mV |
+| code_low | −\|t_high\| | 0.5 mV | ±20 mV | 0.1 mV |
+| code 0 | t_high | 4 mV | ±250 mV | 1 mV |
 
-The input pairs are small (1.5 µm and 2 µm by 0.13 µm), and the latch, the holds and the trim units are small devices of their own. Behind a first stage of little gain their mismatch reaches the input nearly unscaled. At ss_cold the MID slicer's first stage barely parts FNP and FNN even with SIG 130 mV above the threshold line, and the latch then decides by its own mismatch against the input (waveforms of sample 1, 180 degree MID slicer, raw offset between 100 and 160 mV). Which latch device dominates was not separated. The current-sink trim then acts against a latch that is near threshold at the slow corners. Its step is 18.75 mV at ss_cold against 2.05 mV at tt (slicer bench, see doc/notes/slicer-trim-step.md), so the residual at ss_cold is set by the step itself. At ss_hot the step is 1.17 mV, and in 3 of 8 samples a slicer lies beyond the 31 codes of the range, which leaves its residual at the end of the search.
+A search that reaches the end of its range or does not close within 14 decisions prints no figure and an error line, so the row fails. A decision that is not at a rail when read, or that changes after it was read, fails the whole run. The testbench prints raw_max_mv and residual_max_mv, each slicer's raw offset, residual and chosen code, and the step between code_low and code_high where both were measured.
 
-## 4. Open
+## 2. Results
 
-offset_residual is met at tt and ff_cold and missed at both slow corners, and the project's 5 mV row is missed at every corner. The StrongARM with capacitive trim (doc/notes/slicer-strongarm.md) puts the offset in its larger input pair (about 5 mV rms of threshold mismatch for an 8 µm pair, from the kit's mismatch coefficients) and sizes the trim range from this bench's samples, but it does not yet decide in time at ss_cold.
+The figures come from `signoff sim signoff/empyx.toml offset --samples 8` at each corner (schematic, kit mismatch models, fixed seeds), with the preamps of commit ca6ce2d and the slicer of commit d54f152.
+
+RESULTS_TABLE
+
+## 3. Record
+
+RECORD
