@@ -8,7 +8,26 @@ The kick testbench drives the pads with a DC differential input through 50 Ω a 
 
 The table gives the largest move of SIG at each pad setting (kick testbench, `signoff sim`, schematic, preamps of commit ca6ce2d and slicer of commit d54f152).
 
-RESULTS_TABLE
+| Pads (open circuit) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| outer, +400 mV | 1.86 mV | 1.56 mV | 1.74 mV | 2.05 mV |
+| inner, +133 mV | 2.46 mV | 2.05 mV | 2.11 mV | 2.67 mV |
+| inner, −133 mV | 1.40 mV | 1.27 mV | 0.75 mV | 1.54 mV |
+| outer, −400 mV | 0.67 mV | 0.60 mV | 0.70 mV | 0.71 mV |
+| HI crossing, +267 mV | 2.18 mV | 1.81 mV | 2.08 mV | 2.38 mV |
+| MID crossing, 0 | 2.18 mV | 1.87 mV | 1.33 mV | 2.37 mV |
+| LO crossing, −267 mV | 0.79 mV | 0.74 mV | 0.73 mV | 0.84 mV |
+| worst (kick_max_mv) | 2.46 mV | 2.05 mV | 2.11 mV | 2.67 mV |
+
+The r14_kick row (at most 3 mV) is met at every corner, with the largest kick at the upper inner level. The next table gives the largest move of each threshold line over the seven settings.
+
+| Line | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| VTH_HI | 2.27 mV | 1.85 mV | 2.21 mV | 2.42 mV |
+| VTH_MID | 0.25 mV | 0.20 mV | 0.34 mV | 0.26 mV |
+| VTH_LO | 0.25 mV | 0.20 mV | 0.30 mV | 0.27 mV |
+
+VTH_HI moves about ten times as much as the other lines. The drains of the HI pair are the preamp's outputs, which the StrongARMs kick, and their gate-drain capacitance carries that onto VTH_HI, while the LO pair drains into its low-impedance fold diodes and MID sees its line through the divider.
 
 ## 3. Record
 
