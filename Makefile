@@ -6,7 +6,7 @@ CONFIG := signoff/empyx.toml
 CORNER ?= tt
 RUNS   := build/signoff/empyx.sim
 
-.PHONY: setup test lane logic bench check crossed channel clean
+.PHONY: setup test lane lane-mismatch logic bench check crossed channel clean
 
 # set-up
 setup:
@@ -24,6 +24,13 @@ lane: setup
 	cp $(RUNS).lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png || exit 1; \
 	cp $(RUNS).lane/spec/lane/$(CORNER)/margin.png doc/margin_$(CORNER).png || exit 1; \
 	exit $$status
+
+# one mismatch sample of the calibrated lane at ss_cold, outside CI
+# The lane measures the sample's own raw offsets through CAL and trains on them,
+# so the lane runs with that sample's trims.
+lane-mismatch: setup
+	mkdir -p build
+	signoff sim $(CONFIG) lane --corner ss_cold --samples 1 2>&1 | tee build/lane-mismatch.txt
 
 # logic bench on Icarus, with the training trace of the bring-up case
 logic: setup

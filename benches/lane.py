@@ -13,8 +13,9 @@ import numpy as np
 
 from model import bits as bitcheck
 from model import energy, eye, link, prbs, timing, tx
-from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, HEAD_UI, OPTIONS, OUTER_EMF, RAMP, UI, Lane, aperture_run,
-                          clock_delay_run, clocks, frontend_runs, level_means, meters, pulse_run, static_inputs)
+from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, HEAD_UI, KINDS, OPTIONS, OUTER_EMF, RAMP, SLICERS, UI, Lane,
+                          aperture_run, cal_offset_run, clock_delay_run, clocks, frontend_runs, level_means, meters,
+                          offset_from_step, pulse_run, static_inputs)
 from model.slicers import I_OVER_GM, TRIM_RATIO
 from model.spice import SpiceError, run_ngspice
 from benches.training import TrainingError, train
@@ -25,18 +26,21 @@ from model.waveform import MeasureError, read_wrdata, value_at
 # ------------------------------------------------------------------------------
 BIT_RATE = 4e9
 
-T_DATA   = 1e-9              # transmitter leaves its common mode
-T_RESET  = 3e-9              # RSTB rises, divider clock still gated
-T_WAKE   = 5e-9              # IDLE falls
-SETTLE   = 20e-9             # symbols compared and eyes measured from here after wake
-CHECKED  = 130               # symbols compared through the demuxes, at least 127
-PIPELINE = 12e-9             # demux and word latency
+T_DATA     = 1e-9            # transmitter leaves its common mode
+T_WAKE     = 5e-9            # IDLE falls
+SETTLE     = 20e-9           # eyes at SIG measured from here after wake
+WAKE_LIMIT = 50e-9           # the specification's wake time; errors are counted after it
+CHECKED    = 127             # symbols compared after the wake limit, and after the first good symbol
+WORD       = 4e-9            # CK250 period, eight symbols
+DEMUX_EDGES = 6              # CK2 edges from a demux4 capture to its Q0 at a CK250 fall
+APERTURE_SPREAD = 20e-12     # largest spread of one phase's apertures at which its clock can be placed
 
-SLICERS = [("s0lo", 0), ("s0mid", 0), ("s0hi", 0), ("s180lo", 1), ("s180mid", 1), ("s180hi", 1)]
-DEMUX_INPUTS = ["r0lo", "r0mid", "r0hi", "s180lo", "s180mid", "s180hi"]
+DEMUX_INPUTS = ["r0lo", "r0mid", "r0hi", "r180lo", "r180mid", "r180hi"]
+PREAMP_OUTPUTS = ["plop", "plon", "pmidp", "pmidn", "phip", "phin"]
 BUDGET_MW = {"rx_pad": 0.0, "cal_short": 0.0, "cg_term": 6.1, "cg_bias": 0.4, "ctle": 4.0, "mirror_diff": 2.0,
              "zero_replica": 1.5, "thr_dac": 1.0, "bias_gen": 0.5, "slicer": 1.5, "clk_buf": 1.5}
-SHARED_BUDGETS = [(("clk_div", "retime_latch", "demux4"), 3.0)]
+SHARED_BUDGETS = [(("clk_div", "retime_latch", "demux4"), 3.0),
+                  (("thr_preamp_lo", "thr_preamp_mid", "thr_preamp_hi"), 1.1)]
 
 
 def figure(name, value):
@@ -50,22 +54,20 @@ def say(text):
 # ------------------------------------------------------------------------------
 # Transistor lane
 # ------------------------------------------------------------------------------
-def lane_run(lane, folder, vdd, symbols, t_sample, clock_delay, aperture, code_word, trims=0, skew=0.0):
+def lane_run(lane, folder, vdd, symbols, edge, skew, code_word, trims):
+    """PRBS7 through channel and lane from the idle operating point.
+
+    RSTB stays high for the whole run, as it does through idle after the first
+    bring-up, so the divider resumes from the phase that it held.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180",
+    nodes = {"idle": "idle", "short": "short", "cal": "cal", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180",
              "padp": "padp", "padn": "padn"}
     source = folder / "tx_source.sp"
     tx.write_source(source, symbols, ui=UI, t_start=T_DATA, edge=EDGE)
-
-    # the 0 degree slicers sample at the sampling instant of an even symbol, one aperture
-    # after their clock crosses VDD/2; each transmitter edge is centred on its symbol
-    # boundary, the pulse's ramp starts at 0
-    first = T_DATA - RAMP / 2 + t_sample
-    edge = first - aperture - clock_delay - CLOCK_EDGE / 2
-    edge -= np.floor(edge / 1e-9) * 1e-9
-    stop = T_WAKE + SETTLE + CHECKED * UI + PIPELINE
-    internal = ["sig", "vzero", "vth_hi", "vth_mid", "vth_lo", "ck2", "ck2b", "ckb0", "ckb180"] + [net for net, _ in SLICERS]
-    internal += [net for net in DEMUX_INPUTS if net not in internal]
+    stop = T_WAKE + WAKE_LIMIT + CHECKED * UI + 2 * WORD
+    internal = ["sig", "vzero", "vth_hi", "vth_mid", "vth_lo", "ck2", "ck2b", "ckb0", "ckb180", "en"]
+    internal += PREAMP_OUTPUTS + list(SLICERS) + ["q180lo", "q180mid", "q180hi"] + DEMUX_INPUTS
     probes = {f"v({net})": f"v(xlane.{net})" for net in internal}
     for net in ["padp", "padn", "ck250", "idle"] + [f"d{index}" for index in range(24)]:
         probes[f"v({net})"] = f"v({net})"
@@ -83,7 +85,9 @@ VIDLE idle_src 0 PWL(0 {vdd} {T_WAKE:.4e} {vdd} {T_WAKE + 100e-12:.4e} 0)
 RIDLE idle_src idle 1k
 VSHORT short_src 0 0
 RSHORT short_src short 1k
-VRSTB rstb_src 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 100e-12:.4e} {vdd})
+VCAL cal_src 0 0
+RCAL cal_src cal 1k
+VRSTB rstb_src 0 {vdd}
 RRSTB rstb_src rstb 1k
 {static_inputs(trims, code_word, vdd)}
 {clocks(edge, vdd, skew=skew)}
@@ -109,45 +113,108 @@ wrdata lane.txt {" ".join(saved)}
     raw = read_wrdata(folder / "lane.txt", saved)
     data = {"time": raw["time"]}
     data.update({key: raw[vector] for key, vector in probes.items()})
-    return data, first, cpu
+    if data["time"][-1] < stop * 0.999:
+        raise MeasureError(f"the lane run stopped at {data['time'][-1]:.4e} s, before {stop:.4e} s")
+    return data, cpu
 
 
-def decisions(data, first, symbols, vdd):
-    """Levels decided by the slicers at each symbol, read late in each hold."""
-    count = len(symbols)
-    instants = first + np.arange(count) * UI + 0.8e-9
-    keep = instants < data["time"][-1]
-    instants = instants[keep]
-    decided = np.full(instants.size, -1)
-    phase = np.arange(instants.size) % 2
-    for index in range(instants.size):
-        values = {}
-        for net, slicer_phase in SLICERS:
-            if slicer_phase == phase[index]:
-                kind = net.replace("s0", "").replace("s180", "")
-                values[kind] = value_at(data["time"], data[f"v({net})"], [instants[index]])[0] > vdd / 2
-        try:
-            decided[index] = prbs.level_from_thermometer(values["lo"], values["mid"], values["hi"])
-        except (MeasureError, ValueError):
-            decided[index] = -1
-    return decided
+class Placement:
+    """Symbol sampled at each clock edge, from where the clocks were placed."""
+
+    def __init__(self, first, apertures):
+        self.first = first
+        self.apertures = apertures
+
+    def symbol(self, edge, phase):
+        position = (edge + self.apertures[phase] - self.first) / UI
+        index = int(round(position))
+        if abs(position - index) > 0.25 or index % 2 != phase:
+            raise MeasureError(f"the {180 * phase} degree clock edge at {edge:.4e} s samples no symbol of its phase")
+        return index
 
 
-def demux_symbols(data, vdd, start):
-    """Symbols as the logic takes them: D[23:0] on each falling edge of CK250."""
-    falling = timing.crossings(data["time"], data["v(ck250)"], vdd / 2, -1)
-    falling = falling[falling > start]
-    received = []
-    for instant in falling:
-        word = [value_at(data["time"], data[f"v(d{index})"], [instant])[0] > vdd / 2 for index in range(24)]
+def slicer_decisions(data, vdd, placement, after):
+    """Symbol index, sampling instant and decided level of every slicer decision after a time."""
+    decided = []
+    for phase, clock in ((0, "v(ckb0)"), (1, "v(ckb180)")):
+        edges = timing.crossings(data["time"], data[clock], vdd / 2, +1)
+        edges = edges[(edges > after) & (edges < data["time"][-1] - 1e-9)]
+        for edge in edges:
+            values = [value_at(data["time"], data[f"v({SLICERS[3 * phase + kind]})"], edge + 0.9e-9) > vdd / 2
+                      for kind in range(3)]
+            try:
+                level = prbs.level_from_thermometer(*values)
+            except (MeasureError, ValueError):
+                level = -1
+            decided.append((placement.symbol(edge, phase), edge + placement.apertures[phase], level))
+    return ordered(decided, "slicers")
+
+
+def demux_decisions(data, vdd, placement, after):
+    """Symbol index, arrival and level of every symbol on D[23:0] at CK250 falls after a time.
+
+    Each CK2 edge captures the decision of the 0 degree slicers at the CKB0
+    rise before the one that caused it, and that of the 180 degree slicers
+    one symbol earlier, and a demux4 brings the capture to Q0 DEMUX_EDGES CK2
+    edges later. The alignment is fixed by the clocks, never searched.
+    """
+    time = data["time"]
+    reads = timing.crossings(time, data["v(ck250)"], vdd / 2, -1)
+    reads = reads[reads > after]
+    captures = timing.crossings(time, data["v(ck2)"], vdd / 2, 0)
+    rises = timing.crossings(time, data["v(ckb0)"], vdd / 2, +1)
+    decided = []
+    for read in reads:
+        nearest = int(np.argmin(np.abs(captures - read)))
+        if abs(captures[nearest] - read) > 0.2e-9:
+            raise MeasureError(f"the CK250 fall at {read:.4e} s meets no CK2 edge")
+        word = [value_at(time, data[f"v(d{index})"], read) > vdd / 2 for index in range(24)]
         for slot in range(4):
-            for phase in (0, 1):
+            capture = nearest - DEMUX_EDGES + slot
+            if capture < 0:
+                continue
+            cause = np.flatnonzero(rises < captures[capture])
+            if cause.size < 3:
+                continue
+            even = placement.symbol(rises[cause[-1] - 1], 0)
+            for phase, index in ((0, even), (1, placement.symbol(rises[cause[-1] - 2], 0) + 1)):
                 lo, mid, hi = (word[4 * (3 * phase + kind) + slot] for kind in range(3))
                 try:
-                    received.append(prbs.level_from_thermometer(lo, mid, hi))
+                    level = prbs.level_from_thermometer(lo, mid, hi)
                 except (MeasureError, ValueError):
-                    received.append(-1)
-    return np.array(received)
+                    level = -1
+                decided.append((index, read, level))
+    return ordered(decided, "D[23:0]")
+
+
+def ordered(decided, where):
+    """Decisions sorted by symbol, which must run without a gap or a repeat."""
+    if not decided:
+        raise MeasureError(f"no symbol reaches {where}")
+    decided = sorted(decided)
+    index = np.array([entry[0] for entry in decided])
+    if np.any(np.diff(index) != 1):
+        raise MeasureError(f"the symbols at {where} skip or repeat near symbol {index[np.flatnonzero(np.diff(index) != 1)[0]]}")
+    return index, np.array([entry[1] for entry in decided]), np.array([entry[2] for entry in decided])
+
+
+def bit_errors(levels, sent):
+    """Bit errors of decided levels against those sent; a bubble counts as two."""
+    levels, sent = np.asarray(levels), np.asarray(sent)
+    usable = np.where(levels < 0, 0, levels)
+    received_bits = np.asarray(prbs.bits_from_levels(usable)).reshape(-1, 2)
+    sent_bits = np.asarray(prbs.bits_from_levels(sent)).reshape(-1, 2)
+    wrong = np.count_nonzero(received_bits != sent_bits, axis=1)
+    wrong[levels < 0] = 2
+    return int(wrong.sum())
+
+
+def first_crossing_after(data, net, vdd, after):
+    edges = timing.crossings(data["time"], data[net], vdd / 2, +1)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasureError(f"{net} never rises after {after:.4e} s")
+    return edges[0]
 
 
 # ------------------------------------------------------------------------------
@@ -168,6 +235,7 @@ def main(argv=None):
     corner = os.environ["SIGNOFF_CORNER"]
     lane = Lane(Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     started = clock.time()
+    status = 0
 
     # block runs
     # The full-swing runs wait for the AC tail, because they must last 20 UI
@@ -180,11 +248,10 @@ def main(argv=None):
         joint = link.arrival(tail_time, tail) + HEAD_UI * UI
         pulse_jobs = [pool.submit(pulse_run, lane, folder / name, vdd, polarity, joint + UI)
                       for name, polarity in (("rising", 1), ("falling", -1))]
-        delay = delay_job.result()
+        delays = delay_job.result()
         (head_time, rising), (_, falling) = (job.result() for job in pulse_jobs)
-    delay, delay_180 = delay
-    figure("clock_delay_ps", delay * 1e12)
-    figure("clock_delay_180_ps", delay_180 * 1e12)
+    figure("clock_delay_ps", delays[0] * 1e12)
+    figure("clock_delay_180_ps", delays[1] * 1e12)
     figure("vzero_v", front["vzero"])
     figure("dac_step_mv", front["dac_step"] * 1e3)
 
@@ -211,38 +278,70 @@ def main(argv=None):
     figure("sig_outer_pos_mv", (dc_levels[3] - centre) * 1e3)
     figure("sig_outer_neg_mv", (dc_levels[0] - centre) * 1e3)
 
-    # training by the logic on the model
-    trained = train_on_model(folder / "training", front, offsets, values, levels, centre)
+    # raw offsets through CAL at the working codes, which are the model's eye centres
+    working = working_codes(front, offsets, values, levels, centre)
+    turns = cal_offset_run(lane, folder / "calibration", vdd, front, working)
+    raw = []
+    for slicer, name in enumerate(SLICERS):
+        kind = KINDS[slicer % 3]
+        raw.append(offset_from_step(int(turns[slicer]), kind, I_OVER_GM, TRIM_RATIO))
+        say(f"{name} decision turns at trim step {int(turns[slicer]):+d} with CAL high, "
+            f"raw offset {raw[-1] * 1e3:+.2f} mV at SIG through the trim law")
+        figure(f"raw_offset_{name}_mv", raw[-1] * 1e3)
+
+    # training by the logic on the model, with those offsets
+    trained = train_on_model(folder / "training", front, offsets, values, levels, centre, raw)
     code_word, trims = trained["code"], trained["trim"]
-    thresholds, codes = {}, {}
-    for kind, name in enumerate(("lo", "mid", "hi")):
+    thresholds = {}
+    for kind, name in enumerate(KINDS):
         code = code_word >> (6 * kind) & 63
-        codes[name] = code
         thresholds[name] = front["dac_centre"] + (code + DAC_BOTTOM[name]) * front["dac_step"]
         say(f"threshold {name} {thresholds[name]:.4f} V, trained code {code}, model eye centre "
             f"{trained['centres'][kind]:.2f}")
         figure(f"code_{name}", code)
-    say(f"trims 0x{trims:09X} from the logic's calibration on the model, residuals "
-        + ", ".join(f"{value:+.2f}" for value in trained["residual_mv"]) + " mV")
+    for slicer, name in enumerate(SLICERS):
+        code = trims >> (6 * slicer) & 63
+        figure(f"trim_{name}", code)
+        figure(f"residual_{name}_mv", trained["residual_mv"][slicer])
+    figure("residual_max_mv", max(abs(value) for value in trained["residual_mv"]))
+    say(f"trims 0x{trims:09X} from the logic's calibration on the model")
 
-    # slicer sampling instant after the clock edge, placed at the model's phase
-    instants = aperture_run(lane, folder / "aperture", vdd, thresholds, delay)
-    for name in ("lo", "mid", "hi"):
-        figure(f"aperture_{name}_ps", instants[name] * 1e12)
-    sampling = float(np.mean(list(instants.values())))
+    # sampling instants, and each phase's clock placed from its own
+    apertures = aperture_run(lane, folder / "aperture", vdd, front, code_word, trims, delays[0])
+    for name in SLICERS:
+        figure(f"aperture_{name}_ps", apertures[name] * 1e12)
+    phase_apertures, spread = [], 0.0
+    for phase in (0, 1):
+        values_ps = [apertures[SLICERS[3 * phase + kind]] for kind in range(3)]
+        spread = max(spread, max(values_ps) - min(values_ps))
+        figure(f"aperture_spread_{180 * phase}_ps", (max(values_ps) - min(values_ps)) * 1e12)
+        phase_apertures.append(float(np.mean(values_ps)))
+    figure("aperture_spread_ps", spread * 1e12)
+    if spread > APERTURE_SPREAD:
+        raise MeasureError(f"the apertures of one phase spread over {spread * 1e12:.1f} ps, more than "
+                           f"{APERTURE_SPREAD * 1e12:.0f} ps, so no clock placement samples every slicer at the "
+                           "model's instant; the lane is not run")
+
+    first = T_DATA - RAMP / 2 + t_sample
+    edge = first - phase_apertures[0] - delays[0] - CLOCK_EDGE / 2
+    edge -= np.floor(edge / 1e-9) * 1e-9
+    skew = (phase_apertures[0] + delays[0]) - (phase_apertures[1] + delays[1])
+    placement = Placement(first, phase_apertures)
 
     # symbols
-    wake_symbols = int(np.ceil((T_WAKE - T_DATA + SETTLE) / UI))
-    count = wake_symbols + CHECKED + int(np.ceil(PIPELINE / UI)) + 8
-    symbols = prbs.prbs7_symbols(count)
+    count = int(np.ceil((T_WAKE + WAKE_LIMIT + (CHECKED + 40) * UI + 3 * WORD - T_DATA) / UI))
+    symbols = np.asarray(prbs.prbs7_symbols(count))
 
     # transistor lane
-    data, first, cpu = lane_run(lane, folder / "lane", vdd, symbols, t_sample, delay, sampling, code_word, trims,
-                                skew=delay - delay_180)
+    data, cpu = lane_run(lane, folder / "lane", vdd, symbols, edge, skew, code_word, trims)
     figure("lane_cpu_s", cpu)
+    wake = timing.crossings(data["time"], data["v(idle)"], vdd / 2, -1)
+    if wake.size != 1:
+        raise MeasureError(f"IDLE crosses VDD/2 downwards {wake.size} times, not once")
+    wake = float(wake[0])
 
     # eye at SIG over the settled part
-    settled = int(np.ceil((T_WAKE + SETTLE - first) / UI))
+    settled = int(np.ceil((wake + SETTLE - first) / UI))
     last = int((data["time"][-1] - first) / UI) - 1
     span = symbols[settled:last]
     heights = eye.eye_heights(data["time"], data["v(sig)"], span, first + settled * UI, UI, 0.0)
@@ -269,7 +368,7 @@ def main(argv=None):
         say(f"middle-eye width not measured: {error}")
 
     # model on the same sequence
-    samples = centre + link.sequence_samples(levels[np.asarray(symbols)], offsets, values)
+    samples = centre + link.sequence_samples(levels[symbols], offsets, values)
     model_heights = eye_heights_from_samples(samples[settled:last], span)
     figure("eye_model_min_mv", min(model_heights) * 1e3)
     if eye_min > 0:
@@ -277,37 +376,49 @@ def main(argv=None):
     else:
         say("the transistor eye is closed, so the model's agreement has no meaning and is not printed")
 
-    # wake
-    decided = decisions(data, first, symbols, vdd)
-    correct = decided == np.asarray(symbols[:decided.size])
-    awake = int(np.ceil((T_WAKE - first) / UI))
-    good = bitcheck.first_good_index(correct[awake:])
-    if good is None:
-        say("the slicers never settle to correct decisions after wake")
-    else:
-        figure("wake_ns", (first + (awake + good) * UI - T_WAKE) * 1e9)
+    # clocks after wake
+    restart = [first_crossing_after(data, net, vdd, wake) for net in ("v(ckb0)", "v(ckb180)")]
+    figure("clock_restart_0_ns", (restart[0] - wake) * 1e9)
+    figure("clock_restart_180_ns", (restart[1] - wake) * 1e9)
 
-    # bits through the demuxes
-    received = demux_symbols(data, vdd, T_WAKE + SETTLE + 8e-9)
-    errors, compared, offset = bitcheck.compare_symbols(received, CHECKED)
-    figure("bit_errors", errors)
-    figure("symbols_checked", compared)
-    say(f"{compared} symbols ({2 * compared} bits) compared through the demuxes, aligned at symbol {offset}; "
-        "a short run proves no low error rate")
+    # wake at the slicers and on D[23:0]
+    index, instants_at_slicers, decided = slicer_decisions(data, vdd, placement, wake)
+    try:
+        figure("wake_slicers_ns", bitcheck.wake_time(instants_at_slicers, decided == symbols[index], wake, CHECKED) * 1e9)
+    except MeasureError as error:
+        say(f"wake at the slicers not measured: {error}")
+    index, arrivals, received = demux_decisions(data, vdd, placement, wake)
+    try:
+        figure("wake_ns", bitcheck.wake_time(arrivals, received == symbols[index], wake, CHECKED) * 1e9)
+    except MeasureError as error:
+        say(f"wake on D[23:0] not measured: {error}")
+        if "needed" in str(error):
+            status = 1
+
+    # bits on D[23:0] after the wake limit
+    late = arrivals > wake + WAKE_LIMIT
+    if np.count_nonzero(late) < CHECKED:
+        raise MeasureError(f"only {np.count_nonzero(late)} symbols reach D[23:0] after the wake limit")
+    figure("bit_errors", bit_errors(received[late], symbols[index[late]]))
+    figure("symbols_checked", np.count_nonzero(late))
+    _, _, searched = bitcheck.compare_symbols(received[late], CHECKED)
+    say(f"{np.count_nonzero(late)} symbols ({2 * np.count_nonzero(late)} bits) compared on D[23:0] from symbol "
+        f"{index[late][0]}, aligned by the clocks; a search would align them at PRBS7 offset {searched}, "
+        f"the clocks give {(-index[late][0]) % prbs.PRBS7_PERIOD}; a short run proves no low error rate")
 
     # capture margin
     margin = np.inf
-    clock_edges = np.concatenate([timing.crossings(data["time"], data["v(ck2)"], vdd / 2, 0)])
-    clock_edges = clock_edges[clock_edges > T_WAKE + 10e-9]
+    clock_edges = timing.crossings(data["time"], data["v(ck2)"], vdd / 2, 0)
+    clock_edges = clock_edges[clock_edges > wake + 10e-9]
     for net in DEMUX_INPUTS:
         edges = timing.crossings(data["time"], data[f"v({net})"], vdd / 2, 0)
-        edges = edges[edges > T_WAKE + 10e-9]
+        edges = edges[edges > wake + 10e-9]
         margin = min(margin, timing.capture_margin(edges, clock_edges))
     figure("capture_margin_ps", margin * 1e12)
 
     # power
-    idle_window = (T_RESET + 0.5e-9, T_WAKE - 0.3e-9)
-    run_window = (T_WAKE + SETTLE, data["time"][-1])
+    idle_window = (T_DATA, wake - 0.3e-9)
+    run_window = (wake + SETTLE, data["time"][-1])
     idle = energy.average_power(data["time"], -data["i(vdd)"], vdd, *idle_window)
     active = energy.average_power(data["time"], -data["i(vdd)"], vdd, *run_window)
     figure("idle_mw", idle * 1e3)
@@ -324,7 +435,7 @@ def main(argv=None):
             note = f"shares {shared[0][1]} mW with {', '.join(shared[0][0])}"
         else:
             note = "no budget"
-        say(f"{block:13s} {power * 1e3:7.3f} mW, {note}")
+        say(f"{block:14s} {power * 1e3:7.3f} mW, {note}")
         figure(f"power_{block}_mw", power * 1e3)
 
     if arguments.plot:
@@ -332,23 +443,37 @@ def main(argv=None):
         plot_eye(data["time"], data["v(sig)"], first + settled * UI, UI, thresholds, arguments.plot,
                  title=f"SIG at {corner}, schematic lane, {len(span)} symbols")
     say(f"wall {clock.time() - started:.0f} s")
-    return 0
+    return status
 
 
-def train_on_model(folder, front, offsets, values, levels, centre):
+def working_codes(front, offsets, values, levels, centre):
+    """Threshold codes at the model's eye centres, where adaptation will leave them."""
+    symbols = np.asarray(prbs.prbs7_symbols(3 * prbs.PRBS7_PERIOD))
+    sig = centre + link.sequence_samples(levels[symbols], offsets, values)
+    sig, symbols = sig[prbs.PRBS7_PERIOD:2 * prbs.PRBS7_PERIOD], symbols[prbs.PRBS7_PERIOD:2 * prbs.PRBS7_PERIOD]
+    word = 0
+    for kind, name in enumerate(KINDS):
+        middle = (sig[symbols == kind].max() + sig[symbols == kind + 1].min()) / 2
+        code = int(round((middle - front["dac_centre"]) / front["dac_step"] - DAC_BOTTOM[name]))
+        if not 0 <= code <= 63:
+            raise MeasureError(f"the {name} eye centre at {middle:.4f} V lies outside its DAC window")
+        word |= code << (6 * kind)
+    return word
+
+
+def train_on_model(folder, front, offsets, values, levels, centre, raw):
     """Bring-up of the logic in Icarus on the model of this corner.
 
     SIG at the model's sampling instant over one PRBS7 period, about VZERO,
-    with the DAC step of this corner. The schematic slicers have no mismatch,
-    so the model's raw offsets are zero and calibration sets each trim within
-    an LSB of zero.
+    with the DAC step of this corner and each slicer's raw offset as the
+    calibration run through CAL measured it.
     """
     period = prbs.PRBS7_PERIOD
     symbols = np.asarray(prbs.prbs7_symbols(3 * period))
     sig = centre + link.sequence_samples(levels[symbols], offsets, values) - front["dac_centre"]
     lane_model = {"sig": sig[period:2 * period].tolist(), "levels": symbols[period:2 * period].tolist(),
-                  "raw": [0.0] * 6, "step": front["dac_step"], "i_over_gm": I_OVER_GM, "trim_ratio": TRIM_RATIO,
-                  "seed": 1}
+                  "raw": [float(value) for value in raw], "step": front["dac_step"], "i_over_gm": I_OVER_GM,
+                  "trim_ratio": TRIM_RATIO, "seed": 1}
     return train(folder, lane_model)
 
 

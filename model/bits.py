@@ -66,6 +66,42 @@ def first_good_index(correct):
     return int(wrong[-1]) + 1
 
 
+def wake_time(arrivals, correct, event, required):
+    """Time from event to the arrival of the first symbol after which every symbol is right.
+
+    arrivals holds the time at which each symbol reaches the point of the
+    check, in the order sent, and correct whether it is right there. Symbols
+    that arrive before the event are left out, so stale values cannot count.
+    At least required symbols must arrive from the one found to the end of
+    the check, otherwise the check is too short to show that the lane stays
+    right.
+    """
+    arrivals = np.asarray(arrivals, dtype=float)
+    correct = np.asarray(correct)
+    if arrivals.ndim != 1 or arrivals.size == 0:
+        raise MeasureError("arrivals must be a non-empty flat sequence")
+    if correct.shape != arrivals.shape:
+        raise MeasureError(f"{correct.size} verdicts for {arrivals.size} arrivals")
+    if not np.all(np.isfinite(arrivals)) or not np.isfinite(event):
+        raise MeasureError("arrivals and the event must be finite times")
+    if np.any(np.diff(arrivals) < 0):
+        raise MeasureError("arrivals must not go back in time")
+    if not np.all(np.isin(correct, (0, 1))):
+        raise MeasureError("verdicts must be true or false")
+
+    after = np.flatnonzero(arrivals > event)
+    if after.size == 0:
+        raise MeasureError(f"no symbol arrives after the event at {event:.4e} s")
+    good = first_good_index(correct[after[0]:])
+    if good is None:
+        raise MeasureError("the last symbol of the check is wrong, so the lane never settles in it")
+    first = after[0] + good
+    if arrivals.size - first < required:
+        raise MeasureError(f"only {arrivals.size - first} symbols follow the first good one, "
+                           f"at least {required} are needed")
+    return float(arrivals[first] - event)
+
+
 def compare_symbols(received, min_compared):
     """Align the received stream inside the sent one, then count bit errors.
 

@@ -83,11 +83,6 @@ class Lane:
         return "XLANE " + " ".join(named + [m for m in self.metered]) + " " + name
 
 
-def slicer3_line(name, sig, thresholds, clock, trims, outputs):
-    """X line of one slicer3; thresholds and outputs run HI, MID, LO."""
-    return " ".join([name, sig, *thresholds, clock, *trims, *outputs, "vdd", "0", "slicer3"])
-
-
 def static_inputs(trims, codes, vdd):
     """Trim and code levels through 1 kohm, as a register bank would drive them."""
     lines = []
@@ -121,7 +116,7 @@ def frontend_runs(lane, folder, vdd):
     """Small-signal transfer from the transmitter through channel and afe to SIG,
     the DC transfer at the pads, and VZERO, all with the lane's own loading."""
     folder.mkdir(parents=True, exist_ok=True)
-    nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
+    nodes = {"idle": "idle", "short": "short", "cal": "cal", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
     deck = folder / "frontend.sp"
     deck.write_text(f"""* empyx front-end transfer
 {lane.include()}
@@ -129,6 +124,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
@@ -182,6 +178,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
@@ -206,6 +203,7 @@ wrdata frontend_dc.txt pad v(xlane.sig)
     run_ngspice(dc_deck, folder)
     data = read_wrdata(folder / "frontend_dc.txt", ["pad", "v(xlane.sig)"], scale="v-sweep")
     return {"tail_freq": tail_freq, "tail_transfer": tail_transfer, "vzero": values["vzero"], "sig0": values["sig0"],
+            "padcm": values["padcm"],
             "dac_step": values["dac_step"], "dac_centre": values["dac_centre"],
             "dc_pad": data["pad"], "dc_sig": data["v(xlane.sig)"]}
 
@@ -232,7 +230,7 @@ def read_ac(path, least=16):
 def clock_delay_run(lane, folder, vdd):
     """Delays from the CK0 and CK180 pins to the slicers' clocks, with the lane's own loads."""
     folder.mkdir(parents=True, exist_ok=True)
-    nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
+    nodes = {"idle": "idle", "short": "short", "cal": "cal", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
     deck = folder / "clock.sp"
     deck.write_text(f"""* empyx clock delay
 {lane.include()}
@@ -240,6 +238,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 {vdd}
 {static_inputs(0, 0, vdd)}
 {clocks(1e-9, vdd)}
@@ -272,76 +271,181 @@ wrdata clock.txt v(ck0) v(xlane.ckb0) v(ck180) v(xlane.ckb180)
     return tuple(delays)
 
 
-def aperture_run(lane, folder, vdd, thresholds, clock_delay):
-    """Sampling instant of each slicer after its clock crosses VDD/2.
+SLICERS = ("s0lo", "s0mid", "s0hi", "s180lo", "s180mid", "s180hi")   # 3 * phase + kind, TRIM[6s+5:6s]
+KINDS   = ("lo", "mid", "hi")
 
-    A slicer decides on its input some tens of picoseconds after the clock
-    edge, while the tail turns on and the input pair integrates. Three slicer3
-    behind their own clk_buf each see a 1 mV/ps rising step across one
-    threshold, moved 5 ps later every clock cycle from 100 ps before the clock
-    is expected at the slicer; the decision turns from 1 to 0 where the step
-    passes the sampling instant.
+
+def trim_code(signed):
+    """6-bit trim code of a signed step count: sign in bit 5, magnitude below."""
+    signed = int(signed)
+    if not -31 <= signed <= 31:
+        raise MeasureError(f"trim step {signed} outside -31..31")
+    return signed if signed >= 0 else 32 | -signed
+
+
+def trim_word(signed_steps):
+    """TRIM[35:0] from the signed steps of the six slicers."""
+    if len(signed_steps) != 6:
+        raise MeasureError("a trim word needs the steps of six slicers")
+    return sum(trim_code(steps) << (6 * slicer) for slicer, steps in enumerate(signed_steps))
+
+
+def pad_drive(common, points):
+    """Transmitter pair through 50 ohm, DC-coupled at the pads' own common mode;
+    points are (time, differential EMF a side)."""
+    positive = " ".join(f"{time:.5e} {common + level:.5f}" for time, level in points)
+    negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in points)
+    return "\n".join([f"VEP emfp 0 PWL({positive})", f"VEN emfn 0 PWL({negative})",
+                      f"RSP emfp padp {tx.R_SOURCE:g}", f"RSN emfn padn {tx.R_SOURCE:g}",
+                      f"CTP padp 0 {tx.C_PAD:g}", f"CTN padn 0 {tx.C_PAD:g}"])
+
+
+def control_deck(lane, title, vdd, code_word, trims, pads, clock_lines, stop, saved, cal=0.0, short=0.0):
+    """A run of the whole lane, every block enabled.
+
+    The netlist is the lane run's own, device for device, so that a mismatch
+    sample draws the same offsets here as there.
     """
-    folder.mkdir(parents=True, exist_ok=True)
-    period, start = 1e-9, 3e-9
-    offsets = np.arange(-100e-12, 151e-12, 5e-12)
-    edges = start + np.arange(offsets.size) * period
-    swing, ramp = 0.04, 80e-12
-    sources = []
-    for kind in ("lo", "mid", "hi"):
-        low, high = thresholds[kind] - swing, thresholds[kind] + swing
-        points = [(0.0, low)]
-        for edge, offset in zip(edges, offsets):
-            middle = edge + CLOCK_EDGE / 2 + clock_delay + offset
-            points += [(middle - ramp / 2, low), (middle + ramp / 2, high),
-                       (edge + 0.45e-9, high), (edge + 0.55e-9, low)]
-        pwl = " ".join(f"{time:.5e} {level:.5f}" for time, level in points)
-        sources.append(f"VSIG{kind} sig{kind}_src 0 PWL({pwl})\nRSIG{kind} sig{kind}_src sig{kind} 100")
-        sources.append(f"VTH{kind} vth{kind} 0 {thresholds[kind]:.5f}")
-    slicers = []
-    for kind in ("lo", "mid", "hi"):
-        slicers.append(f"XCB{kind} ck en ckb{kind} ckbn{kind} vdd 0 clk_buf\nCW{kind} ckb{kind} 0 25f\n"
-                       + slicer3_line(f"XS{kind}", f"sig{kind}", ("vthhi", "vthmid", "vthlo"), f"ckb{kind}",
-                                      ["0"] * 18, (f"{kind}hi", f"{kind}mid", f"{kind}lo")))
-    high_time = period / 2 - CLOCK_EDGE
-    deck = folder / "aperture.sp"
-    deck.write_text(f"""* empyx slicer sampling instant
-.include {lane.header}
-.include {lane.netlist}
-.include {lane.root / 'analog' / 'slicer3.sp'}
+    nodes = {"idle": "idle", "short": "short", "cal": "cal", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180",
+             "padp": "padp", "padn": "padn"}
+    return f"""* {title}
+{lane.include()}
 VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VCK ck_src 0 PULSE(0 {vdd} {start:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high_time:.5e} {period})
-RCK ck_src ck 50
-{chr(10).join(sources)}
-{chr(10).join(slicers)}
+{meters(lane.metered)}
+VIDLE idle 0 0
+VSHORT short 0 {short}
+VCAL cal 0 {cal}
+VRSTB rstb 0 {vdd}
+{static_inputs(trims, code_word, vdd)}
+{clock_lines}
+{pads}
+{lane.instance(nodes)}
 .control
 set num_threads=1
 {OPTIONS}
 set wr_singlescale
 set wr_vecnames
-tran 2p {edges[-1] + 2 * period:.4e} 0 20p
-wrdata aperture.txt v(ckblo) v(ckbmid) v(ckbhi) v(lolo) v(midmid) v(hihi)
+save {" ".join(saved)}
+tran 2p {stop:.4e} 0 20p
+wrdata run.txt {" ".join(saved)}
 .endc
 .end
-""")
+"""
+
+
+def aperture_run(lane, folder, vdd, front, code_word, trims, clock_delay):
+    """Sampling instant of each of the six slicers, referred to SIG, after its clock crosses VDD/2.
+
+    The pads carry a 1 GHz square wave between the outer levels, DC-coupled,
+    whose edges move 5 ps later every clock cycle. Each 0 degree slicer sees
+    SIG rise through its threshold and each 180 degree slicer sees it fall,
+    and the decision turns where SIG's own crossing passes the sampling
+    instant. The preamps, the afe's drive of SIG and the trims are the lane's.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    period, start = 1e-9, 3e-9
+    offsets = np.arange(-60e-12, 241e-12, 5e-12)
+    edges = start + np.arange(offsets.size) * period
+    swing = OUTER_EMF / 2
+    points = [(0.0, -swing)]
+    for edge, offset in zip(edges, offsets):
+        rise = edge + CLOCK_EDGE / 2 + clock_delay + offset - RAMP / 2
+        points += [(rise, -swing), (rise + RAMP, swing), (rise + period / 2, swing),
+                   (rise + period / 2 + RAMP, -swing)]
+    stop = edges[-1] + 2 * period
+    saved = ["v(xlane.sig)", "v(xlane.ckb0)", "v(xlane.ckb180)"] + [f"v(xlane.vth_{kind})" for kind in KINDS]
+    saved += [f"v(xlane.{name})" for name in SLICERS]
+    deck = folder / "aperture.sp"
+    deck.write_text(control_deck(lane, "empyx slicer sampling instants", vdd, code_word, trims,
+                                 pad_drive(front["padcm"], points), clocks(start, vdd), stop, saved))
     run_ngspice(deck, folder)
-    names = ["v(ckblo)", "v(ckbmid)", "v(ckbhi)", "v(lolo)", "v(midmid)", "v(hihi)"]
-    data = read_wrdata(folder / "aperture.txt", names)
+    data = read_wrdata(folder / "run.txt", saved)
+    time, sig = data["time"], data["v(xlane.sig)"]
+
     instants = {}
-    for kind, clock, output in (("lo", "v(ckblo)", "v(lolo)"), ("mid", "v(ckbmid)", "v(midmid)"), ("hi", "v(ckbhi)", "v(hihi)")):
-        crossings = timing.crossings(data["time"], data[clock], vdd / 2, +1)
-        crossings = crossings[crossings > start - 0.5e-9][:offsets.size]
-        if crossings.size != offsets.size:
-            raise MeasureError(f"the aperture run shows {crossings.size} clock edges at the {kind} slicer, not {offsets.size}")
-        steps = edges + CLOCK_EDGE / 2 + clock_delay + offsets - crossings
-        decided = value_at(data["time"], data[output], crossings + 0.95e-9) > vdd / 2   # held by the SR latch until the next edge
-        try:
-            instants[kind] = timing.aperture(steps, decided)
-        except MeasureError as error:
-            raise MeasureError(f"{kind} slicer: {error}") from None
+    for phase, clock, direction in ((0, "v(xlane.ckb0)", +1), (1, "v(xlane.ckb180)", -1)):
+        pins = timing.crossings(time, data[clock], vdd / 2, +1)
+        expected = edges + CLOCK_EDGE / 2 + clock_delay + phase * period / 2
+        for kind_index, kind in enumerate(KINDS):
+            name = SLICERS[3 * phase + kind_index]
+            passes = timing.crossings(time, sig - data[f"v(xlane.vth_{kind})"], 0.0, direction)
+            delays, decided = [], []
+            for cycle, target in enumerate(expected):
+                near = pins[np.abs(pins - target) < 0.3e-9]
+                if near.size != 1:
+                    raise MeasureError(f"the aperture run shows {near.size} {name} clock edges near {target:.4e} s")
+                pad_edge = edges[cycle] + CLOCK_EDGE / 2 + clock_delay + offsets[cycle] + phase * period / 2
+                after = passes[passes > pad_edge - RAMP]
+                if after.size == 0:
+                    raise MeasureError(f"SIG never passes the {kind} threshold after {pad_edge:.4e} s")
+                delays.append(after[0] - near[0])
+                # held by the SR latch until the slicer's next clock edge
+                high = value_at(time, data[f"v(xlane.{name})"], near[0] + 0.9e-9) > vdd / 2
+                decided.append(int(high) if direction > 0 else int(not high))
+            try:
+                instants[name] = timing.aperture(np.array(delays), np.array(decided))
+            except MeasureError as error:
+                raise MeasureError(f"{name} slicer: {error}") from None
     return instants
 
+
+def cal_offset_run(lane, folder, vdd, front, code_word, cycles=6):
+    """Trim step at which each slicer's decision turns, with CAL and SHORT high.
+
+    Calibration ties each preamp's SIG input to its own threshold line at its
+    working code, so with no offset a slicer decides on the trim alone. All six
+    slicers are searched together by bisection over the signed trim steps, one
+    short transient a trial, each trial read over the last three decisions of
+    every slicer. Returns the least step of each slicer whose decisions are 0,
+    32 where even step 31 leaves a 1 and -31 where step -31 already gives 0.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    low, high = np.full(6, -32), np.full(6, 32)     # decision 1 at low, 0 at high
+    pads = "\n".join([f"VPCM padcm 0 {front['padcm']:.5f}", f"RPP padcm padp {tx.R_SOURCE:g}",
+                      f"RPN padcm padn {tx.R_SOURCE:g}"])
+    saved = ["v(xlane.ckb0)", "v(xlane.ckb180)"] + [f"v(xlane.{name})" for name in SLICERS]
+    trial = 0
+    while np.any(high - low > 1):
+        steps = (low + high) // 2
+        steps = np.clip(steps, -31, 31)
+        run = folder / f"trial{trial}"
+        run.mkdir(parents=True, exist_ok=True)
+        deck = run / "cal.sp"
+        deck.write_text(control_deck(lane, "empyx slicer offsets through CAL", vdd, code_word, trim_word(steps),
+                                     pads, clocks(1e-9, vdd), (cycles + 1) * 1e-9, saved, cal=vdd, short=vdd))
+        run_ngspice(deck, run)
+        data = read_wrdata(run / "run.txt", saved)
+        for slicer, name in enumerate(SLICERS):
+            if high[slicer] - low[slicer] <= 1:
+                continue
+            clock = data["v(xlane.ckb0)"] if slicer < 3 else data["v(xlane.ckb180)"]
+            pins = timing.crossings(data["time"], clock, vdd / 2, +1)
+            pins = pins[pins < data["time"][-1] - 0.95e-9][-3:]
+            if pins.size < 3:
+                raise MeasureError(f"the calibration run shows {pins.size} clock edges at {name}, not 3")
+            ones = np.count_nonzero(value_at(data["time"], data[f"v(xlane.{name})"], pins + 0.9e-9) > vdd / 2)
+            if ones >= 2:
+                low[slicer] = steps[slicer]
+            else:
+                high[slicer] = steps[slicer]
+        trial += 1
+    return high
+
+
+def offset_from_step(turn, kind, i_over_gm, trim_ratio):
+    """Raw offset at SIG from the step at which the decision turns, through the trim law.
+
+    The offset lies between the shifts of the last step that gives 1 and the
+    first that gives 0, taken midway. A turn at either end of the range is out
+    of reach of the trim.
+    """
+    if turn <= -31 or turn >= 32:
+        raise MeasureError(f"the {kind} slicer's offset lies beyond its trim range (turn at step {turn})")
+
+    def shift(steps):
+        return np.sign(steps) * i_over_gm[kind] * np.log1p(abs(steps) * trim_ratio)
+
+    return float((shift(turn - 1) + shift(turn)) / 2)
 
 # ------------------------------------------------------------------------------
 # Thresholds from the afe DC transfer
@@ -386,7 +490,7 @@ def pulse_run(lane, folder, vdd, polarity, span):
     if polarity not in (1, -1):
         raise MeasureError(f"pulse polarity {polarity!r} must be +1 or -1")
     folder.mkdir(parents=True, exist_ok=True)
-    nodes = {"idle": "idle", "short": "short", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
+    nodes = {"idle": "idle", "short": "short", "cal": "cal", "rstb": "rstb", "ck0": "ck0", "ck180": "ck180"}
     common, swing = tx.COMMON_MODE, polarity * OUTER_EMF / 2
     start = LEAD_IN
     stop = start + span
@@ -400,6 +504,7 @@ VDD vdd 0 {vdd}
 {meters(lane.metered)}
 VIDLE idle 0 0
 VSHORT short 0 0
+VCAL cal 0 0
 VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0

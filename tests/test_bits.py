@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model.bits import align_and_compare, first_good_index
+from model.bits import align_and_compare, first_good_index, wake_time
 from model.prbs import prbs7, prbs7_symbols
 from model.waveform import MeasureError
 
@@ -103,3 +103,78 @@ def test_last_decision_wrong_gives_none(correct):
 def test_bad_decisions_raise(correct):
     with pytest.raises(MeasureError):
         first_good_index(correct)
+
+
+# ------------------------------------------------------------------------------
+# Wake time
+# ------------------------------------------------------------------------------
+NS = 1e-9
+
+
+def symbol_stream(count, wrong=(), start=0.0, spacing=0.5 * NS):
+    arrivals = start + np.arange(count) * spacing
+    correct = np.ones(count, dtype=bool)
+    correct[list(wrong)] = False
+    return arrivals, correct
+
+
+def test_wake_at_known_index():
+    # symbols 0 to 9 wrong, the first good one arrives 10 x 0.5 ns after 1 ns
+    arrivals, correct = symbol_stream(200, wrong=range(10), start=1 * NS)
+    assert wake_time(arrivals, correct, 0.2 * NS, 100) == pytest.approx(5.8 * NS)
+
+
+def test_right_by_chance_early_and_wrong_after():
+    # one right symbol in four among the first forty, then right to the end
+    wrong = [index for index in range(40) if index % 4] + [57]
+    arrivals, correct = symbol_stream(200, wrong=wrong)
+    assert wake_time(arrivals, correct, 0.0, 100) == pytest.approx(58 * 0.5 * NS)
+
+
+def test_run_that_starts_before_the_event():
+    # stale symbols before the event are right, those after it wrong up to index 30
+    arrivals, correct = symbol_stream(200, wrong=range(21, 31))
+    assert wake_time(arrivals, correct, 10.2 * NS, 100) == pytest.approx(15.5 * NS - 10.2 * NS)
+    # all right: the first symbol after the event counts, never one before it
+    arrivals, correct = symbol_stream(200)
+    assert wake_time(arrivals, correct, 10.2 * NS, 100) == pytest.approx(0.3 * NS)
+
+
+def test_first_arrival_after_the_event():
+    # a check that starts after the event must not read the stream from its end
+    arrivals, correct = symbol_stream(200, wrong=[3], start=20 * NS)
+    assert wake_time(arrivals, correct, 5 * NS, 100) == pytest.approx(17 * NS)
+
+
+@pytest.mark.parametrize("wrong, wake", [(12, 3 * NS), (15, 7 * NS), (16, 7 * NS)])
+def test_words_arrive_together(wrong, wake):
+    # eight symbols a word share one arrival, every 4 ns from 0
+    arrivals = np.repeat(np.arange(30) * 4 * NS, 8)
+    correct = np.ones(arrivals.size, dtype=bool)
+    correct[wrong] = False
+    assert wake_time(arrivals, correct, 1 * NS, 100) == pytest.approx(wake)
+
+
+@pytest.mark.parametrize("wrong, required, message", [
+    ([199], 10, "never settles"),
+    ([150], 100, "only 49 symbols"),
+])
+def test_unsettled_or_short_checks_raise(wrong, required, message):
+    arrivals, correct = symbol_stream(200, wrong=wrong)
+    with pytest.raises(MeasureError, match=message):
+        wake_time(arrivals, correct, 0.0, required)
+
+
+@pytest.mark.parametrize("arrivals, correct, event, message", [
+    ([], [], 0.0, "non-empty"),
+    ([1.0, 2.0], [1], 0.0, "1 verdicts for 2"),
+    ([1.0, np.nan], [1, 1], 0.0, "finite"),
+    ([1.0, 2.0], [1, 1], np.inf, "finite"),
+    ([2.0, 1.0], [1, 1], 0.0, "back in time"),
+    ([1.0, 2.0], [1, 2], 0.0, "true or false"),
+    ([1.0, 2.0], [1, 1], 3.0, "no symbol arrives after"),
+    ([[1.0, 2.0]], [[1, 1]], 0.0, "non-empty flat"),
+])
+def test_garbled_wake_input_raises(arrivals, correct, event, message):
+    with pytest.raises(MeasureError, match=message):
+        wake_time(arrivals, correct, event, 1)
