@@ -239,8 +239,9 @@ def main(argv=None):
 
     # block runs
     # The full-swing runs wait for the AC tail, because they must last 20 UI
-    # past the pulse's arrival, which the channel's length moves.
-    with ThreadPoolExecutor(2) as pool:
+    # past the pulse's arrival, which the channel's length moves. LANE_JOBS=1
+    # runs them one at a time on a shared machine.
+    with ThreadPoolExecutor(int(os.environ.get("LANE_JOBS", "2"))) as pool:
         front_job = pool.submit(frontend_runs, lane, folder / "frontend", vdd)
         delay_job = pool.submit(clock_delay_run, lane, folder / "clock", vdd)
         front = front_job.result()
@@ -335,6 +336,17 @@ def main(argv=None):
     # transistor lane
     data, cpu = lane_run(lane, folder / "lane", vdd, symbols, edge, skew, code_word, trims)
     figure("lane_cpu_s", cpu)
+    status = max(status, lane_figures(data, vdd, symbols, placement, t_sample, centre, levels, offsets, values,
+                                      lane.metered, thresholds, corner, arguments.plot))
+    say(f"wall {clock.time() - started:.0f} s")
+    return status
+
+
+def lane_figures(data, vdd, symbols, placement, t_sample, centre, levels, offsets, values, metered, thresholds,
+                 corner, plot=None):
+    """Every figure of the transistor lane run; 1 where the check ran too short."""
+    status = 0
+    first = placement.first
     wake = timing.crossings(data["time"], data["v(idle)"], vdd / 2, -1)
     if wake.size != 1:
         raise MeasureError(f"IDLE crosses VDD/2 downwards {wake.size} times, not once")
@@ -424,7 +436,7 @@ def main(argv=None):
     figure("idle_mw", idle * 1e3)
     figure("power_mw", active * 1e3)
     figure("energy_pj_per_bit", energy.energy_per_bit(active, BIT_RATE) * 1e12)
-    for net in lane.metered:
+    for net in metered:
         block = net[len("vdd_"):]
         power = energy.block_power(data["time"], -data[f"i(vm_{net})"], vdd, *run_window)
         budget = BUDGET_MW.get(block)
@@ -438,11 +450,10 @@ def main(argv=None):
         say(f"{block:14s} {power * 1e3:7.3f} mW, {note}")
         figure(f"power_{block}_mw", power * 1e3)
 
-    if arguments.plot:
+    if plot:
         from model.plots import plot_eye
-        plot_eye(data["time"], data["v(sig)"], first + settled * UI, UI, thresholds, arguments.plot,
+        plot_eye(data["time"], data["v(sig)"], first + settled * UI, UI, thresholds, plot,
                  title=f"SIG at {corner}, schematic lane, {len(span)} symbols")
-    say(f"wall {clock.time() - started:.0f} s")
     return status
 
 

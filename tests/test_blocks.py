@@ -3,6 +3,7 @@
 # ==============================================================================
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import blocks
@@ -68,3 +69,49 @@ def test_failed_figure_measure_fails(tmp_path, corner):
     header, netlist = corner
     with pytest.raises(SpiceError, match="residual_max_mv"):
         blocks.offset_run(ROOT, tmp_path / "run", header, netlist, CASES / "offset_residual_fails.sp")
+
+
+# ------------------------------------------------------------------------------
+# Trim steps and offsets through CAL
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("steps, code", [(0, 0), (5, 5), (31, 31), (-1, 33), (-31, 63)])
+def test_trim_code_sign_and_magnitude(steps, code):
+    assert blocks.trim_code(steps) == code
+
+
+def test_trim_word_places_each_slicer():
+    word = blocks.trim_word([1, -2, 0, 0, 0, 31])
+    assert word == 1 | (34 << 6) | (31 << 30)
+
+
+@pytest.mark.parametrize("steps", [32, -32])
+def test_trim_step_out_of_range_fails(steps):
+    with pytest.raises(MeasureError, match="outside"):
+        blocks.trim_code(steps)
+
+
+def test_trim_word_needs_six_slicers():
+    with pytest.raises(MeasureError, match="six"):
+        blocks.trim_word([0] * 5)
+
+
+LAW = {"lo": 0.1, "mid": 0.1, "hi": 0.2}
+
+
+def test_offset_midway_between_the_steps_of_the_turn():
+    # decision 1 at step 3, 0 at step 4
+    expected = (0.1 * np.log1p(3 * 0.05) + 0.1 * np.log1p(4 * 0.05)) / 2
+    assert blocks.offset_from_step(4, "lo", LAW, 0.05) == pytest.approx(expected)
+    assert blocks.offset_from_step(-3, "lo", LAW, 0.05) == pytest.approx(-expected)
+    assert blocks.offset_from_step(4, "hi", LAW, 0.05) == pytest.approx(2 * expected)
+
+
+def test_offset_about_zero():
+    # 1 at step -1, 0 at step 0: the offset lies half a step below zero
+    assert blocks.offset_from_step(0, "mid", LAW, 0.05) == pytest.approx(-0.05 * np.log1p(0.05))
+
+
+@pytest.mark.parametrize("turn", [-31, 32])
+def test_offset_beyond_the_trim_fails(turn):
+    with pytest.raises(MeasureError, match="beyond its trim range"):
+        blocks.offset_from_step(turn, "mid", LAW, 0.05)

@@ -84,3 +84,37 @@ def test_threshold_outside_its_window_fails():
     levels, _ = blocks.level_means(front([-600, -200, 0, 200, 600]))
     with pytest.raises(MeasureError, match="outside its DAC window"):
         blocks.threshold_codes(levels, 0.45)
+
+
+# ------------------------------------------------------------------------------
+# Symbols from the clock placement
+# ------------------------------------------------------------------------------
+def test_clock_edge_names_its_symbol():
+    from benches.lane import Placement
+    placement = Placement(first=1.2e-9, apertures=[40e-12, 60e-12])
+    assert placement.symbol(1.16e-9 + 2e-9, 0) == 4
+    assert placement.symbol(1.14e-9 + 2.5e-9, 1) == 5
+    with pytest.raises(MeasureError, match="180 degree clock edge"):
+        placement.symbol(1.14e-9 + 2e-9, 1)
+    with pytest.raises(MeasureError, match="samples no symbol"):
+        placement.symbol(1.16e-9 + 2.2e-9, 0)
+
+
+def test_decisions_sorted_without_gaps():
+    from benches.lane import ordered
+    index, times, levels = ordered([(5, 2.0, 1), (4, 1.0, 3), (6, 2.0, 0)], "D")
+    assert list(index) == [4, 5, 6] and list(times) == [1.0, 2.0, 2.0] and list(levels) == [3, 1, 0]
+    with pytest.raises(MeasureError, match="skip or repeat near symbol 5"):
+        ordered([(4, 1.0, 3), (5, 2.0, 1), (7, 2.0, 0)], "D")
+    with pytest.raises(MeasureError, match="skip or repeat"):
+        ordered([(4, 1.0, 3), (4, 2.0, 1)], "D")
+    with pytest.raises(MeasureError, match="no symbol"):
+        ordered([], "D")
+
+
+def test_bit_errors_of_levels():
+    from benches.lane import bit_errors
+    sent = np.array([0, 1, 2, 3, 2])
+    assert bit_errors(sent, sent) == 0
+    # 0 to 1 is one Gray bit, 3 to 1 two (10 and 01), a bubble two
+    assert bit_errors([1, 1, 2, 1, -1], sent) == 5

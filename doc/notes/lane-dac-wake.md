@@ -21,3 +21,9 @@ The DAC's own bench drives VZERO from an ideal 0.45 V, so it showed a 62 ns sett
 ## 3. Fix
 
 The DAC was rewritten (doc/notes/thr_dac-open-items.md). It stays biased through idle, zero_replica's load holds VZERO near its running level, and the thresholds only follow VZERO's own step at wake. In the lane at tt the thresholds are within 1 mV of their final values 15 ns after IDLE falls. The error count above was also inflated by a decode fault in the lane script (doc/notes/lane-thermometer-decode.md).
+
+## 4. Wake figure on D[23:0]
+
+The wake figure is taken on D[23:0], where the logic reads the lane (findings R25, R32 and R39). The transmitter sends from 4 ns before IDLE falls, RSTB stays high for the whole run as it does through idle after the first bring-up, so the divider resumes from the phase that it held, and the run starts from the idle operating point. Each symbol on D[23:0] is named by the clocks alone. The CK2 edge after CKB0 rise n captures the 0° decision of rise n − 1 and the 180° decision that followed rise n − 2, Q(i) of a demux4 holds the capture made 6 − i CK2 edges before the CK250 fall at which the logic reads it, and the symbol sampled at each clock edge follows from where the clock was placed. No alignment is searched after wake.
+
+wake_ns is the time from IDLE crossing VDD/2 to the CK250 fall that brings the first symbol after which every symbol is right to the end of the check. At least 127 symbols must follow that one, otherwise the bench fails rather than print a figure. The bench also prints wake_slicers_ns, the same time taken to the sampling instants at the slicers, and clock_restart_0_ns and clock_restart_180_ns, the first rise of each phase's clock at the slicers after IDLE crosses VDD/2.

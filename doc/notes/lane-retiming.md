@@ -16,12 +16,12 @@ The demux bench drives clk_div, four demux4 and six retime_latch from CK0 and CK
 
 | Figure | tt | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|
-| decision_early_ps | 195.6 | 154.1 | 146.7 | about 150 |
-| decision_late_ps | 530.1 | 490.8 | 479.4 | about 480 |
-| capture_margin_ps | 448.1 | 424.0 | 457.4 | at least 300 |
+| decision_early_ps | 150.6 | 154.1 | 146.7 | about 150 |
+| decision_late_ps | 485.5 | 490.8 | 479.4 | about 480 |
+| capture_margin_ps | 448.0 | 424.0 | 457.4 | at least 300 |
 | divider_delay_ps | 195.3 | 271.8 | 142.4 | |
 | order_latency_0_cycles | 7 | 7 | 7 | |
 | order_latency_180_cycles | 7 | 7 | 7 | |
 | order_ok | 1 | 1 | 1 | 1 |
 
-The tt run placed the decisions about 45 ps later than the other corners (source edges 190 and 520 ps after the clock source edge, against 145 and 475 ps at ss_cold and ff_cold). The dynamic latches leave floating nodes at the operating point, where ss_cold did not converge until the bench set a 10 GΩ shunt on every node.
+The dynamic latches leave floating nodes at the operating point, where ss_cold did not converge until the bench set a 10 GΩ shunt on every node.

@@ -11,3 +11,9 @@ The lane script measures each slicer's sampling instant at its corner. Three sli
 ## 3. Sweep window
 
 The first sweep ran from 100 ps before to 150 ps after the bench clock's edge. At ss_hot the clock buffer adds 82 ps, so the window ended 65 ps after the clock reached the slicers, before the LO slicer's instant, and the lane stopped with an error (whole sign-off run at commit 6626440). The sweep is now centred on the clock delay that the lane has measured at its corner.
+
+## 4. Apertures through the preamps
+
+With the threshold preamps in the lane, the sampling instant is taken at SIG rather than at the slicer input, so it holds the preamp's delay as well as the StrongARM's own aperture. The lane bench drives the pads of the whole lane, DC-coupled at their own common mode through 50 Ω, with a 1 GHz square wave between the outer levels whose edges move 5 ps later every clock cycle. SIG's rising edge crosses each threshold once a cycle for the 0° slicers and its falling edge for the 180° slicers, so one run gives all six instants, each as the time from the slicer's clock crossing VDD/2 to SIG's own crossing of that threshold at which the decision turns. The thresholds are at the trained codes, and the trims are the trained ones.
+
+Each phase's clock is placed from its own slicers, so that the mean of its three instants falls on the model's sampling instant, with that phase's own clock delay. The clock is never placed at a mean of instants that spread over more than 20 ps (finding R31), because the mean then samples at least one slicer 10 ps or more from the instant that the model chose. The lane bench prints the six instants and each phase's spread, and stops with an error before the lane run when either spread exceeds 20 ps. The row r31_aperture_spread holds the larger spread to 20 ps at every corner.
