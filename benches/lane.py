@@ -308,7 +308,7 @@ def main(argv=None):
     say(f"trims 0x{trims:09X} from the logic's calibration on the model")
 
     # sampling instants, and each phase's clock placed from its own
-    apertures = aperture_run(lane, folder / "aperture", vdd, front, code_word, trims, delays[0])
+    apertures = aperture_run(lane, folder / "aperture", vdd, t_sample, code_word, trims, delays[0])
     for name in SLICERS:
         figure(f"aperture_{name}_ps", apertures[name] * 1e12)
     phase_apertures, spread = [], 0.0

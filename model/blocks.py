@@ -333,54 +333,76 @@ wrdata run.txt {" ".join(saved)}
 """
 
 
-def aperture_run(lane, folder, vdd, front, code_word, trims, clock_delay):
+def aperture_run(lane, folder, vdd, t_sample, code_word, trims, clock_delay):
     """Sampling instant of each of the six slicers, referred to SIG, after its clock crosses VDD/2.
 
-    The pads carry a 1 GHz square wave between the outer levels, DC-coupled,
-    whose edges move 5 ps later every clock cycle. Each 0 degree slicer sees
-    SIG rise through its threshold and each 180 degree slicer sees it fall,
-    and the decision turns where SIG's own crossing passes the sampling
-    instant. The preamps, the afe's drive of SIG and the trims are the lane's.
+    The transmitter sends a 1 GHz square wave between the outer levels through
+    the channel, whose edges move 5 ps later every clock cycle. Each 0 degree
+    slicer sees SIG rise through its threshold and each 180 degree slicer sees
+    it fall, and the decision turns where SIG's own crossing passes the
+    sampling instant. The edges reach SIG about half a UI before the model's
+    sampling instant of the symbol that they start, so they are launched to
+    cross near the clock. The preamps, the afe's drive of SIG and the trims
+    are the lane's.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    period, start = 1e-9, 3e-9
+    period = 1e-9
     offsets = np.arange(-60e-12, 241e-12, 5e-12)
+    latency = t_sample - RAMP / 2 - UI / 2
+    start = np.ceil((latency + 1e-9) / period) * period
     edges = start + np.arange(offsets.size) * period
+    targets = edges + CLOCK_EDGE / 2 + clock_delay + offsets
     swing = OUTER_EMF / 2
-    points = [(0.0, -swing)]
-    for edge, offset in zip(edges, offsets):
-        rise = edge + CLOCK_EDGE / 2 + clock_delay + offset - RAMP / 2
-        points += [(rise, -swing), (rise + RAMP, swing), (rise + period / 2, swing),
-                   (rise + period / 2 + RAMP, -swing)]
+
+    # the wave starts from the common mode, so the coupling keeps no step
+    points = [(0.0, 0.0)]
+    for target in targets:
+        centre = target - latency
+        points += [(centre - RAMP / 2, points[-1][1]), (centre + RAMP / 2, swing),
+                   (centre + period / 2 - RAMP / 2, swing), (centre + period / 2 + RAMP / 2, -swing)]
+    common = tx.COMMON_MODE
+    transmitter = "\n".join([
+        "VEP emfp 0 PWL(" + " ".join(f"{time:.5e} {common + level:.5f}" for time, level in points) + ")",
+        "VEN emfn 0 PWL(" + " ".join(f"{time:.5e} {common - level:.5f}" for time, level in points) + ")",
+        f"RSP emfp txp {tx.R_SOURCE:g}", f"RSN emfn txn {tx.R_SOURCE:g}",
+        f"CTP txp 0 {tx.C_PAD:g}", f"CTN txn 0 {tx.C_PAD:g}", "XCH txp txn padp padn channel"])
     stop = edges[-1] + 2 * period
     saved = ["v(xlane.sig)", "v(xlane.ckb0)", "v(xlane.ckb180)"] + [f"v(xlane.vth_{kind})" for kind in KINDS]
     saved += [f"v(xlane.{name})" for name in SLICERS]
     deck = folder / "aperture.sp"
-    deck.write_text(control_deck(lane, "empyx slicer sampling instants", vdd, code_word, trims,
-                                 pad_drive(front["padcm"], points), clocks(start, vdd), stop, saved))
+    deck.write_text(control_deck(lane, "empyx slicer sampling instants", vdd, code_word, trims, transmitter,
+                                 clocks(start, vdd), stop, saved))
     run_ngspice(deck, folder)
     data = read_wrdata(folder / "run.txt", saved)
-    time, sig = data["time"], data["v(xlane.sig)"]
+    return apertures_from_run(data, vdd, targets, offsets, period)
 
+
+def apertures_from_run(data, vdd, targets, offsets, period=1e-9):
+    """Six sampling instants from the aperture run's waveforms.
+
+    targets are the instants at which SIG's edge of each cycle was aimed,
+    offsets how far each lies after its 0 degree clock edge; the 180 degree
+    slicers see the opposite edge half a period later.
+    """
+    time, sig = data["time"], data["v(xlane.sig)"]
     instants = {}
     for phase, clock, direction in ((0, "v(xlane.ckb0)", +1), (1, "v(xlane.ckb180)", -1)):
         pins = timing.crossings(time, data[clock], vdd / 2, +1)
-        expected = edges + CLOCK_EDGE / 2 + clock_delay + phase * period / 2
         for kind_index, kind in enumerate(KINDS):
             name = SLICERS[3 * phase + kind_index]
             passes = timing.crossings(time, sig - data[f"v(xlane.vth_{kind})"], 0.0, direction)
             delays, decided = [], []
-            for cycle, target in enumerate(expected):
-                near = pins[np.abs(pins - target) < 0.3e-9]
+            for target, offset in zip(targets + phase * period / 2, offsets):
+                near = pins[np.abs(pins - (target - offset)) < 0.3e-9]
                 if near.size != 1:
-                    raise MeasureError(f"the aperture run shows {near.size} {name} clock edges near {target:.4e} s")
-                pad_edge = edges[cycle] + CLOCK_EDGE / 2 + clock_delay + offsets[cycle] + phase * period / 2
-                after = passes[passes > pad_edge - RAMP]
-                if after.size == 0:
-                    raise MeasureError(f"SIG never passes the {kind} threshold after {pad_edge:.4e} s")
-                delays.append(after[0] - near[0])
+                    raise MeasureError(f"the aperture run shows {near.size} {name} clock edges near {target - offset:.4e} s")
+                near = near[0]
+                crossing = passes[np.abs(passes - target) < 0.35e-9]
+                if crossing.size != 1:
+                    raise MeasureError(f"SIG passes the {kind} threshold {crossing.size} times near {target:.4e} s")
+                delays.append(crossing[0] - near)
                 # held by the SR latch until the slicer's next clock edge
-                high = value_at(time, data[f"v(xlane.{name})"], near[0] + 0.9e-9) > vdd / 2
+                high = value_at(time, data[f"v(xlane.{name})"], near + 0.9e-9) > vdd / 2
                 decided.append(int(high) if direction > 0 else int(not high))
             try:
                 instants[name] = timing.aperture(np.array(delays), np.array(decided))

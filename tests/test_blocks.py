@@ -115,3 +115,69 @@ def test_offset_about_zero():
 def test_offset_beyond_the_trim_fails(turn):
     with pytest.raises(MeasureError, match="beyond its trim range"):
         blocks.offset_from_step(turn, "mid", LAW, 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Sampling instants from the aperture run
+# ------------------------------------------------------------------------------
+APERTURES = {"s0lo": 40e-12, "s0mid": 52e-12, "s0hi": 61e-12, "s180lo": 47e-12, "s180mid": 55e-12, "s180hi": 70e-12}
+THRESHOLDS = {"lo": 0.4, "mid": 0.5, "hi": 0.6}
+
+
+def aperture_waveforms(apertures=APERTURES, swap=False):
+    """Ideal slicers with known sampling instants on a square wave whose edges move 5 ps a cycle."""
+    period, dt = 1e-9, 1e-12
+    offsets = np.arange(-60e-12, 241e-12, 5e-12)
+    clock0 = 3e-9 + 85e-12 + np.arange(offsets.size) * period
+    targets = clock0 + offsets
+    time = np.arange(0.0, clock0[-1] + 2 * period, dt)
+
+    # SIG: 100 ps ramps between 0.2 and 0.8 V, rising at each target and falling half a period later
+    sig = np.full(time.size, 0.2)
+    for target in targets:
+        sig += 0.6 * np.clip((time - target + 50e-12) / 100e-12, 0, 1)
+        sig -= 0.6 * np.clip((time - target - period / 2 + 50e-12) / 100e-12, 0, 1)
+    data = {"time": time, "v(xlane.sig)": sig}
+    for phase, clock in ((0, clock0), (1, clock0 + period / 2)):
+        trace = np.zeros(time.size)
+        for edge in clock:
+            trace += 1.2 * np.clip((time - edge + 15e-12) / 30e-12, 0, 1)
+            trace -= 1.2 * np.clip((time - edge - period / 2 + 15e-12) / 30e-12, 0, 1)
+        data["v(xlane.ckb0)" if phase == 0 else "v(xlane.ckb180)"] = trace
+        for kind in blocks.KINDS:
+            name = f"s{180 * phase}{kind}"
+            output = np.zeros(time.size)
+            for edge in clock:
+                high = np.interp(edge + apertures[name], time, sig) > THRESHOLDS[kind]
+                output[(time >= edge + 0.2e-9) & (time < edge + period + 0.2e-9)] = 1.2 * high
+            data[f"v(xlane.{name})"] = output
+    for kind in blocks.KINDS:
+        data[f"v(xlane.vth_{kind})"] = np.full(time.size, THRESHOLDS[kind])
+    return data, targets, offsets
+
+
+def test_apertures_known():
+    data, targets, offsets = aperture_waveforms()
+    found = blocks.apertures_from_run(data, 1.2, targets, offsets)
+    for name, instant in APERTURES.items():
+        assert found[name] == pytest.approx(instant, abs=2.5e-12), name
+
+
+def test_apertures_of_unequal_slicers_in_both_orders():
+    swapped = dict(APERTURES, s0lo=APERTURES["s0hi"], s0hi=APERTURES["s0lo"])
+    data, targets, offsets = aperture_waveforms(swapped)
+    found = blocks.apertures_from_run(data, 1.2, targets, offsets)
+    assert found["s0lo"] - found["s0hi"] == pytest.approx(21e-12, abs=5e-12)
+
+
+def test_aperture_outside_the_sweep_fails():
+    data, targets, offsets = aperture_waveforms(dict(APERTURES, s180mid=400e-12))
+    with pytest.raises(MeasureError, match="s180mid slicer"):
+        blocks.apertures_from_run(data, 1.2, targets, offsets)
+
+
+def test_missing_clock_edge_fails():
+    data, targets, offsets = aperture_waveforms()
+    data["v(xlane.ckb180)"] = np.zeros(data["time"].size)
+    with pytest.raises(MeasureError, match="0 s180lo clock edges"):
+        blocks.apertures_from_run(data, 1.2, targets, offsets)
