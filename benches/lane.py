@@ -163,6 +163,8 @@ def demux_decisions(data, vdd, placement, after):
     reads = reads[reads > after]
     captures = timing.crossings(time, data["v(ck2)"], vdd / 2, 0)
     rises = timing.crossings(time, data["v(ckb0)"], vdd / 2, +1)
+    if captures.size == 0:
+        raise MeasureError("CK2 never moves, so no CK250 fall meets a CK2 edge")
     decided = []
     for read in reads:
         nearest = int(np.argmin(np.abs(captures - read)))

@@ -118,3 +118,73 @@ def test_bit_errors_of_levels():
     assert bit_errors(sent, sent) == 0
     # 0 to 1 is one Gray bit, 3 to 1 two (10 and 01), a bubble two
     assert bit_errors([1, 1, 2, 1, -1], sent) == 5
+
+
+# ------------------------------------------------------------------------------
+# Symbols on D[23:0] named by the clocks
+# ------------------------------------------------------------------------------
+def step_trace(time, edges, levels):
+    """Level levels[k] from edges[k] on, 0 before the first edge, 2 ps ramps."""
+    trace = np.zeros(time.size)
+    previous = 0.0
+    for edge, level in zip(edges, levels):
+        trace += (level - previous) * np.clip((time - edge + 1e-12) / 2e-12, 0, 1)
+        previous = level
+    return trace
+
+
+def demux_waveforms(sent, first=1.25e-9, aperture=50e-12, rises=40, t_div=200e-12):
+    """Clocks and D[23:0] of an ideal lane whose pipeline is the one the lane bench assumes."""
+    from benches.lane import DEMUX_EDGES
+    vdd = 1.2
+    time = np.arange(0.0, first + rises * 1e-9 + 2e-9, 1e-12)
+    clock0 = first - aperture + np.arange(rises) * 1e-9
+    data = {"time": time}
+    data["v(ckb0)"] = step_trace(time, np.sort(np.concatenate([clock0, clock0 + 0.5e-9])), [vdd, 0.0] * rises)
+    data["v(ckb180)"] = step_trace(time, np.sort(np.concatenate([clock0 + 0.5e-9, clock0 + 1e-9])), [vdd, 0.0] * rises)
+    captures = clock0 + t_div
+    data["v(ck2)"] = step_trace(time, captures, [vdd, 0.0] * (rises // 2))
+    # CK250 falls with every fourth CK2 edge, at the CK2 falls
+    reads = captures[7::4]
+    data["v(ck250)"] = step_trace(time, np.sort(np.concatenate([reads - 2e-9, reads])), [vdd, 0.0] * reads.size)
+    bits = np.zeros((24, reads.size))
+    for read, j in enumerate(range(7, rises, 4)):
+        for slot in range(4):
+            capture = j - DEMUX_EDGES + slot
+            if capture < 2:
+                continue
+            for phase, index in ((0, 2 * (capture - 1)), (1, 2 * (capture - 2) + 1)):
+                level = sent[index]
+                for kind in range(3):
+                    bits[4 * (3 * phase + kind) + slot, read] = level > kind
+    for bit in range(24):
+        data[f"v(d{bit})"] = step_trace(time, reads - 1e-9, bits[bit] * vdd)
+    return data
+
+
+def test_demux_symbols_follow_the_clocks():
+    from benches.lane import Placement, demux_decisions
+    sent = np.asarray(prbs.prbs7_symbols(100))
+    data = demux_waveforms(sent)
+    index, arrivals, levels = demux_decisions(data, 1.2, Placement(1.25e-9, [50e-12, 50e-12]), 0.0)
+    assert index[0] == 1 and index.size > 50
+    assert np.array_equal(levels, sent[index])
+    assert np.all(np.diff(arrivals) >= 0)
+
+
+def test_demux_symbols_one_cycle_late_are_wrong():
+    # a pipeline one CK0 cycle longer than assumed shifts every symbol by two
+    from benches.lane import Placement, demux_decisions
+    sent = np.asarray(prbs.prbs7_symbols(100))
+    data = demux_waveforms(sent, first=1.25e-9)
+    index, _, levels = demux_decisions(data, 1.2, Placement(1.25e-9 - 1e-9, [50e-12, 50e-12]), 0.0)
+    assert np.count_nonzero(levels != sent[index]) > index.size / 2
+
+
+def test_demux_read_without_a_capture_fails():
+    from benches.lane import Placement, demux_decisions
+    sent = np.asarray(prbs.prbs7_symbols(100))
+    data = demux_waveforms(sent)
+    data["v(ck2)"] = np.zeros(data["time"].size)
+    with pytest.raises(MeasureError, match="meets a CK2 edge"):
+        demux_decisions(data, 1.2, Placement(1.25e-9, [50e-12, 50e-12]), 0.0)
