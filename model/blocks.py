@@ -347,15 +347,17 @@ def aperture_run(lane, folder, vdd, t_sample, code_word, trims, clock_delay):
     """
     folder.mkdir(parents=True, exist_ok=True)
     period = 1e-9
-    offsets = np.arange(-60e-12, 241e-12, 5e-12)
+    offsets = np.arange(-250e-12, 51e-12, 5e-12)
     latency = t_sample - RAMP / 2 - UI / 2
     start = np.ceil((latency + 1e-9) / period) * period
     edges = start + np.arange(offsets.size) * period
     targets = edges + CLOCK_EDGE / 2 + clock_delay + offsets
     swing = OUTER_EMF / 2
 
-    # the wave starts from the common mode, so the coupling keeps no step
-    points = [(0.0, 0.0)]
+    # The wave starts from the common mode, so the coupling keeps no step, and
+    # opens with a low half period, so its first edge passes every threshold.
+    first = targets[0] - latency - period / 2
+    points = [(0.0, 0.0), (first - RAMP / 2, 0.0), (first + RAMP / 2, -swing)]
     for target in targets:
         centre = target - latency
         points += [(centre - RAMP / 2, points[-1][1]), (centre + RAMP / 2, swing),
@@ -380,35 +382,60 @@ def aperture_run(lane, folder, vdd, t_sample, code_word, trims, clock_delay):
 def apertures_from_run(data, vdd, targets, offsets, period=1e-9):
     """Six sampling instants from the aperture run's waveforms.
 
-    targets are the instants at which SIG's edge of each cycle was aimed,
-    offsets how far each lies after its 0 degree clock edge; the 180 degree
-    slicers see the opposite edge half a period later.
+    targets are the instants at which SIG's rising edge of each cycle was
+    aimed and offsets how far each lies after its 0 degree clock edge; the 180
+    degree clock follows half a period later. Each slicer's instant is the
+    delay after its clock at which SIG, less its threshold, best predicts the
+    decisions of every cycle, so both the rising and the falling edges of the
+    wave count wherever they pass it.
     """
     time, sig = data["time"], data["v(xlane.sig)"]
     instants = {}
-    for phase, clock, direction in ((0, "v(xlane.ckb0)", +1), (1, "v(xlane.ckb180)", -1)):
+    for phase, clock in ((0, "v(xlane.ckb0)"), (1, "v(xlane.ckb180)")):
         pins = timing.crossings(time, data[clock], vdd / 2, +1)
+        edges = []
+        for target, offset in zip(targets + phase * period / 2, offsets):
+            near = pins[np.abs(pins - (target - offset)) < 0.3e-9]
+            if near.size != 1:
+                raise MeasureError(f"the aperture run shows {near.size} {180 * phase} degree clock edges "
+                                   f"near {target - offset:.4e} s")
+            edges.append(near[0])
+        edges = np.array(edges)
         for kind_index, kind in enumerate(KINDS):
             name = SLICERS[3 * phase + kind_index]
-            passes = timing.crossings(time, sig - data[f"v(xlane.vth_{kind})"], 0.0, direction)
-            delays, decided = [], []
-            for target, offset in zip(targets + phase * period / 2, offsets):
-                near = pins[np.abs(pins - (target - offset)) < 0.3e-9]
-                if near.size != 1:
-                    raise MeasureError(f"the aperture run shows {near.size} {name} clock edges near {target - offset:.4e} s")
-                near = near[0]
-                crossing = passes[np.abs(passes - target) < 0.35e-9]
-                if crossing.size != 1:
-                    raise MeasureError(f"SIG passes the {kind} threshold {crossing.size} times near {target:.4e} s")
-                delays.append(crossing[0] - near)
-                # held by the SR latch until the slicer's next clock edge
-                high = value_at(time, data[f"v(xlane.{name})"], near + 0.9e-9) > vdd / 2
-                decided.append(int(high) if direction > 0 else int(not high))
+            # held by the SR latch until the slicer's next clock edge
+            decided = value_at(time, data[f"v(xlane.{name})"], edges + 0.9e-9) > vdd / 2
             try:
-                instants[name] = timing.aperture(np.array(delays), np.array(decided))
+                instants[name] = sampling_instant(time, sig - data[f"v(xlane.vth_{kind})"], edges, decided)
             except MeasureError as error:
                 raise MeasureError(f"{name} slicer: {error}") from None
     return instants
+
+
+def sampling_instant(time, difference, edges, decided, reach=500e-12, step=1e-12, wrong=2, widest=15e-12):
+    """Delay after the clock edges at which the sign of difference matches the decisions best.
+
+    Up to wrong decisions may disagree, because a decision taken close to
+    the crossing can go either way. The delays that match best must form
+    one interval no wider than widest, otherwise the sweep did not pass the
+    instant and the instant is unknown.
+    """
+    edges = np.asarray(edges, dtype=float)
+    decided = np.asarray(decided).astype(bool)
+    if edges.ndim != 1 or edges.size == 0 or decided.shape != edges.shape:
+        raise MeasureError(f"{decided.size} decisions for {edges.size} clock edges")
+    delays = np.arange(-reach, reach + step / 2, step)
+    predicted = np.interp(edges[:, None] + delays[None, :], time, difference) > 0
+    misses = np.count_nonzero(predicted != decided[:, None], axis=0)
+    best = misses.min()
+    if best > wrong:
+        raise MeasureError(f"no delay within {reach * 1e12:.0f} ps explains the decisions, "
+                           f"the best leaves {best} of {edges.size} wrong")
+    chosen = delays[misses == best]
+    if chosen[-1] - chosen[0] > widest or np.any(np.diff(chosen) > 1.5 * step):
+        raise MeasureError(f"the decisions fit delays from {chosen[0] * 1e12:.0f} to {chosen[-1] * 1e12:.0f} ps, "
+                           "so the sweep did not pass the sampling instant")
+    return float((chosen[0] + chosen[-1]) / 2)
 
 
 def cal_offset_run(lane, folder, vdd, front, code_word, cycles=6):

@@ -179,5 +179,5 @@ def test_aperture_outside_the_sweep_fails():
 def test_missing_clock_edge_fails():
     data, targets, offsets = aperture_waveforms()
     data["v(xlane.ckb180)"] = np.zeros(data["time"].size)
-    with pytest.raises(MeasureError, match="0 s180lo clock edges"):
+    with pytest.raises(MeasureError, match="0 180 degree clock edges"):
         blocks.apertures_from_run(data, 1.2, targets, offsets)

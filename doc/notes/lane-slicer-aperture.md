@@ -17,3 +17,18 @@ The first sweep ran from 100 ps before to 150 ps after the bench clock's edge. A
 With the threshold preamps in the lane, the sampling instant is taken at SIG rather than at the slicer input, so it holds the preamp's delay as well as the StrongARM's own aperture. The lane bench drives the pads of the whole lane, DC-coupled at their own common mode through 50 Ω, with a 1 GHz square wave between the outer levels whose edges move 5 ps later every clock cycle. SIG's rising edge crosses each threshold once a cycle for the 0° slicers and its falling edge for the 180° slicers, so one run gives all six instants, each as the time from the slicer's clock crossing VDD/2 to SIG's own crossing of that threshold at which the decision turns. The thresholds are at the trained codes, and the trims are the trained ones.
 
 Each phase's clock is placed from its own slicers, so that the mean of its three instants falls on the model's sampling instant, with that phase's own clock delay. The clock is never placed at a mean of instants that spread over more than 20 ps (finding R31), because the mean then samples at least one slicer 10 ps or more from the instant that the model chose. The lane bench prints the six instants and each phase's spread, and stops with an error before the lane run when either spread exceeds 20 ps. The row r31_aperture_spread holds the larger spread to 20 ps at every corner.
+
+## 5. First runs through the preamps
+
+The first aperture runs with the threshold preamps and the StrongARM slicer3 (lane bench at tt and ss_cold, schematic) swept SIG's rising edge from 60 ps before to 240 ps after the 0° clock, aimed at half a UI before the model's sampling instant. Both stopped with an error, and no lane transient was run. The first cycle rose from the common mode, so it never crossed VTH_LO, and SIG's edges in fact crossed the middle threshold about 110 ps after their aim, LO about 80 ps earlier and HI about 100 ps later. Read against SIG itself, every decision of both runs is explained by one sampling instant per slicer, which lies before the clock crosses VDD/2 at the slicers. The table gives the instants that the sweep passed, and the interval that the decisions leave for the others (schematic).
+
+| Slicer | tt | ss_cold |
+|---|---|---|
+| s0lo | −102.5 ps | −119.0 ps |
+| s0mid | −132 to 55 ps | −127 to 17 ps |
+| s0hi | −226 to 155 ps | −248 to 161 ps |
+| s180lo | −227 to 148 ps | −251 to 149 ps |
+| s180mid | −149 to 75 ps | −188 to 77 ps |
+| s180hi | −81.0 ps | −80.0 ps |
+
+The analysis now takes each slicer's instant as the delay after its clock at which SIG less its threshold predicts every decision, so the rising and the falling edges both count. The wave opens with a low half period, and the sweep runs from 250 ps before to 50 ps after the clock. These changes have not been run yet, and the r31_aperture_spread row is not yet measured. A negative instant means that the preamp's delay is shorter than the time from the clock's crossing of VDD/2 to the StrongARM's sampling. This has not been checked against the preamp and slicer benches.
