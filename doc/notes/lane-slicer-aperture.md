@@ -32,3 +32,5 @@ The first aperture runs with the threshold preamps and the StrongARM slicer3 (la
 | s180hi | −81.0 ps | −80.0 ps |
 
 The analysis now takes each slicer's instant as the delay after its clock at which SIG less its threshold predicts every decision, so the rising and the falling edges both count. The wave opens with a low half period, and the sweep runs from 250 ps before to 50 ps after the clock. These changes have not been run yet, and the r31_aperture_spread row is not yet measured. A negative instant means that the preamp's delay is shorter than the time from the clock's crossing of VDD/2 to the StrongARM's sampling. This has not been checked against the preamp and slicer benches.
+
+A scratch run of the new aperture deck at tt (schematic, the tt run's codes and trims, not a lane bench run) gave −71.0 ps for s0lo, −84.0 ps for s0mid, −77.0 ps for s180mid and −65.0 ps for s180hi. The sweep did not pass the instants of s0hi and s180lo, whose decisions fit −416 to −50 ps and −416 to −47 ps. The s0lo instant differs by 31 ps from the first run, in which the falling edge set it, so the instant depends on the edge that passes it, and the sweep must cover both edges at every threshold before the spread can be judged.
