@@ -30,31 +30,32 @@ XMBU  PB   EN   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * The tail has about 0.12 V at ss_cold with the gates at 0.39 V, so it is wide
 * and works near weak inversion.
-XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=48u   l=0.3u  ng=8     $ 8 x XMBP, 96 uA at tt
+XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=60u   l=0.3u  ng=10    $ 10 x XMBP, 120 uA at tt
 XMP1  FS   GS   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4     $ 2.7 mV rms pair offset
 XMP2  FT   VTH  TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
 
 * ------------------------------------------------------------------------------
 * Fold
 * ------------------------------------------------------------------------------
-* Short mirrors, because the diode node is the slower of the two poles. The
-* source resistors cut the mirrors' share of the offset by about half, and
-* the capacitors across them restore the diode node's pole. Resistor and
+* Small mirror devices at a high current density, because the diode node is
+* the slower of the two poles and sets most of the delay that HI does not
+* have. The source resistors cut the mirrors' share of the offset, and the
+* capacitors across them restore the diode node's pole. Resistor and
 * capacitor scale with the device, so the mirror ratio holds at every
 * frequency.
-XMD1  FS   FS   SD1  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
-XMD2  FT   FT   SD2  VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
-XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=10u   l=0.13u ng=2     $ 2.5 x the diode
-XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=10u   l=0.13u ng=2
+XMD1  FS   FS   SD1  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMD2  FT   FT   SD2  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
+XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2     $ 2.5 x the diode
+XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
 
-XRSD1 SD1  VSS  VSS  rppd w=1u l=6.5u                          $ 1.75 kohm, about 2 / gm of the diode
-XRSD2 SD2  VSS  VSS  rppd w=1u l=6.5u
-XRSO1 SO1  VSS  VSS  rppd w=2.5u l=6.5u
-XRSO2 SO2  VSS  VSS  rppd w=2.5u l=6.5u
-XCSD1 SD1  VSS  cap_cmim w=14u l=14u                           $ 0.29 pF
-XCSD2 SD2  VSS  cap_cmim w=14u l=14u
-XCSO1 SO1  VSS  cap_cmim w=35u l=14u
-XCSO2 SO2  VSS  cap_cmim w=35u l=14u
+XRSD1 SD1  VSS  VSS  rppd w=1u   l=13u                          $ 3.5 kohm
+XRSD2 SD2  VSS  VSS  rppd w=1u   l=13u
+XRSO1 SO1  VSS  VSS  rppd w=2.5u l=13u
+XRSO2 SO2  VSS  VSS  rppd w=2.5u l=13u
+XCSD1 SD1  VSS  cap_cmim w=7u    l=14u                          $ 0.15 pF
+XCSD2 SD2  VSS  cap_cmim w=7u    l=14u
+XCSO1 SO1  VSS  cap_cmim w=17.5u l=14u
+XCSO2 SO2  VSS  cap_cmim w=17.5u l=14u
 
 * ------------------------------------------------------------------------------
 * Loads
