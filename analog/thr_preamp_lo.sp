@@ -48,21 +48,21 @@ XMD2  FT   FT   SD2  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
 XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2     $ 2.5 x the diode
 XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
 
-XRSD1 SD1  VSS  VSS  rppd w=1u   l=13u                          $ 3.5 kohm
-XRSD2 SD2  VSS  VSS  rppd w=1u   l=13u
-XRSO1 SO1  VSS  VSS  rppd w=2.5u l=13u
-XRSO2 SO2  VSS  VSS  rppd w=2.5u l=13u
-XCSD1 SD1  VSS  cap_cmim w=7u    l=14u                          $ 0.15 pF
-XCSD2 SD2  VSS  cap_cmim w=7u    l=14u
-XCSO1 SO1  VSS  cap_cmim w=17.5u l=14u
-XCSO2 SO2  VSS  cap_cmim w=17.5u l=14u
+XRSD1 SD1  VSS  VSS  rppd w=1u   l=6.5u                         $ 1.75 kohm
+XRSD2 SD2  VSS  VSS  rppd w=1u   l=6.5u
+XRSO1 SO1  VSS  VSS  rppd w=2.5u l=6.5u
+XRSO2 SO2  VSS  VSS  rppd w=2.5u l=6.5u
+XCSD1 SD1  VSS  cap_cmim w=14u   l=14u                          $ 0.29 pF
+XCSD2 SD2  VSS  cap_cmim w=14u   l=14u
+XCSO1 SO1  VSS  cap_cmim w=35u   l=14u
+XCSO2 SO2  VSS  cap_cmim w=35u   l=14u
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 * The common leg sets the output common mode from the sum of both mirror
 * currents, so no resistor runs from the outputs to ground.
-XRM   VDD  CM   VSS  rppd w=1u l=3.2u                          $ 0.9 kohm, common mode 0.73 to 0.85 V
+XRM   VDD  CM   VSS  rppd w=1u l=2.4u                          $ 0.67 kohm
 XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.45 kohm
 XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
 

@@ -45,7 +45,7 @@ XMBU  PB   EN   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=78u   l=0.3u  ng=13    $ 13 x XMBP, 156 uA at tt
+XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=72u   l=0.3u  ng=12    $ 12 x XMBP, 144 uA at tt
 XMP1  FS   GS   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4     $ 2.7 mV rms, 3.6 mV at SIG
 XMP2  FT   DT   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
 
@@ -63,21 +63,21 @@ XMD2  FT   FT   SD2  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
 XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2     $ 2.5 x the diode
 XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
 
-XRSD1 SD1  VSS  VSS  rppd w=1u   l=13u                          $ 3.5 kohm
-XRSD2 SD2  VSS  VSS  rppd w=1u   l=13u
-XRSO1 SO1  VSS  VSS  rppd w=2.5u l=13u
-XRSO2 SO2  VSS  VSS  rppd w=2.5u l=13u
-XCSD1 SD1  VSS  cap_cmim w=7u    l=14u                          $ 0.15 pF
-XCSD2 SD2  VSS  cap_cmim w=7u    l=14u
-XCSO1 SO1  VSS  cap_cmim w=17.5u l=14u
-XCSO2 SO2  VSS  cap_cmim w=17.5u l=14u
+XRSD1 SD1  VSS  VSS  rppd w=1u   l=6.5u                         $ 1.75 kohm
+XRSD2 SD2  VSS  VSS  rppd w=1u   l=6.5u
+XRSO1 SO1  VSS  VSS  rppd w=2.5u l=6.5u
+XRSO2 SO2  VSS  VSS  rppd w=2.5u l=6.5u
+XCSD1 SD1  VSS  cap_cmim w=14u   l=14u                          $ 0.29 pF
+XCSD2 SD2  VSS  cap_cmim w=14u   l=14u
+XCSO1 SO1  VSS  cap_cmim w=35u   l=14u
+XCSO2 SO2  VSS  cap_cmim w=35u   l=14u
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The tail runs 30 % above thr_preamp_lo's to make up for the divider with
+* The tail runs 20 % above thr_preamp_lo's to make up for the divider with
 * the slicers' load in place.
-XRM   VDD  CM   VSS  rppd w=1u l=2.0u                          $ 0.59 kohm, common mode 0.75 to 0.86 V
+XRM   VDD  CM   VSS  rppd w=1u l=1.4u                          $ 0.41 kohm
 XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.44 kohm
 XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
 
