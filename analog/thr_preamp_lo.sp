@@ -63,7 +63,7 @@ XCSO2 SO2  VSS  cap_cmim w=35u   l=14u
 * The common leg sets the output common mode from the sum of both mirror
 * currents, so no resistor runs from the outputs to ground.
 XRM   VDD  CM   VSS  rppd w=1u l=2.4u                          $ 0.67 kohm
-XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.45 kohm
-XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
+XRL1  CM   OUTP VSS  rppd w=1u l=4.75u                         $ 1.3 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=4.75u
 
 .ends thr_preamp_lo
