@@ -1,4 +1,4 @@
-* thr_dac wake, transfer, power and slicer kick, VZERO from zero_replica
+* thr_dac wake, transfer, power and kick, VZERO from zero_replica
 .include analog/slicer3.sp
 
 * ------------------------------------------------------------------------------
@@ -58,21 +58,36 @@ XZERO  vzero en vddz 0 zero_replica
 XDUT   vzero h5 h4 h3 h2 h1 h0 m5 m4 m3 m2 m1 m0 l5 l4 l3 l2 l1 l0
 +      vth_hi vth_mid vth_lo en vdd 0 thr_dac
 CWVZ   vzero  0 10f                                       $ replica to DAC, as in the lane
-CWHI   vth_hi 0 25f                                       $ 150 um of Metal3 to both slicer3
+CWHI   vth_hi 0 25f                                       $ 150 um of Metal3 to the HI preamp
 CWMID  vth_mid 0 25f
 CWLO   vth_lo 0 25f
 
 * ------------------------------------------------------------------------------
-* both slicer3 as the load, SIG at the middle level through the mirror's 1 kohm
+* the three preamps as the load, both slicer3 behind them
 * ------------------------------------------------------------------------------
-VSIG   sigs   0 0.46
+* SIG sits at the middle level through the mirror's 1 kohm. The DAC lines see
+* each preamp's VTH input and the slicers' kick through it.
+VDDP   vddp   0 {vdd}
+VCAL   cal    0 0
+XBG    vbn vkeep vddp 0 bias_gen
+VSIG   sigs   0 0.53
 RSIG   sigs   sig 1k
+CWSIG  sig    0 30f                                       $ 200 um of Metal3 to the three preamps
+XPH    sig vth_hi  cal ph pnh vbn en vddp 0 thr_preamp_hi
+XPM    sig vth_mid cal pm pnm vbn en vddp 0 thr_preamp_mid
+XPL    sig vth_lo  cal pl pnl vbn en vddp 0 thr_preamp_lo
+CWPH   ph     0 6f                                        $ 60 um of Metal3 to both slicer3
+CWPNH  pnh    0 6f
+CWPM   pm     0 6f
+CWPNM  pnm    0 6f
+CWPL   pl     0 6f
+CWPNL  pnl    0 6f
 VCK0   cks0   0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)
 VCK180 cks180 0 pulse(0 {vdd} 0.75n 30p 30p 470p 1n)
 RCK0   cks0   ck0 50
 RCK180 cks180 ck180 50
-XS0    sig vth_hi vth_mid vth_lo ck0   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o0hi o0mid o0lo vdds 0 slicer3
-XS180  sig vth_hi vth_mid vth_lo ck180 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o180hi o180mid o180lo vdds 0 slicer3
+XS0    ph pnh pm pnm pl pnl ck0   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o0hi o0mid o0lo vdds 0 slicer3
+XS180  ph pnh pm pnm pl pnl ck180 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o180hi o180mid o180lo vdds 0 slicer3
 
 * Gated nodes of the replica float in idle; a 10 Gohm shunt on every node
 * and a 100 pA tolerance keep the idle operating point solvable.
@@ -113,8 +128,8 @@ set final_lo = $&final_lo
 wrdata wake.txt v(vth_hi) v(vth_mid) v(vth_lo) v(vzero) v(en) v(xzero.nz) v(xzero.gp) v(xzero.hold)
 
 * static transfer of every string tap, EN high
-* The slicer loads are gates and carry no DC current, so this is the settled
-* transfer with the slicers running.
+* The MID preamp's divider draws a few uA from its line, so this is the
+* settled transfer under the lane's own load.
 alter VENS pwl = [ 0 $&supply 1 $&supply ]
 op
 let taps = vector(111)

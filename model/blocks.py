@@ -347,7 +347,7 @@ def aperture_run(lane, folder, vdd, t_sample, code_word, trims, clock_delay):
     """
     folder.mkdir(parents=True, exist_ok=True)
     period = 1e-9
-    offsets = np.arange(-250e-12, 51e-12, 5e-12)
+    offsets = np.arange(-400e-12, 51e-12, 6e-12)
     latency = t_sample - RAMP / 2 - UI / 2
     start = np.ceil((latency + 1e-9) / period) * period
     edges = start + np.arange(offsets.size) * period
