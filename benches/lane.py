@@ -14,8 +14,8 @@ import numpy as np
 from model import bits as bitcheck
 from model import energy, eye, link, prbs, timing, tx
 from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, HEAD_UI, KINDS, OPTIONS, OUTER_EMF, RAMP, SLICERS, UI, Lane,
-                          aperture_run, cal_offset_run, clock_delay_run, clocks, frontend_runs, level_means, meters,
-                          offset_from_step, pulse_run, static_inputs)
+                          aperture_run, cal_offset_run, clock_delay_run, clocks, frontend_runs, level_means, loaded_code,
+                          loaded_threshold, meters, offset_from_step, pulse_run, static_inputs)
 from model.slicers import I_OVER_GM, TRIM_RATIO
 from model.spice import SpiceError, run_ngspice
 from benches.training import TrainingError, train
@@ -294,13 +294,20 @@ def main(argv=None):
 
     # training by the logic on the model, with those offsets
     trained = train_on_model(folder / "training", front, offsets, values, levels, centre, raw)
-    code_word, trims = trained["code"], trained["trim"]
-    thresholds = {}
+    trims = trained["trim"]
+
+    # The model's DAC is the string's own transfer, while the lane's lines carry
+    # the preamps' load. Each trained threshold is moved to the code that gives
+    # the same level on the loaded line, as adaptation would find it on silicon.
+    code_word, thresholds = 0, {}
     for kind, name in enumerate(KINDS):
-        code = code_word >> (6 * kind) & 63
-        thresholds[name] = front["dac_centre"] + (code + DAC_BOTTOM[name]) * front["dac_step"]
-        say(f"threshold {name} {thresholds[name]:.4f} V, trained code {code}, model eye centre "
-            f"{trained['centres'][kind]:.2f}")
+        trained_code = trained["code"] >> (6 * kind) & 63
+        level = front["dac_centre"] + (trained_code + DAC_BOTTOM[name]) * front["dac_step"]
+        code = loaded_code(front, name, level)
+        code_word |= code << (6 * kind)
+        thresholds[name] = loaded_threshold(front, name, code)
+        say(f"threshold {name} {thresholds[name]:.4f} V, trained code {trained_code}, code {code} on the loaded line, "
+            f"model eye centre {trained['centres'][kind]:.2f}")
         figure(f"code_{name}", code)
     for slicer, name in enumerate(SLICERS):
         code = trims >> (6 * slicer) & 63
@@ -467,10 +474,7 @@ def working_codes(front, offsets, values, levels, centre):
     word = 0
     for kind, name in enumerate(KINDS):
         middle = (sig[symbols == kind].max() + sig[symbols == kind + 1].min()) / 2
-        code = int(round((middle - front["dac_centre"]) / front["dac_step"] - DAC_BOTTOM[name]))
-        if not 0 <= code <= 63:
-            raise MeasureError(f"the {name} eye centre at {middle:.4f} V lies outside its DAC window")
-        word |= code << (6 * kind)
+        word |= loaded_code(front, name, middle) << (6 * kind)
     return word
 
 

@@ -149,6 +149,16 @@ echo "padcm = $&padcm"
 let dac_step = (v(xlane.xdac.s110) - v(xlane.xdac.s000)) / 110
 echo "dac_step = $&dac_step"
 echo "dac_centre = $&v(xlane.xdac.s055)"
+echo "vth_code0_lo = $&v(xlane.vth_lo)"
+echo "vth_code0_mid = $&v(xlane.vth_mid)"
+echo "vth_code0_hi = $&v(xlane.vth_hi)"
+* loaded threshold lines at the top code of every window, then back to code 0
+{chr(10).join(f"alter VCODE{index} dc = {vdd}" for index in range(18))}
+op
+echo "vth_code63_lo = $&v(xlane.vth_lo)"
+echo "vth_code63_mid = $&v(xlane.vth_mid)"
+echo "vth_code63_hi = $&v(xlane.vth_hi)"
+{chr(10).join(f"alter VCODE{index} dc = 0" for index in range(18))}
 ac lin {HIGH_POINTS} {HIGH_STEP} {HIGH_STEP * HIGH_POINTS:.6g}
 wrdata frontend_ac.txt v(xlane.sig)
 ac lin 1 0 0
@@ -160,7 +170,8 @@ wrdata frontend_ac_low.txt v(xlane.sig)
 """)
     run_ngspice(deck, folder)
     values = printed_values((folder / "frontend.log").read_text())
-    for name in ("vzero", "sig0", "padcm", "dac_step", "dac_centre"):
+    lines = [f"vth_code{code}_{kind}" for code in (0, 63) for kind in ("lo", "mid", "hi")]
+    for name in ("vzero", "sig0", "padcm", "dac_step", "dac_centre", *lines):
         if name not in values:
             raise MeasureError(f"front-end run printed no {name}")
     freq, transfer = read_ac(folder / "frontend_ac.txt")
@@ -205,6 +216,8 @@ wrdata frontend_dc.txt pad v(xlane.sig)
     return {"tail_freq": tail_freq, "tail_transfer": tail_transfer, "vzero": values["vzero"], "sig0": values["sig0"],
             "padcm": values["padcm"],
             "dac_step": values["dac_step"], "dac_centre": values["dac_centre"],
+            "vth_code0": {kind: values[f"vth_code0_{kind}"] for kind in ("lo", "mid", "hi")},
+            "vth_code63": {kind: values[f"vth_code63_{kind}"] for kind in ("lo", "mid", "hi")},
             "dc_pad": data["pad"], "dc_sig": data["v(xlane.sig)"]}
 
 
@@ -495,6 +508,28 @@ def offset_from_step(turn, kind, i_over_gm, trim_ratio):
         return np.sign(steps) * i_over_gm[kind] * np.log1p(abs(steps) * trim_ratio)
 
     return float((shift(turn - 1) + shift(turn)) / 2)
+
+def loaded_threshold(front, kind, code):
+    """Threshold line of one window at a code, on the DAC's transfer under the preamps' load.
+
+    The middle preamp's input divider draws a few microamps from its line, so
+    the decoded outputs lie off the string's taps. The transfer is taken as a
+    line through the outputs measured at codes 0 and 63.
+    """
+    low, high = front["vth_code0"][kind], front["vth_code63"][kind]
+    return low + code * (high - low) / CODE_MAX
+
+
+def loaded_code(front, kind, level):
+    """Code of one window whose loaded threshold lies nearest level."""
+    low, high = front["vth_code0"][kind], front["vth_code63"][kind]
+    if not high > low:
+        raise MeasureError(f"the {kind} threshold line does not rise with its code ({low:.4f} to {high:.4f} V)")
+    code = int(round((level - low) / ((high - low) / CODE_MAX)))
+    if not 0 <= code <= CODE_MAX:
+        raise MeasureError(f"the {kind} level {level:.4f} V lies outside its DAC window")
+    return code
+
 
 # ------------------------------------------------------------------------------
 # Thresholds from the afe DC transfer

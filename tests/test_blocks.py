@@ -181,3 +181,35 @@ def test_missing_clock_edge_fails():
     data["v(xlane.ckb180)"] = np.zeros(data["time"].size)
     with pytest.raises(MeasureError, match="0 180 degree clock edges"):
         blocks.apertures_from_run(data, 1.2, targets, offsets)
+
+
+# ------------------------------------------------------------------------------
+# Loaded threshold lines
+# ------------------------------------------------------------------------------
+LOADED = {"vth_code0": {"lo": 0.250, "mid": 0.380, "hi": 0.510},
+          "vth_code63": {"lo": 0.565, "mid": 0.695, "hi": 0.825}}
+
+
+def test_loaded_threshold_follows_the_measured_line():
+    assert blocks.loaded_threshold(LOADED, "mid", 0) == pytest.approx(0.380)
+    assert blocks.loaded_threshold(LOADED, "mid", 63) == pytest.approx(0.695)
+    assert blocks.loaded_threshold(LOADED, "hi", 21) == pytest.approx(0.510 + 21 * 0.005)
+
+
+def test_loaded_code_is_the_nearest_code():
+    assert blocks.loaded_code(LOADED, "lo", 0.250 + 10 * 0.005 + 0.0024) == 10
+    assert blocks.loaded_code(LOADED, "lo", 0.250 + 10 * 0.005 + 0.0026) == 11
+    assert blocks.loaded_code(LOADED, "hi", 0.510 + 40 * 0.005) == 40
+
+
+def test_loaded_code_refuses_a_level_outside_the_window():
+    with pytest.raises(MeasureError):
+        blocks.loaded_code(LOADED, "mid", 0.370)
+    with pytest.raises(MeasureError):
+        blocks.loaded_code(LOADED, "mid", 0.705)
+
+
+def test_loaded_code_refuses_a_falling_line():
+    falling = {"vth_code0": {"lo": 0.5}, "vth_code63": {"lo": 0.2}}
+    with pytest.raises(MeasureError):
+        blocks.loaded_code(falling, "lo", 0.3)
