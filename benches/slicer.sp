@@ -126,7 +126,6 @@ let preamp_gain = vector(3)*0
 let lower = 0
 let upper = 0
 let middle = 0
-let lsb_estimate = 0
 let threshold = vector(192)*0
 let code_values = vector(64)*0
 let code_count = 0
@@ -196,13 +195,12 @@ end
 
 * The threshold is SIG less the threshold line where the first decision after
 * start flips, read from the SR latch after the clock has fallen. It is found
-* by bisection on the line to 0.1 mV, over +-20 mV at code 0 and over a window
-* about the value that the last step predicts at every other code. A search
-* that ends at an edge of its window is not trusted.
+* by bisection on the line to 0.1 mV, over +-20 mV at code 0 and at every
+* other code over a window about a nominal 1.3 mV step, half as wide again as
+* the step's reach. A search that ends at an edge of its window is not trusted.
 foreach index 1 2 3
   let const.level_index = $index - 1
   let const.slot = 0
-  let const.lsb_estimate = 1.5m
   let k = $index - 1
   let level = const.pad[$&k]
   alter @VDP[pulse] = [ $&level $&level 1.0n 30p 30p 970p 2n ]
@@ -222,8 +220,8 @@ foreach index 1 2 3
     alter VT0 dc = $&level
 
     let k = 64*const.level_index
-    let const.predicted = const.threshold[$&k] + $code*const.lsb_estimate
-    let const.window = 1.5m + 0.3*abs($code*const.lsb_estimate)
+    let const.predicted = const.threshold[$&k] + $code*1.3m
+    let const.window = 2m + 0.5*abs($code*1.3m)
     if $code eq 0
       let const.predicted = 0
       let const.window = 20m
@@ -250,9 +248,6 @@ foreach index 1 2 3
     end
     let here = k + const.slot
     let const.threshold[$&here] = (const.lower + const.upper)/2
-    if ($code ne 0)
-      let const.lsb_estimate = (const.threshold[$&here] - const.threshold[$&k])/$code
-    end
     let const.slot = const.slot + 1
   end
   let k = const.level_index
