@@ -7,7 +7,7 @@ Empyx 2 GBd PAM4 receive lane
 
 Empyx is one PAM4 receive lane at 2 GBd (4 Gb/s) for the host-facing electrical side of an optical-module retimer, in IHP SG13G2 1.2 V CMOS. The line is AC coupled on the host board, so the lane sets its own input common mode. A split termination passes half of the signal current into two common-gate legs. A common-source CTLE with rppd and cap_cmim degeneration adds gain and high-frequency peaking, and a PMOS mirror takes the difference of the two legs into an rppd load. One single-ended signal (SIG) therefore reaches the slicers with the common mode already cancelled, which is the current-mode receiver of "A Low-Swing Differential Signaling Scheme for On-chip Global Interconnects" (section III.B) carried over to a board channel.
 
-Six slicers, three a phase at half rate, compare SIG with three thresholds from a resistor-string DAC that is centred on VZERO, the output of a 1/8-width replica of the front end at zero input. The 0 degree decisions pass a latch that is transparent while CK0 is low, so that both phases change together, and six CMOS 1:4 demuxes clocked from one divider deliver 24 bits every 4 ns.
+Three threshold preamps, one for each threshold of a resistor-string DAC centred on VZERO (the output of a 1/8-width replica of the front end at zero input), amplify SIG less the threshold into a differential pair at a common mode near 0.8 V. Each input stage suits its own level: a PMOS pair at LO, an NMOS pair at HI, and at MID a compensated divider of 0.75 into a PMOS pair, because at ss_cold no tailed pair works between about 0.42 and 0.72 V. Six identical NMOS-input StrongARM slicers with an SR latch and a sign-and-5-bit capacitive trim, three a phase at half rate, sample the preamp outputs. Every decision passes a latch transparent while its own clock is low, and each 180 degree decision a second one transparent while CK0 is low, so all six demux inputs change after CK0 falls. Six CMOS 1:4 demuxes clocked from one divider deliver 24 bits every 4 ns.
 
 2. Pins
 =======
@@ -135,19 +135,24 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
      - 110-step rppd string with one current, its bottom servoed to VZERO, three 6-bit windows of two-level tap selection, biased through idle
      - 0.34
      - 1.0
+   * - thr_preamp_lo, thr_preamp_mid, thr_preamp_hi
+     - 17, 17, 12
+     - continuous-time preamps with a CAL switch at the input, PMOS pair (LO), divider into a PMOS pair (MID), NMOS pair (HI)
+     - PW_PREAMP
+     - 1.1
    * - slicer (6)
-     - 53 each
-     - double-tail comparator, NMOS and PMOS input pairs, SR latch, current trim
-     - 1.40
+     - 74 each
+     - NMOS StrongARM, SR latch on the NAND devices next to ground, sign-and-5-bit MOS-gate trim on the integrating nodes
+     - PW_SLICER
      - 1.5
    * - clk_buf (2)
      - 32 each
      - gated clock buffer, gate retimed on the falling edge
      - 0.90
      - 1.5
-   * - retime_latch (3)
+   * - retime_latch (9)
      - 12 each
-     - latch transparent while CK0 is low
+     - latch transparent while its clock is low, one behind every slicer and a second behind each 180 degree slicer
      - 0.04
      - shared 3.0
    * - clk_div

@@ -34,7 +34,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - An idle keeper in ``cg_term`` holds each pad at its active level, and the lane run solves its operating point in idle.
      - ``afe_idle`` bench: row ``r3_pad_idle``; ``lane`` starts from idle and ``wake_slow`` judges it
-     - built; pads met (2.7 mV at worst); wake met at both slow corners, where the first symbol after IDLE falls is already right
+     - built; pads met (2.7 mV at worst); the earlier wake figure of 0.02 ns was an indexing artefact (R25), and wake is now measured on D[23:0] as given under R39
    * - R4
      - A slicer trimmed at VZERO keeps a residual offset at its working common mode, and the two phases of a level share one threshold.
      - serious
@@ -122,25 +122,25 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - StrongARM cells with capacitive trim and CAL, the pair type chosen for each threshold.
      - slicer bench at each slicer's working common mode and codes 0, +-16, +-31
-     - open; the StrongARM cells built so far decide in 626 ps at tt and not within 900 ps at ss_cold, and no pair type decides at the MID level at ss_cold within the half period, where the lv PMOS pair carries about 3 µA/µm, so the double-tail slicer stays (doc/notes/slicer-strongarm.md)
+     - built; six identical NMOS StrongARMs with SR latch and capacitive trim behind the threshold preamps of R24; slicer_delay unmet (see R24, doc/notes/slicer-strongarm.md)
    * - R14
      - Three slicers kick SIG by 15 mV inside the integration.
      - serious
      - Kick bench on slicer3 driven by mirror_diff, and neutralisation in the slicer.
      - ``kick`` bench with both slicer3 on the afe, row ``r14_kick`` (at most 3 mV at every corner)
-     - bench built; unmet with the double-tail slicers (7.0 to 9.0 mV, at HI); neutralisation open with R13, the StrongARM cells built so far kicked 10.1 to 14.5 mV
+     - built; the preamps keep the slicers off SIG, and the kick is 3.01 mV at ff_cold, just over the 3 mV row (at the upper inner level), and under 3 mV at the other corners (doc/notes/slicer-kickback.md)
    * - R15
      - In idle VZERO and the DAC string collapse, and after wake the thresholds ramp for the whole 100 ns run as the centre servo's integrator unwinds. The DAC bench drove VZERO from an ideal source and missed it.
      - serious
      - The DAC stays biased through idle with one current through its whole string and a servo on its bottom sink, zero_replica's load holds VZERO near its running level, and the tap selector is two levels of private subcircuits.
      - ``thr_dac`` bench with zero_replica and both slicer3 (rows ``dac_settle`` and ``dac_linearity``); ``wake_slow`` in the lane
-     - built; dac_linearity met (0.39 LSB at worst), wake_slow met; dac_settle met at both slow corners within one LSB (6.7 ns at ss_hot, 11.7 ns at ss_cold) once zero_replica's idle leg fed its NMOS mirror diode (doc/notes/thr_dac-wake-overshoot.md)
+     - built; dac_settle met at both slow corners within one LSB (6.7 ns at ss_hot, 11.7 ns at ss_cold) once zero_replica's idle leg fed its NMOS mirror diode (doc/notes/thr_dac-wake-overshoot.md); dac_linearity, met at 0.39 LSB with slicer loads, is unmet at ss_cold (1.83 LSB) since the middle preamp's input divider draws about 5 µA from its line (doc/notes/thr_preamp-line-load.md)
    * - R16
      - The SIG pull-down leaves saturation at ss_hot in the transient, and headroom was judged only at the cold corners.
      - serious
      - Wider mirror outputs, a third of the SIG load in rsil, and headroom judged at every corner on SIG's transient extremes.
      - ``afe_dc`` rows ``r1_headroom`` and ``r1_cg_current`` at every corner; ``afe_pulse`` rows ``r16_headroom_transient`` and ``r16_cg_current_transient``
-     - built; met (52.0 mV at ss_hot at worst)
+     - built; met at tt, ss_cold and ff_cold, unmet at ss_hot (46.4 mV) since the three preamps load SIG and the CTLE capacitor was raised to keep the 6 dB boost (doc/notes/afe-preamp-load.md)
    * - R17
      - CKB0 also drives the divider and three retime latches, so the two phases are skewed.
      - minor
@@ -152,7 +152,7 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - A CAL input to each slicer that shorts its inputs to its own threshold.
      - offset bench through CAL; the logic asserts CAL in calibration
-     - logic built (CAL and SHORT asserted, logic bench case 5 met); the slicer side is open with R13
+     - built; CAL now sits at each threshold preamp's input and ties it to its own threshold line (R24), and the offset bench and the lane's calibration run trim through it
    * - R19
      - A stop rule on small cursors throws the tail away, and a 1 MHz grid folds the coupling droop into the window.
      - serious
@@ -164,7 +164,7 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - Range sized at 4.5 sigma of the raw offset, LSB at most 3 mV, 300 ps held over the range.
      - slicer bench at codes 0, +-16, +-31; offset bench
-     - open with R13; the offset bench finds raw offsets of the double-tail slicer beyond its +-150 mV search in every corner's 8 samples
+     - built; LSB 1.1 to 1.6 mV at SIG and range 26.6 to 32.6 mV at tt and ss_cold (slicer bench); slicer_delay unmet (R24)
    * - R21
      - At the allowed +-220 mV the eye budget misses the margin with every plan row met.
      - moderate
@@ -177,3 +177,127 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - 256 sections, checked against scikit-rf's distributed line.
      - ``tests/test_channel.py`` compares the ladder's S21 with the distributed line's up to 8 GHz
      - built; met (0.18 dB to 2 GHz, 27.7 % of the loss at 8 GHz against a 30 % bound)
+
+3. The lane at four corners
+===========================
+
+The lane at four corners was read at the netlist and waveform level, and a plain StrongARM was probed on the kit's models (R23 to R36). The revision that followed was read once more (R37 to R40). Each finding is listed with the test or run that covers it, and the figures come from the run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R23
+     - Peak distortion over the coupling capacitors' droop beyond 127 UI closes the margin on a run of 1,000 outer symbols that neither PRBS7 nor scrambled data holds.
+     - serious
+     - Peak distortion to 127 UI, and the part beyond it as baseline wander of random PAM4 data in quadrature with noise and jitter.
+     - known-answer test of the wander term on a first-order high-pass tail; ``model`` bench, row ``margin_slow``
+     - open; the model still sums peak distortion over 2,000 UI, so margin_slow stays unmet (doc/notes/model-peak-distortion.md)
+   * - R24
+     - At ss_cold no StrongARM decides at the middle threshold, because any tailed pair is starved between about 0.42 and 0.72 V of input common mode.
+     - serious
+     - Three threshold preamps, one a threshold and shared by both phases, move every StrongARM to an NMOS-friendly common mode near 0.8 V.
+     - ``preamp`` and ``slicer`` benches at every corner; ``slicer_delay``; ``kick`` and ``offset`` benches
+     - built; preamp rows met at every corner (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, output common mode 0.745 to 0.874 V); slicer_delay unmet (306 ps at tt and 401 ps at ss_cold at the worst code, slicer bench), three attempts in doc/notes/slicer-strongarm.md
+   * - R25
+     - The wake figure of 0.02 ns came from a negative start index, so no wake had been measured.
+     - serious
+     - Data at the pads from before IDLE falls, and wake read from IDLE crossing VDD/2, with each phase's clock restart printed.
+     - known-answer tests of the wake measure (``tests/test_bits.py``); ``wake_slow`` in the lane
+     - LANE_R25
+   * - R26
+     - The double-tail slicer's trim steps by 41.6 mV and then 3 mV at MID at ss_cold, and its small pairs give raw offsets beyond 150 mV.
+     - serious
+     - Input pairs sized from the kit's mismatch coefficients, latch mismatch divided by the preamp gain, and a binary capacitive trim on the integrating nodes.
+     - ``slicer`` bench trim sweep at each level and corner; ``offset`` bench with 8 samples
+     - built; LSB 1.1 to 1.6 mV at SIG, range 26.6 to 32.6 mV, every listed step 0.67 to 1.15 LSB at tt and ss_cold (slicer bench); the full sweep of every code is ``make slicer-trim``, not run
+   * - R27
+     - mirror_diff's N side reaches SIG about 110 ps after the P side at ss_cold, which spreads the top level.
+     - serious
+     - A faster NMOS fold in mirror_diff, and a matched capacitor on the P-side diode node, so both legs see one extra pole set by a capacitance over a diode's gm.
+     - ``afe_legs`` bench, row ``r27_leg_skew``; ``model_agreement``
+     - built; met (1.8 to 6.5 ps at the four corners, against 35 to 59 ps before)
+   * - R28
+     - The 180 degree decisions reach the demuxes untimed, and a late decision leaves about 50 ps of capture margin.
+     - serious
+     - A retime latch behind every slicer, transparent while its own phase's clock is low.
+     - ``r9_capture_margin`` in the lane; ``demux`` bench with early and late decisions
+     - LANE_R28
+   * - R29
+     - Front-end benches load SIG with an ideal capacitor and drive the slicer through an ideal source.
+     - moderate
+     - SIG loaded by the three preamps in every front-end bench, and the slicer driven through its preamp from mirror_diff.
+     - ``tests/test_frontend_benches.py``; the ``slicer`` bench
+     - built; the front-end benches' preamps take their thresholds from a follower of VZERO behind the tap's resistance and reservoir, and the slicer, offset and kick benches from sources behind it, not from thr_dac itself, to keep the runs short
+   * - R30
+     - The lane trains with every raw offset at zero, so the calibration path has never run on transistors.
+     - serious
+     - The lane's training takes each slicer's raw offset from a block run through CAL at that corner.
+     - the lane prints every trim and residual; ``make lane-mismatch``
+     - LANE_R30
+   * - R31
+     - The clock is placed at the mean of apertures 100 ps apart, which explains the ss_cold bit errors.
+     - serious
+     - Identical StrongARMs behind matched preamps, each phase placed from its own apertures, and a placement refused when they spread by more than 20 ps.
+     - row ``r31_aperture_spread`` in the lane
+     - LANE_R31
+   * - R32
+     - After idle the sequencer skips WAKE and leaves the lane in reset, and the lane bench measured wake at the slicers.
+     - serious
+     - WAKE clears its count first, RSTB is pulsed only at the first bring-up, and wake is judged on D[23:0].
+     - logic bench cases; ``wake_slow`` on D[23:0] in the lane
+     - lane part built (RSTB stays high through idle and wake is judged on D[23:0]); the logic's repairs are open
+   * - R33
+     - Calibration lands one trim step high, because the band about one half is narrower than a step.
+     - serious
+     - Keep the counts on both sides of the crossing and choose the code nearer one half.
+     - logic bench case with a known crossing between two codes
+     - open
+   * - R34
+     - Calibration and adaptation keep running after a restart or a time-out.
+     - serious
+     - The sequencer aborts both engines on leaving a step, and FAIL freezes every code and trim.
+     - logic bench cases counting loads after the event
+     - open
+   * - R35
+     - Reset leaves without synchronizers, a 72-bit count crosses unregistered, and each falling-edge flop has its own clock inverter.
+     - moderate
+     - A reset synchronizer in each domain, counts registered on their done, and one inverted capture clock.
+     - the flow's slack and clock-tree report; logic bench at three clock phases
+     - open
+   * - R36
+     - The logic bench cannot see R32 to R34.
+     - moderate
+     - A slicer model that obeys RSTB and passes data while CAL is low, with a case for each.
+     - logic bench cases that fail on the unrepaired logic
+     - open
+   * - R37
+     - The middle preamp sits in the same dead band, where a complementary pair needs about 190 µm and 0.2 to 0.4 pF on SIG.
+     - serious
+     - Each preamp's input stage chosen for its level by bench evidence at ss_cold: a PMOS pair at LO, an NMOS pair at HI, and a compensated divider into a PMOS pair at MID. Gain of 1 or more suffices.
+     - ``preamp`` bench at every corner, rows ``preamp_gain`` and others
+     - built; a compensated divider of 0.75 into a PMOS pair at MID, a PMOS pair at LO and an NMOS pair at HI, chosen at ss_cold (doc/notes/thr_preamp-input-stage.md); the middle divider draws about 5 µA from its threshold line, which bends thr_dac (R15)
+   * - R38
+     - One transmission gate a side gives input time constants of 14, 45 and 54 ps, level-dependent.
+     - serious
+     - Each CAL switch chosen and sized for its level, so the three time constants agree within 5 ps.
+     - ``preamp`` bench, row ``preamp_cal_spread``
+     - built; met (1.5 to 3.8 ps at the four corners)
+   * - R39
+     - The wake row was defined twice, at the slicers and on D[23:0], and a literal reading passes by chance.
+     - serious
+     - Wake ends at the arrival on D[23:0] of the first symbol after which every symbol is right, with D aligned by the clock count and the pipeline.
+     - known-answer tests, including a stream right by chance early; ``wake_slow``
+     - LANE_R39
+   * - R40
+     - The 180 degree retime latch opens 12 to 26 ps after CKB0 rises, so its output changes 115 to 197 ps from the demux capture.
+     - moderate
+     - A second latch behind each 180 degree decision, transparent while CKB0 is low, so all six demux inputs change after CKB0 falls.
+     - ``r9_capture_margin`` in the lane; ``demux`` bench
+     - LANE_R40

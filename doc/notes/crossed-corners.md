@@ -32,3 +32,9 @@ The front end's gain follows the ratio of its rppd and rsil loads to the CG and 
 ## 4. Status
 
 None of these is mended yet. Each stands in the pending list under a key of its own (crossed_afe_ff_hot_low, crossed_afe_ss_passive_fast, crossed_afe_ss_cold_high, crossed_afe_ff_passive_slow, crossed_slicer_delay), to be closed with the front end's gain tracking and the StrongARM slicer.
+
+## 5. Threshold preamps and the StrongARM slicer
+
+The preamp bench was run once at the four crossed corners (outside CI, schematic, cells of commit ca6ce2d, before the fold mirrors of LO and MID were made faster). Every preamp row is met at ss_passive_fast and ff_passive_slow. The output common mode follows the supply and the tail currents, so it leaves its 0.7 to 0.9 V window at the two corners that pair supply and temperature the other way: the HI preamp reaches 0.936 V at ss_cold_high, and the three preamps sit at 0.618 to 0.674 V at ff_hot_low (doc/notes/thr_preamp-input-stage.md). Both stand in the pending list.
+
+The StrongARM slicer bench has not been run at the crossed corners. It takes about 25 CPU minutes a corner, and it has not yet completed at every locked corner.
