@@ -70,12 +70,12 @@ PAM4 uses the Gray map 00, 01, 11, 10 from the lowest level up, so the MSB is th
 3.2 Clocks
 ----------
 
-CK0 and CK180 come from the bench with real edges through 50 ohm. There is no CDR yet, so the bench places the clock where the link model's vertical margin is largest on the full-swing pulse of that corner (section 5.1). Each phase is placed from its own buffer delay, and a dummy gate load on the 180 degree buffer matches the divider and retime latches that the 0 degree buffer drives, so the two delays agree within 0.2 ps. A slicer samples its input some tens of picoseconds after its clock crosses VDD/2, so the lane bench measures that aperture for each threshold at the corner and places the clock earlier by the mean of the three. Each slicer decides while its clock is high and holds the decision in an SR latch. The divider makes CK2 and CK4 from the buffered CK0, and CK4 leaves the lane as CK250.
+CK0 and CK180 come from the bench with real edges through 50 ohm. There is no CDR yet, so the bench places the clock where the link model's vertical margin is largest on the full-swing pulse of that corner (section 5.1). Each phase is placed from its own buffer delay, and a dummy gate load on the 180 degree buffer matches the divider and retime latches that the 0 degree buffer drives, so the two delays agree within 0.2 ps. The sampling instant of each slicer, referred to SIG, holds its preamp's delay as well as the StrongARM's own aperture, so the lane bench measures all six instants at the corner with a swept square wave through the channel and places each phase so that the mean of its three instants falls on the model's instant. A placement is refused when the three instants of one phase spread over more than 20 ps. Each slicer decides while its clock is high and holds the decision in an SR latch. Every decision then passes a retime latch transparent while its own clock is low, and each 180 degree decision a second one transparent while CK0 is low, so all six demux inputs change a latch delay after CK0 falls, whatever the slicer's decision time. The divider makes CK2 and CK4 from the buffered CK0, and CK4 leaves the lane as CK250.
 
 3.3 Idle and wake
 -----------------
 
-With IDLE high every tail, every CG gate and both clock buffers are off, while bias_gen, the idle keeper, thr_dac and the load of zero_replica stay on. The keeper holds each pad at its active level, so the coupling capacitors stay charged and the lane resumes without retraining, because trims and codes are held outside the lane. In idle an idle-only leg from VZERO feeds the replica's NMOS mirror diode, so VZERO rests within about 10 mV of its running level, and the thresholds are within one LSB of their final levels 6.2 ns after wake at tt, 6.7 ns at ss_hot, 11.7 ns at ss_cold and 8.7 ns at ff_cold (thr_dac bench). The lane bench solves its operating point in idle and releases IDLE 5 ns into the run.
+With IDLE high every tail, every CG gate and both clock buffers are off, while bias_gen, the idle keeper, thr_dac and the load of zero_replica stay on. The keeper holds each pad at its active level, so the coupling capacitors stay charged and the lane resumes without retraining, because trims and codes are held outside the lane. In idle an idle-only leg from VZERO feeds the replica's NMOS mirror diode, so VZERO rests within about 10 mV of its running level, and the thresholds are within one LSB of their final levels 6.2 ns after wake at tt, 6.7 ns at ss_hot, 11.7 ns at ss_cold and 8.7 ns at ff_cold (thr_dac bench). The divider keeps its phase through idle, so RSTB is pulsed only at the first bring-up. The lane bench solves its operating point in idle with RSTB already high, sends data from before IDLE falls, and releases IDLE 5 ns into the run. Wake is the time from IDLE crossing VDD/2 to the arrival on D[23:0] of the first symbol after which every symbol is right to the end of the check, with D aligned by the clock count and the demux pipeline, never searched after wake. The time of the same point at the slicers and each phase's clock restart are printed beside it.
 
 4. Blocks
 =========
@@ -286,7 +286,7 @@ At each corner the lane bench measures the blocks itself before the transistor r
 
 .. image:: margin_ss_cold.png
 
-The training logic then runs in Icarus on a model of the six slicers fed with SIG at that instant over one PRBS7 period, the DAC step measured at the corner and the trim law of the slicer model. It goes from reset through WAKE, CAL, ADAPT and REFINE to RUN, and the lane runs with the codes and trims that it leaves in its registers. The schematic slicers have no mismatch, so calibration sets every trim within an LSB of zero. The trained codes at tt are 27, 32 and 39 for LO, MID and HI.
+Before training, a block run of the whole lane with SHORT and CAL high and every threshold at its working code finds, by bisection over the trim, the step at which each slicer's decision turns, and the model takes each slicer's raw offset from that step through the slicer model's trim law. The training logic then runs in Icarus on a model of the six slicers fed with SIG at the sampling instant over one PRBS7 period, the DAC step measured at the corner and those raw offsets. It goes from reset through WAKE, CAL, ADAPT and REFINE to RUN, and the lane runs with the trims that it leaves in its registers. The model's DAC is the string's own transfer, while the lane's threshold lines carry the preamps' load, so each trained threshold is moved to the code whose loaded level, measured at codes 0 and 63, lies nearest it.
 
 6. Channel
 ==========

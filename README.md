@@ -1,16 +1,16 @@
 # Empyx
 
-Empyx is a 2 GBd PAM4 receive lane (4 Gb/s) for the host-facing electrical side of an optical-module retimer, in IHP SG13G2 1.2 V CMOS. A current-mode common-gate front end terminates the line, an RC-degenerated CTLE adds gain and peaking, and a PMOS mirror takes the difference of the two legs, so one single-ended signal (SIG) reaches the slicers with the common mode already cancelled. Six StrongARM slicers, three a phase at half rate, compare SIG with three thresholds from a resistor-string DAC referenced to a zero-input replica. CMOS 1:4 demuxes bring the decisions down to 250 MHz for the logic.
+Empyx is a 2 GBd PAM4 receive lane (4 Gb/s) for the host-facing electrical side of an optical-module retimer, in IHP SG13G2 1.2 V CMOS. A current-mode common-gate front end terminates the line, an RC-degenerated CTLE adds gain and peaking, and a PMOS mirror takes the difference of the two legs, so one single-ended signal (SIG) reaches the slicers with the common mode already cancelled. Three threshold preamps, one for each threshold of a resistor-string DAC referenced to a zero-input replica, amplify SIG less the threshold into a differential pair near 0.8 V, where six NMOS StrongARM slicers with capacitive trim, three a phase at half rate, decide at every corner. Retime latches and CMOS 1:4 demuxes bring the decisions down to 250 MHz for the logic.
 
 ## 1. Block diagram
 
 ```
  bench TX ─ stripline (0.84 m, 7 dB at 1 GHz), 100 nF ────┬─ PADP ─ rx_pad ─┐
                                                           └─ PADN ─ rx_pad ─┤ cal_short
-                                                                            cg_term ─ ctle ─ mirror_diff ─ SIG ─┬─ slicer3 (0°) ─ 3 × retime_latch ─ 3 × demux4 ─┐
-                                               cg_bias, bias_gen ───────────┘                                   │                                                ├─ D[23:0]
-                                                             zero_replica ─ VZERO ─ thr_dac ─ VTH_HI/MID/LO ────┴─ slicer3 (180°) ──────────────── 3 × demux4 ─┘
- CK0, CK180 (1 GHz) ─ clk_buf × 2 ─ slicers ;  clk_div (÷2, ÷4 of CK0) ─ demuxes, CK250
+                                                                            cg_term ─ ctle ─ mirror_diff ─ SIG ─ thr_preamp × 3 ─┬─ slicer3 (0°) ─── 3 × retime_latch ─ 3 × demux4 ─┐
+                                               cg_bias, bias_gen ───────────┘                                 ▲ CAL             │                                                  ├─ D[23:0]
+                                                             zero_replica ─ VZERO ─ thr_dac ─ VTH_HI/MID/LO ───┘                 └─ slicer3 (180°) ─ 6 × retime_latch ─ 3 × demux4 ─┘
+ CK0, CK180 (1 GHz) ─ clk_buf × 2 ─ slicers and latches ;  clk_div (÷2, ÷4 of CK0) ─ demuxes, CK250
 ```
 
 Every block is one hand-written subcircuit in `analog/`, with the reason for each size beside the device. The levels `afe`, `slicer3` and `rx_lane` connect the blocks and carry an estimated wire load on every net that crosses between them.
@@ -64,7 +64,7 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 | `make lane` | runs the transistor lane at tt (`signoff sim signoff/empyx.toml lane --corner tt`) and writes `doc/eye_tt.png` and `doc/margin_tt.png` |
 | `make test` | runs the known-answer, netlist and RTL tests (`python3 -m pytest`) |
 
-Other targets are `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make crossed` for the block benches at the crossed corners (outside CI), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+Other targets are `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make crossed` for the block benches at the crossed corners (outside CI), `make slicer-trim CORNER=C` for the slicer's threshold at every trim code from -31 to +31 (outside CI), `make lane-mismatch` for one mismatch sample of the calibrated lane at ss_cold (outside CI), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## 4. Repository
 
