@@ -34,3 +34,14 @@ The first aperture runs with the threshold preamps and the StrongARM slicer3 (la
 The analysis now takes each slicer's instant as the delay after its clock at which SIG less its threshold predicts every decision, so the rising and the falling edges both count. The wave opens with a low half period, and the sweep runs from 250 ps before to 50 ps after the clock. These changes have not been run yet, and the r31_aperture_spread row is not yet measured. A negative instant means that the preamp's delay is shorter than the time from the clock's crossing of VDD/2 to the StrongARM's sampling. This has not been checked against the preamp and slicer benches.
 
 A scratch run of the new aperture deck at tt (schematic, the tt run's codes and trims, not a lane bench run) gave −71.0 ps for s0lo, −84.0 ps for s0mid, −77.0 ps for s180mid and −65.0 ps for s180hi. The sweep did not pass the instants of s0hi and s180lo, whose decisions fit −416 to −50 ps and −416 to −47 ps. The s0lo instant differs by 31 ps from the first run, in which the falling edge set it, so the instant depends on the edge that passes it, and the sweep must cover both edges at every threshold before the spread can be judged.
+
+## 6. Spread beyond 20 ps at tt and ss_hot
+
+The aperture run at the four corners (lane bench in CI's clean clone at commit 2553114, schematic) found the following instants, referred to SIG after each slicer's clock. The 0 degree slicers see SIG's rising edges and the 180 degree slicers its falling ones, so the preamps' rising and falling delays both enter.
+
+| Corner | s0lo | s0mid | s0hi | s180lo | s180mid | s180hi | Spread 0, 180 |
+|---|---|---|---|---|---|---|---|
+| tt | −47.5 | −54.5 | −68.5 | −64.5 | −56.5 | −63.5 | 21.0, 8.0 ps |
+| ss_hot | −48.0 | −61.5 | −73.0 | −79.5 | −67.0 | −49.0 | 25.0, 30.5 ps |
+
+The lane then refused its clock placement at both corners, so no lane transient ran and every lane row went unmeasured there, among them prbs_errors_tt, which the double-tail lane had met. A refusal turns one missed row into a miss of every lane row, so the lane now places a phase whose instants spread past 20 ps midway between its extremes, where no slicer samples more than half the spread from its own instant (10.5 ps at tt, 15.3 ps at ss_hot), and runs. The row r31_aperture_spread still judges the spread and stays unmet. The spread comes mostly from the preamps' unequal delays, which the faster fold mirrors brought to 8.0, 1.7, 6.3 and 15.1 ps at 1 GHz small-signal (doc/notes/thr_preamp-delay-spread.md), and from the difference of their rising and falling delays at full swing, which the small-signal figure does not show.
