@@ -210,7 +210,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Data at the pads from before IDLE falls, and wake read from IDLE crossing VDD/2, with each phase's clock restart printed.
      - known-answer tests of the wake measure (``tests/test_bits.py``); ``wake_slow`` in the lane
-     - LANE_R25
+     - built; the known-answer tests pass, and no lane transient has yet run with the StrongARM chain (R31), so wake_slow is unmeasured
    * - R26
      - The double-tail slicer's trim steps by 41.6 mV and then 3 mV at MID at ss_cold, and its small pairs give raw offsets beyond 150 mV.
      - serious
@@ -228,7 +228,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - A retime latch behind every slicer, transparent while its own phase's clock is low.
      - ``r9_capture_margin`` in the lane; ``demux`` bench with early and late decisions
-     - LANE_R28
+     - built; the demux bench gives 424 to 457 ps with decisions about 150 and 480 ps after the clock; the lane's own figure is unmeasured (R31)
    * - R29
      - Front-end benches load SIG with an ideal capacitor and drive the slicer through an ideal source.
      - moderate
@@ -240,13 +240,13 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - The lane's training takes each slicer's raw offset from a block run through CAL at that corner.
      - the lane prints every trim and residual; ``make lane-mismatch``
-     - LANE_R30
+     - built; the calibration run finds each slicer's turn within one trim step of zero at every corner without mismatch, and the lane's training takes it
    * - R31
      - The clock is placed at the mean of apertures 100 ps apart, which explains the ss_cold bit errors.
      - serious
      - Identical StrongARMs behind matched preamps, each phase placed from its own apertures, and a placement refused when they spread by more than 20 ps.
      - row ``r31_aperture_spread`` in the lane
-     - built; the six instants spread by 21.0 ps at tt and 30.5 ps at ss_hot (lane bench aperture run, schematic), so r31_aperture_spread is unmet; such a phase is placed midway between its extreme instants, within half the spread of each (doc/notes/lane-slicer-aperture.md)
+     - built; the instants of one phase spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold (lane bench aperture run, schematic), so r31_aperture_spread is unmet; such a phase is placed midway between its extreme instants, within half the spread of each (doc/notes/lane-slicer-aperture.md)
    * - R32
      - After idle the sequencer skips WAKE and leaves the lane in reset, and the lane bench measured wake at the slicers.
      - serious
@@ -294,10 +294,10 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Wake ends at the arrival on D[23:0] of the first symbol after which every symbol is right, with D aligned by the clock count and the pipeline.
      - known-answer tests, including a stream right by chance early; ``wake_slow``
-     - LANE_R39
+     - built; known-answer tests of the measure in tests/test_bits.py, among them a stream right by chance early and a run that starts before the event
    * - R40
      - The 180 degree retime latch opens 12 to 26 ps after CKB0 rises, so its output changes 115 to 197 ps from the demux capture.
      - moderate
      - A second latch behind each 180 degree decision, transparent while CKB0 is low, so all six demux inputs change after CKB0 falls.
      - ``r9_capture_margin`` in the lane; ``demux`` bench
-     - LANE_R40
+     - built; nine retime latches in rx_lane; the demux bench gives 424 to 457 ps; the lane's own figure is unmeasured (R31)

@@ -17,29 +17,27 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/empyx.toml BENCH --corner C` runs of each bench at commits c477a1e to 16b40c6, and `signoff run` in CI's clean clone at commit 1de90d2 (`.ci/run` with an empty HOME, 2,413 s on 8 cores, 312 tests passed, SIGNOFF OPEN with 31 of 44 spec items passed) gave the same figures. The only circuit change among those commits, zero_replica's idle leg, came before the lane, thr_dac and model runs, and the offset and kick benches do not hold zero_replica. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of 136 symbols proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run` in CI's clean clone at commit 2553114 (`.ci/run` with an empty HOME on 8 cores, 378 tests passed). Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+
+The table gives the specification's rows.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| prbs_errors_tt | 0 bits | 0 bit errors in 136 symbols | tt | transistors | met |
-| prbs_symbols_tt | at least 127 | 136 symbols | tt | transistors | met |
-| prbs_errors | 0 bits | 0 in 136 symbols (tt, ff_cold), 0 in 144 (ss_hot), 7 in 144 (ss_cold) | every corner | transistors | unmet, pending |
-| prbs_symbols | at least 127 | 136 to 144 symbols | every corner | transistors | met |
-| eye_min_slow | at least 50 mV | 82.5 mV (ss_hot), 62.8 mV (ss_cold) | slow | transistors | met |
-| offset_residual | at most 10 mV | 8.55 mV (tt), 8.79 mV (ff_cold), 29.9 mV or more (ss_hot, ss_cold), 8 seeds | every corner | schematic block bench | unmet, pending |
-| offset_raw (stretch) | none | 150 mV or more (the end of the search) at every corner | every corner | schematic block bench | printed |
-| ctle_boost_slow | at least 6 dB | 6.20 dB (ss_hot), 6.42 dB (ss_cold) | slow | schematic | met |
-| energy_tt | at most 8 pJ/bit | 4.23 pJ/bit (16.9 mW) | tt | transistors | met |
-| wake_slow | at most 50 ns | 0.02 ns (ss_hot, ss_cold): the first symbol after IDLE falls is already right | slow | transistors | met |
-| margin_slow | at least 4 mV | -12.5 to -40.6 mV (ss_hot), -20.2 to -41.6 mV (ss_cold) over 8 seeds; -11.5 and -14.0 mV for the nominal sample | slow | model | unmet, pending |
-| model_agreement | at most 20 % | 8.2 % (tt), 1.2 % (ss_hot), 43.7 % (ss_cold), 1.1 % (ff_cold) | every corner | model and transistors | unmet, pending |
-| eye_mid_width (stretch) | at least 0.3 UI | 0.56 UI (tt), 0.45 UI (ss_hot), 0.43 UI (ss_cold), not measured at ff_cold | every corner | transistors | printed |
-| idle_power_tt (stretch) | at most 1 mW | 0.76 mW | tt | transistors | met |
+| prbs_errors_tt, prbs_errors | 0 bits | not measured | every corner | transistors | unmet, pending |
+| prbs_symbols_tt, prbs_symbols | at least 127 | not measured | every corner | transistors | unmet, pending |
+| eye_min_slow | at least 50 mV | not measured | slow | transistors | unmet, pending |
+| energy_tt | at most 8 pJ/bit | not measured | tt | transistors | unmet, pending |
+| wake_slow | at most 50 ns | not measured | slow | transistors | unmet, pending |
+| model_agreement | at most 20 % | not measured | every corner | model and transistors | unmet, pending |
+| offset_residual | at most 10 mV | 3.40 (tt), 1.62 (ss_hot), 2.76 (ss_cold), 3.47 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
+| offset_raw (stretch) | none | 20.1 (tt), 22.5 (ss_hot), 20.4 (ss_cold), 19.5 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
+| ctle_boost_slow | at least 6 dB | 6.14 dB (ss_hot), 6.28 dB (ss_cold) | slow | schematic | met |
+| margin_slow | at least 4 mV | -5.7 to -8.7 mV over 8 samples (ss_hot) | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
 | logic_cases | at least 4 | 11 | none | logic bench on the slicer model | met |
 | flow rows | | not built | | | pending |
 
-The eyes at SIG at tt and ss_cold are shown below (lane bench, schematic, 152 symbols after wake), and after them the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane places its clock at the largest margin of the model's full-swing pulse, and its thresholds and trims are the codes that the training logic found in Icarus on the model of that corner. The transistor eye's best phase lies 0 to 16 ps from the model's at every corner. The seven bit errors at ss_cold arise in the demux path: every slicer decision after wake is right there, but the 180° MID slicer, whose input pairs are both near threshold at ss_cold, changes its output up to 630 ps after its clock on small inputs, and the demux capture margin falls to 102 ps.
+In that run the lane bench refused its clock placement at every corner, because the three sampling instants of one phase, referred to SIG, spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold against the 20 ps of finding R31, so no lane transient ran and every lane row went unmeasured. A phase whose instants spread past 20 ps is now placed midway between its extremes and the lane runs, while r31_aperture_spread stays unmet (doc/notes/lane-slicer-aperture.md). The eyes below are those of the double-tail lane at commit 16b40c6, kept until the StrongARM lane has run at tt and ss_cold (lane bench, schematic), and after them the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane places each phase's clock from its own three slicers' sampling instants so that their mean falls on the model's instant, and its trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner.
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 
@@ -51,7 +49,9 @@ The training trace of the logic bench's bring-up case on the slicer model is sho
 
 ![Training trace](doc/training_trace.png)
 
-The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. Of these, r9_capture_margin (102 ps at ss_cold), slicer_delay (657 ps at ss_cold), r14_kick (7.0 to 9.0 mV against 3 mV) and r21_offset_residual (5 mV) are unmet and pending. The thresholds settle within one LSB 6.7 ns (ss_hot) and 11.7 ns (ss_cold) after wake, and every front-end row, including the full-swing linearity and outer levels of the afe_pulse bench, is met at the four corners. The slicers are still the double-tail comparators, because the StrongARM cells built so far do not decide at the MID level at ss_cold within the half period (doc/notes/slicer-strongarm.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
+The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, CAL path spread 1.5 to 3.8 ps, output common mode 0.745 to 0.874 V), and mirror_diff's legs reach SIG within 1.8 to 6.5 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 306 ps at tt, 385 ps at ss_hot and 401 ps at ss_cold against 300, and at ff_cold one HI step does not settle, and its trim steps fall outside 0.5 to 2 LSB at ss_hot and ff_cold, so slicer_delay, slicer_resolution and the two step rows are pending. The kick at SIG through the preamps is 2.81 mV at tt and 3.01 mV at ff_cold against 3 mV. r16_headroom_transient is unmet at ss_hot, because the preamps' load on SIG needed a larger CTLE capacitor to keep the 6 dB boost, and dac_linearity is unmet at ss_cold, because the middle preamp's input divider draws about 5 µA from its threshold line (doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
+
+Benches that need a threshold line without the whole DAC (the front-end, slicer, offset and kick benches) drive it from a source behind thr_dac's tap resistance and reservoir, the front-end benches from a follower of VZERO, because thr_dac's 875 devices would set their run time. The thr_dac bench itself carries the three preamps and both slicer3 as its load. The offset bench sets each preamp's SIG input at its own threshold's level by a DC source in series with the afe's SIG, so the three thresholds are searched in one transient while each preamp still sees the afe's impedance and the slicers' kick.
 
 ## 3. Use
 
