@@ -33,7 +33,7 @@ WAKE_LIMIT = 50e-9           # the specification's wake time; errors are counted
 CHECKED    = 127             # symbols compared after the wake limit, and after the first good symbol
 WORD       = 4e-9            # CK250 period, eight symbols
 DEMUX_EDGES = 6              # CK2 edges from a demux4 capture to its Q0 at a CK250 fall
-APERTURE_SPREAD = 20e-12     # largest spread of one phase's apertures placed at their mean
+APERTURE_SPREAD = 20e-12     # largest spread of one phase's apertures at which its clock can be placed
 
 DEMUX_INPUTS = ["r0lo", "r0mid", "r0hi", "r180lo", "r180mid", "r180hi"]
 PREAMP_OUTPUTS = ["plop", "plon", "pmidp", "pmidn", "phip", "phin"]
@@ -325,12 +325,12 @@ def main(argv=None):
         values_ps = [apertures[SLICERS[3 * phase + kind]] for kind in range(3)]
         spread = max(spread, max(values_ps) - min(values_ps))
         figure(f"aperture_spread_{180 * phase}_ps", (max(values_ps) - min(values_ps)) * 1e12)
-        phase_apertures.append(phase_instant(values_ps))
+        phase_apertures.append(float(np.mean(values_ps)))
     figure("aperture_spread_ps", spread * 1e12)
     if spread > APERTURE_SPREAD:
-        say(f"the apertures of one phase spread over {spread * 1e12:.1f} ps, more than {APERTURE_SPREAD * 1e12:.0f} ps, "
-            f"so that phase is placed midway between its extreme instants and every slicer samples within "
-            f"{spread * 1e12 / 2:.1f} ps of its own; the r31 row judges the spread")
+        raise MeasureError(f"the apertures of one phase spread over {spread * 1e12:.1f} ps, more than "
+                           f"{APERTURE_SPREAD * 1e12:.0f} ps, so no clock placement samples every slicer at the "
+                           "model's instant; the lane is not run")
 
     first = T_DATA - RAMP / 2 + t_sample
     edge = first - phase_apertures[0] - delays[0] - CLOCK_EDGE / 2
@@ -464,21 +464,6 @@ def lane_figures(data, vdd, symbols, placement, t_sample, centre, levels, offset
         plot_eye(data["time"], data["v(sig)"], first + settled * UI, UI, thresholds, plot,
                  title=f"SIG at {corner}, schematic lane, {len(span)} symbols")
     return status
-
-
-def phase_instant(instants):
-    """Sampling instant at which one phase's clock is placed.
-
-    Within APERTURE_SPREAD the mean of the three instants. Past it the mean
-    would leave one slicer more than half the spread from its own instant, so
-    the phase is placed midway between the extremes instead.
-    """
-    instants = [float(value) for value in instants]
-    if len(instants) != 3 or not all(np.isfinite(instants)):
-        raise MeasureError(f"a phase needs three finite sampling instants, not {instants}")
-    if max(instants) - min(instants) <= APERTURE_SPREAD:
-        return float(np.mean(instants))
-    return (max(instants) + min(instants)) / 2
 
 
 def working_codes(front, offsets, values, levels, centre):

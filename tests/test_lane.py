@@ -4,7 +4,6 @@
 import numpy as np
 import pytest
 
-from benches import lane
 from model import bits, blocks, prbs
 from model.waveform import MeasureError
 
@@ -189,23 +188,3 @@ def test_demux_read_without_a_capture_fails():
     data["v(ck2)"] = np.zeros(data["time"].size)
     with pytest.raises(MeasureError, match="meets a CK2 edge"):
         demux_decisions(data, 1.2, Placement(1.25e-9, [50e-12, 50e-12]), 0.0)
-
-
-# ------------------------------------------------------------------------------
-# Clock placement of one phase
-# ------------------------------------------------------------------------------
-def test_phase_instant_is_the_mean_within_the_spread():
-    assert lane.phase_instant([-50e-12, -60e-12, -64e-12]) == pytest.approx(-58e-12)
-    assert lane.phase_instant([-64e-12, -50e-12, -60e-12]) == pytest.approx(-58e-12)
-
-
-def test_phase_instant_is_midway_between_extremes_past_the_spread():
-    assert lane.phase_instant([-47.5e-12, -54.5e-12, -68.5e-12]) == pytest.approx(-58e-12)
-    assert lane.phase_instant([-68.5e-12, -47.5e-12, -54.5e-12]) == pytest.approx(-58e-12)
-
-
-def test_phase_instant_refuses_a_missing_instant():
-    with pytest.raises(MeasureError):
-        lane.phase_instant([-50e-12, float("nan"), -60e-12])
-    with pytest.raises(MeasureError):
-        lane.phase_instant([-50e-12, -60e-12])
