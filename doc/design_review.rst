@@ -246,7 +246,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Identical StrongARMs behind matched preamps, each phase placed from its own apertures, and a placement refused when they spread by more than 20 ps.
      - row ``r31_aperture_spread`` in the lane
-     - built; the instants of one phase spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold (lane bench aperture run, schematic), so r31_aperture_spread is unmet; such a phase is placed midway between its extreme instants, within half the spread of each (doc/notes/lane-slicer-aperture.md)
+     - built; the instants of one phase spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold (lane bench aperture run, schematic), so r31_aperture_spread is unmet and the lane refuses its placement, which leaves every lane row unmeasured (doc/notes/lane-slicer-aperture.md)
    * - R32
      - After idle the sequencer skips WAKE and leaves the lane in reset, and the lane bench measured wake at the slicers.
      - serious

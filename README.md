@@ -37,7 +37,7 @@ The table gives the specification's rows.
 | logic_cases | at least 4 | 11 | none | logic bench on the slicer model | met |
 | flow rows | | not built | | | pending |
 
-In that run the lane bench refused its clock placement at every corner, because the three sampling instants of one phase, referred to SIG, spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold against the 20 ps of finding R31, so no lane transient ran and every lane row went unmeasured. A phase whose instants spread past 20 ps is now placed midway between its extremes and the lane runs, while r31_aperture_spread stays unmet (doc/notes/lane-slicer-aperture.md). The eyes below are those of the double-tail lane at commit 16b40c6, kept until the StrongARM lane has run at tt and ss_cold (lane bench, schematic), and after them the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane places each phase's clock from its own three slicers' sampling instants so that their mean falls on the model's instant, and its trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner.
+In that run the lane bench refused its clock placement at every corner, because the three sampling instants of one phase, referred to SIG, spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold against the 20 ps of finding R31, so no lane transient ran and every lane row went unmeasured. The refusal stays, and the lane rows stand in the pending list until the preamps' delays are matched or a placement midway between a phase's extremes has been run (doc/notes/lane-slicer-aperture.md). The eyes below are those of the double-tail lane at commit 16b40c6, kept until the StrongARM lane has run at tt and ss_cold (lane bench, schematic), and after them the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane places each phase's clock from its own three slicers' sampling instants so that their mean falls on the model's instant, and refuses a phase whose instants spread past 20 ps. Its trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner.
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 

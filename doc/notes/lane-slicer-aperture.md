@@ -46,4 +46,4 @@ The aperture run at the four corners (lane bench in CI's clean clone at commit 2
 | ss_cold | −69.5 | −85.5 | −64.5 | −88.5 | −74.5 | −62.0 | 21.0, 26.5 ps |
 | ff_cold | −49.5 | −44.5 | −65.5 | −55.5 | −45.5 | −64.5 | 21.0, 19.0 ps |
 
-The lane then refused its clock placement at every corner, so no lane transient ran and every lane row went unmeasured there, among them prbs_errors_tt, which the double-tail lane had met. A refusal turns one missed row into a miss of every lane row, so the lane now places a phase whose instants spread past 20 ps midway between its extremes, where no slicer samples more than half the spread from its own instant (10.5 ps at tt, 15.3 ps at ss_hot, 13.3 ps at ss_cold, 10.5 ps at ff_cold), and runs. The row r31_aperture_spread still judges the spread and stays unmet. The spread comes mostly from the preamps' unequal delays, which the faster fold mirrors brought to 8.0, 1.7, 6.3 and 15.1 ps at 1 GHz small-signal (doc/notes/thr_preamp-delay-spread.md), and from the difference of their rising and falling delays at full swing, which the small-signal figure does not show.
+The lane then refused its clock placement at every corner, so no lane transient ran and every lane row went unmeasured, among them prbs_errors_tt and energy_tt, which the double-tail lane had met. The refusal stays, as finding R31 asks, and the rows stay in the pending list. The next step is a placement midway between a phase's extreme instants, where no slicer samples more than half the spread from its own instant (10.5 ps at tt, 15.3 ps at ss_hot, 13.3 ps at ss_cold, 10.5 ps at ff_cold), with the r31 row still judging the spread, once a lane run shows what that costs. The spread comes mostly from the preamps' unequal delays, which the faster fold mirrors brought to 8.0, 1.7, 6.3 and 15.1 ps at 1 GHz small-signal (doc/notes/thr_preamp-delay-spread.md), and from the difference of their rising and falling delays at full swing, which the small-signal figure does not show.
