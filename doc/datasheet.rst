@@ -138,12 +138,12 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
    * - thr_preamp_lo, thr_preamp_mid, thr_preamp_hi
      - 17, 17, 12
      - continuous-time preamps with a CAL switch at the input, PMOS pair (LO), divider into a PMOS pair (MID), NMOS pair (HI)
-     - PW_PREAMP
+     - 1.30 (preamp bench, three)
      - 1.1
    * - slicer (6)
      - 74 each
      - NMOS StrongARM, SR latch on the NAND devices next to ground, sign-and-5-bit MOS-gate trim on the integrating nodes
-     - PW_SLICER
+     - 1.08 (slicer bench, six at 0.18)
      - 1.5
    * - clk_buf (2)
      - 32 each
@@ -166,12 +166,12 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
      - 0.09
      - shared 3.0
 
-The lane holds 1,836 transistors, with the two of the clock dummy load. The powers come from the supply meters of the lane run at tt in the run named in section 5, averaged while the lane runs.
+The lane holds 2,080 transistors, with the two of the clock dummy load. The preamp and slicer powers come from their block benches at tt. The other powers come from the supply meters of the double-tail lane's run at tt at commit 16b40c6, averaged while the lane ran, because the lane with the preamps has not run (section 5).
 
 5. Electrical characteristics
 =============================
 
-The figures below come from ``signoff sim`` runs of each bench at commits c477a1e to 16b40c6, which the README names, and CI's clean-clone run at 1de90d2 gave the same figures and the margin over 8 seeds. The only circuit change among them, zero_replica's idle leg, came before the lane, thr_dac and model runs. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates.
+The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 2553114 where it gave them, and otherwise from ``signoff sim`` runs of the bench named in the last column at that commit or its parents, as the README says. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. In that run the lane bench refused its clock placement at every corner, because the sampling instants of one phase spread past 20 ps (finding R31), so the lane's own figures are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -181,94 +181,84 @@ The figures below come from ``signoff sim`` runs of each bench at commits c477a1
      - Value
      - Corner
      - Source
-   * - PRBS7 bit errors
-     - 0
-     - 0 in 136 symbols (tt, ff_cold), 0 in 144 symbols (ss_hot), 7 in 144 symbols (ss_cold)
+   * - PRBS7 bit errors, smallest eye, energy, wake, model agreement
+     - as the specification
+     - not measured, the lane refuses its placement
      - every corner
      - schematic lane
-   * - Smallest eye at SIG
-     - at least 50 mV
-     - 82.5 mV (ss_hot), 62.8 mV (ss_cold), 91.9 mV (tt), 108.0 mV (ff_cold)
-     - slow
-     - schematic lane
+   * - Spread of one phase's sampling instants
+     - at most 20 ps
+     - 21.0 ps (tt), 30.5 ps (ss_hot), 26.5 ps (ss_cold), 21.0 ps (ff_cold)
+     - every corner
+     - schematic lane, aperture run
    * - CTLE boost at 1 GHz over DC
      - at least 6 dB
-     - 6.20 dB (ss_hot), 6.42 dB (ss_cold)
+     - 6.14 dB (ss_hot), 6.28 dB (ss_cold)
      - slow
-     - schematic
-   * - Receive energy
-     - at most 8 pJ/bit
-     - 4.23 pJ/bit
-     - tt
-     - schematic lane
-   * - Idle exit to the first correct symbol
-     - at most 50 ns
-     - 0.02 ns (ss_hot, ss_cold), 0.44 ns (tt): the first symbol after IDLE falls is right
-     - slow
-     - schematic lane
-   * - Model against transistors, smallest eye
-     - at most 20 %
-     - 8.2 % (tt), 1.2 % (ss_hot), 43.7 % (ss_cold), 1.1 % (ff_cold)
+     - schematic, ctle bench
+   * - Leg delay difference to SIG
+     - at most 20 ps
+     - 1.8 to 6.5 ps
      - every corner
-     - model and schematic lane
-   * - Idle power
-     - at most 1 mW
-     - 0.76 mW
-     - tt
-     - schematic lane
-   * - Differential input resistance
-     - 90 to 110 ohm
-     - 91.9 to 109.2 ohm
+     - schematic, afe_legs bench
+   * - Preamp gain, bandwidth
+     - at least 1, at least 1.5 GHz
+     - 1.12 to 1.42, 1.59 to 1.96 GHz
      - every corner
-     - schematic
-   * - Outer levels at SIG at the sampling instant, full swing
-     - 240 to 280 mV at the slow corners
-     - 242.6 to 268.2 mV
-     - slow
-     - schematic, afe_pulse bench
-   * - Main cursor at full swing against the small-signal pulse
-     - within 10 %
-     - -3.4 to -5.5 %
+     - schematic, preamp bench
+   * - Preamp CAL path spread
+     - at most 5 ps
+     - 1.5 to 3.8 ps
      - every corner
-     - schematic, afe_pulse bench
-   * - Slicer decision time
+     - schematic, preamp bench
+   * - Preamp output common mode
+     - 0.7 to 0.9 V
+     - 0.745 to 0.874 V
+     - every corner
+     - schematic, preamp bench
+   * - Slicer decision time for 2 mV at SIG
      - at most 300 ps
-     - 389 ps (tt), 542 ps (ss_hot), 657 ps (ss_cold), 266 ps (ff_cold)
+     - 306 ps (tt), 385 ps (ss_hot), 401 ps (ss_cold), one HI step unsettled (ff_cold)
      - every corner
-     - schematic
-   * - Demux capture margin in the lane
-     - at least 300 ps
-     - 345 ps (tt), 364 ps (ss_hot), 102 ps (ss_cold), 433 ps (ff_cold)
+     - schematic, slicer bench
+   * - Slicer trim LSB at SIG, range
+     - at most 3 mV, at least 22.5 mV
+     - 0.93 to 1.62 mV, 26.6 to 36.3 mV
      - every corner
-     - schematic lane
-   * - Threshold DAC INL about VZERO
-     - at most 1 LSB
-     - 0.04 to 0.39 LSB
-     - every corner
-     - schematic, thr_dac bench
-   * - Thresholds within one LSB after EN rises
-     - at most 20 ns
-     - 6.7 ns (ss_hot), 11.7 ns (ss_cold), 6.2 ns (tt), 8.7 ns (ff_cold)
-     - slow
-     - schematic, thr_dac bench with zero_replica
+     - schematic, slicer bench
    * - Residual slicer offset after trim, 8 seeds
      - at most 10 mV
-     - 8.55 mV (tt), 8.79 mV (ff_cold), 29.9 mV or more (ss_hot, ss_cold)
+     - 3.40 mV (tt), 1.62 mV (ss_hot), 2.76 mV (ss_cold), 3.47 mV (ff_cold)
      - every corner
      - schematic, offset bench
    * - Raw slicer offset, 8 seeds
      - none
-     - 150 mV or more (the end of the search) at every corner
+     - 20.1 mV (tt), 22.5 mV (ss_hot), 20.4 mV (ss_cold), 19.5 mV (ff_cold)
      - every corner
      - schematic, offset bench
-   * - Kick at SIG, both slicer3
+   * - Kick at SIG through the preamps
      - at most 3 mV (design review)
-     - 8.3 mV (tt), 7.0 mV (ss_hot), 7.4 mV (ss_cold), 9.0 mV (ff_cold)
+     - 2.81 mV (tt), 3.01 mV (ff_cold)
      - every corner
      - schematic, kick bench
+   * - Demux capture margin, decisions 150 and 480 ps after the clock
+     - at least 300 ps
+     - 448 ps (tt), 424 ps (ss_cold), 457 ps (ff_cold)
+     - every corner
+     - schematic, demux bench
+   * - Threshold DAC INL under the preamps' load
+     - at most 1 LSB
+     - 1.83 LSB (ss_cold)
+     - every corner
+     - schematic, thr_dac bench
+   * - Thresholds within one LSB after EN rises
+     - at most 20 ns
+     - 18.5 ns (ss_cold)
+     - slow
+     - schematic, thr_dac bench with zero_replica
    * - Vertical margin at 1e-12
      - at least 4 mV
-     - -12.5 to -40.6 mV (ss_hot), -20.2 to -41.6 mV (ss_cold) over 8 seeds (CI run); -11.5 and -14.0 mV for the nominal sample
+     - -5.7 to -8.7 mV over 8 seeds (ss_hot)
      - slow
      - model estimate
    * - Logic bench cases failed
@@ -277,7 +267,7 @@ The figures below come from ``signoff sim`` runs of each bench at commits c477a1
      - none
      - logic on Icarus around the slicer model
 
-The residual offset is the smaller threshold magnitude of the two trim codes about each slicer's flip, read at its working level. The margin row runs the model bench on 8 mismatch samples at each slow corner, and each sample subtracts its own residual offset.
+The residual offset is the threshold at SIG left by the trim code nearer the crossing of one half, read at each slicer's working level with CAL low. The margin row runs the model bench on 8 mismatch samples at each slow corner, and each sample subtracts its own residual offset.
 
 5.1 Link model and training
 ---------------------------
@@ -347,4 +337,4 @@ After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle 
 8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The slicers are still double-tail comparators with a current trim, because the StrongARM cells with capacitive trim built so far do not decide at the MID level at ss_cold within the half period (doc/notes/slicer-strongarm.md). With them the lane misses its bit-error row at ss_cold (7 errors in 144 symbols), the residual offset at the slow corners, the kick limit and the slicer decision time. The margin at 1e-12 is negative at both slow corners, where the coupling's droop beyond 127 UI takes 35 to 37 mV of the peak-distortion eye. The drawn slicer3 and the OpenROAD flow of the logic are not in place yet.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The slicer chain of section 1 is built and benched, but the sampling instants of one phase spread by 21 to 30.5 ps, so the lane bench refuses its clock placement and its rows are unmeasured. The StrongARM decides in 306 to 401 ps against 300, the kick at ff_cold is 3.01 mV, the middle preamp's divider loads its threshold line, and the margin at 1e-12 is negative at both slow corners. The drawn slicer3, the OpenROAD flow of the logic and the logic's repairs of findings R32 to R36 are not in place yet.
