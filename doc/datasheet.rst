@@ -238,7 +238,7 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic, offset bench
    * - Kick at SIG through the preamps
      - at most 3 mV (design review)
-     - 2.81 mV (tt), 3.01 mV (ff_cold)
+     - 2.81 mV (tt), 2.36 mV (ss_hot), 2.58 mV (ss_cold), 3.01 mV (ff_cold)
      - every corner
      - schematic, kick bench
    * - Demux capture margin, decisions 150 and 480 ps after the clock
@@ -248,12 +248,12 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic, demux bench
    * - Threshold DAC INL under the preamps' load
      - at most 1 LSB
-     - 1.83 LSB (ss_cold)
+     - 1.27 LSB (ss_hot), 1.83 LSB (ss_cold)
      - every corner
      - schematic, thr_dac bench
    * - Thresholds within one LSB after EN rises
      - at most 20 ns
-     - 18.5 ns (ss_cold)
+     - 19.9 ns (ss_hot), 18.5 ns (ss_cold)
      - slow
      - schematic, thr_dac bench with zero_replica
    * - Vertical margin at 1e-12

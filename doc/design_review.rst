@@ -134,13 +134,13 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - The DAC stays biased through idle with one current through its whole string and a servo on its bottom sink, zero_replica's load holds VZERO near its running level, and the tap selector is two levels of private subcircuits.
      - ``thr_dac`` bench with zero_replica and both slicer3 (rows ``dac_settle`` and ``dac_linearity``); ``wake_slow`` in the lane
-     - built; dac_settle met at both slow corners within one LSB (6.7 ns at ss_hot, 11.7 ns at ss_cold) once zero_replica's idle leg fed its NMOS mirror diode (doc/notes/thr_dac-wake-overshoot.md); dac_linearity, met at 0.39 LSB with slicer loads, is unmet at ss_cold (1.83 LSB) since the middle preamp's input divider draws about 5 µA from its line (doc/notes/thr_preamp-line-load.md)
+     - built; dac_settle met at both slow corners within one LSB (6.7 ns at ss_hot, 11.7 ns at ss_cold) once zero_replica's idle leg fed its NMOS mirror diode (doc/notes/thr_dac-wake-overshoot.md); dac_linearity, met at 0.39 LSB with slicer loads, is unmet at ss_hot (1.27 LSB) and ss_cold (1.83 LSB) since the middle preamp's input divider draws about 5 µA from its line (doc/notes/thr_preamp-line-load.md)
    * - R16
      - The SIG pull-down leaves saturation at ss_hot in the transient, and headroom was judged only at the cold corners.
      - serious
      - Wider mirror outputs, a third of the SIG load in rsil, and headroom judged at every corner on SIG's transient extremes.
      - ``afe_dc`` rows ``r1_headroom`` and ``r1_cg_current`` at every corner; ``afe_pulse`` rows ``r16_headroom_transient`` and ``r16_cg_current_transient``
-     - built; met at tt, ss_cold and ff_cold, unmet at ss_hot (46.4 mV) since the three preamps load SIG and the CTLE capacitor was raised to keep the 6 dB boost (doc/notes/afe-preamp-load.md)
+     - built; met at tt, ss_cold and ff_cold, unmet at ss_hot (40.7 mV) since the three preamps load SIG and the CTLE capacitor was raised to keep the 6 dB boost (doc/notes/afe-preamp-load.md)
    * - R17
      - CKB0 also drives the divider and three retime latches, so the two phases are skewed.
      - minor

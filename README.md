@@ -49,7 +49,7 @@ The training trace of the logic bench's bring-up case on the slicer model is sho
 
 ![Training trace](doc/training_trace.png)
 
-The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, CAL path spread 1.5 to 3.8 ps, output common mode 0.745 to 0.874 V), and mirror_diff's legs reach SIG within 1.8 to 6.5 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 306 ps at tt, 385 ps at ss_hot and 401 ps at ss_cold against 300, and at ff_cold one HI step does not settle, and its trim steps fall outside 0.5 to 2 LSB at ss_hot and ff_cold, so slicer_delay, slicer_resolution and the two step rows are pending. The kick at SIG through the preamps is 2.81 mV at tt and 3.01 mV at ff_cold against 3 mV. r16_headroom_transient is unmet at ss_hot, because the preamps' load on SIG needed a larger CTLE capacitor to keep the 6 dB boost, and dac_linearity is unmet at ss_cold, because the middle preamp's input divider draws about 5 µA from its threshold line (doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
+The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, CAL path spread 1.5 to 3.8 ps, output common mode 0.745 to 0.874 V), and mirror_diff's legs reach SIG within 1.8 to 6.5 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 306 ps at tt, 385 ps at ss_hot and 401 ps at ss_cold against 300, and at ff_cold one HI step does not settle, and its trim steps fall outside 0.5 to 2 LSB at ss_hot and ff_cold, so slicer_delay, slicer_resolution and the two step rows are pending. The kick at SIG through the preamps is 2.36 to 2.81 mV at tt, ss_hot and ss_cold and 3.01 mV at ff_cold against 3 mV. r16_headroom_transient is unmet at ss_hot, because the preamps' load on SIG needed a larger CTLE capacitor to keep the 6 dB boost, and dac_linearity is unmet at ss_hot (1.27 LSB) and ss_cold (1.83 LSB), because the middle preamp's input divider draws about 5 µA from its threshold line (doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
 
 Benches that need a threshold line without the whole DAC (the front-end, slicer, offset and kick benches) drive it from a source behind thr_dac's tap resistance and reservoir, the front-end benches from a follower of VZERO, because thr_dac's 875 devices would set their run time. The thr_dac bench itself carries the three preamps and both slicer3 as its load. The offset bench sets each preamp's SIG input at its own threshold's level by a DC source in series with the afe's SIG, so the three thresholds are searched in one transient while each preamp still sees the afe's impedance and the slicers' kick.
 
