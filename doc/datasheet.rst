@@ -258,7 +258,7 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic, thr_dac bench with zero_replica
    * - Vertical margin at 1e-12
      - at least 4 mV
-     - -5.7 to -8.7 mV over 8 seeds (ss_hot)
+     - -5.7 to -8.7 mV (ss_hot), -4.1 to -10.0 mV (ss_cold) over 8 seeds
      - slow
      - model estimate
    * - Logic bench cases failed

@@ -32,7 +32,7 @@ The table gives the specification's rows.
 | offset_residual | at most 10 mV | 3.40 (tt), 1.62 (ss_hot), 2.76 (ss_cold), 3.47 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
 | offset_raw (stretch) | none | 20.1 (tt), 22.5 (ss_hot), 20.4 (ss_cold), 19.5 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
 | ctle_boost_slow | at least 6 dB | 6.14 dB (ss_hot), 6.28 dB (ss_cold) | slow | schematic | met |
-| margin_slow | at least 4 mV | -5.7 to -8.7 mV over 8 samples (ss_hot) | slow | model | unmet, pending |
+| margin_slow | at least 4 mV | -5.7 to -8.7 mV (ss_hot) and -4.1 to -10.0 mV (ss_cold) over 8 samples | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
 | logic_cases | at least 4 | 11 | none | logic bench on the slicer model | met |
 | flow rows | | not built | | | pending |
