@@ -243,7 +243,7 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic, kick bench
    * - Demux capture margin, decisions 150 and 480 ps after the clock
      - at least 300 ps
-     - 448 ps (tt), 424 ps (ss_cold), 457 ps (ff_cold)
+     - 448 ps (tt), 423 ps (ss_hot), 424 ps (ss_cold), 457 ps (ff_cold)
      - every corner
      - schematic, demux bench
    * - Threshold DAC INL under the preamps' load
