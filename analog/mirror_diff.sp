@@ -44,8 +44,8 @@ XMOP  SIG  GP   VDD  VDD sg13_lv_pmos w=77u l=0.13u ng=15   $ 0.48 x of the inpu
 XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=77u l=0.13u ng=15
 * The NMOS mirror is kept short and narrow, so NZ adds little delay, and
 * XMON is 1.16 times XMNZ, which brings SIG's zero level down to about 0.54 V.
-XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=69u l=0.13u ng=14  $ about 11 uA/um at tt
-XMON  SIG  NZ   VSS  VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=79u l=0.13u ng=16  $ about 11 uA/um at tt
+XMON  SIG  NZ   VSS  VSS sg13_lv_nmos w=90.5u l=0.13u ng=18
 
 * load, Thevenin 0.94 kohm at 0.58 VDD
 * A third of the load is rsil, whose large temperature coefficient lifts SIG
@@ -53,9 +53,9 @@ XMON  SIG  NZ   VSS  VSS sg13_lv_nmos w=80u l=0.13u ng=16
 * at ss_hot and XMOP at ss_cold, and evens out the gain over temperature.
 * zero_replica holds the same mix, so VZERO follows.
 XMSU  NU   ENB  VDD  VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XRLU  NU   SIG  VSS  rppd w=1u l=5.975u
-XRLD  SIG  NS   VSS  rppd w=1u l=4.106u
-XRLS  NS   ND   VSS  rsil w=0.5u l=70.810u
+XRLU  NU   SIG  VSS  rppd w=1u l=5.796u
+XRLD  SIG  NS   VSS  rppd w=1u l=3.983u
+XRLS  NS   ND   VSS  rsil w=0.5u l=68.686u
 XMSD  ND   EN   VSS  VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 .ends mirror_diff

@@ -68,15 +68,15 @@ XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=9.625u l=0.13u ng=2
 XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=9.625u l=0.13u ng=2
 * The NMOS mirror is not an exact eighth, because its narrower fingers carry
 * more current each. Its widths are trimmed so VZERO meets SIG within 3 mV.
-XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=8.81u l=0.13u ng=2
-XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=9.87u l=0.13u ng=2
+XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=10.09u l=0.13u ng=2
+XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=11.17u l=0.13u ng=2
 
 * The load stays on through idle, about 40 uW, so VZERO keeps the DAC's
 * thresholds within a few LSB of their working levels while the tails are off.
 XMSU  NU   VSS  VDD  VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-XRLU  NU   VZERO VSS rppd w=0.5u l=24.888u
-XRLD  VZERO NS  VSS  rppd w=0.5u l=16.988u
-XRLS  NS   ND   VSS  rsil w=0.5u l=566.480u
+XRLU  NU   VZERO VSS rppd w=0.5u l=24.141u
+XRLD  VZERO NS  VSS  rppd w=0.5u l=16.478u
+XRLS  NS   ND   VSS  rsil w=0.5u l=549.486u
 XMSD  ND   VDD  VSS  VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
 
 * idle leg into the output mirror
