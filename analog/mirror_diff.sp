@@ -42,12 +42,14 @@ XMOP  SIG  GP   VDD  VDD sg13_lv_pmos w=77u l=0.13u ng=15   $ 0.48 x of the inpu
 
 * N side folds through an NMOS mirror and sinks from SIG
 XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=77u l=0.13u ng=15
-* The NMOS mirror is kept short and narrow, so NZ adds little delay, and
-* XMON is 1.16 times XMNZ, which brings SIG's zero level down to about 0.54 V.
-XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=79u l=0.13u ng=16  $ about 11 uA/um at tt
+* The NMOS mirror is kept short, so NZ adds little delay. XMON is 1.15 times
+* XMNZ, which brings SIG's zero level down to about 0.53 V. The width keeps
+* XMON's vdsat near 185 mV at the bottom of SIG's swing at ss_hot, and the
+* ratio balances its margin there against that of XMOP at the top.
+XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=79u l=0.13u ng=16  $ about 10 uA/um at tt
 XMON  SIG  NZ   VSS  VSS sg13_lv_nmos w=90.5u l=0.13u ng=18
 
-* load, Thevenin 0.94 kohm at 0.58 VDD
+* load, Thevenin 0.91 kohm at 0.58 VDD
 * A third of the load is rsil, whose large temperature coefficient lifts SIG
 * and the load at hot and lowers them at cold. This keeps XMON in saturation
 * at ss_hot and XMOP at ss_cold, and evens out the gain over temperature.

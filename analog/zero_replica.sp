@@ -67,7 +67,7 @@ XMBN  BN   EN   VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMOP  VZERO GP  VDD  VDD sg13_lv_pmos w=9.625u l=0.13u ng=2
 XMCN  NZ   GN   VDD  VDD sg13_lv_pmos w=9.625u l=0.13u ng=2
 * The NMOS mirror is not an exact eighth, because its narrower fingers carry
-* more current each. Its widths are trimmed so VZERO meets SIG within 3 mV.
+* more current each. Its widths are trimmed so VZERO meets SIG within 5 mV.
 XMNZ  NZ   NZ   VSS  VSS sg13_lv_nmos w=10.09u l=0.13u ng=2
 XMON  VZERO NZ  VSS  VSS sg13_lv_nmos w=11.17u l=0.13u ng=2
 

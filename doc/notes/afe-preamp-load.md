@@ -21,3 +21,7 @@ The CTLE cap was raised again. The following table holds the points tried at ss_
 | 28.5 | 6.50 | 6.64 | +269.5 / −260.5 | 27.1 (XMON) |
 
 The cap is 27 µm. The smallest headroom at ss_hot comes in the PAM4 data, where single-UI toggles reach further than the isolated pulses because the first post-cursor is negative. XMON at the bottom of SIG has 46.4 mV and XMOP at the top 54.1 mV, so moving SIG's zero level cannot give both 50 mV. More boost widens the toggles, and less breaks the 6 dB row, so r16_headroom_transient stays open at ss_hot with 46.4 mV.
+
+## 4. Later change
+
+The cap was then raised to 27.6 µm, which gave 6.14 dB of boost at ss_hot and 6.28 dB at ss_cold (ctle, schematic) and left 40.7 mV of transient headroom at ss_hot (afe_pulse, schematic). A wider NMOS output mirror and a slightly lower SIG load in mirror_diff then brought the headroom to 53.8 mV with the 27.6 µm cap, as described in "afe: transient headroom at ss_hot with the preamps on SIG".
