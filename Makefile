@@ -25,12 +25,13 @@ lane: setup
 	cp $(RUNS).lane/spec/lane/$(CORNER)/margin.png doc/margin_$(CORNER).png || exit 1; \
 	exit $$status
 
-# one mismatch sample of the calibrated lane at ss_cold, outside CI
-# The lane measures the sample's own raw offsets through CAL and trains on them,
-# so the lane runs with that sample's trims.
+# mismatch samples of the calibrated lane at ss_cold, outside CI
+# The sign-off tool draws at least two samples, from its fixed seed 0. Each
+# sample measures its own raw offsets through CAL and trains on them, so the
+# lane runs with that sample's trims.
 lane-mismatch: setup
 	mkdir -p build
-	signoff sim $(CONFIG) lane --corner ss_cold --samples 1 2>&1 | tee build/lane-mismatch.txt
+	signoff sim $(CONFIG) lane --corner ss_cold --samples 2 --seed 0 --out build/lane-mismatch 2>&1 | tee build/lane-mismatch.txt
 
 # logic bench on Icarus, with the training trace of the bring-up case
 logic: setup

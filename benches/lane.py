@@ -317,9 +317,19 @@ def main(argv=None):
     say(f"trims 0x{trims:09X} from the logic's calibration on the model")
 
     # sampling instants, and each phase's clock placed from its own
-    apertures = aperture_run(lane, folder / "aperture", vdd, t_sample, code_word, trims, delays[0])
+    # A slicer meets SIG's rising and falling crossings alike in data, so its
+    # aperture is the mean of its instants on the two edges, and half their
+    # difference is how far either edge is sampled from its own instant.
+    edge_instants = aperture_run(lane, folder / "aperture", vdd, t_sample, code_word, trims, delays[0])
+    apertures, skew_edges = {}, 0.0
     for name in SLICERS:
+        rising, falling = edge_instants[name]
+        apertures[name] = (rising + falling) / 2
+        skew_edges = max(skew_edges, abs(rising - falling))
+        figure(f"aperture_{name}_rising_ps", rising * 1e12)
+        figure(f"aperture_{name}_falling_ps", falling * 1e12)
         figure(f"aperture_{name}_ps", apertures[name] * 1e12)
+    figure("aperture_edge_difference_ps", skew_edges * 1e12)
     phase_apertures, spread = [], 0.0
     for phase in (0, 1):
         values_ps = [apertures[SLICERS[3 * phase + kind]] for kind in range(3)]

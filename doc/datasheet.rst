@@ -57,7 +57,7 @@ The pins of ``rx_lane`` are listed below.
 3.1 Levels
 ----------
 
-The far end swings 800 mVppd into the matched load, so the outer PAM4 levels are +-400 mV differential at the pads. At SIG the zero-input level lies between 0.52 and 0.55 V and the outer levels 224 to 262 mV from it at DC (afe_dc bench). The thresholds are
+The far end swings 800 mVppd into the matched load, so the outer PAM4 levels are +-400 mV differential at the pads. At SIG the zero-input level lies between 0.52 and 0.55 V and the outer levels 228 to 261 mV from it at DC (afe_dc bench). The thresholds are
 
 .. math::
 
@@ -193,12 +193,12 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic lane, aperture run
    * - CTLE boost at 1 GHz over DC
      - at least 6 dB
-     - 6.14 dB (ss_hot), 6.28 dB (ss_cold)
+     - 6.12 dB (ss_hot), 6.24 dB (ss_cold)
      - slow
      - schematic, ctle bench
    * - Leg delay difference to SIG
      - at most 20 ps
-     - 1.8 to 6.5 ps
+     - 2.9 to 7.8 ps
      - every corner
      - schematic, afe_legs bench
    * - Preamp gain, bandwidth

@@ -140,7 +140,7 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - Wider mirror outputs, a third of the SIG load in rsil, and headroom judged at every corner on SIG's transient extremes.
      - ``afe_dc`` rows ``r1_headroom`` and ``r1_cg_current`` at every corner; ``afe_pulse`` rows ``r16_headroom_transient`` and ``r16_cg_current_transient``
-     - built; met at tt, ss_cold and ff_cold, unmet at ss_hot (40.7 mV) since the three preamps load SIG and the CTLE capacitor was raised to keep the 6 dB boost (doc/notes/afe-preamp-load.md)
+     - built; met at every corner, 53.8 mV at ss_hot after the NMOS output mirror was widened against the preamps' load (doc/notes/afe-transient-headroom.md)
    * - R17
      - CKB0 also drives the divider and three retime latches, so the two phases are skewed.
      - minor
@@ -222,7 +222,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - A faster NMOS fold in mirror_diff, and a matched capacitor on the P-side diode node, so both legs see one extra pole set by a capacitance over a diode's gm.
      - ``afe_legs`` bench, row ``r27_leg_skew``; ``model_agreement``
-     - built; met (1.8 to 6.5 ps at the four corners, against 35 to 59 ps before)
+     - built; met (2.9 to 7.8 ps at the four corners, against 35 to 59 ps before)
    * - R28
      - The 180 degree decisions reach the demuxes untimed, and a late decision leaves about 50 ps of capture margin.
      - serious

@@ -2,6 +2,7 @@
 # blocks.py  Block runs of the lane at one corner
 # ==============================================================================
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -346,29 +347,49 @@ wrdata run.txt {" ".join(saved)}
 """
 
 
-def aperture_run(lane, folder, vdd, t_sample, code_word, trims, clock_delay):
-    """Sampling instant of each of the six slicers, referred to SIG, after its clock crosses VDD/2.
+def aperture_run(lane, folder, vdd, t_sample, code_word, trims, clock_delay, jobs=2):
+    """Sampling instants of each of the six slicers, referred to SIG, after its clock crosses VDD/2.
 
     The transmitter sends a 1 GHz square wave between the outer levels through
-    the channel, whose edges move 5 ps later every clock cycle. Each 0 degree
-    slicer sees SIG rise through its threshold and each 180 degree slicer sees
-    it fall, and the decision turns where SIG's own crossing passes the
-    sampling instant. The edges reach SIG about half a UI before the model's
-    sampling instant of the symbol that they start, so they are launched to
-    cross near the clock. The preamps, the afe's drive of SIG and the trims
-    are the lane's.
+    the channel, whose edges move 6 ps later every clock cycle. In the rising
+    run each 0 degree slicer sees SIG rise through its threshold and each 180
+    degree slicer sees it fall; the falling run sends the wave inverted. The
+    decision turns where SIG's own crossing passes the sampling instant. The
+    edges reach SIG about half a UI before the model's sampling instant of the
+    symbol that they start, so they are launched to cross near the clock. The
+    preamps, the afe's drive of SIG and the trims are the lane's. Returns, for
+    each slicer, its instants on SIG's rising and on its falling edges.
     """
     folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(jobs) as pool:
+        runs = {polarity: pool.submit(aperture_edges, lane, folder / name, vdd, t_sample, code_word, trims,
+                                      clock_delay, polarity)
+                for name, polarity in (("rising", 1), ("falling", -1))}
+        found = {polarity: job.result() for polarity, job in runs.items()}
+    instants = {}
+    for slicer, name in enumerate(SLICERS):
+        # the rising run shows the 0 degree slicers rising edges, the 180 degree ones falling edges
+        rising, falling = (found[1], found[-1]) if slicer < 3 else (found[-1], found[1])
+        instants[name] = (rising[name], falling[name])
+    return instants
+
+
+def aperture_edges(lane, folder, vdd, t_sample, code_word, trims, clock_delay, polarity):
+    """One aperture run: the square wave of aperture_run, inverted when polarity is -1."""
+    folder.mkdir(parents=True, exist_ok=True)
     period = 1e-9
-    offsets = np.arange(-400e-12, 51e-12, 6e-12)
+    # SIG crosses LO and HI up to about 100 ps before or after the middle of
+    # its edge, on which the sweep is aimed, so the window reaches past the
+    # instants by that much on either side.
+    offsets = np.arange(-230e-12, 101e-12, 6e-12)
     latency = t_sample - RAMP / 2 - UI / 2
     start = np.ceil((latency + 1e-9) / period) * period
     edges = start + np.arange(offsets.size) * period
     targets = edges + CLOCK_EDGE / 2 + clock_delay + offsets
-    swing = OUTER_EMF / 2
+    swing = polarity * OUTER_EMF / 2
 
     # The wave starts from the common mode, so the coupling keeps no step, and
-    # opens with a low half period, so its first edge passes every threshold.
+    # opens with a half period of the other sign, so its first edge passes every threshold.
     first = targets[0] - latency - period / 2
     points = [(0.0, 0.0), (first - RAMP / 2, 0.0), (first + RAMP / 2, -swing)]
     for target in targets:
@@ -387,7 +408,7 @@ def aperture_run(lane, folder, vdd, t_sample, code_word, trims, clock_delay):
     deck = folder / "aperture.sp"
     deck.write_text(control_deck(lane, "empyx slicer sampling instants", vdd, code_word, trims, transmitter,
                                  clocks(start, vdd), stop, saved))
-    run_ngspice(deck, folder)
+    run_ngspice(deck, folder, minutes=70)
     data = read_wrdata(folder / "run.txt", saved)
     return apertures_from_run(data, vdd, targets, offsets, period)
 

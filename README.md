@@ -31,7 +31,7 @@ The table gives the specification's rows.
 | model_agreement | at most 20 % | not measured | every corner | model and transistors | unmet, pending |
 | offset_residual | at most 10 mV | 3.40 (tt), 1.62 (ss_hot), 2.76 (ss_cold), 3.47 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
 | offset_raw (stretch) | none | 20.1 (tt), 22.5 (ss_hot), 20.4 (ss_cold), 19.5 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
-| ctle_boost_slow | at least 6 dB | 6.14 dB (ss_hot), 6.28 dB (ss_cold) | slow | schematic | met |
+| ctle_boost_slow | at least 6 dB | 6.12 dB (ss_hot), 6.24 dB (ss_cold) | slow | schematic | met |
 | margin_slow | at least 4 mV | -5.7 to -8.7 mV (ss_hot) and -4.1 to -10.0 mV (ss_cold) over 8 samples | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
 | logic_cases | at least 4 | 11 | none | logic bench on the slicer model | met |
@@ -49,7 +49,7 @@ The training trace of the logic bench's bring-up case on the slicer model is sho
 
 ![Training trace](doc/training_trace.png)
 
-The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, CAL path spread 1.5 to 3.8 ps, output common mode 0.745 to 0.874 V), and mirror_diff's legs reach SIG within 1.8 to 6.5 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 306 ps at tt, 385 ps at ss_hot and 401 ps at ss_cold against 300, and at ff_cold one HI step does not settle, and its trim steps fall outside 0.5 to 2 LSB at ss_hot and ff_cold, so slicer_delay, slicer_resolution and the two step rows are pending. The kick at SIG through the preamps is 2.36 to 2.81 mV at tt, ss_hot and ss_cold and 3.01 mV at ff_cold against 3 mV. r16_headroom_transient is unmet at ss_hot, because the preamps' load on SIG needed a larger CTLE capacitor to keep the 6 dB boost, and dac_linearity is unmet at ss_hot (1.27 LSB) and ss_cold (1.83 LSB), because the middle preamp's input divider draws about 5 µA from its threshold line (doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
+The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, CAL path spread 1.5 to 3.8 ps, output common mode 0.745 to 0.874 V), and mirror_diff's legs reach SIG within 2.9 to 7.8 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 306 ps at tt, 385 ps at ss_hot and 401 ps at ss_cold against 300, and at ff_cold one HI step does not settle, and its trim steps fall outside 0.5 to 2 LSB at ss_hot and ff_cold, so slicer_delay, slicer_resolution and the two step rows are pending. The kick at SIG through the preamps is 2.36 to 2.81 mV at tt, ss_hot and ss_cold and 3.01 mV at ff_cold against 3 mV. The mirror's transient headroom is 53.8 mV or more at every corner (afe_pulse bench, schematic) after its NMOS output mirror was widened (doc/notes/afe-transient-headroom.md). dac_linearity is unmet at ss_hot (1.27 LSB) and ss_cold (1.83 LSB), because the middle preamp's input divider draws about 5 µA from its threshold line (doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
 
 Benches that need a threshold line without the whole DAC (the front-end, slicer, offset and kick benches) drive it from a source behind thr_dac's tap resistance and reservoir, the front-end benches from a follower of VZERO, because thr_dac's 875 devices would set their run time. The thr_dac bench itself carries the three preamps and both slicer3 as its load. The offset bench sets each preamp's SIG input at its own threshold's level by a DC source in series with the afe's SIG, so the three thresholds are searched in one transient while each preamp still sees the afe's impedance and the slicers' kick.
 
@@ -64,7 +64,7 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 | `make lane` | runs the transistor lane at tt (`signoff sim signoff/empyx.toml lane --corner tt`) and writes `doc/eye_tt.png` and `doc/margin_tt.png` |
 | `make test` | runs the known-answer, netlist and RTL tests (`python3 -m pytest`) |
 
-Other targets are `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make crossed` for the block benches at the crossed corners (outside CI), `make slicer-trim CORNER=C` for the slicer's threshold at every trim code from -31 to +31 (outside CI), `make lane-mismatch` for one mismatch sample of the calibrated lane at ss_cold (outside CI), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+Other targets are `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make crossed` for the block benches at the crossed corners (outside CI), `make slicer-trim CORNER=C` for the slicer's threshold at every trim code from -31 to +31 (outside CI), `make lane-mismatch` for two mismatch samples of the calibrated lane at ss_cold (outside CI, the least that the sign-off tool draws), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## 4. Repository
 
