@@ -227,7 +227,7 @@ XSLO  S000 S001 S002 S003 S004 S005 S006 S007 S008 S009 S010 S011 S012 S013 S014
 * A larger reservoir cuts the kick further but slows the upper taps, which
 * must follow VZERO by up to 55 mV within 20 ns of wake at ss_cold.
 XCHI   VTH_HI  VSS cap_cmim w=14u l=14u                      $ about 0.3 pF
-XCMID  VTH_MID VSS cap_cmim w=14u l=14u
+XCMID  VTH_MID VSS cap_cmim w=10u l=10u                      $ about 0.15 pF, MID's divider adds its own
 XCLO   VTH_LO  VSS cap_cmim w=14u l=14u
 
 .ends thr_dac

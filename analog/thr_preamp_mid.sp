@@ -13,19 +13,48 @@ XMCN  CALB CAL  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * Dividers
 * ------------------------------------------------------------------------------
 * Both inputs are divided by 0.75, which puts the PMOS pair at 0.41 V at
-* ss_cold, out of the band where no tailed pair works. C1 x R1 equals the
-* total capacitance at the tap times R2, the pair gate and the switch
-* included, so the ratio holds from DC to the outputs' bandwidth. 100 kohm
-* loads SIG by about 1 %.
+* ss_cold, out of the band where no tailed pair works. On the SIG side
+* C1 x R1 equals the total capacitance at the tap times R2, the pair gate and
+* the switch included, so the ratio holds from DC to the outputs' bandwidth.
+* 100 kohm loads SIG by about 1 %.
 XRS1  SIG  DS   VSS  rppd w=0.5u l=48.4u                        $ 25 kohm
 XCS1  SIG  DS   cap_cmim w=9.2u l=9.2u                         $ 127 fF
 XRS2  DS   VSS  VSS  rppd w=0.5u l=145.7u                       $ 75 kohm
 XCS2  GS   VSS  cap_cmim w=2.6u l=2.6u                         $ steadies the ratio against the gate
 
-XRT1  VTH  DT   VSS  rppd w=0.5u l=48.4u
-XCT1  VTH  DT   cap_cmim w=9.2u l=9.2u
-XRT2  DT   VSS  VSS  rppd w=0.5u l=145.7u
-XCT2  DT   VSS  cap_cmim w=2.6u l=2.6u
+* The VTH side draws 0.5 uA, a tenth of the SIG side, because VTH_MID is a
+* string tap behind two transmission gates and 5 uA bent the string by more
+* than an LSB at ss_cold. Each leg is ten copies of its SIG-side resistor, so
+* heads and contacts scale alike and the two DC ratios stay equal. CAL cannot
+* see a difference between them.
+XRT10 VTH  DTU1 VSS  rppd w=0.5u l=48.4u                      $ 250 kohm in ten
+XRT11 DTU1 DTU2 VSS  rppd w=0.5u l=48.4u
+XRT12 DTU2 DTU3 VSS  rppd w=0.5u l=48.4u
+XRT13 DTU3 DTU4 VSS  rppd w=0.5u l=48.4u
+XRT14 DTU4 DTU5 VSS  rppd w=0.5u l=48.4u
+XRT15 DTU5 DTU6 VSS  rppd w=0.5u l=48.4u
+XRT16 DTU6 DTU7 VSS  rppd w=0.5u l=48.4u
+XRT17 DTU7 DTU8 VSS  rppd w=0.5u l=48.4u
+XRT18 DTU8 DTU9 VSS  rppd w=0.5u l=48.4u
+XRT19 DTU9 DT   VSS  rppd w=0.5u l=48.4u
+XRT20 DT   DTL1 VSS  rppd w=0.5u l=145.7u                     $ 750 kohm in ten
+XRT21 DTL1 DTL2 VSS  rppd w=0.5u l=145.7u
+XRT22 DTL2 DTL3 VSS  rppd w=0.5u l=145.7u
+XRT23 DTL3 DTL4 VSS  rppd w=0.5u l=145.7u
+XRT24 DTL4 DTL5 VSS  rppd w=0.5u l=145.7u
+XRT25 DTL5 DTL6 VSS  rppd w=0.5u l=145.7u
+XRT26 DTL6 DTL7 VSS  rppd w=0.5u l=145.7u
+XRT27 DTL7 DTL8 VSS  rppd w=0.5u l=145.7u
+XRT28 DTL8 DTL9 VSS  rppd w=0.5u l=145.7u
+XRT29 DTL9 VSS  VSS  rppd w=0.5u l=145.7u
+XCT1  VTH  DT   cap_cmim w=13.9u l=13.9u                     $ 290 fF, flattest step with the rppd's own capacitance
+
+* wake charge cancel
+* DT settles with about 85 ns, and the charge that XMP2's gate takes when
+* the tail turns on would hold the threshold 20 mV off for most of the wake
+* budget. The lower capacitor returns to PB instead of VSS, so PB's fall
+* at wake draws an equal and opposite charge from DT.
+XCT2  DT   PB   cap_cmim w=2.85u l=2.85u                       $ nulls the slow step at ss_cold
 
 * ------------------------------------------------------------------------------
 * Input switches

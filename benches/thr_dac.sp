@@ -96,8 +96,10 @@ XS180  ph pnh pm pnm pl pnl ck180 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 o180hi o18
 .control
 set num_threads=1
 
-* kept in the const plot for the settling band
+* kept in the const plot for the settling band and the MID tap
 let lsb = 0
+let mid_tap_ratio = 0
+let mid_sig_ratio = 0
 
 * wake from the idle operating point, and kick
 tran 20p 120n 0 100p
@@ -157,6 +159,12 @@ let step_mv = 1000*step
 let centre_mv = 1000*(taps[55] - v(vzero))
 let kick_shift_mv = 1000*max(abs($final_hi - v(vth_hi)), max(abs($final_mid - v(vth_mid)), abs($final_lo - v(vth_lo))))
 
+* MID preamp's divided threshold, referred to SIG
+* The VTH-side divider of thr_preamp_mid settles far slower than the line, so
+* its tap is judged on its own against the running line's divided level.
+let const.mid_tap_ratio = v(xpm.dt)/v(vth_mid)
+let const.mid_sig_ratio = v(xpm.ds)/v(sig)
+
 * settling to one LSB, read back from the wake run
 let const.lsb = step
 setplot tran1
@@ -166,6 +174,18 @@ let off_mid = (abs(v(vth_mid) - final_mid) gt const.lsb)*time*window
 let off_lo = (abs(v(vth_lo) - final_lo) gt const.lsb)*time*window
 let settle_ns = 1e9*(max(vecmax(off_hi), max(vecmax(off_mid), vecmax(off_lo))) - en_edge)
 echo "settle_ns = $&settle_ns"
+
+* The tap is read from 20 ns after EN, the settle limit, to the end of the run.
+let late = time ge (en_edge + 20n)
+let mid_tap_error = abs(v(xpm.dt) - final_mid*const.mid_tap_ratio)/const.mid_sig_ratio
+let vth_mid_wake_mv = 1000*vecmax(mid_tap_error*late)
+let vth_mid_wake_lsb = vth_mid_wake_mv/(1000*const.lsb)
+if (en_edge gt 5n) & (vecmax(late) gt 0) & (const.mid_sig_ratio gt 0.5)
+  echo "vth_mid_wake_mv = $&vth_mid_wake_mv"
+  echo "vth_mid_wake_lsb = $&vth_mid_wake_lsb"
+else
+  echo "error: no wake window for the MID tap"
+end
 setplot op1
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "step_min_lsb = $&step_min_lsb"
