@@ -48,13 +48,14 @@ XRT27 DTL7 DTL8 VSS  rppd w=0.5u l=145.7u
 XRT28 DTL8 DTL9 VSS  rppd w=0.5u l=145.7u
 XRT29 DTL9 VSS  VSS  rppd w=0.5u l=145.7u
 XCT1  VTH  DT   cap_cmim w=13.9u l=13.9u                     $ 290 fF, flattest step with the rppd's own capacitance
+XCT3  DT   VSS  cap_cmim w=1.9u  l=1.9u                       $ with XCT2, the 10.6 fF of the SIG side
 
 * wake charge cancel
-* DT settles with about 85 ns, and the charge that XMP2's gate takes when
-* the tail turns on would hold the threshold 20 mV off for most of the wake
-* budget. The lower capacitor returns to PB instead of VSS, so PB's fall
-* at wake draws an equal and opposite charge from DT.
-XCT2  DT   PB   cap_cmim w=2.85u l=2.85u                       $ nulls the slow step at ss_cold
+* DT settles with about 85 ns, so the charge that XMP2's gate takes when the
+* tail turns on would hold the threshold up to 20 mV off through the wake
+* budget. Part of the lower capacitor returns to PB, whose fall at wake
+* draws an opposite charge from DT.
+XCT2  DT   PB   cap_cmim w=1.75u l=1.75u                       $ balances ss_cold against ff_cold
 
 * ------------------------------------------------------------------------------
 * Input switches
@@ -74,7 +75,11 @@ XMBU  PB   EN   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
+* XMTK holds TP within about 0.2 V of its running level in idle. Leakage alone
+* left it anywhere from 0.1 to 0.6 V over the corners, and the charge that
+* the pair's gates take at wake followed it.
 XMT   TP   PB   VDD  VDD  sg13_lv_pmos w=72u   l=0.3u  ng=12    $ 12 x XMBP, 144 uA at tt
+XMTK  TP   VSS  VDD  VDD  sg13_lv_pmos w=0.3u  l=2u    ng=1     $ idle trickle
 XMP1  FS   GS   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4     $ 2.7 mV rms, 3.6 mV at SIG
 XMP2  FT   DT   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
 

@@ -130,7 +130,7 @@ set final_lo = $&final_lo
 wrdata wake.txt v(vth_hi) v(vth_mid) v(vth_lo) v(vzero) v(en) v(xzero.nz) v(xzero.gp) v(xzero.hold)
 
 * static transfer of every string tap, EN high
-* The MID preamp's divider draws a few uA from its line, so this is the
+* The MID preamp's divider draws about 0.5 uA from its line, and this is the
 * settled transfer under the lane's own load.
 alter VENS pwl = [ 0 $&supply 1 $&supply ]
 op

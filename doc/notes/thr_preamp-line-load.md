@@ -23,4 +23,29 @@ A VTH-side divider of ten times the resistance was built from ten series copies 
 | ss_cold | 1 Mohm, 0.15 pF | 0.56 LSB | 5.7 | 19.3 ns |
 | tt | 1 Mohm, 0.15 pF | 0.08 LSB | 1.0 | 15.6 ns |
 
-The line current falls from 5.1 to 0.51 µA and every preamp row stays met at the four corners. The tap's time constant grows from about 3 ns to 81 ns, so the step that the tail node couples into the tap through the pair's gate when EN rises leaves the MID threshold about 9 mV off at SIG 50 ns after wake (scratch deck at ss_cold, schematic). The lane's wake at ss_cold has not been run with it, so the change is not in the lane. A tap buffered against the tail's step, or a divider whose tap is reset at wake, are the next attempts.
+The line current falls from 5.1 to 0.51 µA and every preamp row stays met at the four corners. The tap's time constant grows from about 3 ns to 81 ns, so the step that the tail node couples into the tap through the pair's gate when EN rises leaves the MID threshold about 9 mV off at SIG 50 ns after wake (scratch deck at ss_cold, schematic). This divider was held back from the lane until the wake was mended (section 5).
+
+## 5. Charge of the pair's gate at wake
+
+In idle the tail of thr_preamp_mid is off, and the tail node TP rests wherever leakage leaves it (0.08 V at ss_cold, 0.57 V at ss_hot, 0.52 V at tt and 0.49 V at ff_cold). When PB falls after EN, the tail current starts 7 to 11 ns after EN at ss_cold and TP rises to about 1.0 V within 4 ns. XMP2's gate takes its overlap and channel charge from DT in that step. With the 1 Mohm divider DT keeps it with a time constant of about 85 ns, and the charge reaches VTH_MID through XCT1 as well. The SIG side loses the same charge within a few ns through its 18.75 kohm.
+
+The figure of this section is the divided MID threshold referred to SIG, as the thr_dac bench now prints it (vth_mid_wake_mv and vth_mid_wake_lsb). It is the largest distance of DT from the running line's divided level, divided by the SIG side's ratio, from 20 ns after EN to the end of the run. The limit is one LSB of the string measured in the same run (4.43 to 5.08 mV over the corners).
+
+With the divider of section 4 the figure was 23.2 mV at ss_cold and 14.7 mV at tt (scratch copy of the thr_dac bench without its two slicer3, which gave the same figure as the whole bench within 0.05 mV at ss_cold, schematic).
+
+## 6. Attempts
+
+Each attempt was run on the scratch copy of section 5 first. The table below gives the figure 20 ns after EN and what remained of it in the tap alone, apart from the line's own settling.
+
+| Attempt | Corner | vth_mid_wake_mv | Of it in the tap |
+|---|---|---|---|
+| 1. XCT2 (2.6 µm) returned to PB, MID reservoir 0.15 pF | ss_cold | 6.65 | 3.15 |
+| 2. XCT2 at 2.85 µm, reservoir 0.3 pF | ss_cold | 5.29 | 0.07 |
+| 3. XCT2 at 2.85 µm, reservoir 0.15 pF | ss_cold | 3.37 (whole bench) | about 0 |
+| 3 | tt | 2.42 (whole bench) | −2.3 |
+| 3 | ss_hot | 5.76 (whole bench) | −6.3 |
+| 3 | ff_cold | 3.08 (whole bench) | +2.5 |
+
+In the first attempt PB's fall drew about 87 % of the gate's charge from DT at ss_cold. The second cancelled it, but the larger reservoir slowed the line after the preamps' wake, which also moves VTH_HI and VTH_LO, and the line alone was 5.3 mV off. Doubling the transmission gates of the tap selector gained only 0.5 to 1.2 mV and was not kept.
+
+The third attempt met the figure at ss_cold, tt and ff_cold and missed it at ss_hot (1.26 LSB). PB falls by 0.47 to 0.53 V at every corner, but the gate's charge followed TP's idle level, so a capacitor to PB cancelled too much at ss_hot and too little at ff_cold. A weak PMOS from VDD to TP (XMTK, gate on VSS) now holds TP within about 0.2 V of its running level in idle, which cuts the uncancelled figure 15 ns after EN to 4.0 to 8.7 mV over the corners (scratch copy). XCT2 was then cut to 1.75 µm, about 39 % of the third attempt's, to balance ss_cold against ff_cold. XCT3 to VSS keeps the total at the 10.6 fF of the SIG side.
