@@ -49,3 +49,27 @@ Each attempt was run on the scratch copy of section 5 first. The table below giv
 In the first attempt PB's fall drew about 87 % of the gate's charge from DT at ss_cold. The second cancelled it, but the larger reservoir slowed the line after the preamps' wake, which also moves VTH_HI and VTH_LO, and the line alone was 5.3 mV off. Doubling the transmission gates of the tap selector gained only 0.5 to 1.2 mV and was not kept.
 
 The third attempt met the figure at ss_cold, tt and ff_cold and missed it at ss_hot (1.26 LSB). PB falls by 0.47 to 0.53 V at every corner, but the gate's charge followed TP's idle level, so a capacitor to PB cancelled too much at ss_hot and too little at ff_cold. A weak PMOS from VDD to TP (XMTK, gate on VSS) now holds TP within about 0.2 V of its running level in idle, which cuts the uncancelled figure 15 ns after EN to 4.0 to 8.7 mV over the corners (scratch copy). XCT2 was then cut to 1.75 µm, about 39 % of the third attempt's, to balance ss_cold against ff_cold. XCT3 to VSS keeps the total at the 10.6 fF of the SIG side.
+
+## 7. Result
+
+The kept circuit is the 1 Mohm divider of section 4 with XMTK, XCT2 on PB and XCT3, and the MID reservoir of thr_dac at 0.15 pF. The table below gives the thr_dac bench at the four corners with it (commit d8bd0c7, schematic).
+
+| Corner | inl_max_lsb | settle_ns | step_mv | vth_mid_wake_mv | vth_mid_wake_lsb | decode_mv |
+|---|---|---|---|---|---|---|
+| tt | 0.080 | 15.65 | 4.82 | 1.42 | 0.29 | 0.98 |
+| ss_hot | 0.184 | 19.63 | 4.57 | 1.28 | 0.28 | 1.46 |
+| ss_cold | 0.556 | 18.41 | 4.54 | 3.00 | 0.66 | 5.67 |
+| ff_cold | 0.095 | 13.05 | 5.08 | 3.68 | 0.72 | 0.61 |
+
+dac_linearity, dac_settle and the new row dac_mid_wake (vth_mid_wake_lsb at most 1) are met at the four corners. The MID line lies 5.7 mV from its string tap at ss_cold, down from 44.1 mV. VTH_HI is the last line to settle at ss_hot, so the 0.37 ns left there does not depend on MID.
+
+Every preamp row stays met at the four corners. The table below gives the preamp bench with the kept circuit (commit d8bd0c7, schematic).
+
+| Corner | gain_min | bw_min_ghz | cal_spread_ps | cm_min_v | cm_max_v | range_min_mv | mid_idd_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 1.320 | 1.815 | 2.93 | 0.768 | 0.816 | 108.6 | 531.6 |
+| ss_hot | 1.143 | 1.673 | 1.16 | 0.746 | 0.774 | 81.8 | 433.1 |
+| ss_cold | 1.424 | 1.602 | 4.04 | 0.858 | 0.870 | 118.4 | 302.9 |
+| ff_cold | 1.321 | 1.973 | 3.46 | 0.761 | 0.829 | 105.0 | 680.4 |
+
+The trickle costs idle current, because it flows through the pair and is mirrored to the loads. The three preamps and bias_gen draw 179.8 µA in idle at tt against 151.1 µA without XMTK (operating point of the thr_dac bench with EN low, scratch copy, schematic), so 34 µW of the 1 mW idle budget. While running, MID draws 7.3 µA more at tt (preamp bench). A longer XMTK would cut this, but XCT2 would then need to be sized again at the four corners.
