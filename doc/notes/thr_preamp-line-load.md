@@ -48,7 +48,7 @@ Each attempt was run on the scratch copy of section 5 first. The table below giv
 
 In the first attempt PB's fall drew about 87 % of the gate's charge from DT at ss_cold. The second cancelled it, but the larger reservoir slowed the line after the preamps' wake, which also moves VTH_HI and VTH_LO, and the line alone was 5.3 mV off. Doubling the transmission gates of the tap selector gained only 0.5 to 1.2 mV and was not kept.
 
-The third attempt met the figure at ss_cold, tt and ff_cold and missed it at ss_hot (1.26 LSB). PB falls by 0.47 to 0.53 V at every corner, but the gate's charge followed TP's idle level, so a capacitor to PB cancelled too much at ss_hot and too little at ff_cold. A weak PMOS from VDD to TP (XMTK, gate on VSS) now holds TP within about 0.2 V of its running level in idle, which cuts the uncancelled figure 15 ns after EN to 4.0 to 8.7 mV over the corners (scratch copy). XCT2 was then cut to 1.75 µm, about 39 % of the third attempt's, to balance ss_cold against ff_cold. XCT3 to VSS keeps the total at the 10.6 fF of the SIG side.
+The third attempt met the figure at ss_cold, tt and ff_cold and missed it at ss_hot (1.26 LSB). PB falls by 0.47 to 0.53 V at every corner, but the gate's charge followed TP's idle level, so a capacitor to PB cancelled too much at ss_hot and too little at ff_cold. A weak PMOS from VDD to TP (XMTK, gate on VSS) now holds TP within about 0.2 V of its running level in idle, which cuts the uncancelled part of the tap 30 ns after EN to 4.0 to 8.7 mV over the corners (scratch copy). XCT2 was then cut to 1.75 µm, about 39 % of the third attempt's, to balance ss_cold against ff_cold. XCT3 to VSS keeps the total at the 10.6 fF of the SIG side.
 
 ## 7. Result
 
