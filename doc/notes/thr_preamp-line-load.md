@@ -73,3 +73,5 @@ Every preamp row stays met at the four corners. The table below gives the preamp
 | ff_cold | 1.321 | 1.973 | 3.46 | 0.761 | 0.829 | 105.0 | 680.4 |
 
 The trickle costs idle current, because it flows through the pair and is mirrored to the loads. The three preamps and bias_gen draw 179.8 µA in idle at tt against 151.1 µA without XMTK (operating point of the thr_dac bench with EN low, scratch copy, schematic), so 34 µW of the 1 mW idle budget. While running, MID draws 7.3 µA more at tt (preamp bench). A longer XMTK would cut this, but XCT2 would then need to be sized again at the four corners.
+
+The kick bench gives r14_kick at 2.807 mV at tt and 2.998 mV at ff_cold with this circuit (commit 32101fe, schematic). The ff_cold figure was 3.007 mV before, so the row is met there by 0.002 mV only.
