@@ -87,9 +87,13 @@ VT0    t0     0 0
 XSL0   loop loon ck0   qlo  qlon  t5 t4 t3 t2 t1 t0 vdsl 0 slicer
 XSM0   midop midon ck0   qmid qmidn t5 t4 t3 t2 t1 t0 vdsm 0 slicer
 XSH0   hiop hion ck0   qhi  qhin  t5 t4 t3 t2 t1 t0 vdsh 0 slicer
-XSL1   loop loon ck180 plo  plon  0 0 0 0 0 0 vddo 0 slicer
-XSM1   midop midon ck180 pmid pmidn 0 0 0 0 0 0 vddo 0 slicer
-XSH1   hiop hion ck180 phi  phin  0 0 0 0 0 0 vddo 0 slicer
+
+* The partners carry the code under test, as both phases of a trimmed lane
+* cancel the same preamp offset. At code 0 a partner flipped with the search
+* level, and its decision moved the threshold under test by about 2 mV.
+XSL1   loop loon ck180 plo  plon  t5 t4 t3 t2 t1 t0 vddo 0 slicer
+XSM1   midop midon ck180 pmid pmidn t5 t4 t3 t2 t1 t0 vddo 0 slicer
+XSH1   hiop hion ck180 phi  phin  t5 t4 t3 t2 t1 t0 vddo 0 slicer
 
 XRLO   qlo  ck0 rlo  vddl 0 retime_latch
 XRMID  qmid ck0 rmid vddl 0 retime_latch
@@ -193,11 +197,17 @@ end
 * Threshold at each trim code
 * ------------------------------------------------------------------------------
 
-* The threshold is SIG less the threshold line where the first decision after
+* The threshold is SIG less the threshold line where the second decision after
 * start flips, read from the SR latch after the clock has fallen. It is found
 * by bisection on the line to 0.1 mV, over +-20 mV at code 0 and at every
-* other code over a window about a nominal 1.3 mV step, half as wide again as
-* the step's reach. A search that ends at an edge of its window is not trusted.
+* other code over a window about a nominal 1.3 mV step, reaching 2 mV plus
+* 0.8 times the step's reach either way, because the LSB at MID comes to about
+* 1.9 mV at ff_cold. A search that ends at an edge of its window is not
+* trusted.
+* The first decision is not used, because it starts from the operating point,
+* where the preamp outputs have not yet taken the clocks' common-mode kick.
+* They sit about 70 mV lower there, which moved the threshold at HI code 31 by
+* more than 4 mV at ff_cold.
 foreach index 1 2 3
   let const.level_index = $index - 1
   let const.slot = 0
@@ -221,7 +231,7 @@ foreach index 1 2 3
 
     let k = 64*const.level_index
     let const.predicted = const.threshold[$&k] + $code*1.3m
-    let const.window = 2m + 0.5*abs($code*1.3m)
+    let const.window = 2m + 0.8*abs($code*1.3m)
     if $code eq 0
       let const.predicted = 0
       let const.window = 20m
@@ -233,8 +243,8 @@ foreach index 1 2 3
       let k = const.level_index
       let vth = const.quiet[$&k] - const.middle
       alter $lines[$index] dc = $&vth
-      tran 10p 1.5n 0 25p
-      meas tran decision find v($outputs[$index]) at=1.45n
+      tran 10p 2.0n 0 25p
+      meas tran decision find v($outputs[$index]) at=1.95n
       if decision gt const.vdd0/2
         let const.upper = const.middle
       else
