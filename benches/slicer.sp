@@ -90,7 +90,7 @@ XSH0   hiop hion ck0   qhi  qhin  t5 t4 t3 t2 t1 t0 vdsh 0 slicer
 
 * The partners carry the code under test, as both phases of a trimmed lane
 * cancel the same preamp offset. At code 0 a partner flipped with the search
-* level, and its decision moved the threshold under test by about 2 mV.
+* level, and its decision moved the threshold under test by about 3 mV.
 XSL1   loop loon ck180 plo  plon  t5 t4 t3 t2 t1 t0 vddo 0 slicer
 XSM1   midop midon ck180 pmid pmidn t5 t4 t3 t2 t1 t0 vddo 0 slicer
 XSH1   hiop hion ck180 phi  phin  t5 t4 t3 t2 t1 t0 vddo 0 slicer
