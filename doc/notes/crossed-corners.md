@@ -37,4 +37,4 @@ None of these is mended yet. Each stands in the pending list under a key of its 
 
 The preamp bench was run once at the four crossed corners (outside CI, schematic, cells of commit ca6ce2d, before the fold mirrors of LO and MID were made faster). Every preamp row is met at ss_passive_fast and ff_passive_slow. The output common mode follows the supply and the tail currents, so it leaves its 0.7 to 0.9 V window at the two corners that pair supply and temperature the other way: the HI preamp reaches 0.936 V at ss_cold_high, and the three preamps sit at 0.618 to 0.674 V at ff_hot_low (doc/notes/thr_preamp-input-stage.md). Both stand in the pending list.
 
-The StrongARM slicer bench has not been run at the crossed corners. It takes about 25 CPU minutes a corner, and it has not yet completed at every locked corner.
+The StrongARM slicer bench has not been run at the crossed corners. It now completes at the four locked corners and takes about 35 CPU minutes a corner.

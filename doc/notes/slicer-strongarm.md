@@ -35,11 +35,11 @@ The table gives the tt and ss_cold runs (signoff sim, schematic, commit d54f152)
 
 The steps are the mean steps between the listed codes 0, ±1, ±16 and ±31. The full sweep of every code is the make target `slicer-trim`, which has not been run.
 
-The ss_hot and ff_cold runs (commit bb8cf69, partners firing before the first decision) decided at code 0 in 351, 367 and 368 ps (ss_hot) and 194, 203 and 199 ps (ff_cold) at HI, MID and LO. Their trim searches failed: the first step predicted the LSB at 0.4 to 1.0 mV, or with the wrong sign at ff_cold MID, so the windows for ±16 and ±31 missed the thresholds and most timed codes had no threshold to sit on. The search window has since been widened to 30 % of the predicted move, and these two corners have not been rerun. The input capacitance of one slicer input is 10.0 fF in reset and 19.4 fF in evaluation (tt, 0.8 V, 1 GHz, scratch AC run, schematic).
+The figures above predate a correction of the bench, which now reads the second decision of each search and gives the partners the code under test. The four corners run since then are given in the note slicer: threshold search at ff_cold (section 4). The input capacitance of one slicer input is 10.0 fF in reset and 19.4 fF in evaluation (tt, 0.8 V, 1 GHz, scratch AC run, schematic).
 
 ## 3. Decision time
 
-slicer_delay is missed at every corner run, and by about 100 ps at ss_cold. The waveforms at ss_cold show the integration ending about 110 ps after the clock, XA and XB then stalling near 0.6 V for 150 to 200 ps while both latch devices are near threshold, and the SR latch then adding about 100 ps more to a falling output than to a rising one. Three attempts were recorded on a scratch deck (one slicer and its 180 degree partner behind 2 kΩ sources at 0.8 V, ±2 mV at the slicer's inputs, ss_cold, schematic). The table gives the worst falling and rising output.
+slicer_delay was missed at every corner in the runs above, and by about 100 ps at ss_cold. With the corrected bench it is met at tt (291 ps) and missed at the slow corners. The waveforms at ss_cold show the integration ending about 110 ps after the clock, XA and XB then stalling near 0.6 V for 150 to 200 ps while both latch devices are near threshold, and the SR latch then adding about 100 ps more to a falling output than to a rising one. Three attempts were recorded on a scratch deck (one slicer and its 180 degree partner behind 2 kΩ sources at 0.8 V, ±2 mV at the slicer's inputs, ss_cold, schematic). The table gives the worst falling and rising output.
 
 | Attempt | Falling | Rising |
 |---|---|---|
