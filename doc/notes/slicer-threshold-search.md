@@ -1,0 +1,60 @@
+# slicer: threshold search at ff_cold
+
+## 1. Failure
+
+At ff_cold the slicer bench gave resolve_ok 0, with two of the four ±2 mV decisions at HI code 31 never reaching 90 % of VDD, a smallest trim step of 0.019 LSB and a largest of 3.37 LSB (limits 0.5 and 2 LSB). At ss_hot the largest step was 2.49 LSB. The thresholds of the ff_cold run are given below (slicer bench, ff_cold, schematic, before this change).
+
+| Level | −31 | −16 | −1 | 0 | +1 | +16 | +31 |
+|---|---|---|---|---|---|---|---|
+| HI | −36.58 | −20.42 | −0.52 | 0.82 | 1.33 | 20.41 | 37.10 |
+| MID | −61.05 | −38.60 | −9.84 | −8.16 | −8.15 | 22.57 | 51.56 |
+| LO | −43.38 | −24.51 | −0.50 | 0.51 | 0.52 | 26.49 | 50.97 |
+
+Codes 0 and +1 gave the same threshold at MID and LO, while the step from 1 to 16 was about 2 mV a code. Both step figures come from that pair, because the LSB is half the span from −1 to +1.
+
+## 2. Cause
+
+Both failures of that run came from the bench, not from the slicer. The waveforms of the failing HI decisions (scratch deck cut from the bench, ff_cold, schematic) show a complete reset before every clock (DP, DN, XA and XB within 3 mV of VDD) and the n-well at 0.81 V. The rising decisions were simply wrong, with the output reaching 0.15 V and XB winning. The MOS trim units behave as capacitors at every code tried.
+
+The search read the first decision after the operating point. Before the first clock the outputs of thr_preamp_hi sit at their DC common mode (0.769 V), but once the clocks run, the kick of the two StrongARMs on them leaves 0.843 V before each later clock. The offset that a trim capacitance gives grows with the pair's overdrive, so at code 31 the first decision flipped more than 4 mV (at SIG) below every later one. With SIG held 2 or 4 mV above the searched threshold, the first decision was high and every later one low. The timed run toggled SIG about that misplaced threshold, so its rising decisions failed.
+
+The 180 degree partners sat at code 0 on the same preamp outputs, and a partner decides the same level half a period earlier. A partner that has decided high lowers the threshold of the slicer under test by about 3 mV at SIG (MID, ff_cold). Near the threshold of code 0 the partner flipped with the search level, so every code whose threshold lay within those 3 mV read the partner's own threshold. The table gives the MID thresholds at ff_cold (scratch deck, bisection to 0.1 mV, first decision, schematic).
+
+| Partners | −1 | 0 | +1 | +2 |
+|---|---|---|---|---|
+| at code 0 | −9.97 | −8.2 | −8.2 | −6.60 |
+| at code −31 (always high) | −13.05 | −11.15 | −9.25 | −7.26 |
+| at the code under test | −10.05 | −8.15 | −6.25 | −4.26 |
+
+With a partner whose decision does not follow the search, the step is 1.9 to 2.0 mV a code on either side of code 0.
+
+## 3. Fix
+
+The bench now reads the second decision after the operating point (transient of 2.0 ns, read at 1.95 ns), and the partners carry the code under test, as both phases of a trimmed lane cancel the same preamp offset. The search window for a nonzero code was widened to 2 mV plus 0.8 times the nominal reach, because the MID step is about 1.9 mV at ff_cold. The search costs about a third more time. The slicer is unchanged.
+
+## 4. Results
+
+The slicer bench was rerun at the four corners with the corrected search (commit 1d28264, schematic). The table gives the figures that the bench prints.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| resolve_ok | 1 | 1 | 1 | 1 | 0 (MID) |
+| delay_ps | at most 300 | 291.0 | 385.2 | 385.0 | 1e6 (MID), 249 at MID code 0, 243 at HI and LO |
+| trim_lsb_mv | at most 3 | 1.73 | 1.82 | 1.40 | 1.87 |
+| trim_step_min | at least 0.5 LSB | 0.81 | 0.78 | 0.79 | 0.80 |
+| trim_step_max | at most 2 LSB | 1.07 | 1.14 | 1.12 | 1.13 |
+| trim_range_mv | at least 22.5 | 37.4 | 36.3 | 29.0 | 39.7 |
+
+The trim rows are met at every corner. slicer_delay is met at tt (306 ps before the change), and at ss_cold the worst decision is now 385 ps, because HI code −31 (536 ps before) sits on its threshold. The thresholds at ff_cold are given below (mV at SIG).
+
+| Level | −31 | −16 | −1 | 0 | +1 | +16 | +31 |
+|---|---|---|---|---|---|---|---|
+| HI | −38.84 | −21.47 | −0.53 | 0.82 | 2.36 | 23.55 | 42.09 |
+| MID | −63.01 | −39.63 | −9.99 | −8.16 | −6.25 | 24.40 | 56.04 |
+| LO | −45.24 | −25.43 | −1.03 | 0.51 | 2.14 | 27.75 | 54.62 |
+
+At ff_cold HI and LO now decide every ±2 mV step, HI code 31 in 193 ps. MID decides at code 0 (249 ps) but not at ±16 and ±31. A scratch run at MID code 16 (ff_cold, schematic) shows why. The partner samples SIG as it starts to move, so in the timed run it decides the level before the step, against the slicer under test. After a low partner decision the slicer under test needed more than the 2 mV above its threshold and decided low at SIG 5 mV above the level of its low steps, where its first decision had been high.
+
+## 5. Open point
+
+The partner's decision moves the threshold of the slicer under test by about 3 mV at SIG (MID, ff_cold), which is more than the ±2 mV of slicer_resolution. In the lane the partner decides the previous half symbol, so the threshold of each slicer moves by about ±1.5 mV with the previous decision of the other phase. slicer_resolution therefore stays unmet at ff_cold after this first attempt. The coupling path has not been traced. The partner's reset, which starts as the slicer under test begins to integrate and raises only the X node that its decision pulled low, is the first suspect. The kick bench measures SIG and the lines only, and no bench yet measures this dependence on the preamp outputs.
