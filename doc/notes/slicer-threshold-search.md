@@ -18,7 +18,7 @@ Both failures of that run came from the bench, not from the slicer. The waveform
 
 The search read the first decision after the operating point. Before the first clock the outputs of thr_preamp_hi sit at their DC common mode (0.769 V), but once the clocks run, the kick of the two StrongARMs on them leaves 0.843 V before each later clock. The offset that a trim capacitance gives grows with the pair's overdrive, so at code 31 the first decision flipped more than 4 mV (at SIG) below every later one. With SIG held 2 or 4 mV above the searched threshold, the first decision was high and every later one low. The timed run toggled SIG about that misplaced threshold, so its rising decisions failed.
 
-The 180 degree partners sat at code 0 on the same preamp outputs, and a partner decides the same level half a period earlier. A partner that has decided high lowers the threshold of the slicer under test by about 3 mV at SIG (MID, ff_cold). Near the threshold of code 0 the partner flipped with the search level, so every code whose threshold lay within those 3 mV read the partner's own threshold. The table gives the MID thresholds at ff_cold (scratch deck, bisection to 0.1 mV, first decision, schematic).
+The 180 degree partners sat at code 0 on the same preamp outputs, and a partner decides the same level half a clock period earlier. A partner that has decided high lowers the threshold of the slicer under test by about 3 mV at SIG (MID, ff_cold). Near the threshold of code 0 the partner flipped with the search level, so every code whose threshold lay within those 3 mV read the partner's own threshold. The table gives the MID thresholds at ff_cold (scratch deck, bisection to 0.1 mV, first decision, schematic).
 
 | Partners | −1 | 0 | +1 | +2 |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The bench now reads the second decision after the operating point (transient of 
 
 ## 4. Results
 
-The slicer bench was rerun at the four corners with the corrected search (commit 1d28264, schematic). The table gives the figures that the bench prints.
+The slicer bench was rerun at the four corners with the corrected search (commit 1d28264 at ss_hot and ff_cold, 389ec78 at tt and ss_cold, which differ in a comment only, schematic). The table gives the figures that the bench prints.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The slicer bench was rerun at the four corners with the corrected search (commit
 | trim_step_max | at most 2 LSB | 1.07 | 1.14 | 1.12 | 1.13 |
 | trim_range_mv | at least 22.5 | 37.4 | 36.3 | 29.0 | 39.7 |
 
-The trim rows are met at every corner. slicer_delay is met at tt (306 ps before the change), and at ss_cold the worst decision is now 385 ps, because HI code −31 (536 ps before) sits on its threshold. The thresholds at ff_cold are given below (mV at SIG).
+The trim rows are met at every corner. slicer_delay is met at tt (306 ps before the change), and at ss_cold the worst decision is 385 ps, where HI code −31 took 536 ps before. The thresholds at ff_cold are given below (mV at SIG).
 
 | Level | −31 | −16 | −1 | 0 | +1 | +16 | +31 |
 |---|---|---|---|---|---|---|---|
