@@ -37,4 +37,19 @@ None of these is mended yet. Each stands in the pending list under a key of its 
 
 The preamp bench was run once at the four crossed corners (outside CI, schematic, cells of commit ca6ce2d, before the fold mirrors of LO and MID were made faster). Every preamp row is met at ss_passive_fast and ff_passive_slow. The output common mode follows the supply and the tail currents, so it leaves its 0.7 to 0.9 V window at the two corners that pair supply and temperature the other way: the HI preamp reaches 0.936 V at ss_cold_high, and the three preamps sit at 0.618 to 0.674 V at ff_hot_low (doc/notes/thr_preamp-input-stage.md). Both stand in the pending list.
 
-The StrongARM slicer bench has not been run at the crossed corners. It now completes at the four locked corners and takes about 35 CPU minutes a corner.
+The StrongARM slicer bench at the crossed corners is given in section 6. It takes about 35 CPU minutes a corner.
+
+## 6. StrongARM slicer
+
+The slicer bench, with the threshold search of the note slicer: threshold search at ff_cold, was run once at ss_passive_fast and ff_passive_slow (outside CI, bench and cells of commit 389ec78, schematic). ss_cold_high and ff_hot_low were not run. The table gives the figures.
+
+| Figure | Limit | ss_passive_fast | ff_passive_slow |
+|---|---|---|---|
+| resolve_ok | 1 | 1 | 1 |
+| delay_ps | at most 300 | 405.3 | 215.2 |
+| trim_lsb_mv | at most 3 | 2.11 | 1.82 |
+| trim_step_min | at least 0.5 LSB | 0.83 | 0.78 |
+| trim_step_max | at most 2 LSB | 1.14 | 1.23 |
+| trim_range_mv | at least 22.5 | 41.3 | 36.9 |
+
+At ss_passive_fast every trim row and slicer_resolution are met, and slicer_delay is missed at 405 ps, the slowest figure of any corner so far, with MID the slowest level. Every row is met at ff_passive_slow, MID included, although the locked ff_cold corner at the same supply and temperature misses slicer_resolution at MID.
