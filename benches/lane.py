@@ -108,7 +108,7 @@ wrdata lane.txt {" ".join(saved)}
 .end
 """)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_ngspice(deck, folder, minutes=70)
+    run_ngspice(deck, folder, minutes=100)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     raw = read_wrdata(folder / "lane.txt", saved)
     data = {"time": raw["time"]}

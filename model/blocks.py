@@ -378,10 +378,10 @@ def aperture_edges(lane, folder, vdd, t_sample, code_word, trims, clock_delay, p
     """One aperture run: the square wave of aperture_run, inverted when polarity is -1."""
     folder.mkdir(parents=True, exist_ok=True)
     period = 1e-9
-    # SIG crosses LO and HI up to about 100 ps before or after the middle of
-    # its edge, on which the sweep is aimed, so the window reaches past the
-    # instants by that much on either side.
-    offsets = np.arange(-230e-12, 101e-12, 6e-12)
+    # The slow edge at SIG crosses MID about 110 ps after its aim, HI on a
+    # rising edge and LO on a falling one about 300 ps after it, so the
+    # window opens 400 ps before the clock.
+    offsets = np.arange(-400e-12, 1e-12, 6e-12)
     latency = t_sample - RAMP / 2 - UI / 2
     start = np.ceil((latency + 1e-9) / period) * period
     edges = start + np.arange(offsets.size) * period

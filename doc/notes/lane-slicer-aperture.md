@@ -47,3 +47,22 @@ The aperture run at the four corners (lane bench in CI's clean clone at commit 2
 | ff_cold | −49.5 | −44.5 | −65.5 | −55.5 | −45.5 | −64.5 | 21.0, 19.0 ps |
 
 The lane then refused its clock placement at every corner, so no lane transient ran and every lane row went unmeasured, among them prbs_errors_tt and energy_tt, which the double-tail lane had met. The refusal stays, as finding R31 asks, and the rows stay in the pending list. The next step is a placement midway between a phase's extreme instants, where no slicer samples more than half the spread from its own instant (10.5 ps at tt, 15.3 ps at ss_hot, 13.3 ps at ss_cold, 10.5 ps at ff_cold), with the r31 row still judging the spread, once a lane run shows what that costs. The spread comes mostly from the preamps' unequal delays, which the faster fold mirrors brought to 8.0, 1.7, 6.3 and 15.1 ps at 1 GHz small-signal (doc/notes/thr_preamp-delay-spread.md), and from the difference of their rising and falling delays at full swing, which the small-signal figure does not show.
+
+## 7. Both edges for every slicer
+
+In data every slicer meets SIG's rising and falling crossings alike, but the run of section 6 showed the 0 degree slicers only rising edges and the 180 degree ones only falling edges, so each phase's spread held the preamps' difference between the two edges. The aperture run is now two transients side by side, the second with the wave inverted. Each slicer's aperture is the mean of its instants on the two edges, half their difference is how far either edge is sampled from its own instant, and the lane bench prints both instants, the mean and the largest difference. The refusal at 20 ps and the r31_aperture_spread row judge the spread of the means.
+
+The first runs of the two-edge deck used a window from 220 ps before to 50 ps after the clock and then from 230 ps before to 100 ps after it (lane bench at tt and ss_cold, schematic, with the 1 Mohm MID divider not yet merged). Both stopped with an error, because the slow edge at SIG crosses MID about 110 ps after the instant on which the sweep aims it, and HI on a rising edge and LO on a falling one about 300 ps after it, so the sweep never passed those two instants. The instants that it did pass are given below, in picoseconds after each slicer's clock.
+
+| Slicer, edge | tt | ss_cold |
+|---|---|---|
+| s0lo rising | −53.5 | −72.5 |
+| s0mid rising | −59.5 | −82.5 |
+| s0mid falling | −58.5 | −70.5 |
+| s0hi falling | −60.5 | −62.5 |
+| s180lo rising | −52.5 | −72.0 |
+| s180mid rising | −52.5 | −76.5 |
+| s180mid falling | −51.5 | −83.0 |
+| s180hi falling | −65.5 | −61.5 |
+
+The window now opens 400 ps before the clock and ends at the clock, 67 cycles of 6 ps, as the one-edge run of section 6 did.
