@@ -61,8 +61,8 @@ The first runs of the two-edge deck used a window from 220 ps before to 50 ps af
 | s0mid falling | −58.5 | −70.5 |
 | s0hi falling | −60.5 | −62.5 |
 | s180lo rising | −52.5 | −72.0 |
-| s180mid rising | −52.5 | −76.5 |
-| s180mid falling | −51.5 | −83.0 |
+| s180mid rising | −52.5 | −83.0 |
+| s180mid falling | −51.5 | −76.5 |
 | s180hi falling | −65.5 | −61.5 |
 
 The window now opens 400 ps before the clock and ends at the clock, 67 cycles of 6 ps, as the one-edge run of section 6 did.
