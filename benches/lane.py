@@ -162,7 +162,10 @@ def demux_decisions(data, vdd, placement, after):
     reads = timing.crossings(time, data["v(ck250)"], vdd / 2, -1)
     reads = reads[reads > after]
     captures = timing.crossings(time, data["v(ck2)"], vdd / 2, 0)
+    # A lone pulse reaches CKB0 about 1 ns into the run, while IDLE is still
+    # high, and must not be taken as the cause of a capture after wake.
     rises = timing.crossings(time, data["v(ckb0)"], vdd / 2, +1)
+    rises = rises[rises > after]
     if captures.size == 0:
         raise MeasureError("CK2 never moves, so no CK250 fall meets a CK2 edge")
     decided = []

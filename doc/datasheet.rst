@@ -166,12 +166,12 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
      - 0.09
      - shared 3.0
 
-The lane holds 2,080 transistors, with the two of the clock dummy load. The preamp and slicer powers come from their block benches at tt. The other powers come from the supply meters of the double-tail lane's run at tt at commit 16b40c6, averaged while the lane ran, because the lane with the preamps has not run (section 5).
+The lane holds 2,080 transistors, with the two of the clock dummy load. The preamp and slicer powers come from their block benches at tt. The other powers come from the supply meters of the double-tail lane's run at tt at commit 16b40c6, averaged while the lane ran, because the lane's own supply meters at 09c1152 have not yet been read into this table (section 5).
 
 5. Electrical characteristics
 =============================
 
-The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 2553114 where it gave them, and otherwise from ``signoff sim`` runs of the bench named in the last column at that commit or its parents, as the README says. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. In that run the lane bench refused its clock placement at every corner, because the sampling instants of one phase spread past 20 ps (finding R31), so the lane's own figures are not measured.
+The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 09c1152 where it gave them, and otherwise from ``signoff sim`` runs of the bench named in the last column at that commit or its parents, as the README says. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. In that run the lane placed its clocks and ran at tt, ss_hot and ss_cold and refused its placement at ff_cold, where the sampling instants of one phase spread past 20 ps (finding R31). At tt and ss_hot its analysis of D[23:0] stopped on a lone clock pulse during idle, and the figures after the eye were computed from that run's waveforms by the mended analysis.
 
 .. list-table::
    :header-rows: 1
@@ -181,14 +181,39 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - Value
      - Corner
      - Source
-   * - PRBS7 bit errors, smallest eye, energy, wake, model agreement
-     - as the specification
-     - not measured, the lane refuses its placement
+   * - PRBS7 bit errors on D[23:0]
+     - 0 in at least 127 symbols
+     - 0 in 144 symbols (tt, ss_hot, ss_cold), not measured (ff_cold)
+     - every corner
+     - schematic lane
+   * - Smallest eye at SIG
+     - at least 50 mV
+     - 108.6 mV (tt), 83.2 mV (ss_hot), 79.0 mV (ss_cold)
+     - tt and slow
+     - schematic lane
+   * - Energy per bit
+     - at most 8 pJ/bit
+     - 4.51 pJ/bit
+     - tt
+     - schematic lane
+   * - Wake on D[23:0]
+     - at most 50 ns
+     - 24.2 ns (tt), 26.3 ns (ss_hot), 32.3 ns (ss_cold)
+     - slow
+     - schematic lane
+   * - Model against lane, smallest eye
+     - at most 20 %
+     - 0.5 % (tt), 12.0 % (ss_hot), 29.9 % (ss_cold), not measured (ff_cold)
+     - every corner
+     - model and schematic lane
+   * - Demux capture margin in the lane
+     - at least 300 ps
+     - 436 ps (tt), 408 ps (ss_hot), 411 ps (ss_cold)
      - every corner
      - schematic lane
    * - Spread of one phase's sampling instants
      - at most 20 ps
-     - 21.0 ps (tt), 30.5 ps (ss_hot), 26.5 ps (ss_cold), 21.0 ps (ff_cold)
+     - 16.5 ps (tt), 2.75 ps (ss_hot), 20.0 ps (ss_cold), 26.25 ps (ff_cold)
      - every corner
      - schematic lane, aperture run
    * - CTLE boost at 1 GHz over DC
@@ -218,27 +243,27 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic, preamp bench
    * - Slicer decision time for 2 mV at SIG
      - at most 300 ps
-     - 306 ps (tt), 385 ps (ss_hot), 401 ps (ss_cold), one HI step unsettled (ff_cold)
+     - 291 ps (tt), 385 ps (ss_hot), 385 ps (ss_cold), MID wrong at codes +-16 and +-31 (ff_cold)
      - every corner
      - schematic, slicer bench
    * - Slicer trim LSB at SIG, range
      - at most 3 mV, at least 22.5 mV
-     - 0.93 to 1.62 mV, 26.6 to 36.3 mV
+     - 1.40 to 1.87 mV, 29.0 to 39.7 mV
      - every corner
      - schematic, slicer bench
    * - Residual slicer offset after trim, 8 seeds
      - at most 10 mV
-     - 3.40 mV (tt), 1.62 mV (ss_hot), 2.76 mV (ss_cold), 3.47 mV (ff_cold)
+     - 2.54 mV (tt), 1.64 mV (ss_hot), 1.66 mV (ss_cold), 3.39 mV (ff_cold)
      - every corner
      - schematic, offset bench
    * - Raw slicer offset, 8 seeds
      - none
-     - 20.1 mV (tt), 22.5 mV (ss_hot), 20.4 mV (ss_cold), 19.5 mV (ff_cold)
+     - 21.7 mV (tt), 22.3 mV (ss_hot), 18.3 mV (ss_cold), 25.7 mV (ff_cold)
      - every corner
      - schematic, offset bench
    * - Kick at SIG through the preamps
      - at most 3 mV (design review)
-     - 2.81 mV (tt), 2.36 mV (ss_hot), 2.58 mV (ss_cold), 3.01 mV (ff_cold)
+     - 2.71 mV (tt), 2.27 mV (ss_hot), 2.47 mV (ss_cold), 2.89 mV (ff_cold)
      - every corner
      - schematic, kick bench
    * - Demux capture margin, decisions 150 and 480 ps after the clock
@@ -248,17 +273,17 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic, demux bench
    * - Threshold DAC INL under the preamps' load
      - at most 1 LSB
-     - 1.27 LSB (ss_hot), 1.83 LSB (ss_cold)
+     - 0.18 LSB (ss_hot), 0.56 LSB (ss_cold)
      - every corner
      - schematic, thr_dac bench
    * - Thresholds within one LSB after EN rises
      - at most 20 ns
-     - 19.9 ns (ss_hot), 18.5 ns (ss_cold)
+     - 19.5 ns (ss_hot), 18.1 ns (ss_cold)
      - slow
      - schematic, thr_dac bench with zero_replica
    * - Vertical margin at 1e-12
      - at least 4 mV
-     - -5.7 to -8.7 mV (ss_hot), -4.1 to -10.0 mV (ss_cold) over 8 seeds
+     - -5.5 to -8.8 mV (ss_hot, 8 seeds), -4.5 to -8.7 mV (ss_cold, 7 of 8 seeds)
      - slow
      - model estimate
    * - Logic bench cases failed
@@ -337,4 +362,4 @@ After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle 
 8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The slicer chain of section 1 is built and benched, but the sampling instants of one phase spread by 21 to 30.5 ps, so the lane bench refuses its clock placement and its rows are unmeasured. The StrongARM decides in 306 to 401 ps against 300, the kick at ff_cold is 3.01 mV, the middle preamp's divider loads its threshold line, and the margin at 1e-12 is negative at both slow corners. The drawn slicer3, the OpenROAD flow of the logic and the logic's repairs of findings R32 to R36 are not in place yet.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at tt, ss_hot and ss_cold, but at ff_cold the HI preamp samples about 24 ps later than MID, so the lane refuses its clock placement there and its rows are unmeasured. The model's smallest eye differs from the lane's by 29.9 % at ss_cold. The StrongARM decides in 291 to 385 ps against 300, and at ff_cold the MID slicer's threshold moves by about 3 mV with the other phase's decision. The margin at 1e-12 is negative at both slow corners. The whole sign-off run takes longer than CI's 120 minutes (doc/notes/ci-runtime.md). The drawn slicer3, the OpenROAD flow of the logic and the logic's repairs of findings R32 to R36 are not in place yet.

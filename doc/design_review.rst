@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - Each 0 degree decision passes a latch transparent while CK0 is low.
      - ``lane`` prints ``capture_margin_ps`` (row ``r9_capture_margin``), and the PRBS check fails on a swapped order (``tests/test_lane.py``)
-     - built; met at tt (326 ps), ss_hot (362 ps) and ff_cold (430 ps), unmet at ss_cold (56 ps), because the slicer decides up to 657 ps after its clock there
+     - built; with the StrongARM chain and the retime latches of R28 and R40, 436 ps at tt, 408 ps at ss_hot and 411 ps at ss_cold (lane bench in CI's clean-clone run at commit 09c1152, schematic); not measured at ff_cold (R31)
    * - S1
      - A 30 ohm short leaves 37 % of the signal at the pads when the far end keeps sending. A slicer with 50 mV of offset then has search edges at 31 and 69 mV, so the upper edge lies beyond the 62 mV trim range and bring-up stops in FAIL, although the slicer is within range.
      - serious
@@ -128,13 +128,13 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - Kick bench on slicer3 driven by mirror_diff, and neutralisation in the slicer.
      - ``kick`` bench with both slicer3 on the afe, row ``r14_kick`` (at most 3 mV at every corner)
-     - built; the preamps keep the slicers off SIG, and the kick is 3.01 mV at ff_cold, just over the 3 mV row (at the upper inner level), and under 3 mV at the other corners (doc/notes/slicer-kickback.md)
+     - built; the preamps keep the slicers off SIG, and the kick is 2.71 mV at tt, 2.27 mV at ss_hot, 2.47 mV at ss_cold and 2.89 mV at ff_cold (kick bench in CI's clean-clone run at commit 09c1152, schematic, doc/notes/slicer-kickback.md)
    * - R15
      - In idle VZERO and the DAC string collapse, and after wake the thresholds ramp for the whole 100 ns run as the centre servo's integrator unwinds. The DAC bench drove VZERO from an ideal source and missed it.
      - serious
      - The DAC stays biased through idle with one current through its whole string and a servo on its bottom sink, zero_replica's load holds VZERO near its running level, and the tap selector is two levels of private subcircuits.
      - ``thr_dac`` bench with zero_replica and both slicer3 (rows ``dac_settle`` and ``dac_linearity``); ``wake_slow`` in the lane
-     - built; dac_settle met at both slow corners within one LSB (6.7 ns at ss_hot, 11.7 ns at ss_cold) once zero_replica's idle leg fed its NMOS mirror diode (doc/notes/thr_dac-wake-overshoot.md); dac_linearity, met at 0.39 LSB with slicer loads, is unmet at ss_hot (1.27 LSB) and ss_cold (1.83 LSB) since the middle preamp's input divider draws about 5 µA from its line (doc/notes/thr_preamp-line-load.md)
+     - built; dac_settle met at both slow corners within one LSB (19.5 ns at ss_hot, 18.1 ns at ss_cold) with the three preamps as the load, once zero_replica's idle leg fed its NMOS mirror diode (doc/notes/thr_dac-wake-overshoot.md); dac_linearity met (0.18 LSB at ss_hot, 0.56 LSB at ss_cold) once the middle preamp's divider drew 0.5 µA instead of 5 µA from its line (doc/notes/thr_preamp-line-load.md); thr_dac bench, schematic
    * - R16
      - The SIG pull-down leaves saturation at ss_hot in the transient, and headroom was judged only at the cold corners.
      - serious
@@ -164,7 +164,7 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - Range sized at 4.5 sigma of the raw offset, LSB at most 3 mV, 300 ps held over the range.
      - slicer bench at codes 0, +-16, +-31; offset bench
-     - built; LSB 1.1 to 1.6 mV at SIG and range 26.6 to 32.6 mV at tt and ss_cold (slicer bench); slicer_delay unmet (R24)
+     - built; LSB 1.40 to 1.87 mV at SIG and range 29.0 to 39.7 mV at the four corners (slicer bench, schematic); slicer_delay unmet (R24)
    * - R21
      - At the allowed +-220 mV the eye budget misses the margin with every plan row met.
      - moderate
@@ -210,13 +210,13 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Data at the pads from before IDLE falls, and wake read from IDLE crossing VDD/2, with each phase's clock restart printed.
      - known-answer tests of the wake measure (``tests/test_bits.py``); ``wake_slow`` in the lane
-     - built; the known-answer tests pass, and no lane transient has yet run with the StrongARM chain (R31), so wake_slow is unmeasured
+     - built; the known-answer tests pass; wake on D[23:0] 24.2 ns at tt, 26.3 ns at ss_hot and 32.3 ns at ss_cold, 19.4 to 24.9 ns at the slicers (lane bench in CI's clean-clone run at commit 09c1152, schematic); not measured at ff_cold, where the lane refuses its placement (R31)
    * - R26
      - The double-tail slicer's trim steps by 41.6 mV and then 3 mV at MID at ss_cold, and its small pairs give raw offsets beyond 150 mV.
      - serious
      - Input pairs sized from the kit's mismatch coefficients, latch mismatch divided by the preamp gain, and a binary capacitive trim on the integrating nodes.
      - ``slicer`` bench trim sweep at each level and corner; ``offset`` bench with 8 samples
-     - built; LSB 1.1 to 1.6 mV at SIG, range 26.6 to 32.6 mV, every listed step 0.67 to 1.15 LSB at tt and ss_cold (slicer bench); the full sweep of every code is ``make slicer-trim``, not run
+     - built; LSB 1.40 to 1.87 mV at SIG, range 29.0 to 39.7 mV, every listed step 0.78 to 1.14 LSB at the four corners once the slicer bench ran its 180 degree partners at the code under test and read the second decision (doc/notes/slicer-threshold-search.md); the full sweep of every code is ``make slicer-trim``, not run
    * - R27
      - mirror_diff's N side reaches SIG about 110 ps after the P side at ss_cold, which spreads the top level.
      - serious
@@ -228,7 +228,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - A retime latch behind every slicer, transparent while its own phase's clock is low.
      - ``r9_capture_margin`` in the lane; ``demux`` bench with early and late decisions
-     - built; the demux bench gives 424 to 457 ps with decisions about 150 and 480 ps after the clock; the lane's own figure is unmeasured (R31)
+     - built; the demux bench gives 424 to 457 ps with decisions about 150 and 480 ps after the clock; in the lane 436 ps at tt, 408 ps at ss_hot and 411 ps at ss_cold (lane bench in CI's clean-clone run at commit 09c1152, schematic), not measured at ff_cold (R31)
    * - R29
      - Front-end benches load SIG with an ideal capacitor and drive the slicer through an ideal source.
      - moderate
@@ -246,7 +246,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Identical StrongARMs behind matched preamps, each phase placed from its own apertures, and a placement refused when they spread by more than 20 ps.
      - row ``r31_aperture_spread`` in the lane
-     - built; the instants of one phase spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold (lane bench aperture run, schematic), so r31_aperture_spread is unmet and the lane refuses its placement, which leaves every lane row unmeasured (doc/notes/lane-slicer-aperture.md)
+     - built; each slicer's aperture is the mean of its instants on SIG's rising and falling edges; one phase's apertures spread by 16.5 ps at tt, 2.75 ps at ss_hot, 20.0 ps at ss_cold and 26.25 ps at ff_cold (lane bench in CI's clean-clone run at commit 09c1152, schematic), so the lane runs at the first three and refuses its placement at ff_cold, where the HI preamp is about 24 ps slower than MID; r31_aperture_spread is unmet there (doc/notes/lane-slicer-aperture.md)
    * - R32
      - After idle the sequencer skips WAKE and leaves the lane in reset, and the lane bench measured wake at the slicers.
      - serious
@@ -282,7 +282,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Each preamp's input stage chosen for its level by bench evidence at ss_cold: a PMOS pair at LO, an NMOS pair at HI, and a compensated divider into a PMOS pair at MID. Gain of 1 or more suffices.
      - ``preamp`` bench at every corner, rows ``preamp_gain`` and others
-     - built; a compensated divider of 0.75 into a PMOS pair at MID, a PMOS pair at LO and an NMOS pair at HI, chosen at ss_cold (doc/notes/thr_preamp-input-stage.md); the middle divider draws about 5 µA from its threshold line, which bends thr_dac (R15)
+     - built; a compensated divider of 0.75 into a PMOS pair at MID, a PMOS pair at LO and an NMOS pair at HI, chosen at ss_cold (doc/notes/thr_preamp-input-stage.md); the middle divider's threshold side is 1 Mohm, so it draws 0.5 µA from its line, and its tap is within 0.72 LSB of its final level from 20 ns after wake (row ``dac_mid_wake``, doc/notes/thr_preamp-line-load.md)
    * - R38
      - One transmission gate a side gives input time constants of 14, 45 and 54 ps, level-dependent.
      - serious
@@ -300,4 +300,4 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - moderate
      - A second latch behind each 180 degree decision, transparent while CKB0 is low, so all six demux inputs change after CKB0 falls.
      - ``r9_capture_margin`` in the lane; ``demux`` bench
-     - built; nine retime latches in rx_lane; the demux bench gives 424 to 457 ps; the lane's own figure is unmeasured (R31)
+     - built; nine retime latches in rx_lane; the demux bench gives 424 to 457 ps and the lane 408 to 436 ps at tt, ss_hot and ss_cold (see R28)

@@ -17,27 +17,28 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff run` in CI's clean clone at commit 2553114 (`.ci/run` with an empty HOME on 8 cores, 378 tests passed). Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run` in CI's clean clone at commit 09c1152 (`.ci/run` with an empty HOME on 8 cores). That run took longer than the 120 minutes that CI allows (doc/notes/ci-runtime.md), and at tt and ss_hot its lane bench stopped after the eye with an error in its analysis of D[23:0] (a lone clock pulse during idle taken as the cause of a capture), which is now mended. The lane figures after the eye at those two corners were computed from that run's own waveforms by the mended analysis, and no whole lane run with it has been made. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
 
 The table gives the specification's rows.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| prbs_errors_tt, prbs_errors | 0 bits | not measured | every corner | transistors | unmet, pending |
-| prbs_symbols_tt, prbs_symbols | at least 127 | not measured | every corner | transistors | unmet, pending |
-| eye_min_slow | at least 50 mV | not measured | slow | transistors | unmet, pending |
-| energy_tt | at most 8 pJ/bit | not measured | tt | transistors | unmet, pending |
-| wake_slow | at most 50 ns | not measured | slow | transistors | unmet, pending |
-| model_agreement | at most 20 % | not measured | every corner | model and transistors | unmet, pending |
-| offset_residual | at most 10 mV | 3.40 (tt), 1.62 (ss_hot), 2.76 (ss_cold), 3.47 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
-| offset_raw (stretch) | none | 20.1 (tt), 22.5 (ss_hot), 20.4 (ss_cold), 19.5 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
+| prbs_errors_tt | 0 bits | 0 in 144 symbols (288 bits) | tt | transistors | met |
+| prbs_errors | 0 bits | 0 in 144 symbols at tt, ss_hot and ss_cold; not measured at ff_cold | every corner | transistors | unmet, pending |
+| prbs_symbols_tt, prbs_symbols | at least 127 | 144 at tt, ss_hot and ss_cold; not measured at ff_cold | every corner | transistors | met at tt, pending at ff_cold |
+| eye_min_slow | at least 50 mV | 83.2 mV (ss_hot), 79.0 mV (ss_cold) at SIG | slow | transistors | met |
+| energy_tt | at most 8 pJ/bit | 4.51 pJ/bit | tt | transistors | met |
+| wake_slow | at most 50 ns | 26.3 ns (ss_hot), 32.3 ns (ss_cold) on D[23:0] | slow | transistors | met |
+| model_agreement | at most 20 % | 0.5 % (tt), 12.0 % (ss_hot), 29.9 % (ss_cold), not measured at ff_cold | every corner | model and transistors | unmet, pending |
+| offset_residual | at most 10 mV | 2.54 (tt), 1.64 (ss_hot), 1.66 (ss_cold), 3.39 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
+| offset_raw (stretch) | none | 21.7 (tt), 22.3 (ss_hot), 18.3 (ss_cold), 25.7 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
 | ctle_boost_slow | at least 6 dB | 6.12 dB (ss_hot), 6.24 dB (ss_cold) | slow | schematic | met |
-| margin_slow | at least 4 mV | -5.7 to -8.7 mV (ss_hot) and -4.1 to -10.0 mV (ss_cold) over 8 samples | slow | model | unmet, pending |
+| margin_slow | at least 4 mV | -5.5 to -8.8 mV (ss_hot, 8 samples) and -4.5 to -8.7 mV (ss_cold, 7 samples, the eighth stopped on a decision not at a rail) | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
 | logic_cases | at least 4 | 11 | none | logic bench on the slicer model | met |
 | flow rows | | not built | | | pending |
 
-In that run the lane bench refused its clock placement at every corner, because the three sampling instants of one phase, referred to SIG, spread by 21.0 ps at tt, 30.5 ps at ss_hot, 26.5 ps at ss_cold and 21.0 ps at ff_cold against the 20 ps of finding R31, so no lane transient ran and every lane row went unmeasured. The refusal stays, and the lane rows stand in the pending list until the preamps' delays are matched or a placement midway between a phase's extremes has been run (doc/notes/lane-slicer-aperture.md). The eyes below are those of the double-tail lane at commit 16b40c6, kept until the StrongARM lane has run at tt and ss_cold (lane bench, schematic), and after them the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane places each phase's clock from its own three slicers' sampling instants so that their mean falls on the model's instant, and refuses a phase whose instants spread past 20 ps. Its trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner.
+The lane measures each slicer's sampling instant on SIG's rising and on its falling edges and takes their mean as its aperture. The three apertures of a phase spread by 16.5 ps at tt, 2.75 ps at ss_hot and 20.0 ps at ss_cold, so the lane places each phase's clock from its own slicers and runs. At ff_cold the HI preamp is about 24 ps slower than MID, the spread is 26.25 ps against the 20 ps of finding R31, and the lane refuses its placement, so every lane row is unmeasured there (doc/notes/lane-slicer-aperture.md). The eye at tt below is still that of the double-tail lane at commit 16b40c6, because the run at 09c1152 stopped before its plot at tt, and the eye at ss_cold is that of the StrongARM lane in the run at 09c1152 (201 symbols after wake at SIG). After them come the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner.
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 
@@ -49,7 +50,7 @@ The training trace of the logic bench's bring-up case on the slicer model is sho
 
 ![Training trace](doc/training_trace.png)
 
-The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, CAL path spread 1.5 to 3.8 ps, output common mode 0.745 to 0.874 V), and mirror_diff's legs reach SIG within 2.9 to 7.8 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 306 ps at tt, 385 ps at ss_hot and 401 ps at ss_cold against 300, and at ff_cold one HI step does not settle, and its trim steps fall outside 0.5 to 2 LSB at ss_hot and ff_cold, so slicer_delay, slicer_resolution and the two step rows are pending. The kick at SIG through the preamps is 2.36 to 2.81 mV at tt, ss_hot and ss_cold and 3.01 mV at ff_cold against 3 mV. The mirror's transient headroom is 53.8 mV or more at every corner (afe_pulse bench, schematic) after its NMOS output mirror was widened (doc/notes/afe-transient-headroom.md). dac_linearity is unmet at ss_hot (1.27 LSB) and ss_cold (1.83 LSB), because the middle preamp's input divider draws about 5 µA from its threshold line (doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
+The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.14 to 1.42, bandwidth 1.60 GHz or more, CAL path spread 1.2 to 4.0 ps, output common mode 0.746 to 0.870 V, helper runs of the preamp bench, schematic), and mirror_diff's legs reach SIG within 2.9 to 7.8 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 291 ps at tt and 385 ps at ss_hot and ss_cold against 300, and at ff_cold the MID slicer decides wrongly at codes ±16 and ±31 because the other phase's previous decision moves its threshold by about 3 mV at SIG, so slicer_delay and slicer_resolution are pending; every trim step lies between 0.78 and 1.14 LSB (slicer bench, schematic, doc/notes/slicer-threshold-search.md). The kick at SIG through the preamps is 2.27 to 2.89 mV at the four corners (kick bench). The mirror's transient headroom is 53.8 mV or more at every corner (afe_pulse bench) after its NMOS output mirror was widened (doc/notes/afe-transient-headroom.md). The middle preamp's threshold-side divider draws 0.5 µA from its line, so the DAC's worst tap error is 0.56 LSB at ss_cold, and its divided threshold lies within 0.72 LSB of its final level from 20 ns after wake (thr_dac bench, doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
 
 Benches that need a threshold line without the whole DAC (the front-end, slicer, offset and kick benches) drive it from a source behind thr_dac's tap resistance and reservoir, the front-end benches from a follower of VZERO, because thr_dac's 875 devices would set their run time. The thr_dac bench itself carries the three preamps and both slicer3 as its load. The offset bench sets each preamp's SIG input at its own threshold's level by a DC source in series with the afe's SIG, so the three thresholds are searched in one transient while each preamp still sees the afe's impedance and the slicers' kick.
 

@@ -66,3 +66,20 @@ The first runs of the two-edge deck used a window from 220 ps before to 50 ps af
 | s180hi falling | −65.5 | −61.5 |
 
 The window now opens 400 ps before the clock and ends at the clock, 67 cycles of 6 ps, as the one-edge run of section 6 did.
+
+## 8. Two-edge apertures at the four corners
+
+The two-edge aperture run at the four corners (lane bench in CI's clean clone at commit 09c1152, schematic) gave the means below, in picoseconds after each slicer's clock, with each phase's spread and the largest difference between a slicer's rising and falling instants.
+
+| Corner | s0lo | s0mid | s0hi | s180lo | s180mid | s180hi | Spread 0, 180 | Edge difference |
+|---|---|---|---|---|---|---|---|---|
+| tt | −58.5 | −51.75 | −64.75 | −60.5 | −51.0 | −67.5 | 13.0, 16.5 ps | 20.0 ps |
+| ss_hot | −65.5 | −63.0 | −63.0 | −64.75 | −62.0 | −62.5 | 2.5, 2.75 ps | 32.5 ps |
+| ss_cold | −78.5 | −83.0 | −66.0 | −78.0 | −82.75 | −62.75 | 17.0, 20.0 ps | 21.5 ps |
+| ff_cold | −51.0 | −44.0 | −67.0 | −51.0 | −43.5 | −69.75 | 23.0, 26.25 ps | 5.0 ps |
+
+The spread is within 20 ps at tt, ss_hot and ss_cold, where the lane now places each phase's clock and runs. At ff_cold HI samples about 24 ps later than MID, which is the preamps' own delay spread at that corner (HI 81.9 ps against MID 66.8 ps at 1 GHz, doc/notes/thr_preamp-delay-spread.md), so the lane refuses its placement there and r31_aperture_spread stays unmet. Slowing LO and MID by a few picoseconds, so that the folded cells' delays straddle HI's at both ends of the corners, is the next attempt. The largest edge difference, 32.5 ps at ss_hot, is the LO preamp's, which passes a falling edge 32 ps later than a rising one, so either edge is sampled up to 16 ps from its own instant.
+
+## 9. The lane at tt, ss_hot and ss_cold
+
+With each phase placed from its own two-edge apertures, the lane carried PRBS7 with 0 bit errors in 144 symbols on D[23:0] at tt, ss_hot and ss_cold (lane bench in CI's clean-clone run at commit 09c1152, schematic, the tt and ss_hot figures after the eye computed from that run's waveforms as doc/notes/lane-idle-clock-pulse.md describes). The smallest eye at SIG was 108.6 mV at tt, 83.2 mV at ss_hot and 79.0 mV at ss_cold, and the transistor eye's best phase lay 0, 23 and 31 ps from the model's instant.
