@@ -188,3 +188,16 @@ def test_demux_read_without_a_capture_fails():
     data["v(ck2)"] = np.zeros(data["time"].size)
     with pytest.raises(MeasureError, match="meets a CK2 edge"):
         demux_decisions(data, 1.2, Placement(1.25e-9, [50e-12, 50e-12]), 0.0)
+
+
+def test_demux_ignores_a_clock_pulse_during_idle():
+    # the lane run shows one CKB0 pulse about 1 ns in, while IDLE is still high
+    from benches.lane import Placement, demux_decisions
+    sent = np.asarray(prbs.prbs7_symbols(100))
+    first = 10.25e-9
+    data = demux_waveforms(sent, first=first)
+    time = data["time"]
+    data["v(ckb0)"] = data["v(ckb0)"] + 1.2 * ((time > 1.0e-9) & (time < 1.5e-9))
+    index, _, levels = demux_decisions(data, 1.2, Placement(first, [50e-12, 50e-12]), 5e-9)
+    assert np.array_equal(levels, sent[index])
+    assert np.all(np.diff(index) == 1)
