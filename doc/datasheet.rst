@@ -228,32 +228,32 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic, afe_legs bench
    * - Preamp gain, bandwidth
      - at least 1, at least 1.5 GHz
-     - 1.12 to 1.42, 1.59 to 1.96 GHz
+     - 1.14 to 1.42, 1.60 to 1.97 GHz
      - every corner
      - schematic, preamp bench
    * - Preamp CAL path spread
      - at most 5 ps
-     - 1.5 to 3.8 ps
+     - 1.4 to 3.9 ps
      - every corner
      - schematic, preamp bench
    * - Preamp output common mode
      - 0.7 to 0.9 V
-     - 0.745 to 0.874 V
+     - 0.747 to 0.871 V
      - every corner
      - schematic, preamp bench
    * - Slicer decision time for 2 mV at SIG
      - at most 300 ps
-     - 291 ps (tt), 385 ps (ss_hot), 385 ps (ss_cold), MID wrong at codes +-16 and +-31 (ff_cold)
+     - 290 ps (tt), 384 ps (ss_hot), 386 ps (ss_cold), MID wrong at codes +-16 and +-31 (ff_cold)
      - every corner
      - schematic, slicer bench
    * - Slicer trim LSB at SIG, range
      - at most 3 mV, at least 22.5 mV
-     - 1.40 to 1.87 mV, 29.0 to 39.7 mV
+     - 1.25 to 1.87 mV, 29.3 to 39.7 mV
      - every corner
      - schematic, slicer bench
    * - Residual slicer offset after trim, 8 seeds
      - at most 10 mV
-     - 2.54 mV (tt), 1.64 mV (ss_hot), 1.66 mV (ss_cold), 3.39 mV (ff_cold)
+     - 2.54 mV (tt), 1.64 mV (ss_hot), 1.66 mV (ss_cold, 7 samples, the eighth printed no figure), 3.39 mV (ff_cold)
      - every corner
      - schematic, offset bench
    * - Raw slicer offset, 8 seeds
@@ -362,4 +362,4 @@ After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle 
 8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at tt, ss_hot and ss_cold, but at ff_cold the HI preamp samples about 24 ps later than MID, so the lane refuses its clock placement there and its rows are unmeasured. The model's smallest eye differs from the lane's by 29.9 % at ss_cold. The StrongARM decides in 291 to 385 ps against 300, and at ff_cold the MID slicer's threshold moves by about 3 mV with the other phase's decision. The margin at 1e-12 is negative at both slow corners. The whole sign-off run takes longer than CI's 120 minutes (doc/notes/ci-runtime.md). The drawn slicer3, the OpenROAD flow of the logic and the logic's repairs of findings R32 to R36 are not in place yet.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at tt, ss_hot and ss_cold, but at ff_cold the HI preamp samples about 24 ps later than MID, so the lane refuses its clock placement there and its rows are unmeasured. The model's smallest eye differs from the lane's by 29.9 % at ss_cold. The StrongARM decides in 290 to 386 ps against 300, and at ff_cold the MID slicer's threshold moves by about 3 mV with the other phase's decision. The margin at 1e-12 is negative at both slow corners. The whole sign-off run takes longer than CI's 120 minutes (doc/notes/ci-runtime.md). The drawn slicer3, the OpenROAD flow of the logic and the logic's repairs of findings R32 to R36 are not in place yet.

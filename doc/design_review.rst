@@ -164,7 +164,7 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - serious
      - Range sized at 4.5 sigma of the raw offset, LSB at most 3 mV, 300 ps held over the range.
      - slicer bench at codes 0, +-16, +-31; offset bench
-     - built; LSB 1.40 to 1.87 mV at SIG and range 29.0 to 39.7 mV at the four corners (slicer bench, schematic); slicer_delay unmet (R24)
+     - built; LSB 1.25 to 1.87 mV at SIG and range 29.3 to 39.7 mV at the four corners (slicer bench in CI's clean-clone run at commit 09c1152, schematic); slicer_delay unmet (R24)
    * - R21
      - At the allowed +-220 mV the eye budget misses the margin with every plan row met.
      - moderate
@@ -204,7 +204,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Three threshold preamps, one a threshold and shared by both phases, move every StrongARM to an NMOS-friendly common mode near 0.8 V.
      - ``preamp`` and ``slicer`` benches at every corner; ``slicer_delay``; ``kick`` and ``offset`` benches
-     - built; preamp rows met at every corner (gain 1.12 to 1.42, bandwidth 1.59 GHz or more, output common mode 0.745 to 0.874 V); slicer_delay unmet (306 ps at tt and 401 ps at ss_cold at the worst code, slicer bench), three attempts in doc/notes/slicer-strongarm.md
+     - built; preamp rows met at every corner (gain 1.14 to 1.42, bandwidth 1.60 GHz or more, output common mode 0.747 to 0.871 V); slicer_delay met at tt (290 ps) and unmet at ss_hot (384 ps) and ss_cold (386 ps), with MID unresolved at codes ±16 and ±31 at ff_cold (preamp and slicer benches in CI's clean-clone run at commit 09c1152, schematic), three attempts in doc/notes/slicer-strongarm.md
    * - R25
      - The wake figure of 0.02 ns came from a negative start index, so no wake had been measured.
      - serious
@@ -216,7 +216,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - Input pairs sized from the kit's mismatch coefficients, latch mismatch divided by the preamp gain, and a binary capacitive trim on the integrating nodes.
      - ``slicer`` bench trim sweep at each level and corner; ``offset`` bench with 8 samples
-     - built; LSB 1.40 to 1.87 mV at SIG, range 29.0 to 39.7 mV, every listed step 0.78 to 1.14 LSB at the four corners once the slicer bench ran its 180 degree partners at the code under test and read the second decision (doc/notes/slicer-threshold-search.md); the full sweep of every code is ``make slicer-trim``, not run
+     - built; LSB 1.25 to 1.87 mV at SIG, range 29.3 to 39.7 mV, every listed step 0.78 to 1.18 LSB at the four corners once the slicer bench ran its 180 degree partners at the code under test and read the second decision (doc/notes/slicer-threshold-search.md); the full sweep of every code is ``make slicer-trim``, not run
    * - R27
      - mirror_diff's N side reaches SIG about 110 ps after the P side at ss_cold, which spreads the top level.
      - serious

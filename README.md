@@ -30,7 +30,7 @@ The table gives the specification's rows.
 | energy_tt | at most 8 pJ/bit | 4.51 pJ/bit | tt | transistors | met |
 | wake_slow | at most 50 ns | 26.3 ns (ss_hot), 32.3 ns (ss_cold) on D[23:0] | slow | transistors | met |
 | model_agreement | at most 20 % | 0.5 % (tt), 12.0 % (ss_hot), 29.9 % (ss_cold), not measured at ff_cold | every corner | model and transistors | unmet, pending |
-| offset_residual | at most 10 mV | 2.54 (tt), 1.64 (ss_hot), 1.66 (ss_cold), 3.39 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
+| offset_residual | at most 10 mV | 2.54 (tt), 1.64 (ss_hot), 1.66 (ss_cold), 3.39 mV (ff_cold), worst of 8 samples, 7 at ss_cold, where sample 8 printed no figure because one decision was not at a rail when read | every corner | schematic block bench | unmet, pending |
 | offset_raw (stretch) | none | 21.7 (tt), 22.3 (ss_hot), 18.3 (ss_cold), 25.7 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
 | ctle_boost_slow | at least 6 dB | 6.12 dB (ss_hot), 6.24 dB (ss_cold) | slow | schematic | met |
 | margin_slow | at least 4 mV | -5.5 to -8.8 mV (ss_hot, 8 samples) and -4.5 to -8.7 mV (ss_cold, 7 samples, the eighth stopped on a decision not at a rail) | slow | model | unmet, pending |
@@ -50,7 +50,7 @@ The training trace of the logic bench's bring-up case on the slicer model is sho
 
 ![Training trace](doc/training_trace.png)
 
-The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.14 to 1.42, bandwidth 1.60 GHz or more, CAL path spread 1.2 to 4.0 ps, output common mode 0.746 to 0.870 V, helper runs of the preamp bench, schematic), and mirror_diff's legs reach SIG within 2.9 to 7.8 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 291 ps at tt and 385 ps at ss_hot and ss_cold against 300, and at ff_cold the MID slicer decides wrongly at codes ±16 and ±31 because the other phase's previous decision moves its threshold by about 3 mV at SIG, so slicer_delay and slicer_resolution are pending; every trim step lies between 0.78 and 1.14 LSB (slicer bench, schematic, doc/notes/slicer-threshold-search.md). The kick at SIG through the preamps is 2.27 to 2.89 mV at the four corners (kick bench). The mirror's transient headroom is 53.8 mV or more at every corner (afe_pulse bench) after its NMOS output mirror was widened (doc/notes/afe-transient-headroom.md). The middle preamp's threshold-side divider draws 0.5 µA from its line, so the DAC's worst tap error is 0.56 LSB at ss_cold, and its divided threshold lies within 0.72 LSB of its final level from 20 ns after wake (thr_dac bench, doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
+The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`. The three preamps meet every row of their own at the four corners (gain 1.14 to 1.42, bandwidth 1.60 GHz or more, output common mode 0.747 to 0.871 V, preamp bench), and mirror_diff's legs reach SIG within 2.9 to 7.8 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG in 290 ps at tt, 384 ps at ss_hot and 386 ps at ss_cold against 300, and at ff_cold the MID slicer decides wrongly at codes ±16 and ±31 because the other phase's previous decision moves its threshold by about 3 mV at SIG, so slicer_delay and slicer_resolution are pending; every trim step lies between 0.78 and 1.18 LSB of 1.25 to 1.87 mV at SIG (slicer bench, schematic, doc/notes/slicer-threshold-search.md). The kick at SIG through the preamps is 2.27 to 2.89 mV at the four corners (kick bench). The mirror's transient headroom is 53.8 mV or more at every corner (afe_pulse bench) after its NMOS output mirror was widened (doc/notes/afe-transient-headroom.md). The middle preamp's threshold-side divider draws 0.5 µA from its line, so the DAC's worst tap error is 0.56 LSB at ss_cold, and its divided threshold lies within 0.72 LSB of its final level from 20 ns after wake (thr_dac bench, doc/notes/thr_preamp-line-load.md). The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures.
 
 Benches that need a threshold line without the whole DAC (the front-end, slicer, offset and kick benches) drive it from a source behind thr_dac's tap resistance and reservoir, the front-end benches from a follower of VZERO, because thr_dac's 875 devices would set their run time. The thr_dac bench itself carries the three preamps and both slicer3 as its load. The offset bench sets each preamp's SIG input at its own threshold's level by a DC source in series with the afe's SIG, so the three thresholds are searched in one transient while each preamp still sees the afe's impedance and the slicers' kick.
 
