@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-With the two-edge aperture run the lane places its clock and runs its transient at tt, ss_hot and ss_cold, and the whole sign-off run no longer fits the 120 minutes that CI allows on 8 cores. In the clean-clone run at commit 09c1152 the tests took about 2 minutes and `signoff run` began 2 minutes after `.ci/run`. The four lane corners started together. Each spent about 16 minutes on the front-end, pulse, calibration and training runs and about 30 minutes on its two aperture transients, and the three lanes that ran began their 126.5 ns transient about 47 minutes in, at about 2.5 simulated ns a minute. The model bench took 8 to 11 minutes a sample over its 16 samples and the offset bench 2 to 6 minutes a sample over its 32, side by side with the lanes, so the machine ran 11 to 16 simulations on 8 cores throughout. The slicer bench, which now takes about 35 CPU minutes a corner, had not started 70 minutes into the run.
+With the two-edge aperture run the lane places its clock and runs its transient at tt, ss_hot and ss_cold, and the whole sign-off run no longer fits the 120 minutes that CI allows on 8 cores. In the clean-clone run at commit 09c1152 the tests took about 2 minutes and `signoff run` began 2 minutes after `.ci/run`. The four lane corners started together. Each spent about 16 minutes on the front-end, pulse, calibration and training runs and about 30 minutes on its two aperture transients, and the three lanes that ran began their 126.5 ns transient about 47 minutes in, at about 2.5 simulated ns a minute. The model bench took 8 to 11 minutes a sample over its 16 samples and the offset bench 2 to 6 minutes a sample over its 32, side by side with the lanes, so the machine ran 11 to 16 simulations on 8 cores throughout. The slicer bench, which now takes about 35 CPU minutes a corner, started about 85 minutes into the run. The lanes ended after about 100 minutes, close to their own 110-minute limit, and `.ci/run` took 7,487 s in all.
 
 ## 2. Cause
 
