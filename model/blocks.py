@@ -314,6 +314,16 @@ def pad_drive(common, points):
                       f"CTP padp 0 {tx.C_PAD:g}", f"CTN padn 0 {tx.C_PAD:g}"])
 
 
+def channel_drive(common, points):
+    """Transmitter pair through 50 ohm and its pads into the channel; points are
+    (time, differential EMF a side)."""
+    positive = " ".join(f"{time:.5e} {common + level:.5f}" for time, level in points)
+    negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in points)
+    return "\n".join([f"VEP emfp 0 PWL({positive})", f"VEN emfn 0 PWL({negative})",
+                      f"RSP emfp txp {tx.R_SOURCE:g}", f"RSN emfn txn {tx.R_SOURCE:g}",
+                      f"CTP txp 0 {tx.C_PAD:g}", f"CTN txn 0 {tx.C_PAD:g}", "XCH txp txn padp padn channel"])
+
+
 def control_deck(lane, title, vdd, code_word, trims, pads, clock_lines, stop, saved, cal=0.0, short=0.0):
     """A run of the whole lane, every block enabled.
 
@@ -396,12 +406,7 @@ def aperture_edges(lane, folder, vdd, t_sample, code_word, trims, clock_delay, p
         centre = target - latency
         points += [(centre - RAMP / 2, points[-1][1]), (centre + RAMP / 2, swing),
                    (centre + period / 2 - RAMP / 2, swing), (centre + period / 2 + RAMP / 2, -swing)]
-    common = tx.COMMON_MODE
-    transmitter = "\n".join([
-        "VEP emfp 0 PWL(" + " ".join(f"{time:.5e} {common + level:.5f}" for time, level in points) + ")",
-        "VEN emfn 0 PWL(" + " ".join(f"{time:.5e} {common - level:.5f}" for time, level in points) + ")",
-        f"RSP emfp txp {tx.R_SOURCE:g}", f"RSN emfn txn {tx.R_SOURCE:g}",
-        f"CTP txp 0 {tx.C_PAD:g}", f"CTN txn 0 {tx.C_PAD:g}", "XCH txp txn padp padn channel"])
+    transmitter = channel_drive(tx.COMMON_MODE, points)
     stop = edges[-1] + 2 * period
     saved = ["v(xlane.sig)", "v(xlane.ckb0)", "v(xlane.ckb180)"] + [f"v(xlane.vth_{kind})" for kind in KINDS]
     saved += [f"v(xlane.{name})" for name in SLICERS]
@@ -600,8 +605,6 @@ def pulse_run(lane, folder, vdd, polarity, span):
     start = LEAD_IN
     stop = start + span
     corners = [(0.0, 0.0), (start, 0.0), (start + RAMP, swing), (start + UI, swing), (start + UI + RAMP, 0.0)]
-    positive = " ".join(f"{time:.5e} {common + level:.5f}" for time, level in corners)
-    negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in corners)
     deck = folder / "pulse.sp"
     deck.write_text(f"""* empyx full-swing pulse through channel and afe
 {lane.include(still=False)}
@@ -614,13 +617,7 @@ VRSTB rstb 0 0
 VCK0 ck0 0 0
 VCK180 ck180 0 0
 {static_inputs(0, 0, vdd)}
-VEP emfp 0 PWL({positive})
-VEN emfn 0 PWL({negative})
-RSP emfp txp {tx.R_SOURCE:g}
-RSN emfn txn {tx.R_SOURCE:g}
-CTP txp 0 {tx.C_PAD:g}
-CTN txn 0 {tx.C_PAD:g}
-XCH txp txn padp padn channel
+{channel_drive(common, corners)}
 {lane.instance(nodes, still=False)}
 .control
 set num_threads=1
