@@ -438,7 +438,7 @@ def lane_figures(data, vdd, symbols, placement, t_sample, centre, levels, offset
     _, _, searched = bitcheck.compare_symbols(received[late], CHECKED)
     say(f"{np.count_nonzero(late)} symbols ({2 * np.count_nonzero(late)} bits) compared on D[23:0] from symbol "
         f"{index[late][0]}, aligned by the clocks; a search would align them at PRBS7 offset {searched}, "
-        f"the clocks give {(-index[late][0]) % prbs.PRBS7_PERIOD}; a short run proves no low error rate")
+        f"the clocks give {index[late][0] % prbs.PRBS7_PERIOD}; a short run proves no low error rate")
 
     # capture margin
     margin = np.inf

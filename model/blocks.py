@@ -26,8 +26,9 @@ CODE_MAX   = 63
 # Gated nodes float in idle, held only by leakage, so the operating point and
 # the first steps of a transient stall on supply-meter currents. A 10 Gohm
 # shunt on every node and a 100 pA current tolerance are far below any
-# current that a figure of the lane depends on.
-OPTIONS = "option rshunt=1e10 abstol=1e-10"
+# current that a figure of the lane depends on. Plain Newton never finds the
+# lane's operating point, so noopiter goes straight to gmin stepping.
+OPTIONS = "option rshunt=1e10 abstol=1e-10 noopiter"
 
 LEVELS = ["analog/afe.sp", "analog/slicer3.sp", "analog/rx_lane.sp"]
 
@@ -45,7 +46,7 @@ LOW_START   = 100.0          # Hz, well below the coupling corner near 16 kHz
 LOW_STOP    = 50e6
 LOW_DECADE  = 20
 HIGH_STEP   = 50e6
-HIGH_POINTS = 800
+HIGH_POINTS = 500            # to 25 GHz, the Nyquist frequency of link.tail_pulse's 20 ps step
 
 
 # ------------------------------------------------------------------------------
@@ -102,12 +103,23 @@ def meters(metered):
 
 def clocks(delay, vdd, period=1e-9, skew=0.0):
     """Bench clocks through 50 ohm; CK180 moved by skew to meet its own buffer's delay."""
-    high = period / 2 - CLOCK_EDGE
-    return "\n".join([
-        f"VCK0 ck0_src 0 PULSE(0 {vdd} {delay:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {period})",
-        "RCK0 ck0_src ck0 50",
-        f"VCK180 ck180_src 0 PULSE(0 {vdd} {delay + period / 2 + skew:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.5e} {period})",
-        "RCK180 ck180_src ck180 50"])
+    return "\n".join([clock_card("CK0", "ck0_src", delay, vdd, period), "RCK0 ck0_src ck0 50",
+                      clock_card("CK180", "ck180_src", delay + period / 2 + skew, vdd, period),
+                      "RCK180 ck180_src ck180 50"])
+
+
+def clock_card(name, node, delay, vdd, period):
+    """Square clock, low until its first rise at delay, as PULSE with CLOCK_EDGE ramps.
+
+    The edges are tanh(k sin) with the ramps' 50 % points and 10 to 90 %
+    times, because a PULSE corner is a breakpoint that restarts the time step.
+    The start is gated at the bottom of the wave, a quarter period early.
+    """
+    first = delay + CLOCK_EDGE / 2
+    sharpness = 2 * np.arctanh(0.8) * period / (2 * np.pi * 0.8 * CLOCK_EDGE)
+    gate = first - period / 4
+    return (f"B{name} {node} 0 V = {vdd / 2:g}*(1+tanh({sharpness:.5f}*sin({2 * np.pi / period:.10e}*(time-{first:.6e}))))"
+            f"*0.5*(1+tanh((time-{gate:.6e})/{period / 50:.4e}))")
 
 
 # ------------------------------------------------------------------------------
@@ -160,10 +172,8 @@ echo "vth_code63_lo = $&v(xlane.vth_lo)"
 echo "vth_code63_mid = $&v(xlane.vth_mid)"
 echo "vth_code63_hi = $&v(xlane.vth_hi)"
 {chr(10).join(f"alter VCODE{index} dc = 0" for index in range(18))}
-ac lin {HIGH_POINTS} {HIGH_STEP} {HIGH_STEP * HIGH_POINTS:.6g}
+ac lin {HIGH_POINTS + 1} 0 {HIGH_STEP * HIGH_POINTS:.6g}
 wrdata frontend_ac.txt v(xlane.sig)
-ac lin 1 0 0
-wrdata frontend_ac_dc.txt v(xlane.sig)
 ac dec {LOW_DECADE} {LOW_START} {LOW_STOP}
 wrdata frontend_ac_low.txt v(xlane.sig)
 .endc
@@ -176,12 +186,12 @@ wrdata frontend_ac_low.txt v(xlane.sig)
         if name not in values:
             raise MeasureError(f"front-end run printed no {name}")
     freq, transfer = read_ac(folder / "frontend_ac.txt")
-    dc_freq, at_dc = read_ac(folder / "frontend_ac_dc.txt", least=1)
-    if dc_freq[0] != 0.0:
-        raise MeasureError(f"the front end's DC point lies at {dc_freq[0]} Hz")
+    if freq[0] != 0.0:
+        raise MeasureError(f"the front end's AC grid starts at {freq[0]} Hz, not at DC")
+    at_dc, freq, transfer = transfer[0].real, freq[1:], transfer[1:]
     low_freq, low_transfer = read_ac(folder / "frontend_ac_low.txt")
     tail_freq = np.concatenate([[0.0], low_freq[low_freq < freq[0]], freq])
-    tail_transfer = np.concatenate([[at_dc[0].real], low_transfer[low_freq < freq[0]], transfer])
+    tail_transfer = np.concatenate([[at_dc], low_transfer[low_freq < freq[0]], transfer])
 
     dc_deck = folder / "frontend_dc.sp"
     dc_deck.write_text(f"""* empyx front-end DC transfer at the pads
@@ -304,22 +314,12 @@ def trim_word(signed_steps):
     return sum(trim_code(steps) << (6 * slicer) for slicer, steps in enumerate(signed_steps))
 
 
-def pad_drive(common, points):
-    """Transmitter pair through 50 ohm, DC-coupled at the pads' own common mode;
-    points are (time, differential EMF a side)."""
-    positive = " ".join(f"{time:.5e} {common + level:.5f}" for time, level in points)
-    negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in points)
-    return "\n".join([f"VEP emfp 0 PWL({positive})", f"VEN emfn 0 PWL({negative})",
-                      f"RSP emfp padp {tx.R_SOURCE:g}", f"RSN emfn padn {tx.R_SOURCE:g}",
-                      f"CTP padp 0 {tx.C_PAD:g}", f"CTN padn 0 {tx.C_PAD:g}"])
-
-
 def channel_drive(common, points):
     """Transmitter pair through 50 ohm and its pads into the channel; points are
     (time, differential EMF a side)."""
-    positive = " ".join(f"{time:.5e} {common + level:.5f}" for time, level in points)
-    negative = " ".join(f"{time:.5e} {common - level:.5f}" for time, level in points)
-    return "\n".join([f"VEP emfp 0 PWL({positive})", f"VEN emfn 0 PWL({negative})",
+    positive = [(time, common + level) for time, level in points]
+    negative = [(time, common - level) for time, level in points]
+    return "\n".join([tx.edge_card("EP", "emfp", positive), tx.edge_card("EN", "emfn", negative),
                       f"RSP emfp txp {tx.R_SOURCE:g}", f"RSN emfn txn {tx.R_SOURCE:g}",
                       f"CTP txp 0 {tx.C_PAD:g}", f"CTN txn 0 {tx.C_PAD:g}", "XCH txp txn padp padn channel"])
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # tx.py  Bench PAM4 transmitter with pads
 # ==============================================================================
+import math
 from pathlib import Path
 
 # ------------------------------------------------------------------------------
@@ -81,14 +82,30 @@ def pwl(symbols, ui=UI, t_start=1e-9, edge=EDGE):
     return positive, negative
 
 
-def _pwl_card(name, node, points):
-    corners = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
-    return f"{name} {node} 0 PWL({corners})"
+def edge_card(name, node, points):
+    """Behavioural source through the levels of the corners in points.
+
+    Each ramp between two corners becomes a tanh edge with the ramp's 50 %
+    point and 10 to 90 % time. A PWL corner is a breakpoint at which ngspice
+    restarts its time step from a small fraction of a picosecond, and the
+    lane's runs spend about a quarter of their time on those restarts.
+    """
+    if not points:
+        raise ValueError("a source needs at least one corner")
+    terms = [f"{points[0][1]:.6f}"]
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if high == low:
+            continue
+        if not end > start:
+            raise ValueError(f"a step from {low} to {high} V at {start:.4e} s has no ramp")
+        spread = 0.8 * (end - start) / (2 * math.atanh(0.8))
+        terms.append(f"{(high - low) / 2:+.6f}*(1+tanh((time-{(start + end) / 2:.6e})/{spread:.4e}))")
+    return f"B{name} {node} 0 V = " + "\n+ ".join(terms)
 
 
 def write_source(path, symbols, ui=UI, t_start=1e-9, edge=EDGE,
                  nodes=("TXP", "TXN"), subckt="tx_source"):
-    """Write both PWL sources with their 50 ohm resistors and pad capacitors.
+    """Write both sources with their 50 ohm resistors and pad capacitors.
 
     With subckt=None the elements are written bare between the given nodes.
     """
@@ -106,8 +123,8 @@ def write_source(path, symbols, ui=UI, t_start=1e-9, edge=EDGE,
     lines += [
         "",
         "* open-circuit sources",
-        _pwl_card("VTXP", "SRCP", positive),
-        _pwl_card("VTXN", "SRCN", negative),
+        edge_card("TXP", "SRCP", positive),
+        edge_card("TXN", "SRCN", negative),
         "",
         "* source resistance and pads",
         f"RTXP SRCP {node_p} {R_SOURCE:g}",

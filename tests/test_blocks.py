@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks
+from model import blocks, timing
 from model.spice import SpiceError
 from model.waveform import MeasureError
 
@@ -213,3 +213,24 @@ def test_loaded_code_refuses_a_falling_line():
     falling = {"vth_code0": {"lo": 0.5}, "vth_code63": {"lo": 0.2}}
     with pytest.raises(MeasureError):
         blocks.loaded_code(falling, "lo", 0.3)
+
+
+# ------------------------------------------------------------------------------
+# Bench clocks
+# ------------------------------------------------------------------------------
+def test_clock_edges_match_the_pulse_they_replace():
+    card = blocks.clock_card("CK0", "ck0_src", 2e-9, 1.2, 1e-9)
+    expression = card.split(" V = ", 1)[1].replace("tanh", "np.tanh").replace("sin", "np.sin")
+    time = np.linspace(0.0, 4.5e-9, 900001)
+    wave = eval(expression, {"np": np, "time": time})
+    assert np.all(wave[time < 1.7e-9] < 1e-6)
+
+    rises = timing.crossings(time, wave, 0.6, +1)
+    falls = timing.crossings(time, wave, 0.6, -1)
+    first = 2e-9 + blocks.CLOCK_EDGE / 2
+    assert rises == pytest.approx(first + np.arange(3) * 1e-9, abs=0.05e-12)
+    assert falls == pytest.approx(first + 0.5e-9 + np.arange(2) * 1e-9, abs=0.05e-12)
+
+    rise = (time > rises[1] - 100e-12) & (time < rises[1] + 100e-12)
+    ten, ninety = (timing.crossings(time[rise], wave[rise], level, +1)[0] for level in (0.12, 1.08))
+    assert ninety - ten == pytest.approx(0.8 * blocks.CLOCK_EDGE, abs=0.1e-12)

@@ -69,15 +69,45 @@ def test_edge_length_and_centre():
     assert crossing(0.5) == pytest.approx(t_start + UI, abs=0.05e-12)
 
 
+def card_value(text, node, time):
+    """Volts of the behavioural source on node in a written deck, at time."""
+    card = re.search(rf"^B\w+ {node} 0 V = (.*(?:\n\+ .*)*)", text, re.M).group(1)
+    first, *edges = card.split("\n+ ")
+    value = float(first)
+    for term in edges:
+        step, centre, spread = (float(number) for number in
+                                re.fullmatch(r"([-+][\d.]+)\*\(1\+tanh\(\(time-(\S+)\)/(\S+)\)\)", term).groups())
+        value += step * (1 + np.tanh((time - centre) / spread))
+    return value
+
+
 def pad_difference(text, time):
     """Open-circuit volts behind TXP less those behind TXN in a written source."""
     def behind(pad):
         resistor = re.search(rf"^RTX\w+ (\w+) {pad} ", text, re.M).group(1)
-        card = re.search(rf"^V\w+ {resistor} 0 PWL\(([^)]*)\)", text, re.M).group(1)
-        numbers = [float(value) for value in card.split()]
-        return side_at(list(zip(numbers[0::2], numbers[1::2])), time)
+        return card_value(text, resistor, time)
 
     return behind("TXP") - behind("TXN")
+
+
+def test_smooth_edges_keep_levels_centre_and_length():
+    low, high = tx.side_volts(0)[0], tx.side_volts(3)[0]
+    card = tx.edge_card("TXP", "SRCP", [(0.0, low), (1e-9 - 37.5e-12, low), (1e-9 + 37.5e-12, high)])
+    times = np.linspace(0.5e-9, 1.5e-9, 100001)
+    wave = card_value(card + "\n", "SRCP", times)
+    assert wave[0] == pytest.approx(low, abs=1e-9)
+    assert wave[-1] == pytest.approx(high, abs=1e-9)
+
+    def crossing(fraction):
+        return times[np.argmax(wave >= low + fraction * (high - low))]
+
+    assert crossing(0.9) - crossing(0.1) == pytest.approx(EDGE, abs=0.05e-12)
+    assert crossing(0.5) == pytest.approx(1e-9, abs=0.05e-12)
+
+
+def test_step_without_ramp_raises():
+    with pytest.raises(ValueError):
+        tx.edge_card("TXP", "SRCP", [(0.0, 0.2), (1e-9, 0.2), (1e-9, 1.0)])
 
 
 def test_polarity_in_written_source(tmp_path):
