@@ -11,3 +11,19 @@ Every transient of the lane evaluates about 1,850 PSP transistors at each time p
 ## 3. Next steps
 
 The aperture run needs 67 cycles because SIG's slow edge crosses LO, MID and HI up to 300 ps apart after the instant at which it is aimed. Aiming one short sweep at each threshold, or a coarse sweep followed by a fine one about the instants found, would cut its two transients to about a third. The model bench repeats the front-end runs for each mismatch sample; how far mismatch moves the pulse and the DC transfer has not been measured, and if it is small against the margin those runs could be shared by the samples of a corner. The order of the benches in the configuration sets when the slicer bench starts, so the longest benches should be listed first.
+
+## 4. Dispatch order
+
+The folders of that run show the order in which the tool started the benches: lane, offset, ctle, model and logic, which are the benches of the limits file's rows in their order, and then the benches of the configuration's own rows in theirs (afe_dc, afe_pulse, kick, afe_idle, afe_legs, slicer, clk_buf, demux, thr_dac, preamp). Eight runs went at once, so the 32 offset samples and the 16 model samples held four of the eight places for the first 75 minutes, the slicer bench began 85 minutes in, thr_dac 99.5 and preamp 108 minutes in. The limits file's order is locked, so the configuration's rows now lead with the slicer bench, then thr_dac, demux and the preamp bench (afe_pulse is the first of the design review rows).
+
+## 5. Shorter runs
+
+Three changes cut the lane's and the model bench's own decks without changing what they compute.
+
+| Change | Measured effect |
+|---|---|
+| Transmitter and clock sources with tanh edges of the same 10 to 90 % times instead of PWL and PULSE corners | 16 ns of the aperture deck at tt: 130 s instead of 142 s with clocks alone, 102 s with both (1,273 time points before, 850 after) |
+| `noopiter`, because plain Newton never finds the lane's operating point | 417 instead of 517 iterations for each operating point, about 3 s of 30 |
+| The front end's AC grid ends at 25 GHz, the Nyquist frequency of the tail's 20 ps step, and holds the DC point, so one AC run and its operating point go | the tail pulse identical to the last bit on the AC data of CI's run; one operating point and 300 of 919 AC points fewer in a front-end run, which took 133 s unloaded before (not timed after) |
+
+An operating point seeded with `.nodeset` from an earlier run of the same netlist still went through gmin stepping (384 iterations, and 76 s with the long node list), so it was not kept.

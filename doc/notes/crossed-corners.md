@@ -53,3 +53,5 @@ The slicer bench, with the threshold search of the note slicer: threshold search
 | trim_range_mv | at least 22.5 | 41.3 | 36.9 |
 
 At ss_passive_fast every trim row and slicer_resolution are met, and slicer_delay is missed at 405 ps, the slowest figure of any corner so far, with MID the slowest level. Every row is met at ff_passive_slow, MID included, although the locked ff_cold corner at the same supply and temperature misses slicer_resolution at MID.
+
+The bench was then run at ss_cold_high and ff_hot_low (outside CI, bench and cells of commit d3d4202, schematic). At ss_cold_high every slicer row is met: resolve_ok 1, delay 291.0 ps (HI the slowest level), LSB 1.35 mV, steps from 0.81 to 1.08 LSB and a range of 32.8 mV. At ff_hot_low the bench printed no figure, because one threshold search ended at the edge of its window, and the deck does not say which level and code that was. The front end at ff_hot_low already leaves saturation in mirror_diff (section 2), so the slicer's thresholds there rest on a SIG that misses its own rows. The four crossed corners have now each run the slicer bench once, and ff_hot_low is the one that fails.
