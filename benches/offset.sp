@@ -158,6 +158,8 @@ let edge_hit = vector(6)*0
 let skip = vector(6)*0
 let raw = vector(6)*0
 let raw_ok = vector(6)*0
+let answer = vector(6)*0
+let idle = 0
 let upper = vector(6)*0
 let upper_ok = vector(6)*0
 let lower = vector(6)*0
@@ -167,6 +169,7 @@ let busy = 0
 let tests = 0
 let late = 0
 let rail = 0
+let slow = 0
 let unread = 0
 let wrong_way = 0
 let span = 0
@@ -178,15 +181,23 @@ let span = 0
 * test level is set in the reset phase before that slicer's next clock. A
 * decision is read 0.85 ns after its clock edge at the source, and the
 * differential input is taken where the slicer's clock crosses VDD/2.
+*
+* Near its threshold a StrongARM can still be regenerating when its clock
+* falls, and the SR latch then finishes the decision in the reset phase.
+* Such a decision is read again 60 ps before that slicer's next clock edge
+* and counts as the level it has reached, and it must be at a rail by then.
+* The level it leads to is set late, so the next decision of that phase is
+* not used.
 let period = 1n
 let read = 0.85n
+let late_margin = 60p
 let warmup = 2
 let restart = 3
 let raw_range = 0.25
 let residual_range = 0.02
-let raw_first = 4m
 let residual_first = 0.5m
 let raw_step = 1m
+let trim_lsb = 1.5m
 let residual_step = 0.1m
 let most_tests = 14
 set names = ( hi0 mid0 lo0 hi180 mid180 lo180 )
@@ -197,14 +208,13 @@ set lines = ( h m l h m l )
 * ------------------------------------------------------------------------------
 * SIG with the pads at 2/3 of the outer level (+-400 mV open circuit) is
 * where the HI and LO thresholds sit, and SIG at zero input is MID.
-op
-let const.vdd0 = v(vdda)
 set pads = ( 0.2667 0 -0.2667 )
 foreach group 1 2 3
   alter VDP dc = $pads[$group]
   op
   let const.level[$group - 1] = v(sig)
 end
+let const.vdd0 = v(vdda)
 alter VDP dc = 0
 let level_hi = const.level[0]
 let level_mid = const.level[1]
@@ -281,6 +291,8 @@ foreach stage 1 2 3 4 5 6 7
       let const.span = time[length(time) - 1]
       let const.edge = const.restart
       delete all
+      save v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(ckp0) v(ckp1)
+      +    v(sig) v(sigh) v(sigm) v(sigl) v(thh) v(thm) v(thl)
       stop when time > 0.05n
       tran 5p 120n 0 20p
       let const.quiet[0] = v(sig)[0] - v(thh)[0]
@@ -311,20 +323,24 @@ foreach stage 1 2 3 4 5 6 7
             let const.skip[slot] = 1
           end
         end
+
+        * The code 0 search starts where the step between the two codes
+        * about the crossing puts it, or the other phase's step where this
+        * one was not measured, and steps out by the error that a step 15 %
+        * off would give.
         if $kind eq 0
           let const.code[slot] = 0
-          let const.probe[slot] = const.upper[slot]
-          let const.stride[slot] = const.raw_first
-          if const.code_high[slot] gt 0
-            let const.high[slot] = const.upper[slot]
-            let const.high_seen[slot] = const.upper_ok[slot]
-            let const.probe[slot] = const.upper[slot] - const.raw_first
-          else
-            let const.low[slot] = const.upper[slot]
-            let const.low_seen[slot] = const.upper_ok[slot]
-            let const.probe[slot] = const.upper[slot] + const.raw_first
+          let upper_code = min(const.code_high[slot], 31)
+          let lsb = const.trim_lsb
+          let other = (slot + 3) % 6
+          if (const.lower_ok[other] eq 1) & (const.upper[other] - const.lower[other] gt 0.3*const.trim_lsb)
+            let lsb = const.upper[other] - const.lower[other]
           end
-          let const.stride[slot] = 2*const.raw_first
+          if (const.lower_ok[slot] eq 1) & (const.upper[slot] - const.lower[slot] gt 0.3*const.trim_lsb)
+            let lsb = const.upper[slot] - const.lower[slot]
+          end
+          let const.probe[slot] = const.upper[slot] - upper_code*lsb
+          let const.stride[slot] = const.raw_step + 0.15*abs(upper_code*lsb)
         end
       end
     end
@@ -391,15 +407,50 @@ foreach stage 1 2 3 4 5 6 7
         let sample_time = edge_time + const.ckdelay[$phase]
         let held_time = sample_time + 30p
 
-        * read and check each decision
+        * read each decision, and a slow one again before the next clock
+        let waiting = 0
         foreach slicer 1 2 3 4 5 6
           let slot = $slicer - 1
           if floor(slot/3) eq $phase
             let now = length(time) - 1
-            let out = v(o$slicer)[now]
-            if (out gt 0.2*const.vdd0) & (out lt 0.8*const.vdd0)
-              let const.rail = const.rail + 1
+            let const.answer[slot] = v(o$slicer)[now]
+            if (const.answer[slot] gt 0.2*const.vdd0) & (const.answer[slot] lt 0.8*const.vdd0)
+              let waiting = waiting + 1
             end
+          end
+        end
+        if waiting gt 0
+          let late_time = sample_time + const.period - const.late_margin
+          delete all
+          stop when time > $&late_time
+          resume
+          if time[length(time) - 1] lt late_time
+            let const.unread = const.unread + 1
+          end
+          foreach slicer 1 2 3 4 5 6
+            let slot = $slicer - 1
+            if floor(slot/3) eq $phase
+              let out = const.answer[slot]
+              if (out gt 0.2*const.vdd0) & (out lt 0.8*const.vdd0)
+                let now = length(time) - 1
+                let out = v(o$slicer)[now]
+                if (out gt 0.2*const.vdd0) & (out lt 0.8*const.vdd0)
+                  let const.rail = const.rail + 1
+                else
+                  let const.slow = const.slow + 1
+                end
+                let const.answer[slot] = out
+              end
+            end
+          end
+          let const.idle = 1
+        end
+
+        * check and use each decision
+        foreach slicer 1 2 3 4 5 6
+          let slot = $slicer - 1
+          if floor(slot/3) eq $phase
+            let out = const.answer[slot]
             let held = -1
             meas tran held find v(o$slicer) at=$&held_time
             if held lt -0.5
@@ -507,14 +558,16 @@ foreach stage 1 2 3 4 5 6 7
       end
     end
 
-    * end of a test period, and in the trim search one more, because the
-    * first decision after the sign bit flips still carries the switching
-    * of the trim gates
+    * End of a test period. One more follows in the trim search, because
+    * the first decision after a code change still carries the switching
+    * of the trim gates, and after a slow decision, whose next level was
+    * set late.
     let const.edge = const.edge + 1
-    if $stage eq 1
+    if ($stage eq 1) | (const.idle gt 0)
       let const.edge = const.edge + 1
       let const.last = vector(6)*0 - 1
     end
+    let const.idle = 0
     let const.tests = const.tests - 1
     if const.tests le 0
       let const.busy = 0
@@ -585,8 +638,11 @@ if const.unread gt 0
   let trusted = 0
 end
 if const.rail gt 0
-  echo "error: $&const.rail decisions were not at a rail when read"
+  echo "error: $&const.rail decisions were not at a rail before the next clock"
   let trusted = 0
+end
+if const.slow gt 0
+  echo "note: $&const.slow decisions reached a rail after the read and before the next clock"
 end
 if const.late gt 0
   echo "error: $&const.late decisions changed after they were read"
