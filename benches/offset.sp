@@ -185,7 +185,7 @@ let span = 0
 * Near its threshold a StrongARM can still be regenerating when its clock
 * falls, and the SR latch then finishes the decision in the reset phase.
 * Such a decision is read again 60 ps before that slicer's next clock edge
-* and counts as the level it has reached, and it must be at a rail by then.
+* and counts as the rail it has reached, which it must have reached by then.
 * The level it leads to is set late, so the next decision of that phase is
 * not used.
 let period = 1n
