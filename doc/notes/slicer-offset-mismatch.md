@@ -8,9 +8,9 @@ SIG stays at the middle level, and a DC source in series with each preamp's SIG 
 
 All searches run in paused transients. The transient stops 0.85 ns after each clock edge of the phase under test, the decisions are read, and the next trim code or test level is set in that phase's reset, so every decision costs one clock period and no operating point is solved between them. The differential input of each test is read at the preamp pins where the slicer's clock crosses VDD/2.
 
-1. Trim search. CAL ties each preamp's SIG input to its own threshold line, as in calibration. A binary search over six codes finds, for each slicer, the two adjacent codes about the crossing (code_low decides one, code_high zero). Each code is held for two decisions and the second is read, because the first decision after the sign bit flips still carries the switching of the trim gates. All six slicers are searched together.
+1. Trim search. CAL ties each preamp's SIG input to its own threshold line, as in calibration. A binary search over six codes finds, for each slicer, the two adjacent codes about the crossing (code_low decides one, code_high zero). Each code is held for two decisions and the second is read, because the first decision after a code change still carries the switching of the trim gates. All six slicers are searched together.
 2. Residual. A second transient starts from the operating point with CAL low and every slicer at code_high, because releasing CAL leaves tens of millivolts on the MID preamp's divider taps, which decay with about 3 ns. The level at which each slicer flips is searched at code_high and at code_low. The residual is the smaller magnitude of the two, which is the code that calibration keeps, since its share of ones is nearer one half. The code_low search starts at −|t_high| and stops there if that test gives a one, since code_high is then the nearer code, and it is not run where t_high is not above zero.
-3. Raw offset. The same search at code 0.
+3. Raw offset. The same search at code 0, started at the level that the step t_high − t_low between the two codes about the crossing predicts from t_high and code_high (c_high). Where code_low was not searched the other phase's step stands in, and 1.5 mV where neither was.
 
 A search steps out from its start with a doubling step until the decision changes, then bisects, keeping the highest level that gave a zero and the lowest that gave a one as measured. The searches near zero come first, because the preamps carry a part of a large step for several nanoseconds, and a late step of a few millivolts would bias the residual. The following table gives the settings.
 
@@ -18,9 +18,9 @@ A search steps out from its start with a doubling step until the decision change
 |---|---|---|---|---|
 | code_high | 0 | 0.5 mV | ±20 mV | 0.1 mV |
 | code_low | −\|t_high\| | 0.5 mV | ±20 mV | 0.1 mV |
-| code 0 | t_high | 4 mV | ±250 mV | 1 mV |
+| code 0 | t_high − c_high × (t_high − t_low) | 1 mV + 0.15 × \|c_high × (t_high − t_low)\| | ±250 mV | 1 mV |
 
-A search that reaches the end of its range or does not close within 14 decisions prints no figure and an error line, so the row fails. A decision that is not at a rail when read fails the whole run, and so does, in the level searches, a decision that changes after it was read. The testbench prints raw_max_mv and residual_max_mv, each slicer's raw offset, residual and chosen code, and the step between code_low and code_high where both were measured.
+A search that reaches the end of its range or does not close within 14 decisions prints no figure and an error line, so the row fails. A decision that is not at a rail when read is read again 60 ps before that slicer's next clock edge (see the note on the offset bench's undecided read), and one that is still not at a rail then fails the whole run, and so does, in the level searches, a decision that changes after it was read. The testbench prints raw_max_mv and residual_max_mv, each slicer's raw offset, residual and chosen code, and the step between code_low and code_high where both were measured.
 
 ## 2. Results
 
