@@ -67,7 +67,7 @@ The bench was run with eight samples at each corner (`signoff sim signoff/empyx.
 | Corner | Worst residual | CI at 09c1152 | Worst raw | CI at 09c1152 | Slow decisions |
 |---|---|---|---|---|---|
 | tt | 2.54 mV (sample 4) | 2.54 mV | 20.8 mV (sample 3) | 21.7 mV | 0 |
-| ss_hot | SS_HOT_RES | 1.64 mV | SS_HOT_RAW | 22.3 mV | SS_HOT_SLOW |
+| ss_hot | 1.64 mV (sample 5) | 1.64 mV | 21.8 mV (sample 3) | 22.3 mV | 0 |
 | ss_cold | 1.66 mV (sample 5) | 1.66 mV (7 samples) | 18.6 mV (sample 3) | 18.3 mV | 1 (sample 8) |
 | ff_cold | 3.39 mV (sample 6) | 3.39 mV | 22.9 mV (sample 3) | 25.7 mV | 0 |
 
