@@ -15,7 +15,7 @@ XMCN  CALB CAL  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * An NMOS does not pass 0.72 V at ss_cold. The PMOS body sits on the gate
 * side, because with its body at VDD the switch needs twice the width for the
 * same time constant.
-XMSS  SIG  CAL  GS   GS   sg13_lv_pmos w=30u   l=0.13u ng=6
+XMSS  SIG  CAL  GS   GS   sg13_lv_pmos w=24u   l=0.13u ng=4
 XMST  GS   CALB VTH  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------

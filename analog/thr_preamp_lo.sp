@@ -12,9 +12,9 @@ XMCN  CALB CAL  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Input switches
 * ------------------------------------------------------------------------------
-* The switch's on-resistance follows the corner more than the loads do, so
-* it is kept wide and its share of the delay small.
-XMSS  SIG  CALB GS   VSS  sg13_lv_nmos w=10u   l=0.13u ng=2
+* Sized so that the switch and the pair gate give the same time constant as
+* the other two preamps' input paths (2 to 13 ps over the corners).
+XMSS  SIG  CALB GS   VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
 XMST  GS   CAL  VTH  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
@@ -62,8 +62,8 @@ XCSO2 SO2  VSS  cap_cmim w=35u   l=14u
 * ------------------------------------------------------------------------------
 * The common leg sets the output common mode from the sum of both mirror
 * currents, so no resistor runs from the outputs to ground.
-XRM   VDD  CM   VSS  rppd w=1u l=2.25u                         $ 0.63 kohm
-XRL1  CM   OUTP VSS  rppd w=1u l=5.15u                         $ 1.41 kohm
-XRL2  CM   OUTN VSS  rppd w=1u l=5.15u
+XRM   VDD  CM   VSS  rppd w=1u l=2.4u                          $ 0.67 kohm
+XRL1  CM   OUTP VSS  rppd w=1u l=4.75u                         $ 1.3 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=4.75u
 
 .ends thr_preamp_lo

@@ -61,7 +61,7 @@ XCT2  DT   PB   cap_cmim w=1.75u l=1.75u                       $ balances ss_col
 * Input switches
 * ------------------------------------------------------------------------------
 * Behind the divider the switch passes 0.41 V, where an NMOS conducts well.
-XMSS  DS   CALB GS   VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
+XMSS  DS   CALB GS   VSS  sg13_lv_nmos w=7u    l=0.13u ng=2
 XMST  GS   CAL  DT   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
@@ -111,8 +111,8 @@ XCSO2 SO2  VSS  cap_cmim w=35u   l=14u
 * ------------------------------------------------------------------------------
 * The tail runs 20 % above thr_preamp_lo's to make up for the divider with
 * the slicers' load in place.
-XRM   VDD  CM   VSS  rppd w=1u l=1.27u                         $ 0.37 kohm
-XRL1  CM   OUTP VSS  rppd w=1u l=5.7u                          $ 1.55 kohm
-XRL2  CM   OUTN VSS  rppd w=1u l=5.7u
+XRM   VDD  CM   VSS  rppd w=1u l=1.4u                          $ 0.41 kohm
+XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.44 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
 
 .ends thr_preamp_mid

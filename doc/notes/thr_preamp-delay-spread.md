@@ -87,23 +87,22 @@ The preamp bench also prints each input path's delay, from SIG to the pair gate.
 
 The input switches were widened (LO 5 to 10 µm, MID 7 to 8 µm, HI 24 to 30 µm), and the folded cells' loads were raised (LO 1.3 to 1.41 kΩ, MID 1.44 to 1.55 kΩ) with their common legs lowered (0.67 to 0.63 kΩ, 0.41 to 0.37 kΩ) to hold the common mode. HI's wider switch keeps the three input paths within 5 ps of each other. MID's switch could not grow further, because at 10 µm its input path fell to 1.7 ps at tt against HI's 6.7 ps and the CAL input-path spread reached 5.04 ps. The switches carry no DC current and the longer load resistors have more area, so the offset is not expected to rise, but no mismatch run was made.
 
-The table below gives the preamp bench's delays at 1 GHz (scratch copies of the preamp deck, schematic). The tt column is the cell of commit 4dcbd6e. The other three columns were run with MID's switch at 10 µm, which moves MID's delay by about 2 ps at tt and less at the other corners.
+The table below gives the preamp bench's delays at 1 GHz with the cells of commit 4dcbd6e (`signoff sim signoff/empyx.toml preamp` at ss_cold and ff_cold, a scratch copy of the same deck at tt, schematic), and in the last column those of MID's switch at 10 µm (scratch copies, schematic).
 
-| Corner | LO | MID | HI | Spread | Spread at ae284e8 |
-|---|---|---|---|---|---|
-| tt | 84.8 ps | 84.0 ps | 87.8 ps | 3.7 ps | not run |
-| ss_hot | 98.9 ps | 97.2 ps | 95.7 ps | 3.2 ps | not run |
-| ss_cold | 104.2 ps | 105.7 ps | 99.2 ps | 6.5 ps | 7.7 ps |
-| ff_cold | 71.6 ps | 67.8 ps | 80.8 ps | 13.0 ps | 14.9 ps |
+| Corner | LO | MID | HI | Spread | Spread at ae284e8 | MID at 10 µm |
+|---|---|---|---|---|---|---|
+| tt | 84.8 ps | 84.0 ps | 87.8 ps | 3.7 ps | not run | 82.2 ps |
+| ss_cold | 104.2 ps | 109.3 ps | 99.2 ps | 10.1 ps | 7.7 ps | 105.7 ps |
+| ff_cold | 71.6 ps | 69.1 ps | 80.8 ps | 11.7 ps | 14.9 ps | 67.8 ps |
 
-Over ss_cold to ff_cold the folded cells' delay less HI's now spans 14.2 ps (LO) and 19.5 ps (MID), against 17.2 and 22.7 ps before. The other preamp rows hold, as the next table shows (same runs).
+From ss_cold to ff_cold LO's delay less HI's now spans 14.2 ps against 17.2 ps before. MID's spans 21.8 ps against 22.7 ps, because the 8 µm switch keeps most of the old switch's lag at ss_cold (11.2 ps). At 10 µm MID's span is 19.5 ps. The other preamp rows hold at the corners run, as the next table shows (same runs, with MID's switch at 10 µm at ss_hot).
 
 | Corner | Smallest gain | Smallest bandwidth | Common mode | Input-path spread | Range |
 |---|---|---|---|---|---|
 | tt | 1.41 | 1.82 GHz | 0.76 to 0.82 V | 3.2 ps | 106 mV |
-| ss_hot | 1.22 | 1.67 GHz | 0.74 to 0.78 V | 3.8 ps | 101 mV |
-| ss_cold | 1.52 | 1.60 GHz | 0.86 to 0.87 V | 1.4 ps | 115 mV |
-| ff_cold | 1.41 | 1.97 GHz | 0.75 to 0.83 V | 4.9 ps | 107 mV |
+| ss_hot (MID at 10 µm) | 1.22 | 1.67 GHz | 0.74 to 0.78 V | 3.8 ps | 101 mV |
+| ss_cold | 1.52 | 1.60 GHz | 0.86 to 0.87 V | 4.0 ps | 115 mV |
+| ff_cold | 1.41 | 1.97 GHz | 0.75 to 0.83 V | 3.6 ps | 107 mV |
 
 The kick bench at ff_cold (MID's switch at 10 µm, schematic) gave 2.81 mV, against 2.89 mV in CI's run at commit 09c1152.
 
@@ -131,8 +130,8 @@ The lane bench at ff_cold with the cells of commit 4dcbd6e (`signoff sim signoff
 | CI, commit 09c1152 | −51.0 | −44.0 | −67.0 | −51.0 | −43.5 | −69.75 | 23.0, 26.25 ps |
 | commit 4dcbd6e | −52.5 | −45.0 | −67.75 | −52.25 | −45.0 | −67.5 | 22.75, 22.5 ps |
 
-The largest difference between a slicer's rising and falling instants fell from 5.0 to 12.5 ps. The folded cells' lead over HI fell by 2.2 ps (LO) and 2.0 ps (MID), as much as on the preamp bench, so a change of the preamps' small-signal delay reaches the apertures one for one, and the lane's excess over the bench (section 6) is a term of the slicers that the preamps' delay does not change. The lane was not run at the other corners. With the same one-for-one transfer, the bench figures of section 10 put the ss_cold spread near 17 ps (0 degrees) and 19 ps (180 degrees), against 17.0 and 20.0 ps at commit 09c1152.
+The largest difference between a slicer's rising and falling instants rose from 5.0 to 12.5 ps, so either edge is now sampled up to 6 ps from its own instant. The folded cells' lead over HI fell by 2.2 ps (LO) and 2.0 ps (MID), against 2.2 and 3.3 ps on the preamp bench, so a change of the preamps' small-signal delay reaches the apertures nearly one for one, and the lane's excess over the bench (section 6) is a term of the slicers that the preamps' delay does not change. The lane was not run at the other corners. With the same one-for-one transfer, the bench figures of section 10 put the ss_cold spread near 19.5 ps (0 degrees) and 22.5 ps (180 degrees), against 17.0 and 20.0 ps at commit 09c1152, because MID is now 2.4 ps slower against HI there. Attempt 7 would therefore move the failure from ff_cold to ss_cold, so the cells were returned to those of commit ae284e8. With MID's switch at 10 µm the same estimate gives about 19 ps at ss_cold and 24 ps at ff_cold, and the input-path spread at tt reaches 5.04 ps, so that variant fails too.
 
 ## 13. Status
 
-r31_aperture_spread stays unmet at ff_cold, with 22.75 ps as its best figure. Taking the lane's excess of section 6 as fixed, MID's delay less HI's on the preamp bench must stay within about +9 ps at ss_cold and −10 ps at ff_cold, a span of 19 ps, and attempt 7 leaves 19.5 ps, so a placement that meets both ends needs another 5 ps or more of that span for margin. Neither the fold mirror (attempts 1 to 6) nor the input switches (attempt 7) can give it. Two directions remain. The first is the slicers' term itself, by giving the three preamps the same output resistance and common mode at every corner (section 11), which HI's 2.27 kΩ loads and the folded cells' current-driven common legs do not. The second is a matched structure in which HI is also a folded cell behind a divider, as MID is, at the cost of HI's gain and offset at SIG.
+r31_aperture_spread stays unmet at ff_cold. Its best figure is 22.75 ps with the cells of attempt 7, which were not kept, and 26.25 ps with the cells in place. Taking the lane's excess of section 6 as fixed, MID's delay less HI's on the preamp bench must stay within about +9 ps at ss_cold and −10 ps at ff_cold, a span of 19 ps, and attempt 7 leaves 21.8 ps (19.5 ps with MID's switch at 10 µm), so a placement that meets both ends needs another 5 ps or more of that span for margin. Neither the fold mirror (attempts 1 to 6) nor the input switches (attempt 7) can give it. Two directions remain. The first is the slicers' term itself, by giving the three preamps the same output resistance and common mode at every corner (section 11), which HI's 2.27 kΩ loads and the folded cells' current-driven common legs do not. The second is a matched structure in which HI is also a folded cell behind a divider, as MID is, at the cost of HI's gain and offset at SIG.
