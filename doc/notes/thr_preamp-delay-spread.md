@@ -87,20 +87,21 @@ The preamp bench also prints each input path's delay, from SIG to the pair gate.
 
 The input switches were widened (LO 5 to 10 µm, MID 7 to 8 µm, HI 24 to 30 µm), and the folded cells' loads were raised (LO 1.3 to 1.41 kΩ, MID 1.44 to 1.55 kΩ) with their common legs lowered (0.67 to 0.63 kΩ, 0.41 to 0.37 kΩ) to hold the common mode. HI's wider switch keeps the three input paths within 5 ps of each other. MID's switch could not grow further, because at 10 µm its input path fell to 1.7 ps at tt against HI's 6.7 ps and the CAL input-path spread reached 5.04 ps. The switches carry no DC current and the longer load resistors have more area, so the offset is not expected to rise, but no mismatch run was made.
 
-The table below gives the preamp bench's delays at 1 GHz with the cells of commit 4dcbd6e (`signoff sim signoff/empyx.toml preamp` at ss_cold and ff_cold, a scratch copy of the same deck at tt, schematic), and in the last column those of MID's switch at 10 µm (scratch copies, schematic).
+The table below gives the preamp bench's delays at 1 GHz with the cells of commit 4dcbd6e (`signoff sim signoff/empyx.toml preamp` at ss_hot, ss_cold and ff_cold, a scratch copy of the same deck at tt, schematic), and in the last column those of MID's switch at 10 µm (scratch copies, schematic).
 
 | Corner | LO | MID | HI | Spread | Spread at ae284e8 | MID at 10 µm |
 |---|---|---|---|---|---|---|
 | tt | 84.8 ps | 84.0 ps | 87.8 ps | 3.7 ps | not run | 82.2 ps |
+| ss_hot | 98.9 ps | 99.9 ps | 95.7 ps | 4.2 ps | not run | 97.2 ps |
 | ss_cold | 104.2 ps | 109.3 ps | 99.2 ps | 10.1 ps | 7.7 ps | 105.7 ps |
 | ff_cold | 71.6 ps | 69.1 ps | 80.8 ps | 11.7 ps | 14.9 ps | 67.8 ps |
 
-From ss_cold to ff_cold LO's delay less HI's now spans 14.2 ps against 17.2 ps before. MID's spans 21.8 ps against 22.7 ps, because the 8 µm switch keeps most of the old switch's lag at ss_cold (11.2 ps). At 10 µm MID's span is 19.5 ps. The other preamp rows hold at the corners run, as the next table shows (same runs, with MID's switch at 10 µm at ss_hot).
+From ss_cold to ff_cold LO's delay less HI's now spans 14.2 ps against 17.2 ps before. MID's spans 21.8 ps against 22.7 ps, because the 8 µm switch keeps most of the old switch's lag at ss_cold (11.2 ps). At 10 µm MID's span is 19.5 ps. The other preamp rows hold at the corners run, as the next table shows (same runs).
 
 | Corner | Smallest gain | Smallest bandwidth | Common mode | Input-path spread | Range |
 |---|---|---|---|---|---|
 | tt | 1.41 | 1.82 GHz | 0.76 to 0.82 V | 3.2 ps | 106 mV |
-| ss_hot (MID at 10 µm) | 1.22 | 1.67 GHz | 0.74 to 0.78 V | 3.8 ps | 101 mV |
+| ss_hot | 1.22 | 1.67 GHz | 0.74 to 0.78 V | 2.2 ps | 101 mV |
 | ss_cold | 1.52 | 1.60 GHz | 0.86 to 0.87 V | 4.0 ps | 115 mV |
 | ff_cold | 1.41 | 1.97 GHz | 0.75 to 0.83 V | 3.6 ps | 107 mV |
 
