@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Trim and read each slicer at its own working common mode, add REFINE after ADAPT, and choose the input pair for the whole threshold range.
      - ``offset`` bench at each slicer's working level with 8 seeds (rows ``offset_residual`` and ``r21_offset_residual``); logic bench case 11, a 30 mV HI offset whose trim is twice as strong at HI as at VZERO
-     - built; case 11 met (residual 1.2 mV against a 3.9 mV LSB); offset_residual met at tt and ff_cold and unmet at the slow corners, where the double-tail slicer's raw offset passes its trim range or its 18.75 mV step (doc/notes/slicer-offset-mismatch.md)
+     - built; case 11 met (residual 1.2 mV against a 3.9 mV LSB); with the StrongARM slicers behind the preamps offset_residual is met at every corner over 8 seeds, worst 2.54 mV (tt), 1.64 mV (ss_hot), 1.66 mV (ss_cold) and 3.39 mV (ff_cold), a decision still settling at the read being read again before the next clock (offset bench, ``signoff sim`` at commits 8e477eb and 6d98963, schematic, doc/notes/slicer-offset-rail.md)
    * - R5
      - A majority vote with data arriving behind the short settles anywhere in the residual middle eye.
      - serious
@@ -170,7 +170,7 @@ The first lane was reviewed at the netlist and waveform level at four corners, a
      - moderate
      - Outer levels of 240 mV or more at the slow corners, and a residual offset of at most 5 mV as a row of the project's own.
      - ``afe_pulse`` rows ``r21_outer_positive_slow`` and ``r21_outer_negative_slow``; ``offset`` row ``r21_offset_residual``
-     - outer levels built and met (242.6 mV at ss_hot at worst); r21_offset_residual built and unmet at every corner (8.55 mV at tt, 8.79 mV at ff_cold, at least 29.9 mV at the slow corners)
+     - outer levels built and met (242.6 mV at ss_hot at worst); r21_offset_residual built and met at every corner over 8 seeds with the StrongARM slicers, worst 3.39 mV at ff_cold (offset bench runs of R4)
    * - R22
      - A 128-section ladder cuts off at 5.6 to 7.0 GHz on the physical line.
      - moderate
