@@ -117,6 +117,11 @@ CWPHN  phin   0 3f
 .control
 set num_threads=1
 
+* Direct Newton iteration fails at every operating point of this deck and
+* spends 100 iterations before gmin stepping, which finds the same solution.
+* Going straight to gmin stepping saves about a fifth of each search trial.
+option noopiter
+
 * State lives in the const plot, because vectors of an analysis plot do not
 * outlive it.
 let vdd0 = 0
@@ -139,6 +144,13 @@ let work = vector(4)*0
 let slot = 0
 let predicted = 0
 let window = 0
+let nearest = 0
+let second = 0
+let trial = 0
+let searching = 0
+let lower_tried = 0
+let upper_tried = 0
+let widened = 0
 op
 let const.vdd0 = v(vdda)
 
@@ -199,15 +211,18 @@ end
 
 * The threshold is SIG less the threshold line where the second decision after
 * start flips, read from the SR latch after the clock has fallen. It is found
-* by bisection on the line to 0.1 mV, over +-20 mV at code 0 and at every
-* other code over a window about a nominal 1.3 mV step, reaching 2 mV plus
-* 0.8 times the step's reach either way, because the LSB at MID comes to about
-* 1.9 mV at ff_cold. A search that ends at an edge of its window is not
-* trusted.
+* by bisection on the line to 0.1 mV.
 * The first decision is not used, because it starts from the operating point,
 * where the preamp outputs have not yet taken the clocks' common-mode kick.
 * They sit about 70 mV lower there, which moved the threshold at HI code 31 by
 * more than 4 mV at ff_cold.
+* Code 0 is searched over +-12.8 mV. Every other code starts from a line through the
+* two codes already found nearest to it (a nominal 1.65 mV a code from the
+* first), with a window that grows with the distance from the nearest one. The
+* window is rounded up to 0.1 mV times a power of two, so no trial is wasted.
+* An edge of the window is tried only when the search ends on it, and the
+* window is then doubled past that edge. A search that has to widen more than
+* four times is not trusted.
 foreach index 1 2 3
   let const.level_index = $index - 1
   let const.slot = 0
@@ -229,34 +244,127 @@ foreach index 1 2 3
     let level = const.vdd0*(magnitude % 2)
     alter VT0 dc = $&level
 
-    let k = 64*const.level_index
-    let const.predicted = const.threshold[$&k] + $code*1.3m
-    let const.window = 2m + 0.8*abs($code*1.3m)
-    if $code eq 0
-      let const.predicted = 0
-      let const.window = 20m
+    * nearest and second nearest codes found
+    let const.nearest = -1
+    let const.second = -1
+    let position = 0
+    while position lt const.slot
+      let distance = abs($code - const.code_values[$&position])
+      if const.nearest lt 0
+        let const.nearest = position
+      else
+        let j = const.nearest
+        if distance lt abs($code - const.code_values[$&j])
+          let const.second = const.nearest
+          let const.nearest = position
+        else
+          if const.second lt 0
+            let const.second = position
+          else
+            let j = const.second
+            if distance lt abs($code - const.code_values[$&j])
+              let const.second = position
+            end
+          end
+        end
+      end
+      let position = position + 1
+    end
+
+    * predicted threshold and window
+    let const.predicted = 0
+    let reach = 12m
+    if const.nearest ge 0
+      let j = const.nearest
+      let here = 64*const.level_index + j
+      let anchor = const.threshold[$&here]
+      let distance = $code - const.code_values[$&j]
+      let slope = 1.65m
+      let spread = 0.25
+      if const.second ge 0
+        let i = const.second
+        let there = 64*const.level_index + i
+        let slope = (anchor - const.threshold[$&there])/(const.code_values[$&j] - const.code_values[$&i])
+        let spread = 0.2
+      end
+      let const.predicted = anchor + distance*slope
+      let reach = 0.3m + spread*abs(distance*slope)
+    end
+    let const.window = 0.05m
+    while const.window lt reach
+      let const.window = 2*const.window
     end
     let const.lower = const.predicted - const.window
     let const.upper = const.predicted + const.window
-    while const.upper - const.lower gt 0.1m
-      let const.middle = (const.lower + const.upper)/2
-      let k = const.level_index
-      let vth = const.quiet[$&k] - const.middle
-      alter $lines[$index] dc = $&vth
-      tran 10p 2.0n 0 25p
-      meas tran decision find v($outputs[$index]) at=1.95n
-      if decision gt const.vdd0/2
-        let const.upper = const.middle
+    let const.lower_tried = 0
+    let const.upper_tried = 0
+    let const.widened = 0
+
+    * bisection, with an edge tried only when the search ends on it
+    let const.searching = 1
+    while const.searching
+      let const.trial = 3
+      if const.upper - const.lower gt 0.1001m
+        let const.trial = 0
+        let const.middle = (const.lower + const.upper)/2
       else
-        let const.lower = const.middle
+        if const.lower_tried eq 0
+          let const.trial = 1
+          let const.middle = const.lower
+        else
+          if const.upper_tried eq 0
+            let const.trial = 2
+            let const.middle = const.upper
+          end
+        end
+      end
+      if const.trial eq 3
+        let const.searching = 0
+      else
+        let k = const.level_index
+        let vth = const.quiet[$&k] - const.middle
+        alter $lines[$index] dc = $&vth
+        tran 10p 2.0n 0 25p
+        meas tran decision find v($outputs[$index]) at=1.95n
+        let high = decision gt const.vdd0/2
+        if const.trial eq 0
+          if high
+            let const.upper = const.middle
+            let const.upper_tried = 1
+          else
+            let const.lower = const.middle
+            let const.lower_tried = 1
+          end
+        end
+        if const.trial eq 1
+          if high
+            let const.window = 2*const.window
+            let const.upper = const.lower
+            let const.upper_tried = 1
+            let const.lower = const.upper - 2*const.window
+            let const.widened = const.widened + 1
+          else
+            let const.lower_tried = 1
+          end
+        end
+        if const.trial eq 2
+          if high
+            let const.upper_tried = 1
+          else
+            let const.window = 2*const.window
+            let const.lower = const.upper
+            let const.lower_tried = 1
+            let const.upper = const.lower + 2*const.window
+            let const.widened = const.widened + 1
+          end
+        end
+        if const.widened gt 4
+          let const.found = 0
+          let const.searching = 0
+        end
       end
     end
-    let k = 64*const.level_index
-    let span = const.upper - const.lower
-    if (abs(const.lower - const.predicted + const.window) lt span) | (abs(const.upper - const.predicted - const.window) lt span)
-      let const.found = 0
-    end
-    let here = k + const.slot
+    let here = 64*const.level_index + const.slot
     let const.threshold[$&here] = (const.lower + const.upper)/2
     let const.slot = const.slot + 1
   end
