@@ -58,3 +58,18 @@ At ff_cold HI and LO now decide every ±2 mV step, HI code 31 in 193 ps. MID dec
 ## 5. Open point
 
 The partner's decision moves the threshold of the slicer under test by about 3 mV at SIG (MID, ff_cold), which is more than the ±2 mV of slicer_resolution. In the lane the partner decides the previous half symbol, so the threshold of each slicer moves by about ±1.5 mV with the previous decision of the other phase. slicer_resolution therefore stays unmet at ff_cold after this first attempt. The coupling path has not been traced. The partner's reset, which starts as the slicer under test begins to integrate and raises only the X node that its decision pulled low, is the first suspect. The kick bench measures SIG and the lines only, and no bench yet measures this dependence on the preamp outputs.
+
+## 6. Search run time
+
+The slicer bench took 30 to 36 minutes a corner in CI's clean-clone run. About two thirds of it went to the threshold search (177 transients of 2 ns a corner) and nearly all of the rest to the 15 timed transients of 5.6 ns at a 10 ps step. A profile of one search trial (scratch deck cut from the bench, tt, schematic) gave 553 transient iterations and 197 for the operating point. The first 100 of those are a direct Newton iteration that fails at every operating point of this deck before gmin stepping takes over.
+
+The search was changed in two ways, and what it measures was not. Code 0 is bisected over ±12.8 mV. Every other code starts from a line through the two codes already found nearest to it, or from a nominal 1.65 mV a code while only code 0 is known. Its window is 0.3 mV plus a fifth of the predicted move from the nearest code (a quarter of the nominal move for the first code), rounded up to 0.1 mV times a power of two. An edge of the window is tried only when the bisection ends on it, and if the threshold lies beyond that edge the window is doubled past it. The operating points also skip the direct Newton iteration (option noopiter). In the profile this cut a trial from 9.3 to 7.5 CPU seconds, and every node voltage that was printed agreed to seven digits. With the listed codes a corner now needs 132 search transients in place of 177, and no trial is repeated.
+
+The table gives the CPU time at tt and ff_cold of the whole bench (signoff sim, user time of ngspice and signoff) before the change (commit ae284e8) and after it (commit 771e9c3), with the largest difference between the two runs' thresholds over the 21 searched thresholds. The machine was shared throughout, with a load average of 6 to 9 on 8 cores, and the runs after the change saw the higher load, so the saving is if anything understated.
+
+| Corner | Before | After | Largest threshold difference |
+|---|---|---|---|
+| tt | 1,775 s | 1,338 s | 0.085 mV |
+| ff_cold | 1,807 s | 1,409 s | 0.058 mV |
+
+Every threshold agrees within the search's 0.1 mV, as the two searches end on different 0.1 mV intervals about the same flip. The printed figures move by the same amount, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
