@@ -65,11 +65,31 @@ The slicer bench took 30 to 36 minutes a corner in CI's clean-clone run. About t
 
 The search was changed in two ways, and what it measures was not. Code 0 is bisected over ±12.8 mV. Every other code starts from a line through the two codes already found nearest to it, or from a nominal 1.65 mV a code while only code 0 is known. Its window is 0.3 mV plus a fifth of the predicted move from the nearest code (a quarter of the nominal move for the first code), rounded up to 0.1 mV times a power of two. An edge of the window is tried only when the bisection ends on it, and if the threshold lies beyond that edge the window is doubled past it. The operating points also skip the direct Newton iteration (option noopiter). In the profile this cut a trial from 9.3 to 7.5 CPU seconds, and every node voltage that was printed agreed to seven digits. With the listed codes a corner now needs 132 search transients in place of 177, and no trial is repeated.
 
-The table gives the CPU time at tt and ff_cold of the whole bench (signoff sim, user time of ngspice and signoff) before the change (commit ae284e8) and after it (commit 771e9c3), with the largest difference between the two runs' thresholds over the 21 searched thresholds. The machine was shared throughout, with a load average of 6 to 9 on 8 cores, and the runs after the change saw the higher load, so the saving is if anything understated.
+The table gives the CPU time of the whole bench (signoff sim, user time of ngspice and signoff) before the change (commit ae284e8) and after it (commit 771e9c3), with the largest difference between the two runs' thresholds over the 21 searched thresholds. The machine was shared throughout, with a load average of 6 to 9 on 8 cores, and the runs after the change saw the higher load, so the saving is if anything understated.
 
 | Corner | Before | After | Largest threshold difference |
 |---|---|---|---|
 | tt | 1,775 s | 1,338 s | 0.085 mV |
 | ff_cold | 1,807 s | 1,409 s | 0.058 mV |
+| ss_hot | 1,710 s | 1,317 s | 0.167 mV (MID code −1), 0.080 mV elsewhere |
+| ss_cold | 2,151 s | not finished | not compared |
 
-Every threshold agrees within the search's 0.1 mV, as the two searches end on different 0.1 mV intervals about the same flip. The printed figures move by the same amount, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
+At tt and ff_cold every threshold agrees within the search's 0.1 mV, as the two searches end on different 0.1 mV intervals about the same flip. At ss_hot MID code −1 came out at −1.80 mV against −1.97 mV, so the two final intervals do not overlap. There the partner carries the same code and flips near the same level, and its decision moves the threshold under test (section 7), so the decision need not be monotonic in the level and the flip that a bisection finds depends on its bracket. This has not been confirmed in the waveforms. The printed figures move by the same amount, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
+
+## 7. Partner coupling at MID
+
+The coupling was traced on a scratch deck cut from the bench at ff_cold (schematic), in which the MID partner has its own trim inputs. The slicer under test sits at code 16 and its threshold is found from its second decision by bisection to 0.1 mV, as in the bench. A partner far from the search level decides the same way at every trial. The table gives the threshold of the slicer under test for three partner codes.
+
+| Partner code | Partner decision | Threshold at SIG |
+|---|---|---|
+| +31 | low | 37.05 mV |
+| −31 | high | 28.25 mV |
+| 0 | high | 31.25 mV |
+
+The bench itself gives 32.40 mV at this code (ff_cold, commit 771e9c3), where the partner carries the code under test and follows the search. The 8.8 mV between partner codes +31 and −31 holds both the partner's decision and its trim, as the last paragraph of this section shows.
+
+The waveforms at the two thresholds of partner codes ±31 show the path. CK0 crosses VDD/2 at the slicer under test 14 ps before CK180 falls at the partner, and the integrating nodes of the slicer under test fall through VDD/2 about 46 ps after CK0. During the partner's reset its DP and DN do not rise together, and one runs up to 0.26 V ahead of the other about 80 ps after the partner's clock falls. On the side of the X node that the last decision pulled low, the latch NMOS is still on, so that X node's reset device helps to charge its integrating node. The gate-drain capacitance of the partner's 12 µm input pair carries that difference onto the shared preamp outputs while the slicer under test integrates. From 1.54 ns to the end of integration the differential output of thr_preamp_mid fell by 19 mV with the partner at +31 and rose by 10 mV with the partner at −31. The partner's SR latch and its set devices do not take part, because its outputs do not move during the reset.
+
+The partner's own trim also takes part, because its code puts up to 31 trim units on one integrating node and so sets which one rises first. The partner at code 0 decides high like the one at −31, and the 3.0 mV between them is the trim's share. The remaining 2.8 mV between codes 0 and +31 (after the trim's share is taken out, assuming the two shares add) is the decision's, which agrees with the 3 mV of section 5.
+
+A 1 µm PMOS between DP and DN, gated by CLK like the reset devices, was tried in both slicers (scratch deck, ff_cold, schematic). It gave 36.35 mV with the partner at +31 and 27.45 mV at −31, so the move stayed at 8.9 mV. A PMOS cannot conduct while both nodes are still near ground, which is when the two sides separate, so this device can only act late in the reset. An NMOS between DP and DN driven by the complement of CLK, or a reset that raises DP and DN through one shared device, are the next candidates. Either one changes the load on DP and DN, and so the trim LSB and the decision time, and needs the slicer bench at the four corners and the kick bench. The slicer is unchanged, and slicer_resolution stays unmet at ff_cold after this second attempt.
