@@ -74,7 +74,14 @@ The table gives the CPU time of the whole bench (signoff sim, user time of ngspi
 | ss_hot | 1,710 s | 1,317 s | 0.167 mV (MID code −1), 0.080 mV elsewhere |
 | ss_cold | 2,151 s | not finished | not compared |
 
-At tt and ff_cold every threshold agrees within the search's 0.1 mV, as the two searches end on different 0.1 mV intervals about the same flip. At ss_hot MID code −1 came out at −1.80 mV against −1.97 mV, so the two final intervals do not overlap. There the partner carries the same code and flips near the same level, and its decision moves the threshold under test (section 7), so the decision need not be monotonic in the level and the flip that a bisection finds depends on its bracket. This has not been confirmed in the waveforms. The printed figures move by the same amount, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
+At tt and ff_cold every threshold agrees within the search's 0.1 mV, as the two searches end on different 0.1 mV intervals about the same flip. At ss_hot MID code −1 came out at −1.80 mV against −1.97 mV, so the two final intervals do not overlap. There the partner carries the same code and flips near the same level, and its decision moves the threshold under test (section 7), so the decision need not be monotonic in the level and the flip that a bisection finds depends on its bracket. A scratch run at this code (ss_hot, schematic) confirmed it. The table gives the decision of the slicer under test read at 1.95 ns and the partner's output at 1.45 ns, for levels at SIG about the two results.
+
+| Level | −2.000 mV | −1.950 mV | −1.900 mV | −1.875 mV | −1.850 mV | −1.800 mV | −1.750 mV |
+|---|---|---|---|---|---|---|---|
+| Decision under test | 1.103 V | 1.139 V | 1.139 V | 1.139 V | 0.413 V | 1.139 V | 1.139 V |
+| Partner output | 0.330 V | 0.948 V | 1.050 V | 1.060 V | 1.153 V | 1.138 V | 1.138 V |
+
+The partner is still resolving over this span, and the slicer under test read low at −1.85 mV only, between levels where it read high. The same levels with and without option noopiter gave the same decisions to six digits. The printed figures move by the same amount, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
 
 ## 7. Partner coupling at MID
 
