@@ -81,7 +81,7 @@ At tt and ff_cold every threshold agrees within the search's 0.1 mV, as the two 
 | Decision under test | 1.103 V | 1.139 V | 1.139 V | 1.139 V | 0.413 V | 1.139 V | 1.139 V |
 | Partner output | 0.330 V | 0.948 V | 1.050 V | 1.060 V | 1.153 V | 1.138 V | 1.138 V |
 
-The partner is still resolving over this span, and the slicer under test read low at −1.85 mV only, between levels where it read high. The same levels with and without option noopiter gave the same decisions to six digits. The printed figures move by the same amount, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
+The partner is still resolving over this span, and the slicer under test read low at −1.85 mV only, between levels where it read high. The same levels with and without option noopiter gave the same decisions to six digits. The printed figures move with the thresholds, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt and trim_step_max from 1.134 to 1.194 LSB at ss_hot. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
 
 ## 7. Partner coupling at MID
 
