@@ -72,7 +72,7 @@ The table gives the CPU time of the whole bench (signoff sim, user time of ngspi
 | tt | 1,775 s | 1,338 s | 0.085 mV |
 | ff_cold | 1,807 s | 1,409 s | 0.058 mV |
 | ss_hot | 1,710 s | 1,317 s | 0.167 mV (MID code −1), 0.080 mV elsewhere |
-| ss_cold | 2,151 s | not finished | not compared |
+| ss_cold | 2,151 s | 1,452 s | 0.179 mV (LO code −1), seven of 21 over 0.1 mV |
 
 At tt and ff_cold every threshold agrees within the search's 0.1 mV, as the two searches end on different 0.1 mV intervals about the same flip. At ss_hot MID code −1 came out at −1.80 mV against −1.97 mV, so the two final intervals do not overlap. There the partner carries the same code and flips near the same level, and its decision moves the threshold under test (section 7), so the decision need not be monotonic in the level and the flip that a bisection finds depends on its bracket. A scratch run at this code (ss_hot, schematic) confirmed it. The table gives the decision of the slicer under test read at 1.95 ns and the partner's output at 1.45 ns, for levels at SIG about the two results.
 
@@ -81,7 +81,7 @@ At tt and ff_cold every threshold agrees within the search's 0.1 mV, as the two 
 | Decision under test | 1.103 V | 1.139 V | 1.139 V | 1.139 V | 0.413 V | 1.139 V | 1.139 V |
 | Partner output | 0.330 V | 0.948 V | 1.050 V | 1.060 V | 1.153 V | 1.138 V | 1.138 V |
 
-The partner is still resolving over this span, and the slicer under test read low at −1.85 mV only, between levels where it read high. The same levels with and without option noopiter gave the same decisions to six digits. The printed figures move with the thresholds, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt and trim_step_max from 1.134 to 1.194 LSB at ss_hot. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
+The partner is still resolving over this span, and the slicer under test read low at −1.85 mV only, between levels where it read high. At ss_cold seven thresholds moved by 0.10 to 0.18 mV (HI codes −1 and −16, MID codes 0, 1 and 31, LO codes 1 and −1). Their decisions were not traced, so it is not known whether the same cause holds there, and the change does not yet meet its aim of equal thresholds within 0.1 mV at that corner. The same levels with and without option noopiter gave the same decisions to six digits. The printed figures move with the thresholds, for example trim_lsb_mv from 1.7275 to 1.675 mV at tt and trim_step_max from 1.134 to 1.194 LSB at ss_hot. The decision times, which are measured about each threshold, moved by less than 1 ps at tt and by 6.6 ps at HI at ff_cold (249.2 to 242.6 ps), where the partner coupling of section 7 leaves some decisions close to metastable. The timed transients are unchanged and are now close to half of the bench.
 
 ## 7. Partner coupling at MID
 
