@@ -240,7 +240,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - serious
      - The lane's training takes each slicer's raw offset from a block run through CAL at that corner.
      - the lane prints every trim and residual; ``make lane-mismatch``
-     - built; the calibration run finds each slicer's turn within one trim step of zero at every corner without mismatch, and the lane's training takes it
+     - built; the calibration run finds each slicer's turn within one trim step of zero at every corner without mismatch, and the lane's training takes it; with mismatch at ss_cold (``make lane-mismatch``, two samples, commit d3d4202, schematic) the calibration found trims of up to 14 steps and both lanes carried 144 symbols without error (doc/notes/lane-mismatch.md)
    * - R31
      - The clock is placed at the mean of apertures 100 ps apart, which explains the ss_cold bit errors.
      - serious
