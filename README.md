@@ -38,7 +38,7 @@ The table gives the specification's rows.
 | logic_cases | at least 4 | 11 | none | logic bench on the slicer model | met |
 | flow rows | | not built | | | pending |
 
-The lane measures each slicer's sampling instant on SIG's rising and on its falling edges and takes their mean as its aperture. The three apertures of a phase spread by 16.5 ps at tt (17.25 ps in the lane run at d3d4202), 2.75 ps at ss_hot and 20.0 ps at ss_cold, so the lane places each phase's clock from its own slicers and runs. At ff_cold the HI preamp is about 24 ps slower than MID, the spread is 26.25 ps against the 20 ps of finding R31, and the lane refuses its placement, so every lane row is unmeasured there (doc/notes/lane-slicer-aperture.md). Wider input switches in the preamps brought it to 22.75 ps and were not kept, because the preamp bench put the same change on the wrong side at ss_cold (doc/notes/thr_preamp-delay-spread.md). At ss_cold the model's eye is 29.9 % larger than the transistors', because the front end is not linear under data there and the model's isolated pulse never shows a full transition (doc/notes/lane-model-agreement.md). The eye at tt below is that of the StrongARM lane in the run at d3d4202 and the eye at ss_cold that of the run at 09c1152 (201 symbols after wake at SIG each). After them come the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner.
+The lane measures each slicer's sampling instant on SIG's rising and on its falling edges and takes their mean as its aperture. The three apertures of a phase spread by 16.5 ps at tt (17.25 ps in the lane run at d3d4202), 2.75 ps at ss_hot and 20.0 ps at ss_cold, so the lane places each phase's clock from its own slicers and runs. At ff_cold the HI preamp is about 24 ps slower than MID, the spread is 26.25 ps against the 20 ps of finding R31, and the lane refuses its placement, so every lane row is unmeasured there (doc/notes/lane-slicer-aperture.md). Wider input switches in the preamps brought it to 22.75 ps and were not kept, because the preamp bench put the same change on the wrong side at ss_cold (doc/notes/thr_preamp-delay-spread.md). At ss_cold the model's eye is 29.9 % larger than the transistors', because the front end is not linear under data there and the model's isolated pulse never shows a full transition (doc/notes/lane-model-agreement.md). The eye at tt below is that of the StrongARM lane in the run at d3d4202 and the eye at ss_cold that of the run at 09c1152 (201 symbols after wake at SIG each). After them come the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, doc/notes/lane-mismatch.md).
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 
