@@ -171,7 +171,7 @@ The lane holds 2,080 transistors, with the two of the clock dummy load. The prea
 5. Electrical characteristics
 =============================
 
-The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 09c1152 where it gave them, and otherwise from ``signoff sim`` runs of the bench named in the last column at that commit or its parents, as the README says. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. In that run the lane placed its clocks and ran at tt, ss_hot and ss_cold and refused its placement at ff_cold, where the sampling instants of one phase spread past 20 ps (finding R31). At ss_hot its analysis of D[23:0] stopped on a lone clock pulse during idle, and the figures after the eye were computed from that run's waveforms by the mended analysis. The lane figures at tt come from a whole lane run at commit d3d4202 with the mended analysis and the smooth-edged bench sources (``signoff sim signoff/empyx.toml lane --corner tt``), and the offset figures from the offset bench with its second read, 8 samples at every corner (``signoff sim``, commits 8e477eb and 6d98963).
+The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 9d5b793 where it gave them, and otherwise from ``signoff sim`` runs of the bench named in the last column at that commit or its parents, as the README says. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. In that run the lane placed its clocks and ran at tt, ss_hot and ss_cold and refused its placement at ff_cold, where the sampling instants of one phase spread past 20 ps (finding R31).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic lane
    * - Smallest eye at SIG
      - at least 50 mV
-     - 105.3 mV (tt), 83.2 mV (ss_hot), 79.0 mV (ss_cold)
+     - 105.3 mV (tt), 84.9 mV (ss_hot), 74.3 mV (ss_cold)
      - tt and slow
      - schematic lane
    * - Energy per bit
@@ -203,17 +203,17 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic lane
    * - Model against lane, smallest eye
      - at most 20 %
-     - 2.5 % (tt), 12.0 % (ss_hot), 29.9 % (ss_cold), not measured (ff_cold)
+     - 2.5 % (tt), 7.2 % (ss_hot), 40.2 % (ss_cold), not measured (ff_cold)
      - every corner
      - model and schematic lane
    * - Demux capture margin in the lane
      - at least 300 ps
-     - 437 ps (tt), 408 ps (ss_hot), 411 ps (ss_cold)
+     - 437 ps (tt), 410 ps (ss_hot), 409 ps (ss_cold)
      - every corner
      - schematic lane
    * - Spread of one phase's sampling instants
      - at most 20 ps
-     - 17.25 ps (tt), 2.75 ps (ss_hot), 20.0 ps (ss_cold), 26.25 ps (ff_cold)
+     - 17.25 ps (tt), 5.5 ps (ss_hot), 19.25 ps (ss_cold), 25.75 ps (ff_cold)
      - every corner
      - schematic lane, aperture run
    * - CTLE boost at 1 GHz over DC

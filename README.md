@@ -17,28 +17,28 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff run` in CI's clean clone at commit 09c1152 (`.ci/run` with an empty HOME on 8 cores), except where a row names another run. At ss_hot that run's lane bench stopped after the eye with an error in its analysis of D[23:0] (a lone clock pulse during idle taken as the cause of a capture), which is now mended, and its figures after the eye were computed from that run's own waveforms by the mended analysis. The lane at tt was run again whole at commit d3d4202 (`signoff sim signoff/empyx.toml lane --corner tt`), with the mended analysis and the bench's smooth-edged transmitter and clocks. The offset bench was run with 8 samples at every corner with its second read of a slow decision (`signoff sim ... offset --samples 8`, commits 8e477eb and 6d98963, which differ in a comment). Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run` in CI's clean clone at commit 9d5b793 (`.ci/run` with an empty HOME on 8 cores, 6,344 s in all, SIGNOFF OPEN), and the commits after it change only documents and the reasons in the pending list. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
 
 The table gives the specification's rows.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| prbs_errors_tt | 0 bits | 0 in 144 symbols (288 bits), lane run at d3d4202 | tt | transistors | met |
+| prbs_errors_tt | 0 bits | 0 in 144 symbols (288 bits) | tt | transistors | met |
 | prbs_errors | 0 bits | 0 in 144 symbols at tt, ss_hot and ss_cold; not measured at ff_cold | every corner | transistors | unmet, pending |
 | prbs_symbols_tt, prbs_symbols | at least 127 | 144 at tt, ss_hot and ss_cold; not measured at ff_cold | every corner | transistors | met at tt, pending at ff_cold |
-| eye_min_slow | at least 50 mV | 83.2 mV (ss_hot), 79.0 mV (ss_cold) at SIG | slow | transistors | met |
-| energy_tt | at most 8 pJ/bit | 4.51 pJ/bit, lane run at d3d4202 | tt | transistors | met |
+| eye_min_slow | at least 50 mV | 84.9 mV (ss_hot), 74.3 mV (ss_cold) at SIG | slow | transistors | met |
+| energy_tt | at most 8 pJ/bit | 4.51 pJ/bit | tt | transistors | met |
 | wake_slow | at most 50 ns | 26.3 ns (ss_hot), 32.3 ns (ss_cold) on D[23:0] | slow | transistors | met |
-| model_agreement | at most 20 % | 2.5 % (tt, lane run at d3d4202), 12.0 % (ss_hot), 29.9 % (ss_cold), not measured at ff_cold | every corner | model and transistors | unmet, pending |
-| offset_residual | at most 10 mV | 2.54 (tt), 1.64 (ss_hot), 1.66 (ss_cold), 3.39 mV (ff_cold), worst of 8 samples, offset bench runs above | every corner | schematic block bench | met |
-| offset_raw (stretch) | none | 20.8 (tt), 21.8 (ss_hot), 18.6 (ss_cold), 22.9 mV (ff_cold), worst of 8 samples, offset bench runs above | every corner | schematic block bench | printed |
+| model_agreement | at most 20 % | 2.5 % (tt), 7.2 % (ss_hot), 40.2 % (ss_cold), not measured at ff_cold | every corner | model and transistors | unmet, pending |
+| offset_residual | at most 10 mV | 2.54 (tt), 1.64 (ss_hot), 1.66 (ss_cold), 3.39 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
+| offset_raw (stretch) | none | 20.8 (tt), 21.8 (ss_hot), 18.6 (ss_cold), 22.9 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
 | ctle_boost_slow | at least 6 dB | 6.12 dB (ss_hot), 6.24 dB (ss_cold) | slow | schematic | met |
-| margin_slow | at least 4 mV | -5.5 to -8.8 mV (ss_hot, 8 samples) and -4.5 to -8.7 mV (ss_cold, 7 samples, the eighth stopped on the offset deck's undecided read, which the deck now reads again) | slow | model | unmet, pending |
+| margin_slow | at least 4 mV | -6.0 to -8.4 mV (ss_hot) and -3.9 to -8.9 mV (ss_cold), 8 samples each | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
 | logic_cases | at least 4 | 11 | none | logic bench on the slicer model | met |
 | flow rows | | not built | | | pending |
 
-The lane measures each slicer's sampling instant on SIG's rising and on its falling edges and takes their mean as its aperture. The three apertures of a phase spread by 16.5 ps at tt (17.25 ps in the lane run at d3d4202), 2.75 ps at ss_hot and 20.0 ps at ss_cold, so the lane places each phase's clock from its own slicers and runs. At ff_cold the HI preamp is about 24 ps slower than MID, the spread is 26.25 ps against the 20 ps of finding R31, and the lane refuses its placement, so every lane row is unmeasured there (doc/notes/lane-slicer-aperture.md). Wider input switches in the preamps brought it to 22.75 ps and were not kept, because the preamp bench put the same change on the wrong side at ss_cold (doc/notes/thr_preamp-delay-spread.md). At ss_cold the model's eye is 29.9 % larger than the transistors', because the front end is not linear under data there and the model's isolated pulse never shows a full transition (doc/notes/lane-model-agreement.md). The eye at tt below is that of the StrongARM lane in the run at d3d4202 and the eye at ss_cold that of the run at 09c1152 (201 symbols after wake at SIG each). After them come the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, doc/notes/lane-mismatch.md).
+The lane measures each slicer's sampling instant on SIG's rising and on its falling edges and takes their mean as its aperture. The three apertures of a phase spread by 17.25 ps at tt, 5.5 ps at ss_hot and 19.25 ps at ss_cold, so the lane places each phase's clock from its own slicers and runs. At ff_cold the HI preamp is about 24 ps slower than MID, the spread is 25.75 ps against the 20 ps of finding R31, and the lane refuses its placement, so every lane row is unmeasured there (doc/notes/lane-slicer-aperture.md). Wider input switches in the preamps brought it to 22.75 ps and were not kept, because the preamp bench put the same change on the wrong side at ss_cold (doc/notes/thr_preamp-delay-spread.md). At ss_cold the model's eye is 40.2 % larger than the transistors', because the front end is not linear under data there and the model's isolated pulse never shows a full transition (doc/notes/lane-model-agreement.md). The eye at tt below is that of the StrongARM lane at commit d3d4202, which gave the same figures as CI's run, and the eye at ss_cold that of the run at 09c1152 (201 symbols after wake at SIG each). After them come the link model's peak-distortion eyes and vertical margin at ss_cold against the sampling instant (model estimate over 2,000 UI with 1.5 mV rms noise, 5 ps rms jitter and no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, doc/notes/lane-mismatch.md).
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 
@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 | `make lane` | runs the transistor lane at tt (`signoff sim signoff/empyx.toml lane --corner tt`) and writes `doc/eye_tt.png` and `doc/margin_tt.png` |
 | `make test` | runs the known-answer, netlist and RTL tests (`python3 -m pytest`) |
 
-Other targets are `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make crossed` for the block benches at the crossed corners (outside CI), `make slicer-trim CORNER=C` for the slicer's threshold at every trim code from -31 to +31 (outside CI), `make lane-mismatch` for two mismatch samples of the calibrated lane at ss_cold (outside CI, the least that the sign-off tool draws), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+Other targets are `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make crossed` for the block benches at the crossed corners (outside CI), `make slicer-trim CORNER=C` for the slicer's threshold at every trim code from -31 to +31 (outside CI), `make lane-mismatch` for two mismatch samples of the calibrated lane at ss_cold (outside CI, the least that the sign-off tool draws), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It took 6,344 s on 8 cores at commit 9d5b793, close to its 120-minute limit (doc/notes/ci-runtime.md).
 
 ## 4. Repository
 
