@@ -30,4 +30,4 @@ An operating point seeded with `.nodeset` from an earlier run of the same netlis
 
 ## 6. Result
 
-CI's clean-clone run at commit 9d5b793 (`.ci/run` with an empty HOME on 8 cores) took 6,344 s, against 7,487 s at commit 09c1152, and ended in SIGNOFF OPEN. The tests took about 2 minutes. The lanes at tt, ss_hot and ss_cold took 78, 73 and 78 minutes (about 96 to 99 before) and ff_cold 48 minutes up to its refused placement. The offset bench held four places for the first 38 minutes and the model bench until 65 minutes in, when the slicer bench started (85 minutes before) and took 20 to 23 minutes a corner. The benches that come last in the row order (preamp, afe_dc, afe_idle, clk_buf, afe_pulse, kick) started 86 to 93 minutes in, and afe_pulse at about 12 minutes a corner then set the end. The run fits CI's 120 minutes with about 14 minutes to spare on this machine, and the 45 minutes of the lane's plan is still far off, because the 16 model samples and 32 offset samples that the locked rows ask for, and the four lanes, each need more CPU time than that on their own.
+CI's clean-clone run at commit 9d5b793 (`.ci/run` with an empty HOME on 8 cores) took 6,344 s, against 7,487 s at commit 09c1152, and ended in SIGNOFF OPEN. The tests took about 2 minutes. The lanes at tt, ss_hot and ss_cold took 78, 73 and 78 minutes (about 96 to 99 before) and ff_cold 48 minutes up to its refused placement. The offset bench held four places for the first 38 minutes and the model bench until 65 minutes in, when the slicer bench started (85 minutes before) and took 20 to 23 minutes a corner. The benches that come last in the row order (preamp, afe_dc, afe_idle, clk_buf, afe_pulse, kick) started 86 to 93 minutes in, and afe_pulse at about 12 minutes a corner then set the end. The run fits CI's 120 minutes with about 14 minutes to spare on this machine, and a run of 45 minutes is still far off, because each lane alone takes over an hour beside the other benches, and the 16 model samples and 32 offset samples that the locked rows ask for fill the other places meanwhile.
