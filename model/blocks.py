@@ -116,7 +116,7 @@ def clock_card(name, node, delay, vdd, period):
     The start is gated at the bottom of the wave, a quarter period early.
     """
     first = delay + CLOCK_EDGE / 2
-    sharpness = 2 * np.arctanh(0.8) * period / (2 * np.pi * 0.8 * CLOCK_EDGE)
+    sharpness = period / (2 * np.pi * tx.tanh_spread(CLOCK_EDGE))
     gate = first - period / 4
     return (f"B{name} {node} 0 V = {vdd / 2:g}*(1+tanh({sharpness:.5f}*sin({2 * np.pi / period:.10e}*(time-{first:.6e}))))"
             f"*0.5*(1+tanh((time-{gate:.6e})/{period / 50:.4e}))")

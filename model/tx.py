@@ -82,13 +82,18 @@ def pwl(symbols, ui=UI, t_start=1e-9, edge=EDGE):
     return positive, negative
 
 
+def tanh_spread(ramp):
+    """Time constant of a tanh edge with the 10 to 90 % time of a linear ramp."""
+    return 0.8 * ramp / (2 * math.atanh(0.8))
+
+
 def edge_card(name, node, points):
     """Behavioural source through the levels of the corners in points.
 
     Each ramp between two corners becomes a tanh edge with the ramp's 50 %
     point and 10 to 90 % time. A PWL corner is a breakpoint at which ngspice
-    restarts its time step from a small fraction of a picosecond, and the
-    lane's runs spend about a quarter of their time on those restarts.
+    restarts its time step from a small fraction of a picosecond, and those
+    restarts, with the clocks' own, made the lane's runs about a quarter longer.
     """
     if not points:
         raise ValueError("a source needs at least one corner")
@@ -98,7 +103,7 @@ def edge_card(name, node, points):
             continue
         if not end > start:
             raise ValueError(f"a step from {low} to {high} V at {start:.4e} s has no ramp")
-        spread = 0.8 * (end - start) / (2 * math.atanh(0.8))
+        spread = tanh_spread(end - start)
         terms.append(f"{(high - low) / 2:+.6f}*(1+tanh((time-{(start + end) / 2:.6e})/{spread:.4e}))")
     return f"B{name} {node} 0 V = " + "\n+ ".join(terms)
 
