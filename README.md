@@ -17,7 +17,7 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff run` in CI's clean clone at commit 9d5b793 (`.ci/run` with an empty HOME on 8 cores, 6,344 s in all, SIGNOFF OPEN), and the commits after it change only documents and the reasons in the pending list. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run` in CI's clean clone at commit 9d5b793 (`.ci/run` with an empty HOME on 8 cores, 6,344 s in all, SIGNOFF OPEN), and the commits after it change documents, the reasons in the pending list and the way one bench-source constant is computed, which leaves the decks unchanged to the last digit. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
 
 The table gives the specification's rows.
 
