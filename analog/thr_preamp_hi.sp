@@ -29,21 +29,22 @@ XMGD  NG   ENB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 * Input pair
 * ------------------------------------------------------------------------------
 * The pair's sources sit about 0.15 V above ground at ss_cold.
-XMT   TN   NG   VSS  VSS  sg13_lv_nmos w=88u   l=0.3u  ng=16    $ 5.5 x the bias_gen diode, range
+XMT   TN   NG   VSS  VSS  sg13_lv_nmos w=128u  l=0.3u  ng=24    $ 8 x the bias_gen diode, range and gm
 XMN1  OUTN GS   TN   VSS  sg13_lv_nmos w=12u   l=0.13u ng=4     $ 4.4 mV rms pair offset
 XMN2  OUTP VTH  TN   VSS  sg13_lv_nmos w=12u   l=0.13u ng=4
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* Twice the tail into half the load on the same pair lowers the gain by a
-* fifth and widens the range at which the pair limits, which the low symbols
-* reach. The lower load also shrinks the notch of the slicers' kick. XCO sets
+* Almost three times the tail into half the load on the same pair keeps the
+* gain and widens the range at which the pair limits, which the low symbols
+* reach. The lower load and the higher gm also shrink the notch of the
+* slicers' kick. XCO sets
 * the output pole, so the delay from SIG stays near that of the folded
 * preamps.
-XRM   VDD  CM   VSS  rppd w=2u l=9.0u                          $ 1.2 kohm
+XRM   VDD  CM   VSS  rppd w=2u l=5.0u                          $ 0.68 kohm
 XRL1  CM   OUTP VSS  rppd w=2u l=8.5u                          $ 1.13 kohm
 XRL2  CM   OUTN VSS  rppd w=2u l=8.5u
-XCO   OUTP OUTN cap_cmim w=3.6u l=3.6u                         $ 19 fF
+XCO   OUTP OUTN cap_cmim w=3.5u l=3.5u                         $ 18 fF
 
 .ends thr_preamp_hi
