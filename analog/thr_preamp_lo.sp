@@ -63,9 +63,10 @@ XCSO2 SO2  VSS  cap_cmim w=105u  l=14u
 * The common leg sets the output common mode from the sum of both mirror
 * currents, so no resistor runs from the outputs to ground. The loads are
 * a third of what gain alone would take at a third of the current, because
-* each slicer's evaluation kicks the outputs, and the notch scales with the load.
-* XCO brings the output pole back to where it was, so the delay from SIG
-* and the slicers' apertures stay matched to HI.
+* each slicer's evaluation kicks the outputs, and the notch scales with the
+* load. The larger output devices load the diode node, which gives back the
+* delay that the lower load takes off, so the delay from SIG stays matched
+* to HI.
 XRM   VDD  CM   VSS  rppd w=3u l=2.4u                          $ 0.22 kohm
 XRL1  CM   OUTP VSS  rppd w=3u l=4.75u                         $ 0.43 kohm
 XRL2  CM   OUTN VSS  rppd w=3u l=4.75u
