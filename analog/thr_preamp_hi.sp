@@ -29,22 +29,17 @@ XMGD  NG   ENB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 * Input pair
 * ------------------------------------------------------------------------------
 * The pair's sources sit about 0.15 V above ground at ss_cold.
-XMT   TN   NG   VSS  VSS  sg13_lv_nmos w=192u  l=0.3u  ng=36    $ 12 x the bias_gen diode, range and gm
+XMT   TN   NG   VSS  VSS  sg13_lv_nmos w=44u   l=0.3u  ng=8     $ 2.75 x the bias_gen diode
 XMN1  OUTN GS   TN   VSS  sg13_lv_nmos w=12u   l=0.13u ng=4     $ 4.4 mV rms pair offset
 XMN2  OUTP VTH  TN   VSS  sg13_lv_nmos w=12u   l=0.13u ng=4
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* Four times the tail into a third of the load on the same pair keeps most of
-* the gain and widens the range at which the pair limits, which the low
-* symbols reach. The lower load, the higher gm and XCO also shrink the notch
-* of the slicers' kick. XCO sets
-* the output pole, so the delay from SIG stays near that of the folded
-* preamps.
-XRM   VDD  CM   VSS  rppd w=2u l=3.3u                          $ 0.46 kohm
-XRL1  CM   OUTP VSS  rppd w=3u l=8.5u                          $ 0.76 kohm
-XRL2  CM   OUTN VSS  rppd w=3u l=8.5u
-XCO   OUTP OUTN cap_cmim w=5u   l=5u                           $ 38 fF
+* The loads are higher than gain alone needs, so the output pole brings the
+* delay from SIG near that of the folded preamps.
+XRM   VDD  CM   VSS  rppd w=1u l=9.0u                          $ 2.4 kohm, common mode 0.78 to 0.87 V
+XRL1  CM   OUTP VSS  rppd w=1u l=8.5u                          $ 2.27 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=8.5u
 
 .ends thr_preamp_hi

@@ -45,30 +45,25 @@ XMP2  FT   VTH  TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
 * frequency.
 XMD1  FS   FS   SD1  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
 XMD2  FT   FT   SD2  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
-XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=15u   l=0.13u ng=6     $ 7.5 x the diode, three times the load current
-XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=15u   l=0.13u ng=6
+XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2     $ 2.5 x the diode
+XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
 
 XRSD1 SD1  VSS  VSS  rppd w=1u   l=6.5u                         $ 1.75 kohm
 XRSD2 SD2  VSS  VSS  rppd w=1u   l=6.5u
-XRSO1 SO1  VSS  VSS  rppd w=7.5u l=6.5u
-XRSO2 SO2  VSS  VSS  rppd w=7.5u l=6.5u
+XRSO1 SO1  VSS  VSS  rppd w=2.5u l=6.5u
+XRSO2 SO2  VSS  VSS  rppd w=2.5u l=6.5u
 XCSD1 SD1  VSS  cap_cmim w=14u   l=14u                          $ 0.29 pF
 XCSD2 SD2  VSS  cap_cmim w=14u   l=14u
-XCSO1 SO1  VSS  cap_cmim w=105u  l=14u
-XCSO2 SO2  VSS  cap_cmim w=105u  l=14u
+XCSO1 SO1  VSS  cap_cmim w=35u   l=14u
+XCSO2 SO2  VSS  cap_cmim w=35u   l=14u
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 * The common leg sets the output common mode from the sum of both mirror
-* currents, so no resistor runs from the outputs to ground. The loads are
-* a third of what gain alone would take at a third of the current, because
-* each slicer's evaluation kicks the outputs, and the notch scales with the
-* load. The larger output devices load the diode node, which gives back the
-* delay that the lower load takes off, so the delay from SIG stays matched
-* to HI.
-XRM   VDD  CM   VSS  rppd w=3u l=2.4u                          $ 0.22 kohm
-XRL1  CM   OUTP VSS  rppd w=3u l=4.75u                         $ 0.43 kohm
-XRL2  CM   OUTN VSS  rppd w=3u l=4.75u
+* currents, so no resistor runs from the outputs to ground.
+XRM   VDD  CM   VSS  rppd w=1u l=2.4u                          $ 0.67 kohm
+XRL1  CM   OUTP VSS  rppd w=1u l=4.75u                         $ 1.3 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=4.75u
 
 .ends thr_preamp_lo

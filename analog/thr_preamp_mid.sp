@@ -94,28 +94,25 @@ XMP2  FT   DT   TP   VDD  sg13_lv_pmos w=10u   l=0.13u ng=4
 * frequency.
 XMD1  FS   FS   SD1  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
 XMD2  FT   FT   SD2  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
-XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=15u   l=0.13u ng=6     $ 7.5 x the diode, three times the load current
-XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=15u   l=0.13u ng=6
+XMO1  OUTP FS   SO1  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2     $ 2.5 x the diode
+XMO2  OUTN FT   SO2  VSS  sg13_lv_nmos w=5u    l=0.13u ng=2
 
 XRSD1 SD1  VSS  VSS  rppd w=1u   l=6.5u                         $ 1.75 kohm
 XRSD2 SD2  VSS  VSS  rppd w=1u   l=6.5u
-XRSO1 SO1  VSS  VSS  rppd w=7.5u l=6.5u
-XRSO2 SO2  VSS  VSS  rppd w=7.5u l=6.5u
+XRSO1 SO1  VSS  VSS  rppd w=2.5u l=6.5u
+XRSO2 SO2  VSS  VSS  rppd w=2.5u l=6.5u
 XCSD1 SD1  VSS  cap_cmim w=14u   l=14u                          $ 0.29 pF
 XCSD2 SD2  VSS  cap_cmim w=14u   l=14u
-XCSO1 SO1  VSS  cap_cmim w=105u  l=14u
-XCSO2 SO2  VSS  cap_cmim w=105u  l=14u
+XCSO1 SO1  VSS  cap_cmim w=35u   l=14u
+XCSO2 SO2  VSS  cap_cmim w=35u   l=14u
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 * The tail runs 20 % above thr_preamp_lo's to make up for the divider with
-* the slicers' load in place. The loads are a third at three times the
-* current against the slicers' kick, as in thr_preamp_lo, and XCO holds the
-* delay.
-XRM   VDD  CM   VSS  rppd w=3u l=1.4u                          $ 0.14 kohm
-XRL1  CM   OUTP VSS  rppd w=3u l=5.3u                          $ 0.48 kohm
-XRL2  CM   OUTN VSS  rppd w=3u l=5.3u
-XCO   OUTP OUTN cap_cmim w=1.14u l=1.14u                       $ smallest cap_cmim, delay as before
+* the slicers' load in place.
+XRM   VDD  CM   VSS  rppd w=1u l=1.4u                          $ 0.41 kohm
+XRL1  CM   OUTP VSS  rppd w=1u l=5.3u                          $ 1.44 kohm
+XRL2  CM   OUTN VSS  rppd w=1u l=5.3u
 
 .ends thr_preamp_mid

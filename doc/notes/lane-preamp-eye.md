@@ -104,4 +104,4 @@ The slicers sample each preamp one crossing delay after SIG's instant, while its
 
 The slicers' own decisions agree with the sign of each preamp's output at any instant from 15 to 205 ps after the clock at tt, from 35 to 200 ps at ss_hot, from 40 to 210 ps at ss_cold and from 5 to 240 ps at ff_cold, which holds the instants of the measure (39 to 43 ps, 53 to 64 ps, 45 to 63 ps and 31 to 36 ps). The decisions confirm those instants without fixing them more closely, and the instants rest on the preamps' crossing delay in the aperture run.
 
-The fix lies in the preamps (bandwidth, output swing and recovery from the limit), in the kick that the slicers return to them, or in sampling the preamps later than SIG's eye centre plus their crossing delay. No fix has been attempted.
+The fix lies in the preamps (bandwidth, output swing and recovery from the limit), in the kick that the slicers return to them, or in sampling the preamps later than SIG's eye centre plus their crossing delay. The note "thr_preamp: output eye against SIG's eye" splits the shortfall into these terms, finds the kick's notch the largest at every corner, and records three attempts on the preamps, none of which was kept.
