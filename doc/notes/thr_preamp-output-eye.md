@@ -76,7 +76,7 @@ LO and MID take a 7.5× output mirror (XMO at 15 µm) into loads of a third of t
 | ss_cold | 111.3, 112.1, 99.9 ps | 1.43 | 1.56 GHz | 0.86 to 0.89 V | 2.5 ps | 115 mV | 1.80 mW |
 | ff_cold | 70.7, 65.2, 75.6 ps | 1.33 | 2.09 GHz | 0.76 to 0.85 V | 4.5 ps | 107 mV | 4.26 mW |
 
-Every preamp row holds. The kick bench was not run with these cells. The lane ran at the four corners (wall time 32 to 36 minutes a corner) and gave the figures below.
+Every preamp row holds. The kick bench gives r14_kick at 2.48 mV at tt and 2.69 mV at ff_cold. The lane ran at the four corners (wall time 32 to 36 minutes a corner) and gave the figures below.
 
 | Corner | LO | MID | HI | Aperture spread | Errors | Smallest eye at SIG | Energy |
 |---|---|---|---|---|---|---|---|
@@ -124,6 +124,6 @@ Row r44_preamp_eye stays unmet at every corner. The table gives the largest shor
 
 The best figure is attempt 2's, 39.8 % at ff_cold.
 
-No attempt was kept, and the three cells are those of commit 7796373. Every attempt met the preamp rows, the kick row where it was run (attempts 1 and 3), the lane's bit count, capture margin and wake where the lane ran, and the energy at tt (at most 5.05 pJ/bit against 8), and each drew more than the 1.1 mW of the preamps' budget (2.27, 3.20 and 3.35 mW at tt). Each moved the slicers' apertures beyond the spread of commit 7796373 at one corner or more, because the slicers sample later behind a lower source resistance whatever the preamp's delay on its own bench. A preamp change that keeps r31_aperture_spread therefore needs the lane at all four corners, and the preamp bench alone cannot size it.
+No attempt was kept, and the three cells are those of commit 7796373. Every attempt met the preamp rows, the kick row at tt and ff_cold, the lane's bit count, capture margin and wake where the lane ran, and the energy at tt (at most 5.05 pJ/bit against 8), and each drew more than the 1.1 mW of the preamps' budget (2.27, 3.20 and 3.35 mW at tt). Each moved the slicers' apertures beyond the spread of commit 7796373 at one corner or more, because the slicers sample later behind a lower source resistance whatever the preamp's delay on its own bench. A preamp change that keeps r31_aperture_spread therefore needs the lane at all four corners, and the preamp bench alone cannot size it.
 
 Lower load resistance took the notch from about 34 to 23 mV at SIG in LO and MID, and capacitance at the outputs cuts it faster (section 3), but a notch small enough for 10 % needs roughly three times less again, and the load current that would hold the delay with that capacitance would take the three preamps to roughly 10 mW (an estimate from attempt 2). The notch is the slicers' kick, so neutralising it in the StrongARM (finding R45) acts on its cause. HI also needs more bandwidth at tt and ff_cold, where its shortfall without the notch stayed near 20 % with the loads of attempts 1 and 2.
