@@ -19,7 +19,7 @@ from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, KINDS, OPTIONS, RAMP, SL
                           cal_offset_run, clock_delay_run, clocks, frontend_runs, level_means, loaded_code,
                           loaded_threshold, meters, offset_from_step, static_inputs)
 from model.fitted import FittedLink, LaneModel, run_data
-from model.slicers import I_OVER_GM, TRIM_RATIO
+from model.slicers import TRIM_RATIO, TRIM_STRENGTH
 from model.spice import SpiceError, run_ngspice
 from benches.training import TrainingError, train
 from model.waveform import MeasureError, read_wrdata, value_at
@@ -399,7 +399,7 @@ def bench_parts(arguments, folder, vdd, corner, lane, watch):
     raw = []
     for slicer, name in enumerate(SLICERS):
         kind = KINDS[slicer % 3]
-        raw.append(offset_from_step(int(turns[slicer]), kind, I_OVER_GM, TRIM_RATIO))
+        raw.append(offset_from_step(int(turns[slicer]), kind, TRIM_STRENGTH, TRIM_RATIO))
         say(f"{name} decision turns at trim step {int(turns[slicer]):+d} with CAL high, "
             f"raw offset {raw[-1] * 1e3:+.2f} mV at SIG through the trim law")
         figure(f"raw_offset_{name}_mv", raw[-1] * 1e3)
@@ -650,7 +650,7 @@ def train_on_model(folder, front, model, raw):
     symbols = np.asarray(prbs.prbs7_symbols(3 * period))
     sig = model.sequence(symbols) - front["dac_centre"]
     lane_model = {"sig": sig[period:2 * period].tolist(), "levels": symbols[period:2 * period].tolist(),
-                  "raw": [float(value) for value in raw], "step": front["dac_step"], "i_over_gm": I_OVER_GM,
+                  "raw": [float(value) for value in raw], "step": front["dac_step"], "strength": TRIM_STRENGTH,
                   "trim_ratio": TRIM_RATIO, "seed": 1}
     return train(folder, lane_model)
 

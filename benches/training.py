@@ -80,7 +80,7 @@ if os.environ.get("LANE_MODEL"):
         data = json.loads(Path(os.environ["LANE_MODEL"]).read_text())
         model = slicers.Slicers(seed=data.get("seed", 1), raw=data["raw"],
                                 samples=(data["sig"], data["levels"]), step=data["step"],
-                                i_over_gm=data["i_over_gm"], trim_ratio=data["trim_ratio"])
+                                strength=data["strength"], trim_ratio=data["trim_ratio"])
         bench = await start(dut, model)
         await release(bench)
         state = await bench.wait_state({RUN, FAIL})

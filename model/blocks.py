@@ -788,7 +788,7 @@ def segment_decisions(data, vdd, starts, cycles, period=1e-9):
     return counts
 
 
-def offset_from_step(turn, kind, i_over_gm, trim_ratio):
+def offset_from_step(turn, kind, strength, trim_ratio):
     """Raw offset at SIG from the step at which the decision turns, through the trim law.
 
     The offset lies between the shifts of the last step that gives 1 and the
@@ -799,7 +799,7 @@ def offset_from_step(turn, kind, i_over_gm, trim_ratio):
         raise MeasureError(f"the {kind} slicer's offset lies beyond its trim range (turn at step {turn})")
 
     def shift(steps):
-        return np.sign(steps) * i_over_gm[kind] * np.log1p(abs(steps) * trim_ratio)
+        return np.sign(steps) * strength[kind] * np.log1p(abs(steps) * trim_ratio)
 
     return float((shift(turn - 1) + shift(turn)) / 2)
 

@@ -16,7 +16,7 @@ CODE_MAX = 63
 OUTER = 0.25                  # mean outer level at SIG about VZERO
 NOISE_RMS = 1.5e-3
 SIGMA_RAW = 10e-3             # raw slicer offset, one sigma
-TRIM_RATIO = 0.033            # dC/C of one trim unit
+TRIM_RATIO = 0.005            # dC/C of one trim unit
 SHORT_RESIDUAL = 0.06         # share of SIG left with SHORT closed
 COMPRESSION = 0.05            # even-order term that squeezes the upper levels
 
@@ -24,10 +24,12 @@ COMPRESSION = 0.05            # even-order term that squeezes the upper levels
 CTLE_ZERO = 400e6
 CTLE_POLES = (2e9, 6e9)
 
-# Trim strength I/gm of each slicer's input pair at its own threshold, which
-# differs between the levels because the common mode differs.
+# Trim strength at SIG of each threshold's slicers, which differs between the
+# levels with each preamp's gain and common mode. Strength and unit ratio are
+# fitted to the StrongARM's thresholds at trim codes +-1, +-16 and +-31 on the
+# slicer bench at tt (within 2 % rms).
 KINDS = ("lo", "mid", "hi")
-I_OVER_GM = {"lo": 0.065, "mid": 0.075, "hi": 0.090}
+TRIM_STRENGTH = {"lo": 0.301, "mid": 0.350, "hi": 0.270}
 
 # slicer s = 3 * phase + kind, as TRIM[6s+5:6s] and D[4s+3:4s]
 SLICERS = [f"s{degrees}{kind}" for degrees in (0, 180) for kind in KINDS]
@@ -117,23 +119,23 @@ def code_of(volts, kind, step=DAC_STEP):
     return volts / step - DAC_BOTTOM[kind]
 
 
-def trim_offset(code, kind, i_over_gm=I_OVER_GM, trim_ratio=TRIM_RATIO):
+def trim_offset(code, kind, strength=TRIM_STRENGTH, trim_ratio=TRIM_RATIO):
     """Threshold shift of a trim code: sign, then 5 bits of capacitance.
 
-    offset = (I/gm) ln(1 + m dC/C), positive (threshold raised) with bit 5 low.
+    offset = S ln(1 + m dC/C), positive (threshold raised) with bit 5 low.
     """
     if not 0 <= code < 64:
         raise MeasureError(f"trim code {code} outside 0..63")
     magnitude = code & 31
     sign = -1.0 if code & 32 else 1.0
-    return sign * i_over_gm[kind] * np.log1p(magnitude * trim_ratio)
+    return sign * strength[kind] * np.log1p(magnitude * trim_ratio)
 
 
 def trim_law(lsb, full):
-    """I/gm and dC/C of one unit from the shift of code 1 and of code 31.
+    """Strength S and dC/C of one unit from the shift of code 1 and of code 31.
 
     full / lsb = ln(1 + 31 r) / ln(1 + r) falls from 31 as r grows, so r is
-    found by bisection. Returns (I/gm, r).
+    found by bisection. Returns (S, r).
     """
     ratio = full / lsb
     if not 1.0 < ratio < 31.0:
@@ -169,13 +171,13 @@ class Slicers:
     """
 
     def __init__(self, seed=1, raw=None, run=None, extra_loss_db=0.0, compression=COMPRESSION,
-                 samples=None, step=DAC_STEP, i_over_gm=I_OVER_GM, trim_ratio=TRIM_RATIO):
+                 samples=None, step=DAC_STEP, strength=TRIM_STRENGTH, trim_ratio=TRIM_RATIO):
         self.rng = np.random.default_rng(seed)
         self.raw = self.rng.normal(0.0, SIGMA_RAW, 6) if raw is None else np.asarray(raw, dtype=float)
         self.run = np.zeros(6) if run is None else np.asarray(run, dtype=float)
         if self.raw.shape != (6,) or self.run.shape != (6,):
             raise MeasureError("raw and run offsets need one value for each of the six slicers")
-        self.step, self.i_over_gm, self.trim_ratio = step, i_over_gm, trim_ratio
+        self.step, self.strength, self.trim_ratio = step, strength, trim_ratio
 
         # measured SIG at the symbols of one PRBS7 period, or the model's own link
         if samples is None:
@@ -193,7 +195,7 @@ class Slicers:
         return np.array([threshold(codes[slicer % 3], self.kinds[slicer], self.step) for slicer in range(6)])
 
     def trims(self, trim_word):
-        return np.array([trim_offset((trim_word >> (6 * slicer)) & 63, self.kinds[slicer], self.i_over_gm, self.trim_ratio)
+        return np.array([trim_offset((trim_word >> (6 * slicer)) & 63, self.kinds[slicer], self.strength, self.trim_ratio)
                          for slicer in range(6)])
 
     def residual(self, trim_word, cal=False):

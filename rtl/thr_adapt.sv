@@ -94,12 +94,14 @@ module thr_adapt #(
   // ---------------------------------------------------------------------------
 
   // A centre higher on the 0 degree slicer means more offset there, so its
-  // trim index rises and the other falls by half the difference in codes.
+  // trim index rises and the other falls. Each side takes half the offset
+  // difference, about 1.2 mV a half code, which is one trim step of 1.0 to
+  // 1.9 mV at SIG.
   always_comb begin
     for (int level = 0; level < 3; level++) begin
       difference[level] = $signed({1'b0, twice_centre[level]}) - $signed({1'b0, twice_centre[3 + level]});
       aligned[level]    = difference[level] >= -8'sd2 && difference[level] <= 8'sd2;
-      correction[level] = difference[level] < 0 ? 7'(-difference[level]) >> 1 : 7'(difference[level]) >> 1;
+      correction[level] = difference[level] < 0 ? 7'(-difference[level]) : 7'(difference[level]);
       index_0[level]    = $signed({2'b00, trim_index(trim_now[6 * level +: 6])});
       index_180[level]  = $signed({2'b00, trim_index(trim_now[6 * (3 + level) +: 6])});
       if (!aligned[level]) begin

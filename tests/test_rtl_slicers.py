@@ -19,17 +19,20 @@ def test_threshold_from_window_bottoms():
 
 
 def test_trim_law_and_sign():
-    # (I/gm) ln(1 + m dC/C) with I/gm = 90 mV and dC/C = 0.033 for HI
-    assert slicers.trim_offset(1, "hi") == pytest.approx(0.090 * np.log(1.033))
-    assert slicers.trim_offset(33, "hi") == pytest.approx(-0.090 * np.log(1.033))
-    assert slicers.trim_range("lo") == pytest.approx(0.065 * np.log(1 + 31 * 0.033))
+    # S ln(1 + m dC/C) with S = 270 mV and dC/C = 0.005 for HI
+    assert slicers.trim_offset(1, "hi") == pytest.approx(0.270 * np.log(1.005))
+    assert slicers.trim_offset(33, "hi") == pytest.approx(-0.270 * np.log(1.005))
+    assert slicers.trim_range("lo") == pytest.approx(0.301 * np.log(1 + 31 * 0.005))
     assert slicers.trim_offset(0, "mid") == 0.0
 
 
-def test_trim_lsb_and_range_against_raw_spread():
-    for kind in slicers.KINDS:
-        assert 2e-3 <= slicers.trim_lsb(kind) <= 3e-3
-        assert slicers.trim_range(kind) >= 4.5 * slicers.SIGMA_RAW
+def test_trim_law_against_the_slicer_bench():
+    # thresholds at codes 1, 16 and 31 less those at -1, -16 and -31, halved (slicer bench, tt)
+    measured = {"lo": (1.475, 23.25, 42.925), "mid": (1.675, 27.0, 50.025), "hi": (1.375, 21.3, 38.275)}
+    for kind, shifts in measured.items():
+        for code, shift in zip((1, 16, 31), shifts):
+            assert slicers.trim_offset(code, kind) * 1e3 == pytest.approx(shift, rel=0.05)
+        assert slicers.trim_range(kind) >= 22.5e-3
 
 
 @pytest.mark.parametrize("call", [lambda: slicers.threshold(64, "mid"),
@@ -99,11 +102,11 @@ def test_wrong_offset_count_fails():
 
 
 def test_trim_law_recovers_its_parameters():
-    i_over_gm, ratio = 0.07, 0.05
-    lsb = i_over_gm * np.log1p(ratio)
-    full = i_over_gm * np.log1p(31 * ratio)
+    strength, ratio = 0.07, 0.05
+    lsb = strength * np.log1p(ratio)
+    full = strength * np.log1p(31 * ratio)
     found = slicers.trim_law(lsb, full)
-    assert found[0] == pytest.approx(i_over_gm, rel=1e-6)
+    assert found[0] == pytest.approx(strength, rel=1e-6)
     assert found[1] == pytest.approx(ratio, rel=1e-6)
 
 

@@ -11,7 +11,7 @@ from model import slicers
 def lane_model(raw):
     model = slicers.Slicers(seed=1)
     return {"sig": model.sig.tolist(), "levels": model.levels.tolist(), "raw": raw, "step": 4.8e-3,
-            "i_over_gm": slicers.I_OVER_GM, "trim_ratio": slicers.TRIM_RATIO, "seed": 1}
+            "strength": slicers.TRIM_STRENGTH, "trim_ratio": slicers.TRIM_RATIO, "seed": 1}
 
 
 def test_training_finds_the_eye_centres(tmp_path):

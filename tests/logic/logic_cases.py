@@ -428,10 +428,10 @@ async def case10_checker_and_generator(dut):
 @cocotb.test()
 async def case11_trim_at_working_level(dut):
     """A 30 mV HI offset whose trim is twice as strong at HI as at VZERO."""
-    strength = {"lo": 0.05, "mid": 0.06, "hi": 0.12}
+    strength = {"lo": 0.33, "mid": 0.39, "hi": 0.78}
     raw = np.random.default_rng(SEED).normal(0.0, slicers.SIGMA_RAW, 6)
     raw[2] = 30e-3
-    model = slicers.Slicers(seed=SEED, raw=raw, i_over_gm=strength)
+    model = slicers.Slicers(seed=SEED, raw=raw, strength=strength)
     bench = await start(dut, model)
     await release(bench)
     state = await bench.wait_state({RUN, FAIL})
