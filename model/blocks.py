@@ -626,9 +626,10 @@ def instant_interval(time, difference, edges, decided, reach=500e-12, step=1e-12
     """First and last delay after the clock edges at which the sign of difference matches the decisions best.
 
     Up to wrong decisions may disagree, because a decision taken close to
-    the crossing can go either way. The delays that match best must form
-    one interval no wider than widest, otherwise the sweep did not pass the
-    instant and the instant is unknown.
+    the crossing can go either way. The delays that match best must lie
+    within widest, otherwise the sweep did not pass the instant and the
+    instant is unknown. One such decision can leave a delay inside that span
+    one miss above the best, so gaps in it are accepted.
     """
     edges = np.asarray(edges, dtype=float)
     decided = np.asarray(decided).astype(bool)
@@ -642,7 +643,7 @@ def instant_interval(time, difference, edges, decided, reach=500e-12, step=1e-12
         raise MeasureError(f"no delay within {reach * 1e12:.0f} ps explains the decisions, "
                            f"the best leaves {best} of {edges.size} wrong")
     chosen = delays[misses == best]
-    if chosen[-1] - chosen[0] > widest or np.any(np.diff(chosen) > 1.5 * step):
+    if chosen[-1] - chosen[0] > widest:
         raise MeasureError(f"the decisions fit delays from {chosen[0] * 1e12:.0f} to {chosen[-1] * 1e12:.0f} ps, "
                            "so the sweep did not pass the sampling instant")
     return float(chosen[0]), float(chosen[-1])

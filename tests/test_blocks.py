@@ -232,6 +232,35 @@ def test_coarse_sweep_that_misses_an_instant_fails():
         blocks.fine_offsets(data, 1.2, targets, offsets, +1)
 
 
+def crossing_decisions(instant, aims):
+    """SIG rising 1 V/ns through zero at each aim, decided by a slicer that samples at instant."""
+    time = np.arange(0.0, 60e-9, 1e-12)
+    edges = 5e-9 + np.arange(aims.size) * 1e-9
+    difference = np.full(time.size, -0.1)
+    for edge, aim in zip(edges, aims):
+        window = (time > edge - 400e-12) & (time < edge + 400e-12)
+        difference[window] = np.clip((time[window] - edge - aim) * 1e9, -0.1, 0.1)
+    decided = aims < instant
+    return time, difference, edges, decided
+
+
+def test_instant_with_a_gap_from_one_decision_at_the_crossing():
+    aims = np.arange(-80e-12, -30e-12, 2.5e-12)
+    time, difference, edges, decided = crossing_decisions(-55e-12, aims)
+    # one late decision still goes high, so the best fit has a gap of 2.5 ps
+    decided[np.argmin(np.abs(aims + 52.5e-12))] = True
+    first, last = blocks.instant_interval(time, difference, edges, decided)
+    assert last - first <= 15e-12
+    assert blocks.sampling_instant(time, difference, edges, decided) == pytest.approx(-55e-12, abs=2.5e-12)
+
+
+def test_instant_that_the_decisions_leave_open_fails():
+    aims = np.arange(-80e-12, -30e-12, 2.5e-12)
+    time, difference, edges, decided = crossing_decisions(-10e-12, aims)
+    with pytest.raises(MeasureError, match="did not pass the sampling instant"):
+        blocks.sampling_instant(time, difference, edges, decided)
+
+
 def test_aperture_offsets_must_rise():
     with pytest.raises(MeasureError, match="must rise"):
         blocks.aperture_wave([0.0, -10e-12], 300e-12, 80e-12, 1)

@@ -87,3 +87,9 @@ With each phase placed from its own two-edge apertures, the lane carried PRBS7 w
 ## 10. Placement at any spread
 
 The refusal at 20 ps stopped the lane at ff_cold, so every lane row was unmeasured there (finding R41). Each phase's clock is now placed at the mean of its three apertures whatever their spread, and r31_aperture_spread judges the spread as a row of its own. At ff_cold (lane bench at commit 4d5ef53, schematic) the spreads were 25.75 ps at 0° and 24.0 ps at 180°, with HI's instants 24 to 26 ps earlier after the clock than MID's and 16 to 17 ps earlier than LO's, and the lane carried PRBS7 with 0 bit errors in 144 symbols. HI's slicers therefore sample 13 to 14 ps before the instant that the model chose, and every HI decision after the wake limit still had at least 45.6 mV of SIG to spare (doc/notes/lane-preamp-eye.md).
+
+## 11. A gap in the best fit
+
+With the StrongARM's trim law in the slicer model, the lane at ss_cold trained s0hi to trim 0 instead of −1 and stopped in its aperture part: "s180hi slicer: the decisions fit delays from −59 to −55 ps, so the sweep did not pass the sampling instant" (lane bench at commit c62ee99, schematic). The measure then asked that the delays which explain the decisions best form one unbroken interval. The fine run's waveforms, read again at 1 ps steps on SIG less the HI line, give one miss at −58 to −56 ps and at −54 to −53 ps and two at −55 ps, because one decision taken at the crossing went the other way. The interval is 5 ps wide, inside the 15 ps that the measure allows, so the instant was well defined and the stop was the measure's.
+
+The measure now asks only that the best delays lie within 15 ps, and takes the instant midway between the first and the last. A known-answer test with one late decision that leaves a 2.5 ps gap fails on the earlier measure and gives the instant within 2.5 ps on the new one, and decisions that the sweep never passes still stop the bench.
