@@ -379,7 +379,7 @@ The training logic is synthesisable SystemVerilog in ``rtl/``, one module a file
      - ERRORS, SYMBOLS
      - checker totals, read as zero until the first count window of RUN returns
 
-After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle WAKE and RUN with the codes kept. RSTB is pulsed only after reset, so the divider keeps its phase through idle. Calibration asserts SHORT and CAL with every threshold at its working code, and two binary searches find the lowest and highest trim at which a slicer's share of ones is one half. Each search keeps the code on either side of its crossing whose share lies nearer one half, and the trim is set midway. Adaptation balances the counts on either side of each threshold, and REFINE aligns the two phases of each level within one code and flags a range narrower than 10 codes. A step that does not finish within its time-out ends in FAIL with its cause. Calibration and adaptation stop when the sequencer leaves their step, and no code or trim is loaded in FAIL. The logic bench on Icarus (``make logic``) runs fifteen cases around the slicer model at each of three phases of CK250 against CLK_REF. Among them are a slicer offset beyond the trim range, a reset with no unknown output, a 30 mV offset whose trim strength differs between VZERO and its working level, offsets between two trim codes, a wake after idle, and a restart and a time-out in REFINE. The training trace of its bring-up case is shown below.
+After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle WAKE and RUN with the codes kept. RSTB is pulsed only after reset, so the divider keeps its phase through idle. Calibration asserts SHORT and CAL with every threshold at its working code, and two binary searches find the lowest and highest trim at which a slicer's share of ones is one half. Each search keeps the code on either side of its crossing whose share lies nearer one half, and the trim is set midway. Adaptation balances the counts on either side of each threshold, and REFINE aligns the two phases of each level within one code, moving each phase's trim by one step for each half code between their eye centres, and flags a range narrower than 10 codes. A step that does not finish within its time-out ends in FAIL with its cause. Calibration and adaptation stop when the sequencer leaves their step, and no code or trim is loaded in FAIL. The logic bench on Icarus (``make logic``) runs fifteen cases around the slicer model at each of three phases of CK250 against CLK_REF. Among them are a slicer offset beyond the trim range, a reset with no unknown output, a 30 mV offset whose trim strength differs between VZERO and its working level, offsets between two trim codes, a wake after idle, and a restart and a time-out in REFINE. The training trace of its bring-up case is shown below.
 
 .. image:: training_trace.png
 
