@@ -626,9 +626,10 @@ def instant_interval(time, difference, edges, decided, reach=500e-12, step=1e-12
     """First and last delay after the clock edges at which the sign of difference matches the decisions best.
 
     Up to wrong decisions may disagree, because a decision taken close to
-    the crossing can go either way. The delays that match best must form
-    one interval no wider than widest, otherwise the sweep did not pass the
-    instant and the instant is unknown.
+    the crossing can go either way. The delays that match best must lie
+    within widest, otherwise the sweep did not pass the instant and the
+    instant is unknown. One such decision can leave a delay inside that span
+    one miss above the best, so gaps in it are accepted.
     """
     edges = np.asarray(edges, dtype=float)
     decided = np.asarray(decided).astype(bool)
@@ -642,7 +643,7 @@ def instant_interval(time, difference, edges, decided, reach=500e-12, step=1e-12
         raise MeasureError(f"no delay within {reach * 1e12:.0f} ps explains the decisions, "
                            f"the best leaves {best} of {edges.size} wrong")
     chosen = delays[misses == best]
-    if chosen[-1] - chosen[0] > widest or np.any(np.diff(chosen) > 1.5 * step):
+    if chosen[-1] - chosen[0] > widest:
         raise MeasureError(f"the decisions fit delays from {chosen[0] * 1e12:.0f} to {chosen[-1] * 1e12:.0f} ps, "
                            "so the sweep did not pass the sampling instant")
     return float(chosen[0]), float(chosen[-1])
@@ -788,7 +789,7 @@ def segment_decisions(data, vdd, starts, cycles, period=1e-9):
     return counts
 
 
-def offset_from_step(turn, kind, i_over_gm, trim_ratio):
+def offset_from_step(turn, kind, strength, trim_ratio):
     """Raw offset at SIG from the step at which the decision turns, through the trim law.
 
     The offset lies between the shifts of the last step that gives 1 and the
@@ -799,7 +800,7 @@ def offset_from_step(turn, kind, i_over_gm, trim_ratio):
         raise MeasureError(f"the {kind} slicer's offset lies beyond its trim range (turn at step {turn})")
 
     def shift(steps):
-        return np.sign(steps) * i_over_gm[kind] * np.log1p(abs(steps) * trim_ratio)
+        return np.sign(steps) * strength[kind] * np.log1p(abs(steps) * trim_ratio)
 
     return float((shift(turn - 1) + shift(turn)) / 2)
 
