@@ -403,4 +403,4 @@ Detailed routing leaves no violation and no antenna violation. The core holds 10
 8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at all four corners, but at ff_cold the HI preamp samples later than MID and the spread of 26.25 ps misses its own row. The eye at the preamps' outputs, referred to SIG, falls 33.3 to 55.5 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3, its analog configuration and the layout and margin faults are not in place yet.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at all four corners, but at ff_cold the HI preamp samples later than MID and the spread of 26.25 ps misses its own row. The eye at the preamps' outputs, referred to SIG, falls 33.3 to 55.5 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The slicers' kick at each clock edge is the largest part of it, and three recorded changes to the preamps' loads and currents came no closer than 25 to 40 % (doc/notes/thr_preamp-output-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3, its analog configuration and the layout and margin faults are not in place yet.

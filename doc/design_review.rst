@@ -341,7 +341,7 @@ The StrongARM lane was read at the netlist level, its sign-off run repeated in a
      - moderate
      - The eye at each preamp's differential output, referred to SIG through its gain at the crossing, against SIG's eye at the same instants, held to 10 %.
      - ``tests/test_preamp_eye.py``; row ``r44_preamp_eye`` in the lane
-     - built; unmet at every corner, the worst preamp 33.3 to 55.5 % short (lane bench in CI's clean-clone run at commit 7796373), because each output eye peaks 40 to 80 ps after the slicers' instants and the slicers' clock edges notch the outputs by 20 to 70 mV (doc/notes/lane-preamp-eye.md); no mend attempted
+     - built; unmet at every corner, the worst preamp 33.3 to 55.5 % short (lane bench in CI's clean-clone run at commit 7796373), because each output eye peaks 40 to 80 ps after the slicers' instants and the slicers' clock edges notch the outputs by 20 to 70 mV (doc/notes/lane-preamp-eye.md); three recorded attempts on the preamps' loads and currents gave at best 35.8 % (tt), 25.2 % (ss_hot), 25.6 % (ss_cold) and 39.8 % (ff_cold) and widened the aperture spread, so none was kept, and the slicers' kick notch is the largest term at every corner (lane bench at commit 6364707, doc/notes/thr_preamp-output-eye.md)
    * - R45
      - A slicer's 180 degree partner moves its threshold by about 3 mV at ff_cold.
      - moderate

@@ -42,7 +42,7 @@ The table gives the specification's rows.
 | route_violations | 0 | 0 | flow | routed logic | met |
 | logic_area (stretch) | none | 419,475 µm² of core, 10,773 cells, 961 flops | flow | routed logic | printed |
 
-The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. They spread by 15.0 ps at tt, 4.5 ps at ss_hot, 20.0 ps at ss_cold and 26.25 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.0 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 49.8 % (tt), 35.6 % (ss_hot), 33.3 % (ss_cold) and 55.5 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). Every slicer decision in the four lanes settles at least 400 ps before its retime latch closes (doc/notes/slicer-strongarm.md). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
+The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. They spread by 15.0 ps at tt, 4.5 ps at ss_hot, 20.0 ps at ss_cold and 26.25 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.0 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 49.8 % (tt), 35.6 % (ss_hot), 33.3 % (ss_cold) and 55.5 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). Every slicer decision in the four lanes settles at least 400 ps before its retime latch closes (doc/notes/slicer-strongarm.md). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 

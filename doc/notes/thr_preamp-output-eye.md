@@ -12,7 +12,7 @@ The shortfall of each preamp was split on that run's lane waveforms by replacing
 2. the same stage followed by a fifth-order curve fitted to the real output over the quiet part of each UI, 250 to 480 ps after a clock edge (bandwidth and limiting);
 3. the real output with the notch taken out, the notch being how far the output's error against the second stand-in moves from 20 ps before the clock edge to the instant at which the row reads it (everything but the notch).
 
-The mean size of the notch is given referred to SIG. A negative shortfall means that the stand-in's referred eye is larger than SIG's at those instants. The table gives the figures in percent.
+The split and the static-notch deck of section 3 were scratch scripts that are not kept in the repository, so these figures cannot be regenerated from it. The mean size of the notch is given referred to SIG. A negative shortfall means that the stand-in's referred eye is larger than SIG's at those instants. The table gives the figures in percent.
 
 | Corner | Cell | Measured | Bandwidth alone | Bandwidth and limiting | All but the notch | Notch, mean at SIG | Largest term |
 |---|---|---|---|---|---|---|---|
