@@ -173,7 +173,7 @@ The lane holds 2,082 transistors, with the two of the clock dummy load. The prea
 5. Electrical characteristics
 =============================
 
-The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 7796373 where it gave them, and otherwise from the ``signoff sim`` run named in the last column. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. The lane ran and counted its bits at all four corners.
+The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 2114ced where it gave them, and otherwise from the ``signoff sim`` run named in the last column. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. The lane ran and counted its bits at all four corners.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic lane
    * - Smallest eye at SIG
      - at least 50 mV
-     - 106.2 mV (tt), 91.9 mV (ss_hot), 88.2 mV (ss_cold), over the 144 symbols of the bit count
+     - 106.2 mV (tt), 92.0 mV (ss_hot), 88.3 mV (ss_cold), over the 144 symbols of the bit count
      - tt and slow
      - schematic lane
    * - Energy per bit
@@ -200,27 +200,27 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic lane
    * - Wake on D[23:0]
      - at most 50 ns
-     - 12.2 ns (tt), 14.3 ns (ss_hot), 18.3 ns (ss_cold)
+     - 14.2 ns (tt), 14.3 ns (ss_hot), 20.3 ns (ss_cold)
      - slow
      - schematic lane
    * - Model against lane, smallest eye
      - at most 20 %
-     - 0.7 % (tt), 3.0 % (ss_hot), 2.3 % (ss_cold), 0.9 % (ff_cold)
+     - 0.8 % (tt), 3.1 % (ss_hot), 2.2 % (ss_cold), 0.8 % (ff_cold)
      - every corner
      - model and schematic lane
    * - Demux capture margin in the lane
      - at least 300 ps
-     - 437 ps (tt), 409 ps (ss_hot), 410 ps (ss_cold), 449 ps (ff_cold)
+     - 436 ps (tt), 409 ps (ss_hot), 410 ps (ss_cold), 447 ps (ff_cold)
      - every corner
      - schematic lane
    * - Spread of one phase's sampling instants
      - at most 20 ps
-     - 15.0 ps (tt), 4.5 ps (ss_hot), 20.0 ps (ss_cold), 26.25 ps (ff_cold)
+     - 14.25 ps (tt), 3.75 ps (ss_hot), 20.0 ps (ss_cold), 25.25 ps (ff_cold)
      - every corner
      - schematic lane, aperture run
    * - Preamp output eye referred to SIG, shortfall against SIG's eye
      - at most 10 % (design review)
-     - 49.8 % (tt), 35.6 % (ss_hot), 33.3 % (ss_cold), 55.5 % (ff_cold)
+     - 50.5 % (tt), 36.5 % (ss_hot), 33.6 % (ss_cold), 55.2 % (ff_cold)
      - every corner
      - schematic lane
    * - Fitted model's residual at the sampling instant
@@ -383,7 +383,7 @@ After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle 
 
 .. image:: training_trace.png
 
-The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (``make flow``, bench ``flow``), with CK250 at 4 ns and CLK_REF at 8 ns, each crossing bounded by one period of its receiving clock, D[23:0] 0.10 to 0.50 ns after the CK250 rise, and a derate of 0.95 early and 1.05 late on cell and net delays. OpenSTA times the routed layout with its extracted parasitics at each Liberty corner alone. The flow bench at commit fc04fa8 gave the figures below (3 threads on a shared machine, 949 s wall).
+The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (``make flow``, bench ``flow``), with CK250 at 4 ns and CLK_REF at 8 ns, each crossing bounded by one period of its receiving clock, D[23:0] 0.10 to 0.50 ns after the CK250 rise, and a derate of 0.95 early and 1.05 late on cell and net delays. OpenSTA times the routed layout with its extracted parasitics at each Liberty corner alone. The flow bench in CI's clean-clone run at commit 2114ced gave the figures below (4 threads on a shared machine, 1,613 s wall).
 
 .. list-table::
    :header-rows: 1
@@ -392,15 +392,15 @@ The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (`
      - Slow (1.08 V, 125 °C)
      - Fast (1.32 V, −40 °C)
    * - Worst setup slack
-     - 0.119 ns
-     - 1.582 ns
+     - 0.186 ns
+     - 1.594 ns
    * - Worst hold slack
-     - 0.258 ns
-     - 0.106 ns
+     - 0.254 ns
+     - 0.095 ns
 
-Detailed routing leaves no violation and no antenna violation. The core holds 10,773 cells, 961 of them flops, in 419,475 µm² at 35 % utilisation.
+Detailed routing leaves no violation and no antenna violation. The core holds 10,209 cells, 961 of them flops, in 394,861 µm².
 
 8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at all four corners, but at ff_cold the HI preamp samples later than MID and the spread of 26.25 ps misses its own row. The eye at the preamps' outputs, referred to SIG, falls 33.3 to 55.5 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The slicers' kick at each clock edge is the largest part of it, and three recorded changes to the preamps' loads and currents came no closer than 25 to 40 % (doc/notes/thr_preamp-output-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3, its analog configuration and the layout and margin faults are not in place yet.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at all four corners, but at ff_cold the HI preamp samples later than MID and the spread of 25.25 ps misses its own row. The eye at the preamps' outputs, referred to SIG, falls 33.6 to 55.2 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The slicers' kick at each clock edge is the largest part of it, and three recorded changes to the preamps' loads and currents came no closer than 25 to 40 % (doc/notes/thr_preamp-output-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3, its analog configuration and the layout and margin faults are not in place yet.

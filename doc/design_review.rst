@@ -270,7 +270,7 @@ The lane at four corners was read at the netlist and waveform level, and a plain
      - moderate
      - A reset synchronizer in each domain, counts registered on their done, and one inverted capture clock.
      - the flow's slack and clock-tree report; logic bench at three clock phases
-     - built; a reset synchronizer in each domain, returned counts registered in CLK_REF, one CK250 inverter at the root kept through the clock tree; the stock flow meets setup and hold at both Liberty corners with a 5 % derate (setup 0.119 ns slow, hold 0.106 ns fast, 0 routing violations, flow bench at commit fc04fa8, doc/notes/flow-logic.md); logic bench at three phases of CK250
+     - built; a reset synchronizer in each domain, returned counts registered in CLK_REF, one CK250 inverter at the root kept through the clock tree; the stock flow meets setup and hold at both Liberty corners with a 5 % derate (setup 0.186 ns slow, hold 0.095 ns fast, 0 routing violations, flow bench in CI's clean-clone run at commit 2114ced, doc/notes/flow-logic.md); logic bench at three phases of CK250
    * - R36
      - The logic bench cannot see R32 to R34.
      - moderate

@@ -17,7 +17,7 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff run` in CI's clean clone at commit 7796373 (`.ci/run` with an empty HOME on 8 cores, 4,607 s in all, SIGNOFF FAIL only for a stale pending row, model_agreement, which was then removed; doc/notes/ci-runtime.md section 8), and the commits after it change documents, the pending list and, in one commit, how the PRBS generators are written, with the sequences unchanged to the last symbol. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run` in CI's clean clone at commit 2114ced (`.ci/run` with an empty HOME on 8 cores, 5,040 s in all, SIGNOFF OPEN; doc/notes/ci-runtime.md section 9), and the commits after it change documents and the pending list. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
 
 The table gives the specification's rows.
 
@@ -25,10 +25,10 @@ The table gives the specification's rows.
 |---|---|---|---|---|---|
 | prbs_errors_tt, prbs_errors | 0 bits | 0 in 144 symbols (288 bits) at each of tt, ss_hot, ss_cold and ff_cold | every corner | transistors | met |
 | prbs_symbols_tt, prbs_symbols | at least 127 | 144 at each corner | every corner | transistors | met |
-| eye_min_slow | at least 50 mV | 91.9 mV (ss_hot), 88.2 mV (ss_cold) at SIG over the 144 symbols of the bit count | slow | transistors | met |
+| eye_min_slow | at least 50 mV | 92.0 mV (ss_hot), 88.3 mV (ss_cold) at SIG over the 144 symbols of the bit count | slow | transistors | met |
 | energy_tt | at most 8 pJ/bit | 4.56 pJ/bit | tt | transistors | met |
-| wake_slow | at most 50 ns | 14.3 ns (ss_hot), 18.3 ns (ss_cold) on D[23:0] | slow | transistors | met |
-| model_agreement | at most 20 % | 0.7 % (tt), 3.0 % (ss_hot), 2.3 % (ss_cold), 0.9 % (ff_cold) | every corner | model and transistors | met |
+| wake_slow | at most 50 ns | 14.3 ns (ss_hot), 20.3 ns (ss_cold) on D[23:0] | slow | transistors | met |
+| model_agreement | at most 20 % | 0.8 % (tt), 3.1 % (ss_hot), 2.2 % (ss_cold), 0.8 % (ff_cold) | every corner | model and transistors | met |
 | eye_mid_width (stretch) | at least 0.3 UI | 0.58 (tt), 0.48 (ss_hot), 0.46 (ss_cold), 0.65 UI (ff_cold) | every corner | transistors | met |
 | idle_power_tt (stretch) | at most 1 mW | 1.37 mW | tt | transistors | unmet, printed |
 | offset_residual | at most 10 mV | 2.10 (tt), 1.65 (ss_hot), 3.19 (ss_cold), 1.97 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
@@ -37,12 +37,12 @@ The table gives the specification's rows.
 | margin_slow | at least 4 mV | 2.12 to 4.17 mV (ss_hot) and -1.90 to 3.23 mV (ss_cold), 8 samples each | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
 | logic_cases | at least 4 | 45 (15 cases at three phases of CK250) | none | logic bench on the slicer model | met |
-| setup_slack_slow, setup_slack_fast | at least 0 ns | 0.119 ns (slow), 1.582 ns (fast) | flow | routed logic, OpenSTA with a 5 % derate | met |
-| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.258 ns (slow), 0.106 ns (fast) | flow | routed logic, OpenSTA with a 5 % derate | met |
+| setup_slack_slow, setup_slack_fast | at least 0 ns | 0.186 ns (slow), 1.594 ns (fast) | flow | routed logic, OpenSTA with a 5 % derate | met |
+| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.254 ns (slow), 0.095 ns (fast) | flow | routed logic, OpenSTA with a 5 % derate | met |
 | route_violations | 0 | 0 | flow | routed logic | met |
-| logic_area (stretch) | none | 419,475 µm² of core, 10,773 cells, 961 flops | flow | routed logic | printed |
+| logic_area (stretch) | none | 394,861 µm² of core, 10,209 cells, 961 flops | flow | routed logic | printed |
 
-The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. They spread by 15.0 ps at tt, 4.5 ps at ss_hot, 20.0 ps at ss_cold and 26.25 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.0 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 49.8 % (tt), 35.6 % (ss_hot), 33.3 % (ss_cold) and 55.5 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). Every slicer decision in the four lanes settles at least 400 ps before its retime latch closes (doc/notes/slicer-strongarm.md). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
+The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. They spread by 14.25 ps at tt, 3.75 ps at ss_hot, 20.0 ps at ss_cold and 25.25 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.1 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 50.5 % (tt), 36.5 % (ss_hot), 33.6 % (ss_cold) and 55.2 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). Every slicer decision in the four lanes settles at least 400 ps before its retime latch closes (doc/notes/slicer-strongarm.md). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 

@@ -70,3 +70,26 @@ Before this change the lane spent about 14 minutes on six whole-lane calibration
 The runs held 561 place-minutes, or 70 minutes on 8 cores, against the 60 of the budget without the layout's configuration. The lane met its 40 minutes at every corner, and its aperture part took 4.0 to 5.2 minutes wall (lane_aperture_wall_s), about the 5 of the budget. The lane's parts at tt were 7.7 CPU minutes of block runs (the PRBS9 data run among them), 1.6 of calibration, 5.5 of apertures and 13.5 of transient.
 
 The model bench is over its budget by a factor of two to three and holds 37 % of the place-minutes. Its 16 samples and 4 nominal runs each run the PRBS9 data run (5.6 to 7.2 CPU minutes on the slicer deck, doc/notes/model-data-run-deck.md), the front end's AC and DC runs and the sample's offset deck. The nominal runs at tt and ff_cold come from the fit_residual row, which is judged at every corner. The slicer bench ran at its budget. It started 48.6 minutes into the run, after the model and offset samples that the locked rows put ahead of it, so it and the shorter block benches set the end of the run. A data run on the signal path alone, without the slicers, or one PRBS9 run a corner shared by its samples where mismatch moves the pulse little, would bring the model bench down.
+
+## 9. Clean-clone run at commit 2114ced
+
+`.ci/run` in a clean clone with an empty HOME on 8 cores took 5,040 s (84 minutes) in all and ended in SIGNOFF OPEN: about 2 minutes of tests, 78 minutes of sign-off rows (4,683 s) and 4 minutes of faults (229 s). Between this run and the one at commit 7796373 the RTL changed in one line and the lane's trims by one step on a few slicers, yet every bench took longer, the logic bench's Icarus run included (5.1 against 4.8 minutes). The lane's training part, which is pure Python and Icarus, took 12.8 against 8.0 CPU seconds at tt. The machine was therefore slower in this run, and the figures of the two runs are not a comparison of the design. The table gives each bench's runs from the run folders' file times, as in section 8.
+
+| Bench | Runs | Started, minutes into sign-off | Wall a run | CPU a run (printed) | Budget | Place-minutes |
+|---|---|---|---|---|---|---|
+| lane | 4 | 0 | 39.0 to 44.3 min | 33.4 to 37.9 min | 40 min wall | 171.2 |
+| flow | 1 | 0 | 26.9 min | 54.9 min on 4 threads | 30 min wall | 26.9 |
+| model | 20 | 0 | 9.9 to 15.1 min | 10.4 to 13.3 min | 4 CPU min | 240.1 |
+| offset | 32 | 44.0 | 1.4 to 2.9 min | 1.3 to 2.0 min | 2.5 CPU min | 56.0 |
+| logic | 1 | 55.8 | 5.1 min | not printed | as before | 5.1 |
+| slicer | 4 | 56.7 | 12.2 to 13.0 min | 12.0 to 12.4 min | 12 CPU min | 50.1 |
+| afe_pulse | 4 | 66.0 | 3.3 to 4.5 min | not printed | | 16.1 |
+| thr_dac | 4 | 69.2 | 4.0 to 4.7 min | not printed | | 17.3 |
+| preamp | 4 | 70.6 | 1.6 to 2.7 min | not printed | | 8.3 |
+| afe_wake | 2 | 72.6 | 4.2 to 4.3 min | not printed | | 8.6 |
+| demux | 4 | 75.2 | 2.7 to 2.8 min | not printed | | 11.0 |
+| kick, clk_buf, afe_idle, afe_legs, afe_dc, ctle | 22 | 55.7 to 75.7 | under 2 min | not printed | | 9.4 |
+
+The runs held 620 place-minutes, or 78 minutes on 8 cores. The lanes at tt, ss_cold and ff_cold went over their 40 minutes of wall time (43.9, 44.0 and 44.3), and the model bench stays over its budget by a factor of about three.
+
+A scratch trial on the model bench's PRBS9 data run at ss_cold, on that run's deck, showed where its time goes. A longer largest time step (40 or 80 ps against 20) saved nothing (435 s of CPU against 427), because the truncation error sets the step. Without the held slicers, clock buffers and retime latches the run took 176 s. The held slicers are the preamps' real load, so they were kept.

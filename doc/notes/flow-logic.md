@@ -73,6 +73,8 @@ Synthesis gave 10,857 cells of 150,227 µm² in run A and 10,799 cells of 147,59
 
 In run B the worst setup path at the slow corner runs inside the PRBS checker, from the held mismatch flags to the mismatch count, through 14 cells in one CK250 period. The flow's repair after global routing left the checker's paths 0.14 ns short by its own estimate, and the routed extraction gives 0.119 ns of slack. D[23:0] has 2.02 ns of setup slack at the slow corner and 1.76 ns of hold slack at the fast corner, and the crossings keep at least 0.52 ns inside their bounds. The insertion delay of CK250 through its inverter is about 0.8 ns at the slow corner, and the skew of each clock is at most 0.19 ns at the slow corner and 0.09 ns at the fast one.
 
+REFINE's trim step was then changed to one step a half code (doc/notes/logic-refine-trim-step.md). The flow bench on that RTL in CI's clean-clone run at commit 2114ced gave 0.186 ns of setup slack and 0.254 ns of hold slack at the slow corner, 1.594 ns and 0.095 ns at the fast corner, no routing violation, 394,861 µm² and 10,209 cells with 961 flops, in 1,613 s of wall time and 3,296 s of CPU time on 4 threads. The same figures came from a run of the bench alone at commit 077c6df.
+
 ## 5. Run time
 
 Detailed routing takes most of the time, 841 s of the 1,009 s that the stock flow spent in run B, and the timing of both corners about 40 s more. The bench's own `minutes = 60` is a guard against a hung run and no budget.
