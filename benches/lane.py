@@ -17,9 +17,9 @@ from model import bits as bitcheck
 from model import energy, eye, link, prbs, timing, tx
 from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, KINDS, OPTIONS, RAMP, SLICERS, UI, Lane, aperture_run,
                           cal_offset_run, clock_delay_run, clocks, frontend_runs, level_means, loaded_code,
-                          loaded_threshold, meters, offset_from_step, static_inputs)
+                          loaded_threshold, meters, static_inputs)
 from model.fitted import FittedLink, LaneModel, run_data
-from model.slicers import TRIM_RATIO, TRIM_STRENGTH
+from model.slicers import TRIM_RATIO, TRIM_STRENGTH, offset_from_step
 from model.spice import SpiceError, run_ngspice
 from benches.training import TrainingError, train
 from model.waveform import MeasureError, read_wrdata, value_at
@@ -399,7 +399,7 @@ def bench_parts(arguments, folder, vdd, corner, lane, watch):
     raw = []
     for slicer, name in enumerate(SLICERS):
         kind = KINDS[slicer % 3]
-        raw.append(offset_from_step(int(turns[slicer]), kind, TRIM_STRENGTH, TRIM_RATIO))
+        raw.append(offset_from_step(int(turns[slicer]), kind))
         say(f"{name} decision turns at trim step {int(turns[slicer]):+d} with CAL high, "
             f"raw offset {raw[-1] * 1e3:+.2f} mV at SIG through the trim law")
         figure(f"raw_offset_{name}_mv", raw[-1] * 1e3)

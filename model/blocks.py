@@ -789,21 +789,6 @@ def segment_decisions(data, vdd, starts, cycles, period=1e-9):
     return counts
 
 
-def offset_from_step(turn, kind, strength, trim_ratio):
-    """Raw offset at SIG from the step at which the decision turns, through the trim law.
-
-    The offset lies between the shifts of the last step that gives 1 and the
-    first that gives 0, taken midway. A turn at either end of the range is out
-    of reach of the trim.
-    """
-    if turn <= -31 or turn >= 32:
-        raise MeasureError(f"the {kind} slicer's offset lies beyond its trim range (turn at step {turn})")
-
-    def shift(steps):
-        return np.sign(steps) * strength[kind] * np.log1p(abs(steps) * trim_ratio)
-
-    return float((shift(turn - 1) + shift(turn)) / 2)
-
 def loaded_threshold(front, kind, code):
     """Threshold line of one window at a code, on the DAC's transfer under the preamps' load.
 

@@ -126,9 +126,25 @@ def trim_offset(code, kind, strength=TRIM_STRENGTH, trim_ratio=TRIM_RATIO):
     """
     if not 0 <= code < 64:
         raise MeasureError(f"trim code {code} outside 0..63")
-    magnitude = code & 31
-    sign = -1.0 if code & 32 else 1.0
-    return sign * strength[kind] * np.log1p(magnitude * trim_ratio)
+    steps = -(code & 31) if code & 32 else code & 31
+    return trim_shift(steps, kind, strength, trim_ratio)
+
+
+def trim_shift(steps, kind, strength=TRIM_STRENGTH, trim_ratio=TRIM_RATIO):
+    """Threshold shift of a signed number of trim steps."""
+    return float(np.sign(steps) * strength[kind] * np.log1p(abs(steps) * trim_ratio))
+
+
+def offset_from_step(turn, kind, strength=TRIM_STRENGTH, trim_ratio=TRIM_RATIO):
+    """Raw offset at SIG from the step at which the decision turns, through the trim law.
+
+    The offset lies between the shifts of the last step that gives 1 and the
+    first that gives 0, taken midway. A turn at either end of the range is out
+    of reach of the trim.
+    """
+    if turn <= -31 or turn >= 32:
+        raise MeasureError(f"the {kind} slicer's offset lies beyond its trim range (turn at step {turn})")
+    return (trim_shift(turn - 1, kind, strength, trim_ratio) + trim_shift(turn, kind, strength, trim_ratio)) / 2
 
 
 def trim_law(lsb, full):

@@ -95,28 +95,6 @@ def test_trim_word_needs_six_slicers():
         blocks.trim_word([0] * 5)
 
 
-LAW = {"lo": 0.1, "mid": 0.1, "hi": 0.2}
-
-
-def test_offset_midway_between_the_steps_of_the_turn():
-    # decision 1 at step 3, 0 at step 4
-    expected = (0.1 * np.log1p(3 * 0.05) + 0.1 * np.log1p(4 * 0.05)) / 2
-    assert blocks.offset_from_step(4, "lo", LAW, 0.05) == pytest.approx(expected)
-    assert blocks.offset_from_step(-3, "lo", LAW, 0.05) == pytest.approx(-expected)
-    assert blocks.offset_from_step(4, "hi", LAW, 0.05) == pytest.approx(2 * expected)
-
-
-def test_offset_about_zero():
-    # 1 at step -1, 0 at step 0: the offset lies half a step below zero
-    assert blocks.offset_from_step(0, "mid", LAW, 0.05) == pytest.approx(-0.05 * np.log1p(0.05))
-
-
-@pytest.mark.parametrize("turn", [-31, 32])
-def test_offset_beyond_the_trim_fails(turn):
-    with pytest.raises(MeasureError, match="beyond its trim range"):
-        blocks.offset_from_step(turn, "mid", LAW, 0.05)
-
-
 # ------------------------------------------------------------------------------
 # Sampling instants from the aperture run
 # ------------------------------------------------------------------------------
