@@ -6,7 +6,7 @@ CONFIG := signoff/empyx.toml
 CORNER ?= tt
 RUNS   := build/signoff/empyx.sim
 
-.PHONY: setup test lane lane-mismatch logic flow bench check crossed channel slicer-trim clean
+.PHONY: setup test layout layout-plot lane lane-mismatch logic flow bench check crossed channel slicer-trim clean
 
 # set-up
 setup:
@@ -15,6 +15,27 @@ setup:
 # known-answer and netlist tests
 test: setup
 	$(PYTHON) -m pytest
+
+# slicer3 layout, drawn by Magic from the kit's generators
+# Magic does not stop on a script error in batch mode, so its log is searched
+# and the GDS must exist. EXTBlock goes over the rppd resistors afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/slicer3.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicer3.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || grep -q -i "^error\|error while\|invalid command" build/layout/magic.log || [ ! -s build/layout/slicer3.gds ]; then \
+	  grep -i -B2 -A4 "error\|invalid" build/layout/magic.log | head -40; \
+	  echo "layout: Magic did not write build/layout/slicer3.gds cleanly, see build/layout/magic.log"; exit 1; \
+	fi
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/slicer3.gds
+
+# layout picture for the datasheet
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/slicer3.gds doc/slicer3_layout.png
 
 # lane at one corner, with its eye at SIG and the model's margin scan
 # signoff sim prints a bench's figures only at its end, so the bench's own log

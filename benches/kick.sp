@@ -153,10 +153,18 @@ foreach setting 1 2 3 4 5 6 7
   let base = const.quiet[$setting - 1]
   let worst = 0
   let half = const.vdd0/2
-  foreach clock ckb0 ckb180
+  foreach phase 0 1
+    set clock = ckb0
+    if $phase eq 1
+      set clock = ckb180
+    end
     foreach edge 2 3
+
+      * Each edge is sought from its source's own edge, not counted from the
+      * start, because the operating point can leave a clock above VDD/2.
+      let start = ($edge - 1)*1n + 0.5n*(1 + $phase)
       let te = -1
-      meas tran te when v($clock)=$&half rise=$edge
+      meas tran te when v($clock)=$&half rise=1 from=$&start
       if te lt 0
         let const.found = 0
         let te = 1n

@@ -40,7 +40,8 @@ DEMUX_EDGES = 6              # CK2 edges from a demux4 capture to its Q0 at a CK
 DEMUX_INPUTS = ["r0lo", "r0mid", "r0hi", "r180lo", "r180mid", "r180hi"]
 PREAMP_OUTPUTS = ["plop", "plon", "pmidp", "pmidn", "phip", "phin"]
 BUDGET_MW = {"rx_pad": 0.0, "cal_short": 0.0, "cg_term": 6.1, "cg_bias": 0.4, "ctle": 4.0, "mirror_diff": 2.0,
-             "zero_replica": 1.5, "thr_dac": 1.0, "bias_gen": 0.5, "slicer": 1.5, "clk_buf": 1.5}
+             "zero_replica": 1.5, "thr_dac": 1.0, "bias_gen": 0.5, "slicer": 1.5, "slicer3": 1.5,
+             "clk_buf": 1.5}
 SHARED_BUDGETS = [(("clk_div", "retime_latch", "demux4"), 3.0),
                   (("thr_preamp_lo", "thr_preamp_mid", "thr_preamp_hi"), 1.1)]
 

@@ -72,9 +72,13 @@ class Lane:
             if not path.exists():
                 raise SpiceError(f"missing netlist {path}")
         self.leaves = read_subcircuits(self.netlist.read_text())
+        # A drawn slicer3 comes extracted among the leaves, and its schematic
+        # level then stands aside.
         levels = {}
         for level in LEVELS:
-            levels.update(read_subcircuits((self.root / level).read_text()))
+            for name, cell in read_subcircuits((self.root / level).read_text()).items():
+                if name not in self.leaves:
+                    levels[name] = cell
         self.levels = levels
         # ngspice draws each device's mismatch in the order of the flat netlist,
         # so the blocks that the slicer deck holds come first in every lane deck.

@@ -551,3 +551,21 @@ def test_data_run_refuses_bad_levels_and_a_short_stop(tmp_path):
         blocks.data_run(None, tmp_path, 1.2, None, np.array([0, 1, 4]), 10e-9)
     with pytest.raises(MeasureError, match="before its last symbol"):
         blocks.data_run(None, tmp_path, 1.2, None, np.array([0, 1, 3, 2]), 2e-9)
+
+
+def test_drawn_slicer3_is_a_leaf_of_the_lane(tmp_path):
+    # A stand-in for the extracted slicer3: the schematic's ports around one
+    # device, as a flat netlist from the layout would have them.
+    ports = blocks.read_subcircuits((ROOT / "analog" / "slicer3.sp").read_text())["slicer3"].ports
+    extracted = "\n".join([".subckt slicer3 " + " ".join(ports),
+                           "X0 OUT_HI INP_HI VSS VSS sg13_lv_nmos w=1u l=0.13u",
+                           ".ends"])
+    cells = [cell for cell in CELLS if cell != "slicer"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([extracted] + [(ROOT / "analog" / f"{cell}.sp").read_text() for cell in cells]))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    lane = blocks.Lane(ROOT, header, netlist)
+    assert "slicer3" not in lane.levels
+    assert "vdd_slicer3" in lane.metered and "vdd_slicer" not in lane.metered
+    assert sum(line.split()[-1] == "slicer3" for line in body(lane.flat)) == 2
