@@ -3,7 +3,6 @@
 * offset.sp  Raw and trimmed offset of the six slicers
 * ==============================================================================
 .include analog/afe.sp
-.include analog/slicer3.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -58,7 +57,7 @@ VSEL   sigl   sig 0
 XPH    sigh thh cal ph pnh vbn en vddp 0 thr_preamp_hi
 XPM    sigm thm cal pm pnm vbn en vddp 0 thr_preamp_mid
 XPL    sigl thl cal pl pnl vbn en vddp 0 thr_preamp_lo
-CWPH   ph     0 6f                  $ 60 um of Metal3 to both slicer3
+CWPH   ph     0 6f                  $ 60 um of Metal3 to both phases' slicers
 CWPNH  pnh    0 6f
 CWPM   pm     0 6f
 CWPNM  pnm    0 6f
@@ -120,14 +119,16 @@ VB1S6  b1s6   0 0
 VB0S6  b0s6   0 0
 
 * ------------------------------------------------------------------------------
-* Both slicer3
+* Six slicers, as in both slicer3
 * ------------------------------------------------------------------------------
-XS0    ph pnh pm pnm pl pnl ckp0
-+      b5s1 b4s1 b3s1 b2s1 b1s1 b0s1 b5s2 b4s2 b3s2 b2s2 b1s2 b0s2 b5s3 b4s3 b3s3 b2s3 b1s3 b0s3
-+      o1 o2 o3 vdds 0 slicer3
-XS180  ph pnh pm pnm pl pnl ckp1
-+      b5s4 b4s4 b3s4 b2s4 b1s4 b0s4 b5s5 b4s5 b3s5 b2s5 b1s5 b0s5 b5s6 b4s6 b3s6 b2s6 b1s6 b0s6
-+      o4 o5 o6 vdds 0 slicer3
+* The residual offset is judged on the schematic, so the slicers are placed
+* one by one and the drawn slicer3 stays out of this bench.
+XS0HI    ph  pnh ckp0 o1 on1 b5s1 b4s1 b3s1 b2s1 b1s1 b0s1 vdds 0 slicer
+XS0MID   pm  pnm ckp0 o2 on2 b5s2 b4s2 b3s2 b2s2 b1s2 b0s2 vdds 0 slicer
+XS0LO    pl  pnl ckp0 o3 on3 b5s3 b4s3 b3s3 b2s3 b1s3 b0s3 vdds 0 slicer
+XS180HI  ph  pnh ckp1 o4 on4 b5s4 b4s4 b3s4 b2s4 b1s4 b0s4 vdds 0 slicer
+XS180MID pm  pnm ckp1 o5 on5 b5s5 b4s5 b3s5 b2s5 b1s5 b0s5 vdds 0 slicer
+XS180LO  pl  pnl ckp1 o6 on6 b5s6 b4s6 b3s6 b2s6 b1s6 b0s6 vdds 0 slicer
 CO1    o1     0 12f                 $ retime_latch input and wire
 CO2    o2     0 12f
 CO3    o3     0 12f

@@ -12,7 +12,8 @@ from model.spice import instance_parts, logical_lines, read_subcircuits
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "diodevdd_2kv", "diodevss_2kv"}
-LEVELS = ["afe", "slicer3", "rx_lane"]
+# slicer3 is drawn, so the configuration lists it as a cell, not a level
+LEVELS = ["afe", "rx_lane"]
 PARASITIC = re.compile(r"^C(W|PAD)\w*$", re.IGNORECASE)
 
 

@@ -19,7 +19,20 @@ The table lists each failure, its cause and its fix. Figures are from `signoff r
 | Every slicer decided one way at ±2 mV about each threshold in the slicer3 bench (tt) | Asymmetric neighbours: DN lay next to XA (5.1 fF against 1.8 fF for DP), and the clock track next to XB alone (1.7 fF), so the clock's edge set a systematic offset of several trim steps | Tracks in the order VSS, XA, DP, TAIL, DN, XB, VDD, INP, INN, VNW, CLK, and each riser of a paired net carried on to its partner's track, so that both nets cross the same tracks (DP 34.7 fF and DN 34.5 fF, XA 34.7 fF and XB 33.9 fF) |
 | INP coupled 2.6 fF to DP | The gate's riser of each pair unit ran 0.25 µm from a drain riser | Pair units drawn with the drain between two sources, and their gate riser 0.9 µm from the last source riser (INP to DP 0.42 fF, INP to TAIL 2.16 fF) |
 
-## 3. Figures
+## 3. Decision time
+
+The extracted slicer3 decides far more slowly than the schematic. The table gives the slicer3 bench's worst decision at each corner (`signoff run signoff/slicer3.toml`, extracted slicer3 among schematic neighbours, commit 689050a) beside the schematic (commit ba1e118).
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 326 ps | 627 ps |
+| ss_hot | 451 ps | HI slicers wrong 2 mV below the HI threshold |
+| ss_cold | 480 ps | 0° slicers unsettled two steps above their trip code through CAL |
+| ff_cold | 249 ps | 434 ps |
+
+The wiring adds about 35 fF to each of DP, DN, XA and XB, about as much as their devices, because every net of a slicer runs on a Metal3 track over the whole span of its devices in one 220 µm row. The latch nodes span the reset, latch and set devices in two wells and the SR latch's NMOS, about 50 µm. The three changes in section 2 that set the track order and the pair's drawing brought DP from 40 to 35 fF and removed the systematic offset, but did not shorten the latch nodes. A layout with the latch PMOS, the resets and the SR latch's inputs beside the latch NMOS, in a second row above the channel, would shorten XA and XB several times, and is not drawn yet. The lane is not held back by it: with these slicers it carried 144 symbols without error at tt and ss_cold, with 435 and 410 ps of capture margin (lane bench, extracted slicer3, commits before 689050a with the same slicer core, see the README results).
+
+## 4. Figures
 
 The table gives the extracted figures of the last version (`signoff run signoff/slicer3.toml`, pex).
 
