@@ -129,6 +129,28 @@ XS0LO    pl  pnl ckp0 o3 on3 b5s3 b4s3 b3s3 b2s3 b1s3 b0s3 vdds 0 slicer
 XS180HI  ph  pnh ckp1 o4 on4 b5s4 b4s4 b3s4 b2s4 b1s4 b0s4 vdds 0 slicer
 XS180MID pm  pnm ckp1 o5 on5 b5s5 b4s5 b3s5 b2s5 b1s5 b0s5 vdds 0 slicer
 XS180LO  pl  pnl ckp1 o6 on6 b5s6 b4s6 b3s6 b2s6 b1s6 b0s6 vdds 0 slicer
+
+* wire loads of both slicer3, as estimated before the layout
+CWSIN1   ph     0 6f                  $ 20 um of Metal3 to each phase's HI slicer
+CWSIN2   pnh    0 6f
+CWSIN3   pm     0 6f
+CWSIN4   pnm    0 6f
+CWSIN5   pl     0 6f
+CWSIN6   pnl    0 6f
+CWCLK0   ckp0   0 9f                  $ 60 um of Metal3 along three clock pins
+CWCLK1   ckp1   0 9f
+CWOUT1   o1     0 3f                  $ 20 um of Metal2 to the cell edge
+CWOUT2   o2     0 3f
+CWOUT3   o3     0 3f
+CWOUT4   o4     0 3f
+CWOUT5   o5     0 3f
+CWOUT6   o6     0 3f
+CWON1    on1    0 3f                  $ unused output, stub as long as the output
+CWON2    on2    0 3f
+CWON3    on3    0 3f
+CWON4    on4    0 3f
+CWON5    on5    0 3f
+CWON6    on6    0 3f
 CO1    o1     0 12f                 $ retime_latch input and wire
 CO2    o2     0 12f
 CO3    o3     0 12f
