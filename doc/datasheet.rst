@@ -170,10 +170,37 @@ Each block is one subcircuit in ``analog/``, with the reason for each size besid
 
 The lane holds 2,082 transistors, with the two of the clock dummy load. The preamp and slicer powers come from their block benches at tt. The other powers come from the supply meters of the double-tail lane's run at tt at commit 16b40c6, averaged while the lane ran, because the lane's own supply meters at 09c1152 have not yet been read into this table (section 5).
 
+4.1 slicer3 layout
+------------------
+
+The three slicers of one phase with their trim (slicer3) are drawn by ``layout/slicer3.tcl`` in Magic from the kit's generators, and ``make layout`` builds them (picture below, ``make layout-plot``). Each slicer is one row of devices under a routing channel of Metal3 tracks, one a net, reached by a Metal2 riser from every terminal. The input pair is interleaved (ABABAB) and the latch pairs are drawn ABBA, both between dummies, and the trim capacitors of the two sides are interleaved bit by bit. The tracks of each pair of nets run on equal spans between like neighbours, and the risers of a paired net are carried on to the partner's track, so that both nets see the same coupling. The lane, kick, clk_buf and thr_dac benches simulate the extracted slicer3. The slicer and offset benches place the schematic slicer, because the specification judges the residual offset on a schematic block bench. The table gives the layout's figures (``signoff run signoff/slicer3.toml`` in CI's clean-clone run at commit 9613fc6, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 197.2 x 94.2 µm, 18,578 µm²
+   * - DRC (kit's KLayout deck) and LVS (Magic and netgen)
+     - no error, match
+   * - Extracted devices and coupling capacitors
+     - 468 and 1,727
+   * - Wiring capacitance, every net of the three slicers
+     - 2,245 fF
+   * - Wiring on DP, DN, XA and XB of one slicer
+     - 35, 35, 35 and 34 fF
+   * - Wiring on INP and INN of one slicer, on the clock of three
+     - 7.7, 6.5 and 45 fF
+
+.. image:: slicer3_layout.png
+
+The wiring on the integrating and latch nodes is about as large as their devices' capacitance, and the extracted slicer3 decides in 627 ps at tt against 326 ps for the schematic in the slicer3 bench, so that row stands in ``signoff/pending`` (doc/notes/slicer3-layout.md).
+
 5. Electrical characteristics
 =============================
 
-The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 2114ced where it gave them, and otherwise from the ``signoff sim`` run named in the last column. Every transistor figure is simulated on the schematic with estimated wire loads. No figure comes from an extracted layout, and the link model's figures are estimates. The lane ran and counted its bits at all four corners.
+The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.toml`` at commit 2114ced where it gave them, and otherwise from the ``signoff sim`` run named in the last column. Every transistor figure in this table is simulated on the schematic with estimated wire loads, because the run at 2114ced came before slicer3 was drawn, and the link model's figures are estimates. The lane ran and counted its bits at all four corners. With the extracted slicer3 (CI's clean-clone run at commit 9613fc6) the lane again carried 144 symbols without error at every corner, with its smallest eye at 92.3 mV (ss_hot) and 88.7 mV (ss_cold), 408 to 448 ps of capture margin and 4.76 pJ/bit at tt, and the kick at SIG was 2.03 to 2.64 mV (extracted slicer3, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -403,4 +430,4 @@ Detailed routing leaves no violation and no antenna violation. The core holds 10
 8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane carries PRBS7 without a bit error over 144 symbols at all four corners, but at ff_cold the HI preamp samples later than MID and the spread of 25.25 ps misses its own row. The eye at the preamps' outputs, referred to SIG, falls 33.6 to 55.2 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The slicers' kick at each clock edge is the largest part of it, and three recorded changes to the preamps' loads and currents came no closer than 25 to 40 % (doc/notes/thr_preamp-output-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3, its analog configuration and the layout and margin faults are not in place yet.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane with the extracted slicer3 carries PRBS7 without a bit error over 144 symbols at all four corners, but the spread of the slicers' sampling instants, 29 ps at ss_cold and 31 ps at ff_cold, misses its own row of 20 ps. The eye at the preamps' outputs, referred to SIG, falls 39.4 to 53.7 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The slicers' kick at each clock edge is the largest part of it, and three recorded changes to the preamps' loads and currents came no closer than 25 to 40 % (doc/notes/thr_preamp-output-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3 decides in 627 ps at tt in its own bench against 300, because its wiring adds about 35 fF to each integrating and latch node (section 4.1). The margin fault is not in place yet.

@@ -378,3 +378,44 @@ The StrongARM lane was read at the netlist level, its sign-off run repeated in a
      - The eyes over the symbols of the bit count; the afe's wake bench with data through the channel; a second tail-bias branch in bias_gen so VBN recovers from the tails' wake charge.
      - rows ``afe_wake_levels`` and ``afe_wake_eye`` at the slow corners; ``eye_min_slow`` and ``model_agreement`` over the bit count
      - built; levels within 5 mV of their settled values 11.4 ns (ss_hot) and 11.2 ns (ss_cold) after wake, eye within 10 % 4.4 and 8.4 ns after (afe_wake bench, schematic, doc/notes/afe-wake-data.md); the smallest eye over the bit count is 91.9 mV at ss_hot and 88.2 mV at ss_cold (lane bench in CI's clean-clone run at commit 7796373)
+
+
+5. The drawn slicer3
+====================
+
+The drawn slicer3 was read against its extracted netlist (the capacitance of each net and its largest couplings), and the slicer3 bench's waveforms were read at tt where its decisions failed. Each finding is listed with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R51
+     - In the first drawing DN ran beside XA and the clock track beside XB alone, so every slicer decided the same way at 2 mV above and below its threshold (slicer3 bench at tt, extracted).
+     - serious
+     - Tracks ordered VSS, XA, DP, TAIL, DN, XB, VDD, INP, INN, VNW, CLK, and each riser of a paired net carried on to its partner's track.
+     - ``slicer3`` bench with the trim at each slicer's trip code; the lane's calibration through CAL
+     - built; DP and DN 34.7 and 34.5 fF, XA and XB 34.7 and 33.9 fF of wiring (Magic's extraction), and every decision of the slicer3 bench right at tt and ff_cold (``signoff run signoff/slicer3.toml``)
+   * - R52
+     - The gate riser of each input-pair unit ran 0.25 µm from a drain riser, coupling INP to DP by 2.6 fF, and the ports labelled at the cell's edge put 42 fF on INP and 122 fF on the clock.
+     - serious
+     - Pair units with the drain between two sources and the gate riser 0.9 µm away; ports labelled at their tracks' ends; clock straps beside the tail.
+     - row ``r14_kick`` with the extracted slicer3 at every corner
+     - built; INP to DP 0.42 fF, INP 7.7 fF, clock 45 fF for three slicers; kick 2.03 to 2.64 mV at the four corners (kick bench, extracted slicer3, CI's clean-clone run at commit 9613fc6)
+   * - R53
+     - The wiring on DP, DN, XA and XB (about 35 fF each, as much as their devices) nearly doubles the decision time, 627 ps at tt against 326 ps on the schematic.
+     - serious
+     - none yet; a second row with the latch PMOS, the resets and the SR latch's inputs beside the latch NMOS would shorten XA and XB
+     - row ``slicer3_decision``; rows ``r9_capture_margin``, ``prbs_errors`` and ``eye_min_slow`` on the lane with the extracted slicer3
+     - open, pending; the lane with the extracted slicer3 carried 144 symbols without error at all four corners with 408 to 448 ps of capture margin (lane bench in CI's clean-clone run at commit 9613fc6)
+   * - R54
+     - A trim capacitor's gate drawn on the wrong side's track would escape every bench that runs at trim code 0.
+     - moderate
+     - LVS against the schematic of slicer3 and slicer.
+     - fault ``slicer3_trim_gate`` (``tests/faults/slicer3_trim_gate.patch``), caught by ``lvs``
+     - built; caught

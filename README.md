@@ -17,24 +17,24 @@ Every block is one hand-written subcircuit in `analog/`, with the reason for eac
 
 ## 2. Results
 
-The figures below come from `signoff run` in CI's clean clone at commit 2114ced (`.ci/run` with an empty HOME on 8 cores, 5,040 s in all, SIGNOFF OPEN; doc/notes/ci-runtime.md section 9), and the commits after it change documents and the pending list. Every transistor figure is a schematic simulation with estimated wire loads, nothing is extracted yet, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN and nothing is signed off.
+The figures below come from `signoff run` in CI's clean clone at commit 9613fc6 (`.ci/run` with an empty HOME on 8 cores, 4,497 s in all), unless a row names another run. slicer3, the three StrongARM slicers of one phase with their trim, is drawn and simulated as extracted from its layout in the lane, kick, clk_buf and thr_dac benches, and those figures are marked extracted. Every other transistor figure is a schematic simulation with estimated wire loads, and the figures marked model are estimates of the link model. Error counts are over the symbols stated, and a run of that length proves no low error rate. That run ended in SIGNOFF FAIL for one reason, which commit b30458a mends: the offset deck had lost the slicers' estimated wire loads when slicer3's moved into its layout, and the model bench's run of it at ss_cold ended on a decision still between the rails, so fit_residual and margin_nominal_slow gave no value there. The rows marked unmet stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN at best and nothing is signed off.
 
 The table gives the specification's rows.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| prbs_errors_tt, prbs_errors | 0 bits | 0 in 144 symbols (288 bits) at each of tt, ss_hot, ss_cold and ff_cold | every corner | transistors | met |
+| prbs_errors_tt, prbs_errors | 0 bits | 0 in 144 symbols (288 bits) at each of tt, ss_hot, ss_cold and ff_cold | every corner | transistors, extracted slicer3 | met |
 | prbs_symbols_tt, prbs_symbols | at least 127 | 144 at each corner | every corner | transistors | met |
-| eye_min_slow | at least 50 mV | 92.0 mV (ss_hot), 88.3 mV (ss_cold) at SIG over the 144 symbols of the bit count | slow | transistors | met |
-| energy_tt | at most 8 pJ/bit | 4.56 pJ/bit | tt | transistors | met |
-| wake_slow | at most 50 ns | 14.3 ns (ss_hot), 20.3 ns (ss_cold) on D[23:0] | slow | transistors | met |
-| model_agreement | at most 20 % | 0.8 % (tt), 3.1 % (ss_hot), 2.2 % (ss_cold), 0.8 % (ff_cold) | every corner | model and transistors | met |
-| eye_mid_width (stretch) | at least 0.3 UI | 0.58 (tt), 0.48 (ss_hot), 0.46 (ss_cold), 0.65 UI (ff_cold) | every corner | transistors | met |
-| idle_power_tt (stretch) | at most 1 mW | 1.37 mW | tt | transistors | unmet, printed |
-| offset_residual | at most 10 mV | 2.10 (tt), 1.65 (ss_hot), 3.19 (ss_cold), 1.97 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | met |
-| offset_raw (stretch) | none | 25.3 (tt), 23.3 (ss_hot), 17.7 (ss_cold), 27.4 mV (ff_cold), worst of 8 samples | every corner | schematic block bench | printed |
+| eye_min_slow | at least 50 mV | 92.3 mV (ss_hot), 88.7 mV (ss_cold) at SIG over the 144 symbols of the bit count | slow | transistors, extracted slicer3 | met |
+| energy_tt | at most 8 pJ/bit | 4.76 pJ/bit | tt | transistors, extracted slicer3 | met |
+| wake_slow | at most 50 ns | 14.3 ns (ss_hot), 20.3 ns (ss_cold) on D[23:0] | slow | transistors, extracted slicer3 | met |
+| model_agreement | at most 20 % | 0.8 % (tt), 3.5 % (ss_hot), 2.4 % (ss_cold), 0.8 % (ff_cold) | every corner | model and transistors, extracted slicer3 | met |
+| eye_mid_width (stretch) | at least 0.3 UI | 0.58 (tt), 0.46 (ss_cold) to 0.65 UI (ff_cold) | every corner | transistors, extracted slicer3 | met |
+| idle_power_tt (stretch) | at most 1 mW | 1.53 mW | tt | transistors, extracted slicer3 | unmet, printed |
+| offset_residual | at most 10 mV | 3.10 mV at ss_cold, worst of 8 samples (offset bench, `signoff sim` at commit b30458a); the other corners were not run at b30458a, and CI's run at 9613fc6, whose offset deck lacked the slicers' wire loads, gave 3.56 mV at worst over the four corners | every corner | schematic block bench | met |
+| offset_raw (stretch) | none | 27.7 mV at worst over the four corners, 8 samples each (CI's run at 9613fc6, without the slicers' wire loads) | every corner | schematic block bench | printed |
 | ctle_boost_slow | at least 6 dB | 6.12 dB (ss_hot), 6.24 dB (ss_cold) | slow | schematic | met |
-| margin_slow | at least 4 mV | 2.12 to 4.17 mV (ss_hot) and -1.90 to 3.23 mV (ss_cold), 8 samples each | slow | model | unmet, pending |
+| margin_slow | at least 4 mV | -1.88 to 4.13 mV over 8 samples at each slow corner | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
 | logic_cases | at least 4 | 45 (15 cases at three phases of CK250) | none | logic bench on the slicer model | met |
 | setup_slack_slow, setup_slack_fast | at least 0 ns | 0.186 ns (slow), 1.594 ns (fast) | flow | routed logic, OpenSTA with a 5 % derate | met |
@@ -42,7 +42,11 @@ The table gives the specification's rows.
 | route_violations | 0 | 0 | flow | routed logic | met |
 | logic_area (stretch) | none | 394,861 µm² of core, 10,209 cells, 961 flops | flow | routed logic | printed |
 
-The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. They spread by 14.25 ps at tt, 3.75 ps at ss_hot, 20.0 ps at ss_cold and 25.25 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.1 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 50.5 % (tt), 36.5 % (ss_hot), 33.6 % (ss_cold) and 55.2 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). Every slicer decision in the four lanes settles at least 400 ps before its retime latch closes (doc/notes/slicer-strongarm.md). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
+The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. With the extracted slicer3 they spread by 18.25 ps at tt, 6.5 ps at ss_hot, 29 ps at ss_cold and 31 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ss_cold and ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.1 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 52.1 % (tt), 39.4 % (ss_hot), 41.8 % (ss_cold) and 53.7 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). With the extracted slicer3 every decision in the four lanes still reaches its demux input at least 408 ps before the capture edge (r9_capture_margin, 408 to 448 ps), and the lane takes 34 to 38 CPU minutes a corner (lane_cpu_s). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
+
+slicer3 is drawn in Magic from the kit's generators by `layout/slicer3.tcl` (below, `make layout-plot`), one row of devices a slicer under a channel of Metal3 tracks, and `signoff run signoff/slicer3.toml` finds no DRC error and an LVS match. It measures 197.2 x 94.2 µm (18,578 µm², slicer3.area_um2) and carries 2,245 fF of wiring over all its nets (slicer3.wiring_fF), of which about 35 fF sits on each of DP, DN, XA and XB of every slicer (extracted, same run). That wiring nearly doubles the decision time in the slicer3 bench, 627 ps at tt and 434 ps at ff_cold against 300, with wrong or unsettled decisions at ss_hot and ss_cold, so the row slicer3_decision stands in `signoff/pending` (doc/notes/slicer3-layout.md). The offset and slicer benches place the schematic slicer, because the specification judges the residual offset on a schematic block bench.
+
+![slicer3 layout](doc/slicer3_layout.png)
 
 ![Eye at SIG, tt](doc/eye_tt.png)
 
@@ -54,7 +58,7 @@ The training trace of the logic bench's bring-up case on the slicer model is sho
 
 ![Training trace](doc/training_trace.png)
 
-The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`, and the figures below come from the same run. The three preamps meet every row of their own at the four corners (gain 1.14 to 1.42, bandwidth 1.60 GHz or more, output common mode 0.747 to 0.871 V, preamp bench), and mirror_diff's legs reach SIG within 3.0 to 7.9 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG, after a partner decision of each sign, in 291 ps at tt, 393 ps at ss_hot and 397 ps at ss_cold against 300, and at ff_cold the MID and LO slicers decide wrongly at codes 16 and 31 after a low decision of the other phase, whose reset moves their threshold, so slicer_delay and slicer_resolution are pending after three recorded attempts each; every trim step lies between 0.79 and 1.19 LSB of 1.28 to 1.88 mV at SIG (slicer bench, schematic, doc/notes/slicer-threshold-search.md). The kick at SIG through the preamps is 2.28 to 2.89 mV at the four corners (kick bench), and the mirror's transient headroom is 53.6 mV or more (afe_pulse bench). The DAC's worst tap error is 0.56 LSB at ss_cold, and the middle preamp's divided threshold lies within 0.71 LSB of its final level from 20 ns after wake (thr_dac bench). With PRBS7 through the channel from before wake, SIG's level means settle within 5 mV in 11.4 ns at ss_hot and 11.2 ns at ss_cold, and its eyes within 10 % of their settled heights in 4.4 and 8.4 ns (afe_wake bench, doc/notes/afe-wake-data.md), after bias_gen gained a second tail-bias branch. The fitted model leaves 0.33 to 1.51 mV rms of SIG unexplained at the four corners against the 3 mV of row fit_residual. The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures. The fault on the model's margin is not built, because margin_nominal_slow is not met.
+The project's own rows for the design review (doc/design_review.rst) and the blocks are in `signoff/empyx.toml`, and the figures below come from the same run. The three preamps meet every row of their own at the four corners (gain 1.14 to 1.42, bandwidth 1.60 GHz or more, output common mode 0.747 to 0.871 V, preamp bench), and mirror_diff's legs reach SIG within 3.0 to 7.9 ps of each other (R27). The StrongARM slicer decides ±2 mV at SIG, after a partner decision of each sign, in 291 ps at tt, 393 ps at ss_hot and 397 ps at ss_cold against 300, and at ff_cold the MID and LO slicers decide wrongly at codes 16 and 31 after a low decision of the other phase, whose reset moves their threshold, so slicer_delay and slicer_resolution are pending after three recorded attempts each; every trim step lies between 0.79 and 1.19 LSB of 1.28 to 1.88 mV at SIG (slicer bench, schematic, doc/notes/slicer-threshold-search.md). The kick at SIG through the preamps is 2.03 to 2.64 mV at the four corners (kick bench, extracted slicer3), and the mirror's transient headroom is 53.6 mV or more (afe_pulse bench). The DAC's worst tap error is 0.56 LSB at ss_cold, and the middle preamp's divided threshold lies within 0.71 LSB of its final level from 20 ns after wake (thr_dac bench). With PRBS7 through the channel from before wake, SIG's level means settle within 5 mV in 11.4 ns at ss_hot and 11.2 ns at ss_cold, and its eyes within 10 % of their settled heights in 4.4 and 8.4 ns (afe_wake bench, doc/notes/afe-wake-data.md), after bias_gen gained a second tail-bias branch. The fitted model leaves 0.33 to 1.51 mV rms of SIG unexplained at the four corners against the 3 mV of row fit_residual. The planted faults `tests/faults/ctle_cap_tenth.patch` and `tests/faults/refine_trim_direction.patch` are caught by ctle_boost_slow and logic_failures, and the layout fault `tests/faults/slicer3_trim_gate.patch` (one trim capacitor's gate drawn on the other side's track) by slicer3's LVS. The fault on the model's margin is not built, because margin_nominal_slow is not met.
 
 Benches that need a threshold line without the whole DAC (the front-end, slicer, offset and kick benches) drive it from a source behind thr_dac's tap resistance and reservoir, the front-end benches from a follower of VZERO, because thr_dac's 875 devices would set their run time. The thr_dac bench itself carries the three preamps and both slicer3 as its load. The offset bench sets each preamp's SIG input at its own threshold's level by a DC source in series with the afe's SIG, so the three thresholds are searched in one transient while each preamp still sees the afe's impedance and the slicers' kick.
 

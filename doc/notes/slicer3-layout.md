@@ -30,14 +30,14 @@ The extracted slicer3 decides far more slowly than the schematic. The table give
 | ss_cold | 480 ps | 0° slicers unsettled two steps above their trip code through CAL |
 | ff_cold | 249 ps | 434 ps |
 
-The wiring adds about 35 fF to each of DP, DN, XA and XB, about as much as their devices, because every net of a slicer runs on a Metal3 track over the whole span of its devices in one 220 µm row. The latch nodes span the reset, latch and set devices in two wells and the SR latch's NMOS, about 50 µm. The three changes in section 2 that set the track order and the pair's drawing brought DP from 40 to 35 fF and removed the systematic offset, but did not shorten the latch nodes. A layout with the latch PMOS, the resets and the SR latch's inputs beside the latch NMOS, in a second row above the channel, would shorten XA and XB several times, and is not drawn yet. The lane is not held back by it: with these slicers it carried 144 symbols without error at tt and ss_cold, with 435 and 410 ps of capture margin (lane bench, extracted slicer3, commits before 689050a with the same slicer core, see the README results).
+The wiring adds about 35 fF to each of DP, DN, XA and XB, about as much as their devices, because every net of a slicer runs on a Metal3 track over the whole span of its devices in one 220 µm row. The latch nodes span the reset, latch and set devices in two wells and the SR latch's NMOS, about 50 µm. The three changes in section 2 that set the track order and the pair's drawing brought DP from 40 to 35 fF and removed the systematic offset, but did not shorten the latch nodes. A layout with the latch PMOS, the resets and the SR latch's inputs beside the latch NMOS, in a second row above the channel, would shorten XA and XB several times, and is not drawn yet. The lane is not held back by it: with these slicers it carried 144 symbols without error at all four corners, with 408 to 448 ps of capture margin (lane bench, extracted slicer3, CI's clean-clone run at commit 9613fc6).
 
 ## 4. Figures
 
-The table gives the extracted figures of the last version (`signoff run signoff/slicer3.toml`, pex).
+The table gives the extracted figures of the last version (`signoff run signoff/slicer3.toml` in CI's clean-clone run at commit 9613fc6, pex).
 
 | Figure | Value |
 |---|---|
 | Area (slicer3.area_um2) | 18,578 µm² |
-| Wiring capacitance (slicer3.wiring_fF), all nets of three slicers | see the README results |
-| Devices in the extracted netlist | 468 |
+| Wiring capacitance (slicer3.wiring_fF), all nets of three slicers | 2,245 fF |
+| Devices and coupling capacitors in the extracted netlist | 468 and 1,727 |
