@@ -103,6 +103,17 @@ proc zone_start {} {
     set ::cursor [expr {$::cursor + 0.9}]
 }
 
+# A PMOS zone in one n-well, tapped to its net under the zone.
+proc well_open {} {
+    set ::island $::cursor
+    zone_start
+}
+
+proc well_close {net} {
+    tap ntap $net $::zone [expr {$::cursor - 0.45}]
+    rect nwell [expr {$::island - 0.4}] -2.0 $::cursor [expr {$::top - 0.06}]
+}
+
 # ------------------------------------------------------------------------------
 # One slicer
 # ------------------------------------------------------------------------------
@@ -113,8 +124,7 @@ set top 0.0
 set cursor 0.0
 
 # PMOS on VDD: sign select and trim pull-ups, beside their NMOS halves
-set island $cursor
-zone_start
+well_open
 device XMGP  sg13_lv_pmos 0.3 0.13 1 POS VDD TRIM5
 foreach side {P N} sign {POS TRIM5} {
     foreach bit {0 1 2 3 4} width {0.3 0.6 1.2 1.2 1.2} fingers {1 1 1 2 4} {
@@ -122,8 +132,7 @@ foreach side {P N} sign {POS TRIM5} {
         device XV$side$bit sg13_lv_pmos $width 0.13 $fingers Z$side$bit VDD $sign
     }
 }
-tap ntap VDD $zone [expr {$cursor - 0.45}]
-rect nwell [expr {$island - 0.4}] -2.0 $cursor [expr {$top - 0.06}]
+well_close VDD
 
 # trim gating, NMOS
 set cursor [expr {$cursor + 1.5}]
@@ -174,21 +183,18 @@ set straps [expr {$cursor + 0.5}]
 set cursor [expr {$cursor + 3.0}]
 
 # PMOS on VDD: resets and SR keepers
-set island $cursor
-zone_start
+well_open
 device XMR1  sg13_lv_pmos 2.0 0.13 1 DP VDD CLK
 device XMR3  sg13_lv_pmos 2.0 0.13 1 XA VDD CLK
 device XMR4  sg13_lv_pmos 2.0 0.13 1 XB VDD CLK
 device XMR2  sg13_lv_pmos 2.0 0.13 1 DN VDD CLK
 device XMSP2 sg13_lv_pmos 0.5 0.13 1 OUTP VDD OUTN
 device XMRP2 sg13_lv_pmos 0.5 0.13 1 OUTN VDD OUTP
-tap ntap VDD $zone [expr {$cursor - 0.45}]
-rect nwell [expr {$island - 0.4}] -2.0 $cursor [expr {$top - 0.06}]
+well_close VDD
 
 # PMOS on VNW: latch pair as ABBA, set devices and their load dummies
 set cursor [expr {$cursor + 2.6}]
-set island $cursor
-zone_start
+well_open
 device XM5a  sg13_lv_pmos 2.0 0.13 1 XA VDD XB
 device XM6a  sg13_lv_pmos 2.0 0.13 1 XB VDD XA
 device XM6b  sg13_lv_pmos 2.0 0.13 1 XB VDD XA
@@ -197,8 +203,7 @@ device XMSP1 sg13_lv_pmos 1.5 0.13 2 OUTP VDD XA
 device XMRP1 sg13_lv_pmos 1.5 0.13 2 OUTN VDD XB
 device XMDA  sg13_lv_pmos 1.0 0.13 1 OUTN OUTN XA
 device XMDB  sg13_lv_pmos 1.0 0.13 1 OUTP OUTP XB
-tap ntap VNW $zone [expr {$cursor - 0.45}]
-rect nwell [expr {$island - 0.4}] -2.0 $cursor [expr {$top - 0.06}]
+well_close VNW
 
 # SR latch NMOS and the well's hold capacitor
 set cursor [expr {$cursor + 1.5}]
