@@ -497,5 +497,8 @@ else
   echo "cal_ps = $&cal_ps"
   echo "decision_ps = $&decision_ps"
 end
+
+* CPU time
+shell python3 $ROOT/benches/cpu_time.py record cpu_s.txt
 .endc
 .end

@@ -195,7 +195,7 @@ The three slicers of one phase with their trim (slicer3) are drawn by ``layout/s
 
 .. image:: slicer3_layout.png
 
-The wiring on the integrating and latch nodes is about as large as their devices' capacitance, and the extracted slicer3 decides in 627 ps at tt against 326 ps for the schematic in the slicer3 bench, so that row stands in ``signoff/pending`` (doc/notes/slicer3-layout.md).
+The wiring on the integrating and latch nodes is about as large as their devices' capacitance, and the extracted slicer3 decides in 627 ps at tt against 326 ps for the schematic in the slicer3 bench (``signoff run signoff/slicer3.toml`` at commit 689050a, extracted slicer3 among schematic neighbours, and commit ba1e118, schematic), so that row stands in ``signoff/pending`` (doc/notes/slicer3-layout.md).
 
 5. Electrical characteristics
 =============================
@@ -430,4 +430,4 @@ Detailed routing leaves no violation and no antenna violation. The core holds 10
 8. Open items
 =============
 
-Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane with the extracted slicer3 carries PRBS7 without a bit error over 144 symbols at all four corners, but the spread of the slicers' sampling instants, 29 ps at ss_cold and 31 ps at ff_cold, misses its own row of 20 ps. The eye at the preamps' outputs, referred to SIG, falls 39.4 to 53.7 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The slicers' kick at each clock edge is the largest part of it, and three recorded changes to the preamps' loads and currents came no closer than 25 to 40 % (doc/notes/thr_preamp-output-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3 decides in 627 ps at tt in its own bench against 300, because its wiring adds about 35 fF to each integrating and latch node (section 4.1). The margin fault is not in place yet.
+Every row not yet met and every part not yet built is listed in ``signoff/pending``, which CI prints. The lane with the extracted slicer3 carries PRBS7 without a bit error over 144 symbols at all four corners, but the spread of the slicers' sampling instants, 29 ps at ss_cold and 31 ps at ff_cold, misses its own row of 20 ps. The eye at the preamps' outputs, referred to SIG, falls 39.4 to 53.7 % short of SIG's eye at its worst preamp, against 10 % (doc/notes/lane-preamp-eye.md). The slicers' kick at each clock edge is the largest part of it, and three recorded changes to the preamps' loads and currents came no closer than 25 to 40 % (doc/notes/thr_preamp-output-eye.md). The StrongARM decides in 291 to 397 ps against 300, and at ff_cold the MID and LO slicers' thresholds move with the other phase's decision. The margin at 1e-12 is under 4 mV at both slow corners, because the front end's ISI over 127 UI is larger than the plan allows. The drawn slicer3 decides in 627 ps at tt in its own bench against 300 (extracted, section 4.1), because its wiring adds about 35 fF to each integrating and latch node (section 4.1). The margin fault is not in place yet.

@@ -44,7 +44,7 @@ The table gives the specification's rows.
 
 The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. With the extracted slicer3 they spread by 18.25 ps at tt, 6.5 ps at ss_hot, 29 ps at ss_cold and 31 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ss_cold and ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.1 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 52.1 % (tt), 39.4 % (ss_hot), 41.8 % (ss_cold) and 53.7 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). With the extracted slicer3 every decision in the four lanes still reaches its demux input at least 408 ps before the capture edge (r9_capture_margin, 408 to 448 ps), and the lane takes 34 to 38 CPU minutes a corner (lane_cpu_s). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
 
-slicer3 is drawn in Magic from the kit's generators by `layout/slicer3.tcl` (below, `make layout-plot`), one row of devices a slicer under a channel of Metal3 tracks, and `signoff run signoff/slicer3.toml` finds no DRC error and an LVS match. It measures 197.2 x 94.2 µm (18,578 µm², slicer3.area_um2) and carries 2,245 fF of wiring over all its nets (slicer3.wiring_fF), of which about 35 fF sits on each of DP, DN, XA and XB of every slicer (extracted, same run). That wiring nearly doubles the decision time in the slicer3 bench, 627 ps at tt and 434 ps at ff_cold against 300, with wrong or unsettled decisions at ss_hot and ss_cold, so the row slicer3_decision stands in `signoff/pending` (doc/notes/slicer3-layout.md). The offset and slicer benches place the schematic slicer, because the specification judges the residual offset on a schematic block bench.
+slicer3 is drawn in Magic from the kit's generators by `layout/slicer3.tcl` (below, `make layout-plot`), one row of devices a slicer under a channel of Metal3 tracks, and `signoff run signoff/slicer3.toml` finds no DRC error and an LVS match. It measures 197.2 x 94.2 µm (18,578 µm², slicer3.area_um2) and carries 2,245 fF of wiring over all its nets (slicer3.wiring_fF), of which about 35 fF sits on each of DP, DN, XA and XB of every slicer (extracted, same run). That wiring nearly doubles the decision time in the slicer3 bench, 627 ps at tt and 434 ps at ff_cold against 300, with wrong or unsettled decisions at ss_hot and ss_cold (`signoff run signoff/slicer3.toml` at commit 689050a, extracted slicer3 among schematic neighbours, against 326 ps at tt for the schematic slicer3), so the row slicer3_decision stands in `signoff/pending` (doc/notes/slicer3-layout.md). The offset and slicer benches place the schematic slicer, because the specification judges the residual offset on a schematic block bench.
 
 ![slicer3 layout](doc/slicer3_layout.png)
 

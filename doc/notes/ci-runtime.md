@@ -93,3 +93,7 @@ The model bench is over its budget by a factor of two to three and holds 37 % of
 The runs held 620 place-minutes, or 78 minutes on 8 cores. The lanes at tt, ss_cold and ff_cold went over their 40 minutes of wall time (43.9, 44.0 and 44.3), and the model bench stays over its budget by a factor of about three.
 
 A scratch trial on the model bench's PRBS9 data run at ss_cold, on that run's deck, showed where its time goes. A longer largest time step (40 or 80 ps against 20) saved nothing (435 s of CPU against 427), because the truncation error sets the step. Without the held slicers, clock buffers and retime latches the run took 176 s. The held slicers are the preamps' real load, so they were kept.
+
+## 10. Clean-clone run at commit 9613fc6, extracted slicer3
+
+`.ci/run` in a clean clone with an empty HOME on 8 cores took 4,497 s (75 minutes) in all, against the 90 minutes that the budget gives the sign-off with the layout and the flow. It ended in SIGNOFF FAIL on the model bench's offset run at ss_cold (doc/notes/offset-wire-loads.md). The empyx configuration's rows took 4,196 s and its faults 215 s. slicer3's configuration ran beside it: its bench at the four corners took 1,802 s, DRC 21 s, LVS 2 s and its layout fault 7 s, and building the layout before sign-off took a few seconds. The lane, now with the extracted slicer3, printed 2,047 (ss_hot), 2,144 (ss_cold), 2,153 (tt) and 2,288 CPU s (ff_cold), 34 to 38 minutes a corner, and the lanes at ss_hot and ss_cold printed 2,710 and 2,746 s of wall time. The wall times of the lanes at tt and ff_cold and of the other benches were not read before that run's folder was removed. The slicer3 bench printed no CPU time in that run, and prints slicer3_cpu_s since.
