@@ -21,6 +21,7 @@ from model.blocks import (CLOCK_EDGE, DAC_BOTTOM, EDGE, KINDS, OPTIONS, RAMP, SL
 from model.fitted import FittedLink, LaneModel, run_data
 from model.slicers import TRIM_RATIO, TRIM_STRENGTH, offset_from_step
 from model.spice import SpiceError, run_ngspice
+from benches.lane_checker import SYMBOLS_A_PAIR, checker_counts
 from benches.training import TrainingError, train
 from model.waveform import MeasureError, read_wrdata, value_at
 
@@ -267,8 +268,7 @@ def demux_decisions(data, vdd, placement, after):
     edges later. The alignment is fixed by the clocks, never searched.
     """
     time = data["time"]
-    reads = timing.crossings(time, data["v(ck250)"], vdd / 2, -1)
-    reads = reads[reads > after]
+    reads, words = read_words(data, vdd, after)
     captures = timing.crossings(time, data["v(ck2)"], vdd / 2, 0)
     # A lone pulse reaches CKB0 about 1 ns into the run, while IDLE is still
     # high, and must not be taken as the cause of a capture after wake.
@@ -277,11 +277,11 @@ def demux_decisions(data, vdd, placement, after):
     if captures.size == 0:
         raise MeasureError("CK2 never moves, so no CK250 fall meets a CK2 edge")
     decided = []
-    for read in reads:
+    for read, value in zip(reads, words):
         nearest = int(np.argmin(np.abs(captures - read)))
         if abs(captures[nearest] - read) > 0.2e-9:
             raise MeasureError(f"the CK250 fall at {read:.4e} s meets no CK2 edge")
-        word = [value_at(time, data[f"v(d{index})"], read) > vdd / 2 for index in range(24)]
+        word = [bool(value >> index & 1) for index in range(24)]
         for slot in range(4):
             capture = nearest - DEMUX_EDGES + slot
             if capture < 0:
@@ -298,6 +298,34 @@ def demux_decisions(data, vdd, placement, after):
                     level = -1
                 decided.append((index, read, level))
     return ordered(decided, "D[23:0]")
+
+
+def read_words(data, vdd, after):
+    """D[23:0] at every CK250 fall after a time, as 24-bit words."""
+    time = data["time"]
+    reads = timing.crossings(time, data["v(ck250)"], vdd / 2, -1)
+    reads = reads[reads > after]
+    words = np.zeros(reads.size, dtype=np.int64)
+    for index in range(24):
+        words |= (value_at(time, data[f"v(d{index})"], reads) > vdd / 2).astype(np.int64) << index
+    return reads, words
+
+
+def checker_figures(data, vdd, wake, folder):
+    """D[23:0] from wake through the logic's own decode and PRBS7 checker.
+
+    The checker needs no alignment. Its mismatches are summed over the pairs
+    of words read after the wake limit, a wrong bit counted up to three
+    times, as ERRORS counts them.
+    """
+    reads, words = read_words(data, vdd, wake)
+    later, mismatches = checker_counts(words, folder)
+    counted = (later >= 1) & (reads[np.maximum(later - 1, 0)] > wake + WAKE_LIMIT)
+    figure("checker_errors", int(mismatches[counted].sum()))
+    figure("checker_symbols", SYMBOLS_A_PAIR * int(np.count_nonzero(counted)))
+    say(f"the logic's checker finds {int(mismatches[counted].sum())} mismatches in "
+        f"{SYMBOLS_A_PAIR * int(np.count_nonzero(counted))} symbols after the wake limit, "
+        f"{int(mismatches.sum())} in all {SYMBOLS_A_PAIR * later.size} symbols from wake")
 
 
 def ordered(decided, where):
@@ -462,12 +490,12 @@ def bench_parts(arguments, folder, vdd, corner, lane, watch):
     data, cpu = lane_run(lane, folder / "lane", vdd, symbols, edge, skew, code_word, trims)
     watch.lap("transient")
     status = max(status, lane_figures(data, vdd, symbols, placement, t_sample, model, lane.metered, thresholds,
-                                      corner, arguments.plot))
+                                      corner, folder / "checker", arguments.plot))
     watch.lap("figures")
     return status
 
 
-def lane_figures(data, vdd, symbols, placement, t_sample, model, metered, thresholds, corner, plot=None):
+def lane_figures(data, vdd, symbols, placement, t_sample, model, metered, thresholds, corner, folder, plot=None):
     """Every figure of the transistor lane run; 1 where the check ran too short."""
     status = 0
     first = placement.first
@@ -506,6 +534,12 @@ def lane_figures(data, vdd, symbols, placement, t_sample, model, metered, thresh
     say(f"{counted.size} symbols ({2 * counted.size} bits) compared on D[23:0] from symbol "
         f"{counted[0]}, aligned by the clocks; a search would align them at PRBS7 offset {searched}, "
         f"the clocks give {counted[0] % prbs.PRBS7_PERIOD}; a short run proves no low error rate")
+
+    # the same D words through the logic
+    try:
+        checker_figures(data, vdd, wake, folder)
+    except MeasureError as error:
+        say(f"D[23:0] not checked by the logic's checker: {error}")
 
     # eye at SIG over the symbols of the bit count
     settled, last = int(counted[0]), int(counted[-1]) + 1

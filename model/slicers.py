@@ -187,13 +187,16 @@ class Slicers:
     """
 
     def __init__(self, seed=1, raw=None, run=None, extra_loss_db=0.0, compression=COMPRESSION,
-                 samples=None, step=DAC_STEP, strength=TRIM_STRENGTH, trim_ratio=TRIM_RATIO):
+                 samples=None, step=DAC_STEP, strength=TRIM_STRENGTH, trim_ratio=TRIM_RATIO, symbol_of=SYMBOL_OF):
         self.rng = np.random.default_rng(seed)
         self.raw = self.rng.normal(0.0, SIGMA_RAW, 6) if raw is None else np.asarray(raw, dtype=float)
         self.run = np.zeros(6) if run is None else np.asarray(run, dtype=float)
         if self.raw.shape != (6,) or self.run.shape != (6,):
             raise MeasureError("raw and run offsets need one value for each of the six slicers")
         self.step, self.strength, self.trim_ratio = step, strength, trim_ratio
+        self.symbol_of = np.asarray(symbol_of)
+        if self.symbol_of.shape != (6, 4) or sorted(self.symbol_of.ravel()) != sorted(SYMBOL_OF.ravel()):
+            raise MeasureError("the symbol order needs each of the eight symbols of a word on three slicers")
 
         # measured SIG at the symbols of one PRBS7 period, or the model's own link
         if samples is None:
@@ -222,7 +225,7 @@ class Slicers:
     def word(self, code_word, trim_word, short=False, cal=False):
         """D[23:0] for one CK250 cycle, bit 4 * slicer + slot."""
         vth = self.thresholds(code_word)
-        index = (self.symbol + SYMBOL_OF) % PERIOD
+        index = (self.symbol + self.symbol_of) % PERIOD
         self.symbol = (self.symbol + 8) % PERIOD
 
         # With CAL both inputs sit on the slicer's own threshold.

@@ -332,9 +332,9 @@ class FlatModel:
         return LANE_LEVELS[np.asarray(symbols)]
 
 
-def lane_figures_of(data, symbols, placement, capsys):
+def lane_figures_of(data, symbols, placement, capsys, folder):
     from benches.lane import lane_figures
-    status = lane_figures(data, 1.2, symbols, placement, 200e-12, FlatModel(), [], LANE_THRESHOLDS, "test")
+    status = lane_figures(data, 1.2, symbols, placement, 200e-12, FlatModel(), [], LANE_THRESHOLDS, "test", folder)
     printed = {}
     for line in capsys.readouterr().out.splitlines():
         if " = " in line:
@@ -352,16 +352,19 @@ def wide_lane():
     return placement, symbols, lane_waveforms(placement, symbols)
 
 
-def test_lane_figures_printed_beyond_20_ps_of_spread(wide_lane, capsys):
+def test_lane_figures_printed_beyond_20_ps_of_spread(wide_lane, capsys, tmp_path):
     from benches.lane import T_WAKE, WAKE_LIMIT, demux_decisions
     placement, symbols, data = wide_lane
-    status, printed = lane_figures_of(data, symbols, placement, capsys)
+    status, printed = lane_figures_of(data, symbols, placement, capsys, tmp_path)
     assert status == 0
-    for name in ("bit_errors", "symbols_checked", "eye_min_mv", "eye_mid_width_ui", "eye_model_error_pct",
-                 "wake_ns", "capture_margin_ps", "power_mw", "preamp_eye_shortfall_pct"):
+    for name in ("bit_errors", "symbols_checked", "checker_errors", "checker_symbols", "eye_min_mv",
+                 "eye_mid_width_ui", "eye_model_error_pct", "wake_ns", "capture_margin_ps", "power_mw",
+                 "preamp_eye_shortfall_pct"):
         assert name in printed
     assert printed["bit_errors"] == 0
     assert printed["symbols_checked"] >= 127
+    assert printed["checker_errors"] == 0
+    assert printed["checker_symbols"] >= 127
     assert printed["symbols_eyed"] == printed["symbols_checked"]
     assert printed["capture_margin_ps"] == pytest.approx(500, abs=2)
     assert printed["power_mw"] == pytest.approx(1.2, rel=1e-3)

@@ -41,6 +41,11 @@ SEED = 1
 # CK250 against CLK_REF, set by the runner for each pass of the bench
 PHASE_NS = float(os.environ.get("LOGIC_PHASE_NS", "0"))
 
+# Symbol of each slicer's decision in each slot of D[23:0] as the transistor
+# lane delivers it. A 180 degree decision leaves its two retime latches with
+# the 0 degree decision of the next CKB0 rise, so it is the earlier symbol.
+LANE_ORDER = np.array([[2 * slot + 1 - slicer // 3 for slot in range(4)] for slicer in range(6)])
+
 
 # ------------------------------------------------------------------------------
 # Lane model and bus
@@ -559,6 +564,17 @@ async def case15_refine_timeout(dut):
     loads = bench.loads_after(failed)
     dut._log.info(f"{len(loads)} loads in 40 us of FAIL")
     assert not loads, f"loads in FAIL: {loads[:4]}"
+
+
+@cocotb.test()
+async def case16_lane_order(dut):
+    """D[23:0] in the transistor lane's symbol order trains, locks and checks clean."""
+    model = slicers.Slicers(seed=SEED, symbol_of=LANE_ORDER)
+    bench = await start(dut, model)
+    await release(bench)
+    state = await bench.wait_state({RUN, FAIL})
+    assert state == RUN, f"ended in {STATES[state]}, {cause_text(await bench.read(CAUSE))}"
+    await check_run(bench)
 
 
 async def flipped_errors(bench, count=10):
