@@ -43,7 +43,7 @@ The pins of ``rx_lane`` are listed below.
      - threshold codes: [5:0] LO, [11:6] MID, [17:12] HI
    * - D[23:0]
      - out
-     - decisions at 250 Mb/s: D[4k+3:4k] from demux k (k = 0 to 5: 0 degree LO, MID, HI, then 180 degree LO, MID, HI), D[4k] the earliest
+     - decisions at 250 Mb/s: D[4k+3:4k] from demux k (k = 0 to 5: 0 degree LO, MID, HI, then 180 degree LO, MID, HI), D[4k] the earliest slot, and in each slot the 180 degree decision is the earlier symbol
    * - CK250
      - out
      - 250 MHz word clock, the logic samples D on its falling edge

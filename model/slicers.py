@@ -35,8 +35,9 @@ TRIM_STRENGTH = {"lo": 0.301, "mid": 0.350, "hi": 0.270}
 SLICERS = [f"s{degrees}{kind}" for degrees in (0, 180) for kind in KINDS]
 PERIOD = prbs.PRBS7_PERIOD
 
-# symbol of each slicer's four decisions in one CK250 cycle
-SYMBOL_OF = np.array([[2 * slot + slicer // 3 for slot in range(4)] for slicer in range(6)])
+# symbol of each slicer's four decisions in one CK250 cycle, the 180 degree
+# decision the earlier of each slot
+SYMBOL_OF = np.array([[2 * slot + 1 - slicer // 3 for slot in range(4)] for slicer in range(6)])
 BIT_WEIGHT = np.array([1 << bit for bit in range(24)], dtype=np.int64)
 
 

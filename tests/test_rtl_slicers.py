@@ -74,10 +74,11 @@ def quiet_model(raw):
 
 
 def test_word_bit_order():
-    # LO at -200 mV, MID at 0, HI at +200 mV; only symbol 0 lies above MID
+    # LO at -200 mV, MID at 0, HI at +200 mV; only symbol 0 lies above MID,
+    # and the 180 degree MID slicer decides it in slot 0
     code_word = 48 << 12 | 32 << 6 | 15
     model = quiet_model(np.zeros(6))
-    assert model.word(code_word, 0) == 0x00F01F
+    assert model.word(code_word, 0) == 0x01F00F
     assert model.word(code_word, 0) == 0x00F00F
 
 
@@ -99,6 +100,15 @@ def test_trim_cancels_offset_in_calibration():
 def test_wrong_offset_count_fails():
     with pytest.raises(MeasureError):
         slicers.Slicers(raw=[0.0] * 5)
+
+
+def test_symbol_order_must_cover_the_word():
+    order = slicers.SYMBOL_OF.copy()
+    order[0, 0] = order[0, 1]
+    with pytest.raises(MeasureError):
+        slicers.Slicers(symbol_of=order)
+    with pytest.raises(MeasureError):
+        slicers.Slicers(symbol_of=slicers.SYMBOL_OF[:, :3])
 
 
 LAW = {"lo": 0.1, "mid": 0.1, "hi": 0.2}
