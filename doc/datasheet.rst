@@ -215,6 +215,11 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - 0 in 144 symbols at each of tt, ss_hot, ss_cold and ff_cold
      - every corner
      - schematic lane
+   * - Mismatches of the logic's own PRBS7 checker on D[23:0] (design review)
+     - 0 in at least 127 symbols
+     - 0 in 144 symbols at tt, ss_hot and ss_cold and 0 in 128 at ff_cold, the D[23:0] words of the lane runs at commit db07905 through the logic of commit e8be0df
+     - every corner
+     - extracted slicer3 lane, logic in Icarus
    * - Smallest eye at SIG
      - at least 50 mV
      - 106.2 mV (tt), 92.0 mV (ss_hot), 88.3 mV (ss_cold), over the 144 symbols of the bit count
@@ -337,7 +342,7 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - model estimate
    * - Logic bench cases failed
      - 0 of at least 4
-     - 0 of 45 (15 cases at three phases of CK250)
+     - 0 of 48 (16 cases at three phases of CK250, logic bench at commit e8be0df)
      - none
      - logic on Icarus around the slicer model
 
@@ -406,11 +411,11 @@ The training logic is synthesisable SystemVerilog in ``rtl/``, one module a file
      - ERRORS, SYMBOLS
      - checker totals, read as zero until the first count window of RUN returns
 
-After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle WAKE and RUN with the codes kept. RSTB is pulsed only after reset, so the divider keeps its phase through idle. Calibration asserts SHORT and CAL with every threshold at its working code, and two binary searches find the lowest and highest trim at which a slicer's share of ones is one half. Each search keeps the code on either side of its crossing whose share lies nearer one half, and the trim is set midway. Adaptation balances the counts on either side of each threshold, and REFINE aligns the two phases of each level within one code, moving each phase's trim by one step for each half code between their eye centres, and flags a range narrower than 10 codes. A step that does not finish within its time-out ends in FAIL with its cause. Calibration and adaptation stop when the sequencer leaves their step, and no code or trim is loaded in FAIL. The logic bench on Icarus (``make logic``) runs fifteen cases around the slicer model at each of three phases of CK250 against CLK_REF. Among them are a slicer offset beyond the trim range, a reset with no unknown output, a 30 mV offset whose trim strength differs between VZERO and its working level, offsets between two trim codes, a wake after idle, and a restart and a time-out in REFINE. The training trace of its bring-up case is shown below.
+After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle WAKE and RUN with the codes kept. RSTB is pulsed only after reset, so the divider keeps its phase through idle. Calibration asserts SHORT and CAL with every threshold at its working code, and two binary searches find the lowest and highest trim at which a slicer's share of ones is one half. Each search keeps the code on either side of its crossing whose share lies nearer one half, and the trim is set midway. Adaptation balances the counts on either side of each threshold, and REFINE aligns the two phases of each level within one code, moving each phase's trim by one step for each half code between their eye centres, and flags a range narrower than 10 codes. A step that does not finish within its time-out ends in FAIL with its cause. Calibration and adaptation stop when the sequencer leaves their step, and no code or trim is loaded in FAIL. The logic bench on Icarus (``make logic``) runs sixteen cases around the slicer model at each of three phases of CK250 against CLK_REF. Among them are a slicer offset beyond the trim range, D[23:0] in the transistor lane's symbol order, a reset with no unknown output, a 30 mV offset whose trim strength differs between VZERO and its working level, offsets between two trim codes, a wake after idle, and a restart and a time-out in REFINE. The training trace of its bring-up case is shown below.
 
 .. image:: training_trace.png
 
-The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (``make flow``, bench ``flow``), with CK250 at 4 ns and CLK_REF at 8 ns, each crossing bounded by one period of its receiving clock, D[23:0] 0.10 to 0.50 ns after the CK250 rise, and a derate of 0.95 early and 1.05 late on cell and net delays. OpenSTA times the routed layout with its extracted parasitics at each Liberty corner alone. The flow bench in CI's clean-clone run at commit 2114ced gave the figures below (4 threads on a shared machine, 1,613 s wall).
+The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (``make flow``, bench ``flow``), with CK250 at 4 ns and CLK_REF at 8 ns, each crossing bounded by one period of its receiving clock, D[23:0] 0.10 to 0.50 ns after the CK250 rise, and a derate of 0.95 early and 1.05 late on cell and net delays. OpenSTA times the routed layout with its extracted parasitics at each Liberty corner alone. The flow bench, run by ``signoff sim`` at commit e8be0df, gave the figures below (4 threads on a machine shared with four lane runs, 1,196 s wall).
 
 .. list-table::
    :header-rows: 1
@@ -419,13 +424,13 @@ The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (`
      - Slow (1.08 V, 125 °C)
      - Fast (1.32 V, −40 °C)
    * - Worst setup slack
-     - 0.186 ns
-     - 1.594 ns
+     - 0.234 ns
+     - 1.595 ns
    * - Worst hold slack
-     - 0.254 ns
-     - 0.095 ns
+     - 0.259 ns
+     - 0.078 ns
 
-Detailed routing leaves no violation and no antenna violation. The core holds 10,209 cells, 961 of them flops, in 394,861 µm².
+Detailed routing leaves no violation and no antenna violation. The core holds 10,184 cells, 961 of them flops, in 394,861 µm².
 
 8. Open items
 =============

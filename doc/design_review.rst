@@ -419,3 +419,9 @@ The drawn slicer3 was read against its extracted netlist (the capacitance of eac
      - LVS against the schematic of slicer3 and slicer.
      - fault ``slicer3_trim_gate`` (``tests/faults/slicer3_trim_gate.patch``), caught by ``lvs``
      - built; caught
+   * - R55
+     - therm2gray took each slot's 0 degree decision first, but the lane delivers the 180 degree one first.
+     - serious
+     - The 180 degree decision first in therm2gray and the slicer model.
+     - rows ``lane_checker_errors`` and ``lane_checker_symbols``, logic ``case16_lane_order``
+     - built, met

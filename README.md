@@ -25,6 +25,7 @@ The table gives the specification's rows.
 |---|---|---|---|---|---|
 | prbs_errors_tt, prbs_errors | 0 bits | 0 in 144 symbols (288 bits) at each of tt, ss_hot, ss_cold and ff_cold | every corner | transistors, extracted slicer3 | met |
 | prbs_symbols_tt, prbs_symbols | at least 127 | 144 at each corner | every corner | transistors | met |
+| lane_checker_errors, lane_checker_symbols (own rows) | 0 errors in at least 127 symbols | 0 in 144 symbols at tt, ss_hot and ss_cold and 0 in 128 at ff_cold (the D[23:0] words of the lane runs at commit db07905 through the logic of commit e8be0df, by the bench's own checker code), against 147, 147, 148 and 129 with the logic of db07905 | every corner | transistors, extracted slicer3, logic in Icarus | met |
 | eye_min_slow | at least 50 mV | 92.3 mV (ss_hot), 88.7 mV (ss_cold) at SIG over the 144 symbols of the bit count | slow | transistors, extracted slicer3 | met |
 | energy_tt | at most 8 pJ/bit | 4.76 pJ/bit | tt | transistors, extracted slicer3 | met |
 | wake_slow | at most 50 ns | 14.3 ns (ss_hot), 20.3 ns (ss_cold) on D[23:0] | slow | transistors, extracted slicer3 | met |
@@ -36,13 +37,13 @@ The table gives the specification's rows.
 | ctle_boost_slow | at least 6 dB | 6.12 dB (ss_hot), 6.24 dB (ss_cold) | slow | schematic | met |
 | margin_slow | at least 4 mV | -1.88 to 4.13 mV over 8 samples at each slow corner | slow | model | unmet, pending |
 | logic_failures | 0 cases | 0 | none | logic bench on the slicer model | met |
-| logic_cases | at least 4 | 45 (15 cases at three phases of CK250) | none | logic bench on the slicer model | met |
-| setup_slack_slow, setup_slack_fast | at least 0 ns | 0.186 ns (slow), 1.594 ns (fast) | flow | routed logic, OpenSTA with a 5 % derate | met |
-| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.254 ns (slow), 0.095 ns (fast) | flow | routed logic, OpenSTA with a 5 % derate | met |
-| route_violations | 0 | 0 | flow | routed logic | met |
-| logic_area (stretch) | none | 394,861 µm² of core, 10,209 cells, 961 flops | flow | routed logic | printed |
+| logic_cases | at least 4 | 48 (16 cases at three phases of CK250, logic bench at commit e8be0df) | none | logic bench on the slicer model | met |
+| setup_slack_slow, setup_slack_fast | at least 0 ns | 0.234 ns (slow), 1.595 ns (fast), flow bench at commit e8be0df | flow | routed logic, OpenSTA with a 5 % derate | met |
+| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.259 ns (slow), 0.078 ns (fast), flow bench at commit e8be0df | flow | routed logic, OpenSTA with a 5 % derate | met |
+| route_violations | 0 | 0, flow bench at commit e8be0df | flow | routed logic | met |
+| logic_area (stretch) | none | 394,861 µm² of core, 10,184 cells, 961 flops, flow bench at commit e8be0df | flow | routed logic | printed |
 
-The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. With the extracted slicer3 they spread by 18.25 ps at tt, 6.5 ps at ss_hot, 29 ps at ss_cold and 31 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ss_cold and ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.1 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 52.1 % (tt), 39.4 % (ss_hot), 41.8 % (ss_cold) and 53.7 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). With the extracted slicer3 every decision in the four lanes still reaches its demux input at least 408 ps before the capture edge (r9_capture_margin, 408 to 448 ps), and the lane takes 34 to 38 CPU minutes a corner (lane_cpu_s). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
+The lane bench also passes the D[23:0] words read after wake through empyx_logic compiled in Icarus, so the logic's own decode and PRBS7 checker judge the lane's data beside the bench's count by the clocks (doc/notes/logic-symbol-order.md). The lane measures each slicer's sampling instant on SIG's rising and on its falling edges, on a deck of the afe, the preamps, the clock buffers, the slicers and the retime latches, and places each phase's clock at the mean of its three apertures. With the extracted slicer3 they spread by 18.25 ps at tt, 6.5 ps at ss_hot, 29 ps at ss_cold and 31 ps at ff_cold, where the HI preamp is slower than MID, so r31_aperture_spread (20 ps) is unmet at ss_cold and ff_cold, and the lane carries PRBS7 without error there too (doc/notes/lane-slicer-aperture.md). The clocks sit at the instant of the link model fitted on a PRBS9 run of the front end, whose smallest eye agrees with the transistors' within 3.1 % at every corner, against 40.2 % at ss_cold for the earlier isolated-pulse model (doc/notes/model-fitted-response.md). The eyes at SIG are measured over the symbols of the bit count, after the wake limit. The eye at each preamp's output, referred to SIG through its gain at the crossing, falls 52.1 % (tt), 39.4 % (ss_hot), 41.8 % (ss_cold) and 53.7 % (ff_cold) short of SIG's eye at the same instants against the 10 % of row r44_preamp_eye, because the referred output eyes are largest 40 to 80 ps after the slicers sample them and each clock edge notches the outputs (doc/notes/lane-preamp-eye.md). The notch is the largest term at every corner, and three recorded attempts on the preamps' loads and currents gave at best 35.8, 25.2, 25.6 and 39.8 % at 2.4 times the preamps' power, with a wider aperture spread, so none was kept (doc/notes/thr_preamp-output-eye.md). With the extracted slicer3 every decision in the four lanes still reaches its demux input at least 408 ps before the capture edge (r9_capture_margin, 408 to 448 ps), and the lane takes 34 to 38 CPU minutes a corner (lane_cpu_s). The margin at 1e-12 stays under 4 mV at both slow corners, because the ISI sum over 127 UI is 0.20 to 0.24 of the main cursor there against the plan's 0.193. The eyes at tt and ss_cold below come from the lanes of that run, and after them the fitted model's eyes and margin at ss_cold against the sampling instant (model estimate, 1.5 mV rms noise, 5 ps rms jitter, no offset). The lane's trims and thresholds are the codes that the training logic found in Icarus on the model of that corner, fed with the raw offsets of a calibration run through CAL at that corner. Two mismatch samples of the calibrated lane at ss_cold, trimmed by up to 14 steps, each carried 144 symbols without error (`make lane-mismatch` at commit d3d4202, before the slicer deck, doc/notes/lane-mismatch.md).
 
 slicer3 is drawn in Magic from the kit's generators by `layout/slicer3.tcl` (below, `make layout-plot`), one row of devices a slicer under a channel of Metal3 tracks, and `signoff run signoff/slicer3.toml` finds no DRC error and an LVS match. It measures 197.2 x 94.2 µm (18,578 µm², slicer3.area_um2) and carries 2,245 fF of wiring over all its nets (slicer3.wiring_fF), of which about 35 fF sits on each of DP, DN, XA and XB of every slicer (extracted, same run). That wiring nearly doubles the decision time in the slicer3 bench, 627 ps at tt and 434 ps at ff_cold against 300, with wrong or unsettled decisions at ss_hot and ss_cold (`signoff run signoff/slicer3.toml` at commit 689050a, extracted slicer3 among schematic neighbours, against 326 ps at tt for the schematic slicer3), so the row slicer3_decision stands in `signoff/pending` (doc/notes/slicer3-layout.md). The offset and slicer benches place the schematic slicer, because the specification judges the residual offset on a schematic block bench.
 
@@ -81,7 +82,7 @@ Other targets are `make layout` for the slicer3 layout (`build/layout/slicer3.gd
 |---|---|
 | analog/ | one subcircuit a file, and the levels afe, slicer3 and rx_lane |
 | layout/ | Magic script of the slicer3 layout, its EXTBlock step and its picture |
-| benches/ | ngspice decks, the lane, model and training scripts, the generated channel ladder and the wake bench's transmitter |
+| benches/ | ngspice decks, the lane, model and training scripts, the lane's checker harness, the generated channel ladder and the wake bench's transmitter |
 | model/ | channel model, transmitter, link model, block runs and measurements, slicer model for the logic bench |
 | rtl/ | SystemVerilog training logic |
 | flow/ | stock OpenROAD flow configuration, constraints, timing script and the flow bench |

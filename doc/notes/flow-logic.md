@@ -75,6 +75,8 @@ In run B the worst setup path at the slow corner runs inside the PRBS checker, f
 
 REFINE's trim step was then changed to one step a half code (doc/notes/logic-refine-trim-step.md). The flow bench on that RTL in CI's clean-clone run at commit 2114ced gave 0.186 ns of setup slack and 0.254 ns of hold slack at the slow corner, 1.594 ns and 0.095 ns at the fast corner, no routing violation, 394,861 µm² and 10,209 cells with 961 flops, in 1,613 s of wall time and 3,296 s of CPU time on 4 threads. The same figures came from a run of the bench alone at commit 077c6df.
 
+therm2gray then took the 180° decision of each slot as the earlier symbol (doc/notes/logic-symbol-order.md). The flow bench on that RTL, run by `signoff sim signoff/empyx.toml flow` at commit e8be0df with 4 threads while four lane runs shared the machine, gave 0.234 ns of setup slack and 0.259 ns of hold slack at the slow corner, 1.595 ns and 0.078 ns at the fast corner, no routing violation, 394,861 µm² and 10,184 cells with 961 flops, in 1,196 s of wall time and 3,533 s of CPU time.
+
 ## 5. Run time
 
 Detailed routing takes most of the time, 841 s of the 1,009 s that the stock flow spent in run B, and the timing of both corners about 40 s more. The bench's own `minutes = 60` is a guard against a hung run and no budget.
