@@ -415,7 +415,7 @@ After reset the sequencer runs WAKE, CAL, ADAPT, REFINE and RUN, and after idle 
 
 .. image:: training_trace.png
 
-The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (``make flow``, bench ``flow``), with CK250 at 4 ns and CLK_REF at 8 ns, each crossing bounded by one period of its receiving clock, D[23:0] 0.10 to 0.50 ns after the CK250 rise, and a derate of 0.95 early and 1.05 late on cell and net delays. OpenSTA times the routed layout with its extracted parasitics at each Liberty corner alone. The flow bench, run by ``signoff sim`` at commit e8be0df, gave the figures below (4 threads on a machine shared with four lane runs, 1,196 s wall).
+The logic goes through the kit's stock OpenROAD flow with platform ihp-sg13g2 (``make flow``, bench ``flow``), with CK250 at 4 ns and CLK_REF at 8 ns, each crossing bounded by one period of its receiving clock, an input delay of 0.10 to 0.50 ns on D[23:0] after the CK250 rise, and a derate of 0.95 early and 1.05 late on cell and net delays. The 0.10 ns minimum is an assumed hold bound and not the lane's timing. At the lane's pins D[23:0] can begin to change as early as the CK250 rise (doc/notes/flow-logic.md, section 2), which the hold slack of D covers, because the logic captures D on the CK250 fall. OpenSTA times the routed layout with its extracted parasitics at each Liberty corner alone. The flow bench, run by ``signoff sim`` at commit e8be0df, gave the figures below (4 threads on a machine shared with four lane runs, 1,196 s wall).
 
 .. list-table::
    :header-rows: 1

@@ -425,3 +425,9 @@ The drawn slicer3 was read against its extracted netlist (the capacitance of eac
      - The 180 degree decision first in therm2gray and the slicer model.
      - rows ``lane_checker_errors`` and ``lane_checker_symbols``, logic ``case16_lane_order``
      - built, met
+   * - R56
+     - The flow's 0.10 ns minimum delay on D[23:0] read as the lane's timing, but D can change at the CK250 rise.
+     - minor
+     - Documented as an assumed hold bound.
+     - flow bench, hold slack of D
+     - built; 1.753 ns at the fast corner

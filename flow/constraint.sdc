@@ -24,9 +24,11 @@ set_false_path -hold -from [get_clocks CLK_REF] -to [get_clocks CK250]
 # ------------------------------------------------------------------------------
 # Lane data
 # ------------------------------------------------------------------------------
-# D[23:0] leaves the demux4 output latches 0.12 to 0.37 ns after the CK4 rise,
-# which is CK250, and is sampled at the CK250 fall. The maximum adds 0.13 ns
-# for the wires from the demuxes.
+# D[23:0] leaves the demux4 output latches 0.12 to 0.37 ns after the CK4 rise
+# on the demux bench, and is sampled at the CK250 fall. The maximum adds
+# 0.13 ns for the wires from the demuxes. The minimum is an assumed hold
+# bound and not the lane's timing. At the lane's pins D can begin to change
+# as early as the CK250 rise, which the hold slack of D covers.
 set_input_delay -clock CK250 -max 0.50 [get_ports {d[*]}]
 set_input_delay -clock CK250 -min 0.10 [get_ports {d[*]}]
 

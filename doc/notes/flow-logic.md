@@ -31,7 +31,7 @@ Yosys's abc needs `TMPDIR=/tmp`, which the make target sets.
 
 The two clocks are unrelated. Every path between them ends in a two-flop synchronizer or carries a value held under request and acknowledge, and the acknowledge passes two flops of the receiving clock before the value is used. Each crossing is therefore bounded by one period of the receiving clock with `set_max_delay -ignore_clock_latency` (8 ns into CLK_REF, 4 ns into CK250) and has no hold check. A first run bounded both directions by 4 ns. The logic before its repairs then fed its 72-bit decision count from the CK250 flops straight into the search logic of thr_adapt, and that path missed the bound by 2.7 ns in the flow's own repair after global routing, so the run was stopped and the bound into CLK_REF was set to the CLK_REF period.
 
-D[23:0] comes from the demux4 output latches, which change at the CK4 rise, and the logic samples it at the CK250 fall. On the demux bench the change comes 0.12 to 0.37 ns after the CK4 rise, at least 1.63 ns before the CK4 fall and at least 2.12 ns after it (q_setup_ns and q_hold_ns in "clk_div and demux4: clocking and timing", section 4, schematic). The input delay is 0.10 ns minimum and 0.50 ns maximum after the CK250 rise, which leaves 0.13 ns for the wires from the demuxes. The first demux stage captures at least 300 ps away from a change of its data (finding R9, 409 to 437 ps at tt, ss_hot and ss_cold on the lane bench of CI's clean-clone run at commit 9d5b793, schematic), so D carries the decided bits and only the output latch sets its timing.
+D[23:0] comes from the demux4 output latches, which change at the CK4 rise, and the logic samples it at the CK250 fall. On the demux bench the change comes 0.12 to 0.37 ns after the CK4 rise, at least 1.63 ns before the CK4 fall and at least 2.12 ns after it (q_setup_ns and q_hold_ns in "clk_div and demux4: clocking and timing", section 4, schematic). The input delay is 0.10 ns minimum and 0.50 ns maximum after the CK250 rise, which leaves 0.13 ns for the wires from the demuxes. The 0.10 ns minimum is an assumed hold bound and not the lane's timing. At the lane's pins, with the channel, the bench transmitter and the extracted slicer3, D[23:0] leaves 10 % of its swing 0.012 to 0.18 ns after CK250 crosses VDD/2 and crosses VDD/2 itself 0.104 to 0.33 ns after it, the earliest at ff_cold (lane bench at commit db07905 at tt, ss_hot, ss_cold and ff_cold, read from the waveforms after wake), so D can begin to change as early as the CK250 rise. The hold slack of D covers this, because D is captured on the CK250 fall. OpenSTA on the routed logic of the flow bench at commit e8be0df gives 1.753 ns of hold slack on D with the fast library, so a change at the CK250 rise itself, 0.10 ns before the bound, would still leave about 1.65 ns. The first demux stage captures at least 300 ps away from a change of its data (finding R9, 409 to 437 ps at tt, ss_hot and ss_cold on the lane bench of CI's clean-clone run at commit 9d5b793, schematic), so D carries the decided bits and only the output latch sets its timing.
 
 The repaired logic inverts CK250 once, and every flop of that domain is a rising-edge flop on the inverted clock (CK250' in the timing reports). The stock clock-tree step would clone that inverter beside every flop it drives, so `flow/cts_pre.tcl` turns the cloning off and the tree is built below the one inverter. The logic before its repairs had a clock inverter at each of its falling-edge flops, which gave 415 warnings (CTS-0041) of clock nets with one sink.
 
