@@ -399,8 +399,11 @@ def channel_drive(common, points):
 # ------------------------------------------------------------------------------
 # Slicer deck
 # ------------------------------------------------------------------------------
-APERTURE_OPEN  = -400e-12      # first aim of SIG's edge after the 0 degree clock
-APERTURE_CLOSE = 0.0
+# The lanes' instants lie between about -80 and +10 ps, and one that falls
+# in the last coarse cycle leaves its fine bracket short, so the window runs
+# well past both ends.
+APERTURE_OPEN  = -300e-12      # first aim of SIG's edge after the 0 degree clock
+APERTURE_CLOSE = 100e-12
 COARSE_STEP    = 25e-12
 FINE_STEP      = 2.5e-12
 FINE_MARGIN    = 2             # fine steps beyond each coarse bracket

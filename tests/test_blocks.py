@@ -203,6 +203,18 @@ def test_fine_sweep_of_swapped_slicers_follows_them():
     assert found["s0hi"] == pytest.approx(40e-12, abs=1.5e-12)
 
 
+def test_bench_window_brackets_early_and_late_instants():
+    # instants at the ends of those seen in the lanes, -80 ps and +10 ps
+    coarse = np.arange(blocks.APERTURE_OPEN, blocks.APERTURE_CLOSE + blocks.COARSE_STEP / 2, blocks.COARSE_STEP)
+    instants = dict(APERTURES, s0lo=10e-12, s0mid=-80e-12, s180hi=10e-12, s180lo=-80e-12)
+    data, targets, offsets = aperture_waveforms(instants, offsets=coarse)
+    fine = blocks.fine_offsets(data, 1.2, targets, offsets, +1)
+    data, targets, offsets = aperture_waveforms(instants, offsets=fine)
+    found = blocks.apertures_from_run(data, 1.2, targets, offsets)
+    for name, instant in instants.items():
+        assert found[name] == pytest.approx(instant, abs=1.5e-12), name
+
+
 def test_coarse_sweep_that_misses_an_instant_fails():
     coarse = np.arange(-60e-12, 241e-12, blocks.COARSE_STEP)
     data, targets, offsets = aperture_waveforms(dict(APERTURES, s180hi=400e-12), offsets=coarse)
