@@ -217,7 +217,7 @@ The figures below come from CI's clean-clone run of ``signoff run signoff/empyx.
      - schematic lane
    * - Mismatches of the logic's own PRBS7 checker on D[23:0] (design review)
      - 0 in at least 127 symbols
-     - 0 in 144 symbols at tt, ss_hot and ss_cold and 0 in 128 at ff_cold, the D[23:0] words of the lane runs at commit db07905 through the logic of commit e8be0df
+     - 0 in 144 symbols at tt and ss_hot and 0 in 128 at ff_cold (lane bench at commit 3483105), 0 in 144 at ss_cold (the D[23:0] words of the lane run at commit db07905 through the logic of commit e8be0df)
      - every corner
      - extracted slicer3 lane, logic in Icarus
    * - Smallest eye at SIG

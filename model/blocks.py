@@ -399,14 +399,15 @@ def channel_drive(common, points):
 # ------------------------------------------------------------------------------
 # Slicer deck
 # ------------------------------------------------------------------------------
-# The lanes' instants lie between about -80 and +10 ps, and one that falls
+# The lanes' instants lie between about -100 and +10 ps, and one that falls
 # in the last coarse cycle leaves its fine bracket short, so the window runs
-# well past both ends.
+# well past both ends. A decision also depends on the cycles before it, so
+# the fine sweep reaches one coarse step beyond each bracket.
 APERTURE_OPEN  = -300e-12      # first aim of SIG's edge after the 0 degree clock
 APERTURE_CLOSE = 100e-12
 COARSE_STEP    = 25e-12
 FINE_STEP      = 2.5e-12
-FINE_MARGIN    = 2             # fine steps beyond each coarse bracket
+FINE_MARGIN    = 10            # fine steps beyond each coarse bracket, one coarse step
 CAL_COARSE     = (-24, -16, -8, 0, 8, 16, 24)
 CAL_SETTLE     = 3             # cycles at every trial code before any is read
 CAL_CYCLES     = 3             # decisions read at every trial code

@@ -211,8 +211,9 @@ def test_bench_window_brackets_early_and_late_instants():
     fine = blocks.fine_offsets(data, 1.2, targets, offsets, +1)
     data, targets, offsets = aperture_waveforms(instants, offsets=fine)
     found = blocks.apertures_from_run(data, 1.2, targets, offsets)
+    # half a fine step and the fit's 1 ps grid
     for name, instant in instants.items():
-        assert found[name] == pytest.approx(instant, abs=1.5e-12), name
+        assert found[name] == pytest.approx(instant, abs=2e-12), name
 
 
 def test_coarse_sweep_that_misses_an_instant_fails():

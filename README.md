@@ -25,7 +25,7 @@ The table gives the specification's rows.
 |---|---|---|---|---|---|
 | prbs_errors_tt, prbs_errors | 0 bits | 0 in 144 symbols (288 bits) at each of tt, ss_hot, ss_cold and ff_cold | every corner | transistors, extracted slicer3 | met |
 | prbs_symbols_tt, prbs_symbols | at least 127 | 144 at each corner | every corner | transistors | met |
-| lane_checker_errors, lane_checker_symbols (own rows) | 0 errors in at least 127 symbols | 0 in 144 symbols at tt, ss_hot and ss_cold and 0 in 128 at ff_cold (the D[23:0] words of the lane runs at commit db07905 through the logic of commit e8be0df, by the bench's own checker code), against 147, 147, 148 and 129 with the logic of db07905 | every corner | transistors, extracted slicer3, logic in Icarus | met |
+| lane_checker_errors, lane_checker_symbols (own rows) | 0 errors in at least 127 symbols | 0 in 144 symbols at tt and ss_hot and 0 in 128 at ff_cold (lane bench, `signoff sim` at commit 3483105), 0 in 144 at ss_cold (the D[23:0] words of the lane run at commit db07905 through the logic of commit e8be0df), against 147, 147, 148 and 129 with the logic of db07905 | every corner | transistors, extracted slicer3, logic in Icarus | met |
 | eye_min_slow | at least 50 mV | 92.3 mV (ss_hot), 88.7 mV (ss_cold) at SIG over the 144 symbols of the bit count | slow | transistors, extracted slicer3 | met |
 | energy_tt | at most 8 pJ/bit | 4.76 pJ/bit | tt | transistors, extracted slicer3 | met |
 | wake_slow | at most 50 ns | 14.3 ns (ss_hot), 20.3 ns (ss_cold) on D[23:0] | slow | transistors, extracted slicer3 | met |

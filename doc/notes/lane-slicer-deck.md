@@ -12,8 +12,8 @@ The transmitter sends the 1 GHz square wave of the whole-lane run, between the o
 
 | Sweep | Aims after the 0° clock | Step | Cycles at tt |
 |---|---|---|---|
-| Coarse | −400 to 0 ps | 25 ps | 17 |
-| Fine | each slicer's bracket, two steps wider on each side | 2.5 ps | 58 rising, 66 falling |
+| Coarse | −300 to +100 ps | 25 ps | 17 |
+| Fine | each slicer's bracket, ten steps (one coarse step) wider on each side | 2.5 ps | 122 rising, 121 falling |
 
 A slicer's bracket is the range of delays after its clock that its coarse decisions leave for the instant, mapped onto aims through the lag between an edge's aim and SIG's crossing of that threshold in the coarse run. Brackets that overlap share their cycles. The fine run gives each instant as the whole-lane run did, from the delay at which SIG less its threshold best predicts every decision. The coarse run of a polarity must bracket all six instants, otherwise the bench stops with an error that names the slicer.
 
@@ -82,3 +82,11 @@ With the slicer deck the lane carried PRBS7 with 0 bit errors in 144 symbols at 
 ## 6. Run time
 
 The lane prints the CPU and wall time of each of its parts (lane_blocks_cpu_s, lane_calibration_cpu_s, lane_aperture_cpu_s, lane_transient_cpu_s and the rest, with lane_cpu_s and lane_wall_s for the whole bench), and the CI run-time note tabulates them. While it runs it prints its own lines as they come and, every minute, the simulated time of each transient whose log has grown, and `make lane` follows the bench's log while `signoff sim` runs, because the tool prints a bench's figures only at its end.
+
+## 7. Sweep window and fine margin
+
+The coarse sweep first ran from −400 to 0 ps, and each fine bracket was two fine steps wider than its coarse bracket on each side. Once the logic took the 180° decision of each slot as the earlier symbol (doc/notes/logic-symbol-order.md), training on the model found LO code 21 instead of 22 at ss_hot and HI code 46 instead of 47 at ss_cold, because the slicer model's noise draws fell on other symbols. In CI's clean-clone run at commit 7179729 the lane then stopped at both corners before its transient. At ss_hot s0lo decided high in every coarse cycle, the last of which put SIG's rise through LO 2 ps after the clock, so its instant lay beyond the window (it was +2.5 ps with code 22 at commit db07905). At ss_cold s180hi turned in the last coarse cycle, and its fine bracket missed the instant.
+
+The instants of the lanes recorded here and in the lane runs at commit db07905 lie between −96 and +6 ps, so the coarse window now runs from −300 to +100 ps with the same 17 cycles (commit 3483105), and a test places instants at −80 and +10 ps in the bench's own window. With that window the lane at ss_cold stopped again, now on s0hi's falling edge. Its coarse cycles turned between SIG crossing HI 26 ps and 1 ps before the clock, but in the fine run, whose cycles before that bracket had served other slicers 80 ps earlier, s0hi decided high for every crossing from 38 ps before the clock on, so no delay inside the bracket explained its decisions. The decision depends on the cycles before it by more than the two fine steps of margin.
+
+The fine bracket is now one coarse step (ten fine steps) wider on each side. The fine runs with that margin, rebuilt on the coarse runs of the lane runs at commit 3483105 and simulated on their decks, gave every instant at all four corners. s0hi's falling instant at ss_cold is −21 ps, against −18 ps at commit db07905, and the other instants lie within 3 ps of those that the lane runs at 3483105 found at tt, ss_hot and ff_cold. The fine runs hold 111 to 125 cycles against 58 to 68, which nearly doubles the fine transients.

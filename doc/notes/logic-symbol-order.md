@@ -18,6 +18,8 @@ Two checks now hold the lane and the logic to one order. The lane bench reads D[
 
 ## 4. Results
 
-At commit e8be0df the logic bench passes all 48 runs, case16_lane_order among them. The D words of the four lane runs at db07905, read from their waveforms by the bench's own code and passed through the repaired logic, give 0 mismatches in 144, 144, 144 and 128 symbols after the wake limit at tt, ss_hot, ss_cold and ff_cold. The lane bench itself was not rerun on the repaired logic for this note. Wake, bit errors and the eyes do not depend on the logic, because the lane bench decodes D by its own pipeline count.
+At commit e8be0df the logic bench passes all 48 runs, case16_lane_order among them. The D words of the four lane runs at db07905, read from their waveforms by the bench's own code and passed through the repaired logic, give 0 mismatches in 144, 144, 144 and 128 symbols after the wake limit at tt, ss_hot, ss_cold and ff_cold.
+
+The lane bench on the repaired logic (`signoff sim` at commit 3483105) gives 0 mismatches in 144 symbols at tt and ss_hot and in 128 at ff_cold, with 0 bit errors and wake at 14.1, 14.3 and 15.0 ns. Training on the model now finds other codes at ss_hot and ss_cold, because the slicer model's noise draws fall on other symbols, and at ss_cold that run stopped in its aperture run (doc/notes/lane-slicer-deck.md, section 7).
 
 The flow was rerun on the repaired RTL, and its figures are in doc/notes/flow-logic.md, section 4.
