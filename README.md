@@ -74,7 +74,7 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 | `make lane` | runs the transistor lane at tt (`signoff sim signoff/empyx.toml lane --corner tt`), shows its lines and each transient's simulated time as it runs, and writes `doc/eye_tt.png` and `doc/margin_tt.png` |
 | `make test` | runs the known-answer, netlist and RTL tests (`python3 -m pytest`) |
 
-Other targets are `make layout` for the slicer3 layout (`build/layout/slicer3.gds`, drawn by Magic from `layout/slicer3.tcl`, with EXTBlock added over its resistors), `make layout-plot` for its picture in `doc/slicer3_layout.png`, `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make flow` for the logic's stock OpenROAD flow and its timing at the slow and fast Liberty corners (outputs in `build/flow/`), `make crossed` for the block benches at the crossed corners (outside CI), `make slicer-trim CORNER=C` for the slicer's threshold at every trim code from -31 to +31 (outside CI), `make lane-mismatch` for two mismatch samples of the calibrated lane at ss_cold (outside CI, the least that the sign-off tool draws), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, builds the layout, runs `signoff run` on every configuration in `signoff/` side by side and prints `signoff/pending` (run times in doc/notes/ci-runtime.md).
+Other targets are `make layout` for the slicer3 layout (`build/layout/slicer3.gds`, drawn by Magic from `layout/slicer3.tcl`, with EXTBlock added over its resistors), `make layout-plot` for its picture in `doc/slicer3_layout.png`, `make bench BENCH=ctle CORNER=ss_cold` for one bench at one corner, `make check` for the whole sign-off, `make logic` for the logic bench and its training trace, `make flow` for the logic's stock OpenROAD flow and its timing at the slow and fast Liberty corners (outputs in `build/flow/`), `make crossed` for the block benches at the crossed corners (outside CI), `make slicer-trim CORNER=C` for the slicer's threshold at every trim code from -31 to +31 (outside CI), `make lane-mismatch` for two mismatch samples of the calibrated lane at ss_cold (outside CI, the least that the sign-off tool draws), and `make channel` to regenerate the channel ladder and its loss plot. CI (`.ci/run`) installs the packages, runs `make test`, builds the layout, runs `signoff run` on every configuration in `signoff/` side by side, sharing the machine's cores between them with one simulator a bench, and prints `signoff/pending` (run times in doc/notes/ci-runtime.md).
 
 ## 4. Repository
 
