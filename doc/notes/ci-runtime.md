@@ -97,3 +97,37 @@ A scratch trial on the model bench's PRBS9 data run at ss_cold, on that run's de
 ## 10. Clean-clone run at commit 9613fc6, extracted slicer3
 
 `.ci/run` in a clean clone with an empty HOME on 8 cores took 4,497 s (75 minutes) in all, against the 90 minutes that the budget gives the sign-off with the layout and the flow. It ended in SIGNOFF FAIL on the model bench's offset run at ss_cold (doc/notes/offset-wire-loads.md). The empyx configuration's rows took 4,196 s and its faults 215 s. slicer3's configuration ran beside it: its bench at the four corners took 1,802 s, DRC 21 s, LVS 2 s and its layout fault 7 s, and building the layout before sign-off took a few seconds. The lane, now with the extracted slicer3, printed 2,047 (ss_hot), 2,144 (ss_cold), 2,153 (tt) and 2,288 CPU s (ff_cold), 34 to 38 minutes a corner, and the lanes at ss_hot and ss_cold printed 2,710 and 2,746 s of wall time. The wall times of the lanes at tt and ff_cold and of the other benches were not read before that run's folder was removed. The slicer3 bench printed no CPU time in that run, and prints slicer3_cpu_s since.
+
+## 11. Shared cores
+
+### 11.1 Failure
+
+CI's run at commit 437fa06 did not end within its 120 minutes. In a clean-clone run of the same commit on this machine the four lanes printed 4,100 to 4,380 CPU s and took 4,845 to 5,075 s of wall time, and the slicer and afe_pulse benches were still running 111 minutes in. The lane at tt, run alone with `signoff sim` at commit 437fa06, printed 2,560 CPU s and 2,091 s of wall time (blocks 665 CPU s, calibration 157, apertures 877, transient 842). The wider fine sweep of that commit (doc/notes/lane-slicer-deck.md, section 7) accounts for about 370 CPU s of a lane, so most of the lanes' CPU time in CI came from the load, not from the work.
+
+### 11.2 Cause
+
+`.ci/run` started both configurations with the tool's default of all cores each, and the lane and model benches ran two simulator runs at a time inside each place, while the flow ran on four threads. At the start of sign-off that made about 20 simulator threads on 8 cores. A 12 ns run of the lane's calibration deck took 24.6 CPU s alone, 24.5 to 27.8 CPU s with eight copies at once and 35.3 to 38.2 CPU s (70 to 75 s of wall time) with sixteen, so two threads a core cost about a third of the machine.
+
+### 11.3 Fix
+
+`.ci/run` now sets LANE_JOBS=1 and MODEL_JOBS=1, gives slicer3's configuration one core (`signoff run -j 1`) and the lane's configuration the rest (`-j 7` on 8 cores). The flow keeps its four threads, on which its route was recorded, so the machine holds about eleven threads while the flow runs and eight after. Nothing that a bench computes depends on these settings.
+
+### 11.4 Result
+
+`.ci/run` in a clean clone of commit c89d718 with an empty HOME on 8 cores took 5,221 s (87 minutes) and ended in SIGNOFF OPEN for both configurations. The tests took 86 s. The lane configuration's rows took about 82 minutes and its faults 3.6. slicer3's configuration ended after 54 minutes. The table gives each bench's runs from the run folders' file times, as in section 8.
+
+| Bench | Runs | Started, minutes into sign-off | Wall a run | CPU a run (printed) | Place-minutes |
+|---|---|---|---|---|---|
+| lane | 4 | 0 | 43.9 to 46.8 min | 2,452 to 2,634 s | 182.6 |
+| flow | 1 | 0 | 15.4 min | 2,136 s on 4 threads | 15.4 |
+| model | 20 | 0 | 8.0 to 10.8 min | 457 to 594 s | 189.7 |
+| offset | 32 | 46.5 | 1.0 to 1.8 min | not read | 45.6 |
+| logic | 1 | 56.0 | 3.9 min | not printed | 3.9 |
+| slicer | 4 | 57.3 | 10.9 to 11.9 min | not read | 45.2 |
+| thr_dac | 4 | 68.6 | 4.8 to 5.4 min | not printed | 20.5 |
+| kick | 4 | 75.0 | 2.4 to 6.6 min | not printed | 14.1 |
+| afe_pulse | 4 | 65.6 | 2.9 to 3.4 min | not printed | 12.7 |
+| demux | 4 | 76.6 | 2.5 to 2.8 min | not printed | 10.9 |
+| preamp, afe_wake, clk_buf, afe_idle, afe_legs, afe_dc, ctle | 24 | 55.9 to 77.7 | under 3.1 min | not printed | 20.7 |
+
+The runs held 561 place-minutes, or 80 minutes on 7 places. The lanes' parts were 644 to 701 CPU s of block runs, 786 to 851 of apertures and 817 to 885 of transient, and their figures were those of the lanes in the run at commit 437fa06 (0 bit errors and 0 checker mismatches in 144, 144, 144 and 128 symbols at tt, ss_hot, ss_cold and ff_cold). The lanes stay over their 40 minutes, and the model bench over its 4 CPU minutes a sample, by about 2.3 times.
