@@ -130,4 +130,6 @@ CI's run at commit 437fa06 did not end within its 120 minutes. In a clean-clone 
 | demux | 4 | 76.6 | 2.5 to 2.8 min | not printed | 10.9 |
 | preamp, afe_wake, clk_buf, afe_idle, afe_legs, afe_dc, ctle | 24 | 55.9 to 77.7 | under 3.1 min | not printed | 20.7 |
 
-The runs held 561 place-minutes, or 80 minutes on 7 places. The lanes' parts were 644 to 701 CPU s of block runs, 786 to 851 of apertures and 817 to 885 of transient, and their figures were those of the lanes in the run at commit 437fa06 (0 bit errors and 0 checker mismatches in 144, 144, 144 and 128 symbols at tt, ss_hot, ss_cold and ff_cold). The lanes stay over their 40 minutes, and the model bench over its 4 CPU minutes a sample, by about 2.3 times.
+The runs held 561 place-minutes, or 80 minutes on 7 places. The lanes' parts were 644 to 701 CPU s of block runs, 786 to 851 of apertures and 817 to 885 of transient, and their figures were those of the lanes in the run at commit 437fa06 (0 bit errors and 0 checker mismatches in 144, 144, 144 and 128 symbols at tt, ss_hot, ss_cold and ff_cold). The lanes stay over their 40 minutes of wall time (43.9 to 46.8), and the model bench over its 4 CPU minutes a sample (7.6 to 9.9 CPU minutes, about twice the budget).
+
+A second clean-clone run, at commit d2113d5, which changes only this note and the text of one pending row, took 5,441 s and ended in SIGNOFF OPEN for both configurations, with lanes of 50.1 to 52.6 minutes of wall time and the same bit and checker counts.
